@@ -1,0 +1,31 @@
+.subckt clk_buf a y yb vdd vss
+
+* PHASE SPLIT
+* The always-on TG stands in for the inverter delay of the other branch.
+xsplit a p1 vdd vss clk_buf_inv wn=0.5u wp=1u
+xpass a q1 vdd vss clk_buf_tg wn=0.5u wp=0.5u
+
+* PREDRIVERS
+xpre_p p1 p2 vdd vss clk_buf_inv wn=0.8u wp=1.6u
+xpre_q q1 q2 vdd vss clk_buf_inv wn=0.8u wp=1.6u
+xkeep_p p2 q2 vdd vss clk_buf_inv wn=0.3u wp=0.6u ; weak cross-couple aligns the crossings
+xkeep_q q2 p2 vdd vss clk_buf_inv wn=0.3u wp=0.6u
+
+* DRIVERS
+xdrv_y q2 y vdd vss clk_buf_inv wn=2.4u wp=4.8u ; about 40 fF of clock pins and wire
+xdrv_yb p2 yb vdd vss clk_buf_inv wn=2.4u wp=4.8u
+xlock_y y yb vdd vss clk_buf_inv wn=0.6u wp=1.2u
+xlock_yb yb y vdd vss clk_buf_inv wn=0.6u wp=1.2u
+.ends clk_buf
+
+* GATES
+* Junction areas follow as=ad=w*0.34u, ps=pd=2*(w+0.34u) for every device.
+.subckt clk_buf_inv a y vdd vss wn=0.4u wp=0.8u
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clk_buf_inv
+
+.subckt clk_buf_tg a y vdd vss wn=0.5u wp=0.5u
+xmn a vdd y vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xmp a vss y vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+.ends clk_buf_tg
