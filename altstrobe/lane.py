@@ -43,8 +43,10 @@ WORD_BITS = 8
 WORD_PERIOD = WORD_BITS * UI
 LOGIC_LOAD = "2f"
 
-# the gearbox stand-in changes the ser4 inputs this long after a ck200tx rising edge
-TX_DATA_CHANGE_AFTER_CK200 = 2.5e-9
+# ser4 loads on the falling edge of ck200tx, which rises 0.33 to 0.61 ns after the ck800tx
+# edge that clocks it. The gearbox stand-in changes d 0.7 ns after that ck800tx edge, as flops
+# on ck200tx would, so the load edge sits near the middle of each word.
+TX_DATA_CHANGE_AFTER_CK800 = 0.7e-9
 # read words are taken this long after each ck200rx rising edge
 RX_WORD_SAMPLE_AFTER_CK200 = 2.5e-9
 
@@ -101,7 +103,9 @@ def bits_of(value, width):
 
 
 def netlist_for(corner):
-    """The cells' netlist, with bench stand-ins in place of the named leaves."""
+    """The cells' netlist, with bench stand-ins in place of the named leaves.
+
+    Written once before the workers start, so no two runs write the same file."""
     text = corner.netlist.read_text()
     if not corner.behavioural:
         return corner.netlist
@@ -119,7 +123,7 @@ def deck_head(corner, title):
     lines = [
         title,
         f".include {corner.header}",
-        f".include {netlist_for(corner)}",
+        f".include {corner.netlist}",
         f".include {ROOT / 'cells' / 'lane.spice'}",
         f".include {ROOT / 'benches' / 'parts' / 'chan3.spice'}",
         f".include {ROOT / 'benches' / 'parts' / 'dram_dq.spice'}",
@@ -226,7 +230,7 @@ def read_deck(corner, codes, bit_count, stop):
 
 # WRITE DECK
 
-def write_deck(corner, bit_count, stop, ck200_first_rise):
+def write_deck(corner, bit_count, stop, first_word_edge):
     vdd = corner.vdd
     victim = prbs.prbs7(bit_count, prbs.SEEDS["victim"])
     words = [victim[index:index + WORD_BITS] for index in range(0, bit_count, WORD_BITS)]
@@ -244,8 +248,8 @@ def write_deck(corner, bit_count, stop, ck200_first_rise):
     lines += control_source("odt", "odt", 0.0)
 
     lines.append("* GEARBOX STAND-IN")
-    # word n is loaded on the ck200tx rising edge n; each input changes half a word later
-    change = ck200_first_rise - WORD_PERIOD + TX_DATA_CHANGE_AFTER_CK200
+    # word n is held from the ck800tx edge that raises ck200tx for the n-th time
+    change = first_word_edge + TX_DATA_CHANGE_AFTER_CK800
     for bit in range(WORD_BITS):
         stream = [word[bit] if bit < len(word) else 0 for word in words]
         shape = sources.pwl_points(stream, WORD_PERIOD, CLOCK_EDGE, change, 0.0, vdd)
@@ -256,8 +260,8 @@ def write_deck(corner, bit_count, stop, ck200_first_rise):
     lines.append("xpad din oe odt dq vdd_drv vdd_esd 0 lane_pad")
 
     lines.append("* CHANNEL AND DRAM END")
-    lines += data_source("agl", "agl_near", left, ck200_first_rise, AGGRESSOR_EDGE, vdd, ohm=40)
-    lines += data_source("agr", "agr_near", right, ck200_first_rise, AGGRESSOR_EDGE, vdd, ohm=40)
+    lines += data_source("agl", "agl_near", left, first_word_edge, AGGRESSOR_EDGE, vdd, ohm=40)
+    lines += data_source("agr", "agr_near", right, first_word_edge, AGGRESSOR_EDGE, vdd, ohm=40)
     lines.append("xch agl_near dq agr_near agl_far dram agr_far 0 chan3")
     lines.append("xdram dram vdd 0 dram_dq_write")
     lines.append("xdram_agl agl_far vdd 0 dram_dq_write")
@@ -272,7 +276,7 @@ def control_block(vectors, stop, output):
     return [
         ".control",
         "save " + " ".join(vectors),
-        f"tran 2p {stop:.6g}",
+        f"tran 1p {stop:.6g} 0 5p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {output} " + " ".join(vectors),
@@ -466,17 +470,17 @@ def run_read(corner, codes, bit_count):
     return analyse_read(waves, corner.vdd, bit_count, codes)
 
 
-def tx_first_ck200_rise():
-    # ck400tx rises on the first ck800tx edge after reset, ck200tx on the first ck400tx edge
+def tx_first_ck200_edge():
+    """The ck800tx rising edge that first raises ck400tx and ck200tx after reset."""
     edges_after_reset = math.ceil((RESET_RELEASE + CLOCK_EDGE - TX_CLOCK_DELAY) / CK_PERIOD)
     return TX_CLOCK_DELAY + edges_after_reset * CK_PERIOD
 
 
 def run_write(corner, bit_count):
-    first_rise = tx_first_ck200_rise()
+    first_rise = tx_first_ck200_edge()
     words = math.ceil(bit_count / WORD_BITS) + 3
     stop = first_rise + (words + 1) * WORD_PERIOD
-    deck, _ = write_deck(corner, words * WORD_BITS, stop, first_rise + WORD_PERIOD)
+    deck, _ = write_deck(corner, words * WORD_BITS, stop, first_rise)
     folder = corner.folder / "write"
     run(deck, folder, "write")
     waves = read_wrdata(folder / "write.txt")
@@ -505,6 +509,8 @@ def corner_from_environment():
 
 def main():
     corner = corner_from_environment()
+    corner.folder.mkdir(parents=True, exist_ok=True)
+    corner.netlist = netlist_for(corner)
     read_bits = int(os.environ.get("ALTSTROBE_READ_BITS", "160"))
     write_bits = int(os.environ.get("ALTSTROBE_WRITE_BITS", "160"))
     if corner.behavioural:

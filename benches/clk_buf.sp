@@ -18,13 +18,26 @@ cw_a a 0 2f ; est wire, 20 um M2 from the deskew line
 xdut a y yb vdd_ckb vss clk_buf
 
 * LOADS
-* y drives a sampler, two demux4 clock pins and the first receive divider.
-* yb drives a sampler and two demux4 clock pins.
-cy_sampler y 0 15f ; equivalent load, sampler clock
-cy_demux y 0 10f ; equivalent load, two demux4 clock pins
-cy_div y 0 5f ; equivalent load, clk_div clock
-cyb_sampler yb 0 15f ; equivalent load, sampler clock
-cyb_demux yb 0 10f ; equivalent load, two demux4 clock pins
+* y clocks a sampler, two demux4 and the first receive divider, yb a sampler and
+* two demux4, as in the lane. The loads have their own supply.
+vload vdd_load 0 {vdd}
+vinp inp_src 0 0.65
+vinn inn_src 0 0.6
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+rtie vss tie 1k
+vrst rst_src 0 pulse(0 {vdd} 0 50p 50p 600p 100n)
+rrst rst_src rst 1k
+
+xsmp_y inp inn y q_y qb_y vdd_load vss sampler
+xsmp_yb inp inn yb q_yb qb_yb vdd_load vss sampler
+xdmx_y1 q_yb y tie tie d10 d11 d12 d13 vdd_load vss demux4
+xdmx_y2 q_yb y tie tie d20 d21 d22 d23 vdd_load vss demux4
+xdmx_yb1 q_y yb tie tie d30 d31 d32 d33 vdd_load vss demux4
+xdmx_yb2 q_y yb tie tie d40 d41 d42 d43 vdd_load vss demux4
+xdiv y rst ck400 ck400b vdd_load vss clk_div
+cdiv_q ck400 0 6f ; equivalent load, second divider and four demux4 ck400 pins
+cdiv_qb ck400b 0 2f ; equivalent load, wire only
 cw_y y 0 6f ; est wire, data clock spine 60 um
 cw_yb yb 0 6f ; est wire, data clock spine 60 um
 

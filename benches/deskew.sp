@@ -27,6 +27,7 @@ rc3 csrc3 code3 1k
 rc4 csrc4 code4 1k
 
 * LINE AND CLOCK BUFFER
+* Only deskew and clk_buf reach this bench, so the buffer drives equivalent loads.
 xdut ckin code0 code1 code2 code3 code4 ckout vdd vss deskew
 xbuf ckout y yb vdd vss clk_buf
 cy y 0 30f ; equivalent load, sampler 15f, two demux4 10f, clk_div 5f
@@ -38,8 +39,10 @@ cw_yb yb 0 6f ; est wire, data clock spine 60 um
 
 .control
 set num_threads=1
-save ckin ckout code0 code4
-tran 2p 83n
+save ckin ckout
+* The internal step is capped at 4 ps. Against a 2 ps cap the delays moved by
+* 0.2 ps and the steps by 0.01 ps, at half the run time.
+tran 2p 83n 0 4p
 
 let half = vsup/2
 let delay = vector(32)
@@ -57,6 +60,13 @@ while code < 32
   meas tran t_out_rise when v(ckout)=$&half rise=1 td=$&t_in_rise
   if (t_in_fall < 0) | (t_out_fall < 0) | (t_in_rise < 0) | (t_out_rise < 0)
     echo "deskew: measurement failed at code $&code"
+    quit 1
+  end
+
+  * An edge that leaves after the next code change would pair with the wrong
+  * input edge, so the run stops instead.
+  if t_out_rise > t_edge + 2350p
+    echo "deskew: delay at code $&code runs past its window"
     quit 1
   end
   let delay[code] = (t_out_rise - t_in_rise)*1e12

@@ -55,69 +55,121 @@ c400 ck400rx 0 9f ; equivalent load, four demux4 and wire
 c200 ck200rx 0 10f ; equivalent load, four demux4, logic and wire
 
 * EDGE CLOCK
-xdsk_e ck_edge 0 0 0 0 vdd_dsk cke vdd_dsk 0 deskew
-ccke cke 0 3f ; equivalent load, clk_buf input
+* Only the input gate of the edge line loads ck_edge, so it stands in for the line.
+ccke ck_edge 0 3f ; equivalent load, deskew input inverter 0.5u/1u
 
 .csparam vsup={vdd}
 
 .control
+* Each tran opens a new plot, so the first pass hands its results on in
+* shell variables.
+
+* PASS AROUND 0 AND 63
+tran 2p 48n 0 20p
 let half = vsup/2
 let t_from = 5n
-let slips = 0
+
+* code updates seen at the pin
+let above = v(g5) gt half
+let count = length(above)
+let moved = abs(above[1,count-1] - above[0,count-2])
+let updates = mean(moved) * length(moved)
+
+* ck_data period to period phase change
 let worst = 0
-let updates = 0
-let pass = 1
-while pass <= 2
-
-  * second pass around 31 and 32, four phases later
-  if pass eq 2
-    alter vg4 = $&vsup
-    alter @vg5[pwl] = [ 0 0 6.625n 0 6.665n $&vsup 16.78125n $&vsup 16.82125n 0 26.9375n 0 26.9775n $&vsup 37.09375n $&vsup 37.13375n 0 ]
-  end
-  tran 2p 48n 0 20p
-
-  * code updates seen at the pin
-  let above = v(g5) gt half
-  let count = length(above)
-  let moved = abs(above[1,count-1] - above[0,count-2])
-  let updates = updates + mean(moved) * length(moved)
-
-  * ck_data period to period phase change
-  let above = v(ck_data) gt half
-  let count = length(above)
-  let late = time[1,count-1] gt t_from
-  let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
-  let k = 1
-  while k <= edges
-    meas tran t_edge when v(ck_data)=$&half rise=$&k td=$&t_from
-    if k > 1
-      let jump = abs(t_edge - t_last - 1250p) * 360 / 1250p
-      if jump > worst
-        let worst = jump
-      end
+let above = v(ck_data) gt half
+let count = length(above)
+let late = time[1,count-1] gt t_from
+let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
+let k = 1
+while k <= edges
+  meas tran t_edge when v(ck_data)=$&half rise=$&k td=$&t_from
+  if k > 1
+    let jump = abs(t_edge - t_last - 1250p) * 360 / 1250p
+    if jump > worst
+      let worst = jump
     end
-    let t_last = t_edge
-    let k = k + 1
   end
-
-  * ck200rx cycles against elapsed y_d periods
-  let above = v(ck200rx) gt half
-  let count = length(above)
-  let late = time[1,count-1] gt t_from
-  let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
-  let k = 1
-  while k <= edges
-    meas tran t_word when v(ck200rx)=$&half rise=$&k td=$&t_from
-    if k > 1
-      let periods = floor((t_word - t_last) / 1250p + 0.5)
-      let slips = slips + abs(periods - 4)
-    end
-    let t_last = t_word
-    let k = k + 1
-  end
-  let pass = pass + 1
+  let t_last = t_edge
+  let k = k + 1
 end
 
+* ck200rx cycles against elapsed y_d periods
+let slips = 0
+let above = v(ck200rx) gt half
+let count = length(above)
+let late = time[1,count-1] gt t_from
+let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
+let k = 1
+while k <= edges
+  meas tran t_word when v(ck200rx)=$&half rise=$&k td=$&t_from
+  if k > 1
+    let periods = floor((t_word - t_last) / 1250p + 0.5)
+    let slips = slips + abs(periods - 4)
+  end
+  let t_last = t_word
+  let k = k + 1
+end
+
+set updates_first = $&updates
+set worst_first = $&worst
+set slips_first = $&slips
+
+* PASS AROUND 31 AND 32, FOUR PHASES LATER
+alter vg4 = $&vsup
+alter @vg5[pwl] = [ 0 0 6.625n 0 6.665n $&vsup 16.78125n $&vsup 16.82125n 0 26.9375n 0 26.9775n $&vsup 37.09375n $&vsup 37.13375n 0 ]
+tran 2p 48n 0 20p
+let half = vsup/2
+let t_from = 5n
+
+* code updates seen at the pin
+let above = v(g5) gt half
+let count = length(above)
+let moved = abs(above[1,count-1] - above[0,count-2])
+let updates = mean(moved) * length(moved)
+
+* ck_data period to period phase change
+let worst = 0
+let above = v(ck_data) gt half
+let count = length(above)
+let late = time[1,count-1] gt t_from
+let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
+let k = 1
+while k <= edges
+  meas tran t_edge when v(ck_data)=$&half rise=$&k td=$&t_from
+  if k > 1
+    let jump = abs(t_edge - t_last - 1250p) * 360 / 1250p
+    if jump > worst
+      let worst = jump
+    end
+  end
+  let t_last = t_edge
+  let k = k + 1
+end
+
+* ck200rx cycles against elapsed y_d periods
+let slips = 0
+let above = v(ck200rx) gt half
+let count = length(above)
+let late = time[1,count-1] gt t_from
+let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
+let k = 1
+while k <= edges
+  meas tran t_word when v(ck200rx)=$&half rise=$&k td=$&t_from
+  if k > 1
+    let periods = floor((t_word - t_last) / 1250p + 0.5)
+    let slips = slips + abs(periods - 4)
+  end
+  let t_last = t_word
+  let k = k + 1
+end
+
+* BOTH PASSES
+let updates = updates + $updates_first
+let slips = slips + $slips_first
+if $worst_first > worst
+  let worst = $worst_first
+end
 echo "slips = $&slips"
 echo "max_jump_deg = $&worst"
 echo "updates = $&updates"

@@ -9,7 +9,6 @@ PERIOD_PS = 1250.0
 CODES = 64
 CODE_DEG = 360.0 / CODES
 PH0_EDGE_PS = 20.0  # mid-rise of ph0 at its source, edges 40 ps
-DESKEW_CODE = 16
 
 
 def gray(code):
@@ -26,7 +25,6 @@ def deck(code, header, netlist, vdd):
         "",
         "* SUPPLIES",
         "vpi vdd_pi 0 {vdd}",
-        "vdsk vdd_dsk 0 {vdd}",
         "",
         "* PHASES, 800 MHz, 45 degrees apart",
     ]
@@ -45,19 +43,19 @@ def deck(code, header, netlist, vdd):
         "* PI AND ITS LOADS",
         "xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd_pi 0 pi",
     ]
-    code_pins = " ".join("vdd_dsk" if (DESKEW_CODE >> bit) & 1 else "0" for bit in range(5))
+    # Two deskew lines would triple the run time and leave the bench over its
+    # time limit, so each output gets the line's input gate as a capacitor.
     lines += [
-        f"xdsk_d ck_data {code_pins} dsk_d vdd_dsk 0 deskew",
-        f"xdsk_e ck_edge {code_pins} dsk_e vdd_dsk 0 deskew",
-        "cdsk_d dsk_d 0 3f ; equivalent load, clk_buf input",
-        "cdsk_e dsk_e 0 3f ; equivalent load, clk_buf input",
+        "cdsk_d ck_data 0 3f ; equivalent load, deskew input inverter 0.5u/1u",
+        "cdsk_e ck_edge 0 3f ; equivalent load, deskew input inverter 0.5u/1u",
         "",
         # The code reaches the mixers on the second rising edge of the divided
-        # clock after reset, so the measurement starts from that edge.
+        # clock after reset. The jump from code 0 then upsets the AC coupling
+        # of the converters, which takes some 2 ns to settle at slow.
         ".control",
-        "tran 2p 7n 0 20p",
+        "tran 2p 8.6n 0 20p",
         f"meas tran t_retime when v(xpi.clkd)={half} rise=2",
-        "let t_from = t_retime + 1000p",
+        "let t_from = t_retime + 2500p",
         "let t_to = t_from + 1250p",
         f"meas tran rise_d when v(ck_data)={half} rise=1 td=$&t_from",
         f"meas tran fall_d when v(ck_data)={half} fall=1 td=$&rise_d",
@@ -140,7 +138,12 @@ def main():
 
     with ThreadPoolExecutor(max_workers=workers) as pool:
         jobs = {code: pool.submit(simulate, code, header, netlist, vdd, folder) for code in range(CODES)}
-        results = {code: job.result() for code, job in jobs.items()}
+        try:
+            results = {code: job.result() for code, job in jobs.items()}
+        except SimulationError:
+            for job in jobs.values():
+                job.cancel()
+            raise
 
     for code in range(CODES):
         row = results[code]

@@ -4,7 +4,6 @@ sampler decision time, 2 mV resolution, power and kickback
 vdd vdd 0 {vdd}
 vsamp vdds vdd 0
 vdmx vddd vdd 0
-vkick vddk vdd 0
 
 * CLOCK BUFFER
 vcksrc cksrc 0 pulse(0 {vdd} 1n 40p 40p 585p 1.25n)
@@ -17,24 +16,16 @@ xbp3 ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 xbn3 ckb ck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * REFERENCE, 0.6 V THEN 0.45 V THEN 0.75 V
+* inn is fed like a DAC output, so its deviation from vr is the kickback.
 vref vr 0 pwl(0 0.6 10.55n 0.6 10.6n 0.45 20.55n 0.45 20.6n 0.75)
+rref vr inn 1k
+cref inn 0 200f
+edev dev 0 inn vr 1
 
 * INPUT, +2 MV AT EVEN EDGES AND -2 MV AT ODD EDGES
 vdiff inpsrc vr pulse(-2m 2m 0.55n 20p 20p 1.23n 2.5n)
 rinp inpsrc inp 50
 cinp inp 0 200f ; pad equivalent
-
-* The decision sampler sees the reference through the same 50 ohm and 200 fF as the pad.
-* Through a 1 kohm feed its kickback would shift the trip point by several mV, which Vref training removes.
-rrefd vr inn 50
-crefd inn 0 200f
-
-* KICKBACK SAMPLER, INN FED LIKE A DAC OUTPUT
-rrefk vr innk 1k
-crefk innk 0 200f
-edev dev 0 innk vr 1
-xkick inp innk ck qk qbk vddk 0 sampler
-cqk qk 0 5f ; equivalent of a demux4 d input
 
 * DEVICE UNDER TEST
 xdut inp inn ck q qb vdds 0 sampler
@@ -74,17 +65,17 @@ while edge lt 24
       let errors = errors + 1
     end
     if got eq expect
-    if flipped
-      meas tran tq when v(q)=$&half cross=1 td=$&tedge
-      meas tran tqb when v(qb)=$&half cross=1 td=$&tedge
-      let delay = tq - tedge
-      if tqb - tedge gt delay
-        let delay = tqb - tedge
+      if flipped
+        meas tran tq when v(q)=$&half cross=1 td=$&tedge
+        meas tran tqb when v(qb)=$&half cross=1 td=$&tedge
+        let delay = tq - tedge
+        if tqb - tedge gt delay
+          let delay = tqb - tedge
+        end
+        if delay gt resolve
+          let resolve = delay
+        end
       end
-      if delay gt resolve
-        let resolve = delay
-      end
-    end
     end
     if edge eq 3
       let tfirst = tedge
@@ -124,10 +115,12 @@ end
 
 * PELGROM ESTIMATE
 * Threshold spread from the kit is 3.9 mV um (nmos) and 2.2 mV um (pmos).
-* Latch pairs are divided by their gain to the input, taken as 4 for the nmos and 6 for the pmos.
+* Latch pairs are divided by their gain to the input at 0.6 V, found by offsetting one latch
+* gate by 20 mV (3.9 for the nmos pair, 14 for the pmos pair). At 0.75 V the nmos gain drops to 2.1.
+* Current factor spread (0.5 %um) adds well under 1 mV at this overdrive and is left out.
 let sigma_in = sqrt(2) * 3.9 / sqrt(2.4 * 0.3)
-let sigma_nx = sqrt(2) * 3.9 / sqrt(1 * 0.13) / 4
-let sigma_px = sqrt(2) * 2.2 / sqrt(1 * 0.13) / 6
+let sigma_nx = sqrt(2) * 3.9 / sqrt(1 * 0.13) / 3.9
+let sigma_px = sqrt(2) * 2.2 / sqrt(1 * 0.13) / 14
 let offset = sqrt(sigma_in^2 + sigma_nx^2 + sigma_px^2)
 
 let resolve_ps = resolve * 1e12

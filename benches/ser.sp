@@ -66,41 +66,79 @@ let delay = t_din_edge - 7.72n
 let phase = delay - 625p * floor(delay / 625p)
 let t_first = 7.72n + phase + 312.5p
 
-* EXPECTED BITS
-compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1
-let bits_checked = length(expected)
-
-* UI CENTRE CHECK
-set chain_plot = $curplot
-linearize v(din)
-let bit_errors = 0
-let index = 0
-while index < bits_checked
-  let sample_time = t_first + 625p * index
-  let sample_point = floor((sample_time - time[0]) / 1p + 0.5)
-  let level = v(din)[sample_point] > half
-  if level ne expected[index]
-    let bit_errors = bit_errors + 1
-  end
-  let index = index + 1
-end
-setplot $chain_plot
-
 * EDGES AND CURRENT AT DIN
 meas tran out_rise trig v(din) val=$&lo rise=1 td=$&t_first targ v(din) val=$&hi rise=1 td=$&t_first
 meas tran out_fall trig v(din) val=$&hi fall=1 td=$&t_first targ v(din) val=$&lo fall=1 td=$&t_first
-let t_last = t_first + 625p * (bits_checked - 1)
+let t_last = t_first + 625p * 47
 meas tran i_tx avg i(vtx) from=$&t_first to=$&t_last
 let out_rise_ps = out_rise * 1e12
 let out_fall_ps = out_fall * 1e12
 let tx_current_ua = i_tx * 1e6
 let out_phase_ps = phase * 1e12
 
-echo "bit_errors = $&bit_errors"
-echo "bits_checked = $&bits_checked"
+* RETIMING MARGINS
+* Every transition of qa and s02 sits a fixed delay after a clock edge, so one
+* period near the end stands for all of them.
+meas tran t_ck800 when v(ck800tx)=$&half rise=1 td=20n
+meas tran t_ck200 when v(ck200tx)=$&half rise=1 td=$&t_ck800
+meas tran t_qa when v(qa)=$&half cross=1 td=$&t_ck800
+meas tran t_mux_clock when v(xmux.ckp)=$&half rise=1 td=$&t_ck800
+meas tran t_s02 when v(xser_a.s02)=$&half cross=1 td=$&t_ck800
+meas tran t_rank2 when v(xser_a.c400n)=$&half rise=1 td=$&t_s02
+let ck200_delay = (t_ck200 - t_ck800) - 1250p * floor((t_ck200 - t_ck800) / 1250p)
+let qa_delay = (t_qa - t_ck800) - 1250p * floor((t_qa - t_ck800) / 1250p)
+let mux_clock_delay = t_mux_clock - t_ck800
+let ck200_delay_ps = ck200_delay * 1e12
+let mux2_setup_ps = (1250p + mux_clock_delay - qa_delay) * 1e12
+let mux2_hold_ps = (qa_delay - mux_clock_delay) * 1e12
+let rank2_setup_ps = (t_rank2 - t_s02) * 1e12
+
 echo "out_rise_ps = $&out_rise_ps"
 echo "out_fall_ps = $&out_fall_ps"
 echo "out_phase_ps = $&out_phase_ps"
 echo "tx_current_ua = $&tx_current_ua"
+echo "ck200_delay_ps = $&ck200_delay_ps"
+echo "mux2_setup_ps = $&mux2_setup_ps"
+echo "mux2_hold_ps = $&mux2_hold_ps"
+echo "rank2_setup_ps = $&rank2_setup_ps"
+
+* UI CENTRE CHECK
+* A sample that cannot be read is not counted, so a broken check shows as a
+* short bits_checked rather than as zero errors.
+set first_centre = $&t_first
+set threshold = $&half
+linearize v(din)
+compose expected values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1
+let bit_errors = 0
+let bits_checked = 0
+let index = 0
+while index < length(expected)
+  let level = 2
+  let sample_point = floor(($first_centre + 625p * index - time[0]) / 1p + 0.5)
+  let level = v(din)[sample_point] gt $threshold
+  if level < 2
+    let bits_checked = bits_checked + 1
+    if level ne expected[index]
+      let bit_errors = bit_errors + 1
+    end
+  end
+  let index = index + 1
+end
+
+* EDGE SPREAD AT DIN
+* Crossings inside the checked bits are folded into one UI around its edge,
+* so their spread holds the jitter from duty cycle and the select phases.
+let above = v(din) gt $threshold
+let points = length(above)
+let change = abs(above[1,points - 1] - above[0,points - 2])
+let edge_time = time[1,points - 1]
+let inside = (edge_time gt $first_centre) * (edge_time lt $first_centre + 625p * 47)
+let folded = (edge_time - $first_centre) - 625p * floor((edge_time - $first_centre) / 625p)
+let marked = change * inside
+let out_jitter_ps = (vecmax(folded * marked - (1 - marked)) - vecmin(folded * marked + (1 - marked))) * 1e12
+
+echo "bit_errors = $&bit_errors"
+echo "bits_checked = $&bits_checked"
+echo "out_jitter_ps = $&out_jitter_ps"
 .endc
 .end

@@ -3,17 +3,17 @@
 * PHASE SPLIT
 * The always-on TG stands in for the inverter delay of the other branch.
 xsplit a p1 vdd vss clk_buf_inv wn=0.5u wp=1u
-xpass a q1 vdd vss clk_buf_tg wn=0.5u wp=0.5u
+xpass a q1 vdd vss clk_buf_tg wn=0.5u wp=1u ; wide pmos matches rise and fall to the inverter
 
 * PREDRIVERS
-xpre_p p1 p2 vdd vss clk_buf_inv wn=0.8u wp=1.6u
-xpre_q q1 q2 vdd vss clk_buf_inv wn=0.8u wp=1.6u
+xpre_p p1 p2 vdd vss clk_buf_inv wn=1.2u wp=2.4u
+xpre_q q1 q2 vdd vss clk_buf_inv wn=1.2u wp=2.4u
 xkeep_p p2 q2 vdd vss clk_buf_inv wn=0.3u wp=0.6u ; weak cross-couple aligns the crossings
 xkeep_q q2 p2 vdd vss clk_buf_inv wn=0.3u wp=0.6u
 
 * DRIVERS
-xdrv_y q2 y vdd vss clk_buf_inv wn=2.4u wp=4.8u ; about 40 fF of clock pins and wire
-xdrv_yb p2 yb vdd vss clk_buf_inv wn=2.4u wp=4.8u
+xdrv_y q2 y vdd vss clk_buf_inv wn=3.3u wp=7.2u ; sampler, two demux4, clk_div and wire
+xdrv_yb p2 yb vdd vss clk_buf_inv wn=2.9u wp=6.2u ; no divider on yb
 xlock_y y yb vdd vss clk_buf_inv wn=0.6u wp=1.2u
 xlock_yb yb y vdd vss clk_buf_inv wn=0.6u wp=1.2u
 .ends clk_buf

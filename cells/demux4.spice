@@ -1,20 +1,18 @@
 .subckt demux4 d ck800 ck400 ck200 q0 q1 q2 q3 vdd vss
 
 * BIT CLOCK
-xc8b ck800 c8b vdd vss demux4_inv wn=0.5u wp=1u ; one light load on the sampler clock net
+* The shift clock is delayed about 120 ps. The word load follows the two dividers, some
+* 450 ps after a y_d rising edge, and with this delay it lands 190 to 360 ps after the
+* shift edge of a demux on y_d and well before that of a demux on yb_d, at every corner.
+xc8d1 ck800 c8d1 vdd vss demux4_slowinv ; long channel for delay, light load on the sampler clock
+xc8d2 c8d1 c8d2 vdd vss demux4_slowinv ; long channel for delay
+xc8b c8d2 c8b vdd vss demux4_inv wn=0.5u wp=1u
 xc8 c8b c8 vdd vss demux4_inv wn=0.6u wp=1.2u ; eight clock gates of the shift flops
 cw_c8 c8 vss 2f ; est wire, 20 um along the shift flops
 cw_c8b c8b vss 2f ; est wire, 20 um along the shift flops
 
 * WORD CLOCK
-* The load edge is delayed about 150 ps behind ck200. The dividers switch just after
-* a y_d rising edge, which is also when the shift register of a demux on y_d moves,
-* and the delay puts the load clear of that shift for either ck800 polarity.
-xd1 ck200 w1 vdd vss demux4_slowinv ; long channel for delay
-xd2 w1 w2 vdd vss demux4_slowinv ; long channel for delay
-xd3 w2 w3 vdd vss demux4_slowinv ; long channel for delay
-xd4 w3 w4 vdd vss demux4_slowinv ; long channel for delay
-xc2b w4 c2b vdd vss demux4_inv wn=0.5u wp=1u
+xc2b ck200 c2b vdd vss demux4_inv wn=0.5u wp=1u
 xc2 c2b c2 vdd vss demux4_inv wn=0.5u wp=1u ; eight clock gates of the word flops
 cw_c2 c2 vss 2f ; est wire, 20 um along the word flops
 cw_c2b c2b vss 2f ; est wire, 20 um along the word flops
@@ -42,8 +40,8 @@ xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps=
 .ends demux4_inv
 
 .subckt demux4_slowinv a y vdd vss
-xmn y a vss vss sg13_lv_nmos w=0.3u l=0.5u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.5u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmn y a vss vss sg13_lv_nmos w=0.3u l=0.25u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmp y a vdd vdd sg13_lv_pmos w=0.6u l=0.25u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 .ends demux4_slowinv
 
 .subckt demux4_tg a y en enb vdd vss

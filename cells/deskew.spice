@@ -1,91 +1,128 @@
 .subckt deskew ckin code0 code1 code2 code3 code4 ckout vdd vss
 
 * CODE BUFFERS
-xcb0 code0 cb0 vdd vss deskew_inv wn=0.3u wp=0.6u
-xcb1 code1 cb1 vdd vss deskew_inv wn=0.3u wp=0.6u
-xcb2 code2 cb2 vdd vss deskew_inv wn=0.3u wp=0.6u
-xcb3 code3 cb3 vdd vss deskew_inv wn=0.3u wp=0.6u
-xcb4 code4 cb4 vdd vss deskew_inv wn=0.3u wp=0.6u
-xct2 cb2 ct2 vdd vss deskew_inv wn=0.3u wp=0.6u
-xct4 cb4 ct4 vdd vss deskew_inv wn=0.3u wp=0.6u
+xcb0 code0 cb0 vdd vss deskew_inv
+xcb1 code1 cb1 vdd vss deskew_inv
+xcb2 code2 cb2 vdd vss deskew_inv
+xcb3 code3 cb3 vdd vss deskew_inv
+xcb4 code4 cb4 vdd vss deskew_inv
+xct0 cb0 ct0 vdd vss deskew_inv
+xct1 cb1 ct1 vdd vss deskew_inv
+xct2 cb2 ct2 vdd vss deskew_inv
+xct3 cb3 ct3 vdd vss deskew_inv
+xct4 cb4 ct4 vdd vss deskew_inv
 
-* LOW THERMOMETER, lo > j
-xlo0 cb2 cb1 cb0 lo0 vdd vss deskew_nand3
-xlo1 cb2 cb1 lo1 vdd vss deskew_nand2
-xlo2 code2 code1 code0 lo2b vdd vss deskew_aoi21
-xlo2i lo2b lo2 vdd vss deskew_inv wn=0.3u wp=0.6u
-xlo4 cb2 cb1 cb0 lo4 vdd vss deskew_aoi21
-xlo5 cb2 cb1 lo5 vdd vss deskew_nor2
-xlo6 cb2 cb1 cb0 lo6 vdd vss deskew_nor3
+* LOW THERMOMETER, lob_j = not (code[2:0] > j)
+xlob0 ct2 ct1 ct0 lob0 vdd vss deskew_nor3
+xlob1 ct2 ct1 lob1 vdd vss deskew_nor2
+xlob2 ct2 ct1 ct0 lob2 vdd vss deskew_aoi21
+xlob4 ct1 ct0 ct2 lob4 vdd vss deskew_oai21
+xlob5 ct2 ct1 lob5 vdd vss deskew_nand2
+xlob6 ct2 ct1 ct0 lob6 vdd vss deskew_nand3
 
-* HIGH THERMOMETER, hi > i
-xhi0 cb4 cb3 hi0 vdd vss deskew_nand2
-xhi2 cb4 cb3 hi2 vdd vss deskew_nor2
+* HIGH THERMOMETER, hib_i = not (code[4:3] > i)
+xhib0 ct4 ct3 hib0 vdd vss deskew_nor2
+xhib2 ct4 ct3 hib2 vdd vss deskew_nand2
+xhi0 hib0 hi0 vdd vss deskew_inv
+xhi2 hib2 hi2 vdd vss deskew_inv
+
+* UNIT SELECT, unit 8i+j on when hi_i or (hi_(i-1) and lo_j)
+xs0 lob0 hib0 sel0 vdd vss deskew_nand2
+xs1 lob1 hib0 sel1 vdd vss deskew_nand2
+xs2 lob2 hib0 sel2 vdd vss deskew_nand2
+xs3 cb2 hib0 sel3 vdd vss deskew_nand2
+xs4 lob4 hib0 sel4 vdd vss deskew_nand2
+xs5 lob5 hib0 sel5 vdd vss deskew_nand2
+xs6 lob6 hib0 sel6 vdd vss deskew_nand2
+xs8 hib0 lob0 cb4 sel8 vdd vss deskew_oai21
+xs9 hib0 lob1 cb4 sel9 vdd vss deskew_oai21
+xs10 hib0 lob2 cb4 sel10 vdd vss deskew_oai21
+xs11 hib0 cb2 cb4 sel11 vdd vss deskew_oai21
+xs12 hib0 lob4 cb4 sel12 vdd vss deskew_oai21
+xs13 hib0 lob5 cb4 sel13 vdd vss deskew_oai21
+xs14 hib0 lob6 cb4 sel14 vdd vss deskew_oai21
+xs16 cb4 lob0 hib2 sel16 vdd vss deskew_oai21
+xs17 cb4 lob1 hib2 sel17 vdd vss deskew_oai21
+xs18 cb4 lob2 hib2 sel18 vdd vss deskew_oai21
+xs19 cb4 cb2 hib2 sel19 vdd vss deskew_oai21
+xs20 cb4 lob4 hib2 sel20 vdd vss deskew_oai21
+xs21 cb4 lob5 hib2 sel21 vdd vss deskew_oai21
+xs22 cb4 lob6 hib2 sel22 vdd vss deskew_oai21
+xs24 hib2 lob0 sel24 vdd vss deskew_nor2
+xs25 hib2 lob1 sel25 vdd vss deskew_nor2
+xs26 hib2 lob2 sel26 vdd vss deskew_nor2
+xs27 hib2 cb2 sel27 vdd vss deskew_nor2
+xs28 hib2 lob4 sel28 vdd vss deskew_nor2
+xs29 hib2 lob5 sel29 vdd vss deskew_nor2
+xs30 hib2 lob6 sel30 vdd vss deskew_nor2
 
 * LINE
 * Every load unit hangs one cap on an odd node and one on the even node after it.
 * Rise and fall at the output then gain the same delay, whatever the inverter ratio.
-xl1 ckin n1 vdd vss deskew_inv wn=0.5u wp=1u
-xl2 n1 n2 vdd vss deskew_inv wn=0.5u wp=1u
-xl3 n2 n3 vdd vss deskew_inv wn=0.5u wp=1u
-xl4 n3 n4 vdd vss deskew_inv wn=0.5u wp=1u
-xl5 n4 n5 vdd vss deskew_inv wn=0.5u wp=1u
-xl6 n5 n6 vdd vss deskew_inv wn=0.5u wp=1u
-xl7 n6 n7 vdd vss deskew_inv wn=0.5u wp=1u
-xl8 n7 n8 vdd vss deskew_inv wn=0.5u wp=1u
-xo1 n8 n9 vdd vss deskew_inv wn=0.5u wp=1u
+xl1 ckin n1 vdd vss deskew_inv wn=1u wp=2u ; near 2 ps/fF, sets the unit step
+xl2 n1 n2 vdd vss deskew_inv wn=1u wp=2u
+xl3 n2 n3 vdd vss deskew_inv wn=1u wp=2u
+xl4 n3 n4 vdd vss deskew_inv wn=1u wp=2u
+xl5 n4 n5 vdd vss deskew_inv wn=1u wp=2u
+xl6 n5 n6 vdd vss deskew_inv wn=1u wp=2u
+xl7 n6 n7 vdd vss deskew_inv wn=1u wp=2u
+xl8 n7 n8 vdd vss deskew_inv wn=1u wp=2u
+xo1 n8 n9 vdd vss deskew_inv wn=1u wp=2u
 xo2 n9 ckout vdd vss deskew_inv wn=1u wp=2u ; drives the clk_buf input
 
 * LOAD UNITS
 * Unit k sits on pair k mod 4, so every pair carries at most eight units.
-* thermometer bit 8i+j = hi_i or (hi_(i-1) and lo_j)
-xu0 hi0 vdd lo0 n1 n2 vss deskew_unit
-xu1 hi0 vdd lo1 n3 n4 vss deskew_unit
-xu2 hi0 vdd lo2 n5 n6 vss deskew_unit
-xu3 hi0 vdd ct2 n7 n8 vss deskew_unit
-xu4 hi0 vdd lo4 n1 n2 vss deskew_unit
-xu5 hi0 vdd lo5 n3 n4 vss deskew_unit
-xu6 hi0 vdd lo6 n5 n6 vss deskew_unit
-xu7 hi0 vdd vss n7 n8 vss deskew_unit
-xu8 ct4 hi0 lo0 n1 n2 vss deskew_unit
-xu9 ct4 hi0 lo1 n3 n4 vss deskew_unit
-xu10 ct4 hi0 lo2 n5 n6 vss deskew_unit
-xu11 ct4 hi0 ct2 n7 n8 vss deskew_unit
-xu12 ct4 hi0 lo4 n1 n2 vss deskew_unit
-xu13 ct4 hi0 lo5 n3 n4 vss deskew_unit
-xu14 ct4 hi0 lo6 n5 n6 vss deskew_unit
-xu15 ct4 hi0 vss n7 n8 vss deskew_unit
-xu16 hi2 ct4 lo0 n1 n2 vss deskew_unit
-xu17 hi2 ct4 lo1 n3 n4 vss deskew_unit
-xu18 hi2 ct4 lo2 n5 n6 vss deskew_unit
-xu19 hi2 ct4 ct2 n7 n8 vss deskew_unit
-xu20 hi2 ct4 lo4 n1 n2 vss deskew_unit
-xu21 hi2 ct4 lo5 n3 n4 vss deskew_unit
-xu22 hi2 ct4 lo6 n5 n6 vss deskew_unit
-xu23 hi2 ct4 vss n7 n8 vss deskew_unit
-xu24 vss hi2 lo0 n1 n2 vss deskew_unit
-xu25 vss hi2 lo1 n3 n4 vss deskew_unit
-xu26 vss hi2 lo2 n5 n6 vss deskew_unit
-xu27 vss hi2 ct2 n7 n8 vss deskew_unit
-xu28 vss hi2 lo4 n1 n2 vss deskew_unit
-xu29 vss hi2 lo5 n3 n4 vss deskew_unit
-xu30 vss hi2 lo6 n5 n6 vss deskew_unit
+xu0 n1 n2 sel0 vss deskew_unit
+xu1 n3 n4 sel1 vss deskew_unit
+xu2 n5 n6 sel2 vss deskew_unit
+xu3 n7 n8 sel3 vss deskew_unit
+xu4 n1 n2 sel4 vss deskew_unit
+xu5 n3 n4 sel5 vss deskew_unit
+xu6 n5 n6 sel6 vss deskew_unit
+xu7 n7 n8 hi0 vss deskew_unit
+xu8 n1 n2 sel8 vss deskew_unit
+xu9 n3 n4 sel9 vss deskew_unit
+xu10 n5 n6 sel10 vss deskew_unit
+xu11 n7 n8 sel11 vss deskew_unit
+xu12 n1 n2 sel12 vss deskew_unit
+xu13 n3 n4 sel13 vss deskew_unit
+xu14 n5 n6 sel14 vss deskew_unit
+xu15 n7 n8 ct4 vss deskew_unit
+xu16 n1 n2 sel16 vss deskew_unit
+xu17 n3 n4 sel17 vss deskew_unit
+xu18 n5 n6 sel18 vss deskew_unit
+xu19 n7 n8 sel19 vss deskew_unit
+xu20 n1 n2 sel20 vss deskew_unit
+xu21 n3 n4 sel21 vss deskew_unit
+xu22 n5 n6 sel22 vss deskew_unit
+xu23 n7 n8 hi2 vss deskew_unit
+xu24 n1 n2 sel24 vss deskew_unit
+xu25 n3 n4 sel25 vss deskew_unit
+xu26 n5 n6 sel26 vss deskew_unit
+xu27 n7 n8 sel27 vss deskew_unit
+xu28 n1 n2 sel28 vss deskew_unit
+xu29 n3 n4 sel29 vss deskew_unit
+xu30 n5 n6 sel30 vss deskew_unit
 
+cw_n1 n1 vss 2f ; est wire, 20 um along eight caps
+cw_n2 n2 vss 2f ; est wire, 20 um along eight caps
+cw_n3 n3 vss 2f ; est wire, 20 um along eight caps
+cw_n4 n4 vss 2f ; est wire, 20 um along eight caps
+cw_n5 n5 vss 2f ; est wire, 20 um along eight caps
+cw_n6 n6 vss 2f ; est wire, 20 um along eight caps
+cw_n7 n7 vss 2f ; est wire, 20 um along eight caps
+cw_n8 n8 vss 2f ; est wire, 20 um along eight caps
 cw_ckout ckout vss 2f ; est wire, 20 um M2 to clk_buf
 .ends deskew
 
 * LOAD UNIT
-* Each cap returns to vss through hi, or through hprev and lo in series, so the
-* switch network is the thermometer decoder and no gate is spent per unit.
-.subckt deskew_unit hi hprev lo odd even vss
-xcodd odd bodd cap_cmim w=1.2u l=1.2u ; smallest cap, near 4 ps a unit at fast
-xceven even beven cap_cmim w=1.2u l=1.2u
-xrow_odd bodd hi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xcol_odd bodd hprev modd vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u ; series pair matches the row switch
-xbit_odd modd lo vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xrow_even beven hi vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xcol_even beven hprev meven vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
-xbit_even meven lo vss vss sg13_lv_nmos w=0.8u l=0.13u ng=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u
+* The switch sits on the bottom plate, so an off unit leaves only the cap in
+* series with one small drain on the line.
+.subckt deskew_unit odd even sel vss
+xcodd odd bodd cap_cmim w=1.26u l=1.26u ; 2.6 fF, 8 ps a unit at fast
+xceven even beven cap_cmim w=1.26u l=1.26u
+xsodd bodd sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; small drain keeps the off load low
+xseven beven sel vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 .ends deskew_unit
 
 * GATES
@@ -104,6 +141,16 @@ xmna y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps
 xmnb y b nm vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 xmnc nm c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
 .ends deskew_aoi21
+
+* y = not ((a or b) and c)
+.subckt deskew_oai21 a b c y vdd vss wn=0.3u wp=0.6u
+xmpa y a pm vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xmpb pm b vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xmpc y c vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xmna y a nm vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xmnb y b nm vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+xmnc nm c vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
+.ends deskew_oai21
 
 .subckt deskew_nand2 a b y vdd vss wn=0.3u wp=0.6u
 xmpa y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}

@@ -6,7 +6,6 @@ xdiv200 ck400 rst ck200 ck200b vdd_tx vss clk_div
 xser_a d0 d2 d4 d6 ck200 ck400 qa vdd_tx vss ser4
 xser_b d1 d3 d5 d7 ck200 ck400 qb vdd_tx vss ser4
 xmux qa qb ck800 din vdd_tx vss mux2
-cw_din din vss 4f ; est wire, mux2 to driver 40 um
 cw_ck800 ck800 vss 3f ; est wire
 .ends lane_tx
 
@@ -54,6 +53,7 @@ cw_ck200 ck200rx vss 5f ; est wire, four demux4 and logic
 * demultiplexers
 xdmx_r sq_r yb_d ck400rx ck200rx r0 r2 r4 r6 vdd_dmx vss demux4
 xdmx_f sq_f y_d ck400rx ck200rx r1 r3 r5 r7 vdd_dmx vss demux4
-xdmx_er eq_r yb_d ck400rx ck200rx e0 e2 e4 e6 vdd_dmx vss demux4
-xdmx_ef eq_f y_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
+* the DQS samplers fire a quarter period ahead, so their demuxes take the opposite data clock
+xdmx_er eq_r y_d ck400rx ck200rx e0 e2 e4 e6 vdd_dmx vss demux4
+xdmx_ef eq_f yb_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
 .ends lane_rx

@@ -18,8 +18,8 @@ xlb1 b lb ckn ckp lbb vdd vss mux2_latch
 xlb2 lb fb ckp ckn fbb vdd vss mux2_latch
 
 * SELECT, A WHILE CK800 HIGH
-xsela fab z ckp ckn vdd vss mux2_tinv wn=0.6u wp=1.2u ; sets the UI edges
-xselb fbb z ckn ckp vdd vss mux2_tinv wn=0.6u wp=1.2u
+xsela fab z ckp ckn vdd vss mux2_tinv wn=0.6u wp=1.5u ; sets the UI edges, pmos set for equal rise and fall at din
+xselb fbb z ckn ckp vdd vss mux2_tinv wn=0.6u wp=1.5u
 
 * DRIVE TO DQ_DRV
 xpre z zb vdd vss mux2_inv wn=0.5u wp=1u ; taper of 3

@@ -129,6 +129,30 @@ xse1b se1 se1b vdd vss pi_inv wn=0.4u wp=0.8u
 xse0b se0 se0b vdd vss pi_inv wn=0.4u wp=0.8u
 xso1b so1 so1b vdd vss pi_inv wn=0.4u wp=0.8u
 xso0b so0 so0b vdd vss pi_inv wn=0.4u wp=0.8u
+cw_le0 le0 vss 4f ; est wire, 45 um to both mixers
+cw_le1 le1 vss 4f ; est wire, 45 um to both mixers
+cw_le2 le2 vss 4f ; est wire, 45 um to both mixers
+cw_le3 le3 vss 4f ; est wire, 45 um to both mixers
+cw_le4 le4 vss 4f ; est wire, 45 um to both mixers
+cw_le5 le5 vss 4f ; est wire, 45 um to both mixers
+cw_le6 le6 vss 4f ; est wire, 45 um to both mixers
+cw_le7 le7 vss 4f ; est wire, 45 um to both mixers
+cw_ld0 ld0 vss 4f ; est wire, 45 um to both mixers
+cw_ld1 ld1 vss 4f ; est wire, 45 um to both mixers
+cw_ld2 ld2 vss 4f ; est wire, 45 um to both mixers
+cw_ld3 ld3 vss 4f ; est wire, 45 um to both mixers
+cw_ld4 ld4 vss 4f ; est wire, 45 um to both mixers
+cw_ld5 ld5 vss 4f ; est wire, 45 um to both mixers
+cw_ld6 ld6 vss 4f ; est wire, 45 um to both mixers
+cw_ld7 ld7 vss 4f ; est wire, 45 um to both mixers
+cw_se1 se1 vss 4f ; est wire, 45 um to both mixers
+cw_se1b se1b vss 4f ; est wire, 45 um to both mixers
+cw_se0 se0 vss 4f ; est wire, 45 um to both mixers
+cw_se0b se0b vss 4f ; est wire, 45 um to both mixers
+cw_so1 so1 vss 4f ; est wire, 45 um to both mixers
+cw_so1b so1b vss 4f ; est wire, 45 um to both mixers
+cw_so0 so0 vss 4f ; est wire, 45 um to both mixers
+cw_so0b so0b vss 4f ; est wire, 45 um to both mixers
 .ends pi
 
 * MIXER

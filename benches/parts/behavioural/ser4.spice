@@ -1,17 +1,17 @@
 * behavioural stand-in, bench only
-* slots after the ck200 rising edge: (ck200, ck400) = 11, 10, 01, 00 carry d0 to d3
+* loads on the ck200 falling edge; slots after it, (ck200, ck400) = 01, 00, 11, 10, carry d0 to d3
 .subckt ser4 d0 d1 d2 d3 ck200 ck400 q vdd vss
 aadc [d0 d1 d2 d3 ck200 ck400] [x0 x1 x2 x3 s200 s400] ser4_adc
-aff0 x0 s200 null null r0 null ser4_dff
-aff1 x1 s200 null null r1 null ser4_dff
-aff2 x2 s200 null null r2 null ser4_dff
-aff3 x3 s200 null null r3 null ser4_dff
+aff0 x0 n200 null null r0 null ser4_dff
+aff1 x1 n200 null null r1 null ser4_dff
+aff2 x2 n200 null null r2 null ser4_dff
+aff3 x3 n200 null null r3 null ser4_dff
 ainv200 s200 n200 ser4_inv
 ainv400 s400 n400 ser4_inv
-aslot0 [r0 s200 s400] t0 ser4_and
-aslot1 [r1 s200 n400] t1 ser4_and
-aslot2 [r2 n200 s400] t2 ser4_and
-aslot3 [r3 n200 n400] t3 ser4_and
+aslot0 [r0 n200 s400] t0 ser4_and
+aslot1 [r1 n200 n400] t1 ser4_and
+aslot2 [r2 s200 s400] t2 ser4_and
+aslot3 [r3 s200 n400] t3 ser4_and
 aor [t0 t1 t2 t3] dq ser4_or
 adac [dq] [q] ser4_dac
 .model ser4_adc adc_bridge(in_low=0.6 in_high=0.6 rise_delay=1p fall_delay=1p)
