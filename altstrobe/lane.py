@@ -168,38 +168,35 @@ def mid_termination(name, node):
 
 # READ DECK
 
-def read_deck(corner, codes, bit_count, stop):
-    vdd = corner.vdd
-    victim = prbs.prbs7(bit_count, prbs.SEEDS["victim"])
-    strobe = [1 - (index % 2) for index in range(bit_count)]
-    left = prbs.prbs7(bit_count, prbs.SEEDS["aggressor_left"])
-    right = prbs.prbs7(bit_count, prbs.SEEDS["aggressor_right"])
-    lines = deck_head(corner, "* altstrobe read lane")
-
-    lines.append("* SUPPLIES")
-    for ammeter in ("vam_pi", "vam_dsk", "vam_ckb", "vam_smp", "vam_dmx", "vam_div", "vam_ref", "vam_trm", "vam_esd"):
-        lines.append(f"{ammeter} vdd vdd_{ammeter[4:]} dc 0")
-
-    lines.append("* PHASES AND CONTROLS")
+def sampling_clock_sources(codes, vdd):
+    lines = []
     for phase in range(8):
         lines += clock_source(f"ph{phase}", f"ph{phase}", PH0_DELAY + phase * PHASE_STEP, vdd)
     lines += reset_source(vdd)
     lines += code_sources("g", gray(codes.pi), 6, vdd)
     lines += code_sources("dd", codes.dq_deskew, 5, vdd)
     lines += code_sources("de", codes.edge_deskew, 5, vdd)
-    lines += code_sources("va", codes.vref_a, 6, vdd)
-    lines += code_sources("vb", codes.vref_b, 6, vdd)
-    lines += control_source("oe", "oe", 0.0)
-    lines += control_source("odt", "odt", vdd)
-    lines += control_source("din", "din_idle", 0.0)
+    return lines
 
-    lines.append("* DRAM END")
-    lines += data_source("dq_data", "dram_dq_src", victim, READ_DATA_START, DRAM_EDGE, vdd)
-    lines += data_source("dqs_data", "dram_dqs_src", strobe, READ_DATA_START, DRAM_EDGE, vdd)
+
+def read_patterns(bit_count):
+    return {
+        "victim": prbs.prbs7(bit_count, prbs.SEEDS["victim"]),
+        "strobe": [1 - (index % 2) for index in range(bit_count)],
+        "left": prbs.prbs7(bit_count, prbs.SEEDS["aggressor_left"]),
+        "right": prbs.prbs7(bit_count, prbs.SEEDS["aggressor_right"]),
+    }
+
+
+def dram_read_end(patterns, vdd):
+    """DRAM driving DQ and DQS through their channels, with the PHY's pads on the near ends."""
+    lines = ["* DRAM END"]
+    lines += data_source("dq_data", "dram_dq_src", patterns["victim"], READ_DATA_START, DRAM_EDGE, vdd)
+    lines += data_source("dqs_data", "dram_dqs_src", patterns["strobe"], READ_DATA_START, DRAM_EDGE, vdd)
     lines.append("xdram_dq dram_dq_src dram_dq vdd 0 dram_dq_read")
     lines.append("xdram_dqs dram_dqs_src dram_dqs vdd 0 dram_dq_read")
-    lines += data_source("agl", "agl_far", left, READ_DATA_START, DRAM_EDGE, vdd, ohm=40)
-    lines += data_source("agr", "agr_far", right, READ_DATA_START, DRAM_EDGE, vdd, ohm=40)
+    lines += data_source("agl", "agl_far", patterns["left"], READ_DATA_START, DRAM_EDGE, vdd, ohm=40)
+    lines += data_source("agr", "agr_far", patterns["right"], READ_DATA_START, DRAM_EDGE, vdd, ohm=40)
     lines += ["rqsl qsl_far 0 40", "rqsr qsr_far 0 40"]
 
     lines.append("* CHANNELS")
@@ -208,9 +205,31 @@ def read_deck(corner, codes, bit_count, stop):
     for name in ("agl_near", "agr_near", "qsl_near", "qsr_near"):
         lines += mid_termination(name, name)
 
-    lines.append("* PHY")
+    lines.append("* PADS IN TERMINATION")
+    lines += control_source("oe", "oe", 0.0)
+    lines += control_source("odt", "odt", vdd)
+    lines += control_source("din", "din_idle", 0.0)
     lines.append("xpad_dq din_idle oe odt dq vdd_trm vdd_esd 0 lane_pad")
     lines.append("xpad_dqs din_idle oe odt dqs vdd_trm vdd_esd 0 lane_pad")
+    return lines
+
+
+def read_deck(corner, codes, bit_count, stop):
+    vdd = corner.vdd
+    patterns = read_patterns(bit_count)
+    lines = deck_head(corner, "* altstrobe read lane")
+
+    lines.append("* SUPPLIES")
+    for ammeter in ("vam_pi", "vam_dsk", "vam_ckb", "vam_smp", "vam_dmx", "vam_div", "vam_ref", "vam_trm", "vam_esd"):
+        lines.append(f"{ammeter} vdd vdd_{ammeter[4:]} dc 0")
+
+    lines.append("* PHASES AND CONTROLS")
+    lines += sampling_clock_sources(codes, vdd)
+    lines += code_sources("va", codes.vref_a, 6, vdd)
+    lines += code_sources("vb", codes.vref_b, 6, vdd)
+    lines += dram_read_end(patterns, vdd)
+
+    lines.append("* PHY")
     ports = ["dq", "dqs"] + [f"ph{index}" for index in range(8)] + [f"g{index}" for index in range(6)] + ["rst"]
     ports += [f"dd{index}" for index in range(5)] + [f"de{index}" for index in range(5)]
     ports += [f"va{index}" for index in range(6)] + [f"vb{index}" for index in range(6)]
@@ -225,7 +244,53 @@ def read_deck(corner, codes, bit_count, stop):
     vectors += [f"v(r{index})" for index in range(8)] + [f"v(e{index})" for index in range(8)]
     vectors += [f"i({ammeter})" for ammeter in READ_BLOCKS.values()]
     lines += control_block(vectors, stop, "read.txt")
-    return "\n".join(lines) + "\n", victim
+    return "\n".join(lines) + "\n", patterns["victim"]
+
+
+# SEARCH DECKS
+
+# clock loads that the clock deck stands in for: a sampler clock pin, two demux4 clock
+# pins and a clk_div on y_d, the same less the divider on yb_d, a sampler on each edge clock
+CLOCK_LOADS = {"y_d": "30f", "yb_d": "25f", "y_e": "15f", "yb_e": "15f"}
+
+
+def clock_deck(corner, codes, stop):
+    vdd = corner.vdd
+    lines = deck_head(corner, "* altstrobe sampling clocks")
+    lines += ["vam_pi vdd vdd_pi dc 0", "vam_dsk vdd vdd_dsk dc 0", "vam_ckb vdd vdd_ckb dc 0"]
+    lines += sampling_clock_sources(codes, vdd)
+    ports = [f"ph{index}" for index in range(8)] + [f"g{index}" for index in range(6)] + ["rst"]
+    ports += [f"dd{index}" for index in range(5)] + [f"de{index}" for index in range(5)]
+    ports += ["y_d", "yb_d", "y_e", "yb_e", "vdd_pi", "vdd_dsk", "vdd_ckb", "0"]
+    lines.append("xclk " + " ".join(ports) + " lane_clocks")
+    for node, load in CLOCK_LOADS.items():
+        lines.append(f"cl_{node} {node} 0 {load} ; equivalent of the capture blocks' clock pins")
+    lines += control_block(["v(y_d)", "v(yb_d)", "v(y_e)", "v(yb_e)"], stop, "clocks.txt")
+    return "\n".join(lines) + "\n"
+
+
+def pad_deck(corner, bit_count, stop):
+    vdd = corner.vdd
+    lines = deck_head(corner, "* altstrobe read pads")
+    lines += ["vam_trm vdd vdd_trm dc 0", "vam_esd vdd vdd_esd dc 0"]
+    lines += dram_read_end(read_patterns(bit_count), vdd)
+    for node in ("dq", "dqs"):
+        lines.append(f"cl_{node} {node} 0 10f ; equivalent of two sampler inputs and the route")
+    lines += control_block(["v(dq)", "v(dqs)"], stop, "pads.txt")
+    return "\n".join(lines) + "\n"
+
+
+def dac_deck(corner):
+    """Operating point of the reference DAC at its two end codes, with the samplers' gates on it."""
+    vdd = corner.vdd
+    lines = deck_head(corner, "* altstrobe reference end points")
+    lines.append("vam_ref vdd vdd_ref dc 0")
+    lines += code_sources("va", 0, 6, vdd)
+    lines += code_sources("vb", 63, 6, vdd)
+    ports = [f"va{index}" for index in range(6)] + [f"vb{index}" for index in range(6)]
+    lines.append("xref " + " ".join(ports) + " vref_a vref_b vref_s vdd_ref 0 vref_dac")
+    lines += [".control", "op", "print v(vref_a) v(vref_b) v(vref_s)", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 # WRITE DECK
@@ -276,7 +341,7 @@ def control_block(vectors, stop, output):
     return [
         ".control",
         "save " + " ".join(vectors),
-        f"tran 1p {stop:.6g} 0 5p",
+        f"tran 1p {stop:.6g} 0 10p",
         "set wr_singlescale",
         "set wr_vecnames",
         f"wrdata {output} " + " ".join(vectors),
@@ -387,74 +452,92 @@ def analyse_write(waves, vdd, first_bit_time, bit_count):
 
 # CODE SEARCH
 
-def probe_read(corner, codes, label):
-    bit_count = 40
-    stop = READ_DATA_START + bit_count * UI
-    deck, _ = read_deck(corner, codes, bit_count, stop)
-    folder = corner.folder / label
-    run(deck, folder, "probe")
-    return read_wrdata(folder / "read.txt")
+def search_run(corner, kind, codes=None):
+    folder = corner.folder / f"search_{kind}"
+    if kind.startswith("clock"):
+        run(clock_deck(corner, codes, READ_DATA_START + 4e-9), folder, "clocks")
+        return read_wrdata(folder / "clocks.txt")
+    if kind == "pads":
+        bit_count = 48
+        run(pad_deck(corner, bit_count, READ_DATA_START + bit_count * UI), folder, "pads")
+        return read_wrdata(folder / "pads.txt")
+    log = run(dac_deck(corner), folder, "dac")
+    values = {}
+    for name in ("vref_a", "vref_b", "vref_s"):
+        hit = re.search(rf"^v\({name}\)\s*=\s*([-+0-9.eE]+)", log, flags=re.MULTILINE)
+        if not hit:
+            raise SimulationError(f"dac: v({name}) missing from the log")
+        values[name] = float(hit.group(1))
+    return values
+
+
+def clock_phase(waves, node, vdd):
+    time = waves["time"]
+    edges = measure.clock_edges(time, waves[node], vdd / 2, rising=True, t_start=READ_DATA_START - 2e-9, t_end=time[-1])
+    return phase_of(edges, 0.0, CK_PERIOD)
 
 
 def search_codes(corner, pool):
-    """Codes from two short read runs: PI phase slope, edge line range, DAC end points."""
+    """Codes from block runs at the corner: two clock-path runs, the pads alone, the DAC."""
     vdd = corner.vdd
-    first = Codes(pi=0, dq_deskew=16, edge_deskew=0, vref_a=0, vref_b=63)
-    second = Codes(pi=32, dq_deskew=16, edge_deskew=DESKEW_CODES - 1, vref_a=0, vref_b=63)
-    waves_first, waves_second = pool.map(probe_read, [corner, corner], [first, second], ["probe_a", "probe_b"])
+    first = Codes(pi=0, dq_deskew=16, edge_deskew=0)
+    second = Codes(pi=32, dq_deskew=16, edge_deskew=DESKEW_CODES - 1)
+    jobs = {
+        "clock_a": pool.submit(search_run, corner, "clock_a", first),
+        "clock_b": pool.submit(search_run, corner, "clock_b", second),
+        "pads": pool.submit(search_run, corner, "pads"),
+        "dac": pool.submit(search_run, corner, "dac"),
+    }
+    results = {name: job.result() for name, job in jobs.items()}
+    pads, dac = results["pads"], results["dac"]
 
-    time = waves_first["time"]
+    # eye and strobe at the pads
+    time = pads["time"]
     arrive = READ_DATA_START + 2e-9
     t_end = time[-1] - UI
-    mid = float(np.mean(waves_first["v(xrx.vref_s)"][time > arrive]))
-    eye = measure.eye(time, waves_first["v(dq)"], UI, mid, arrive, t_end)
+    mid = dac["vref_s"]
+    eye = measure.eye(time, pads["v(dq)"], UI, mid, arrive, t_end)
     centre = arrive + eye.centre_s
-
-    def clock_phase(waves, node):
-        edges = measure.clock_edges(waves["time"], waves[node], vdd / 2, rising=True, t_start=arrive, t_end=t_end)
-        return phase_of(edges, 0.0, CK_PERIOD)
-
-    data_0 = clock_phase(waves_first, "v(xrx.y_d)")
-    data_32 = clock_phase(waves_second, "v(xrx.y_d)")
-    half_turn = (data_32 - data_0) % CK_PERIOD
-    per_code = half_turn / 32 if half_turn > 0 else CK_PERIOD / PI_CODES
-    need = (circular_offset(centre, data_0, UI)) % UI
-    pi_code = int(round(need / per_code)) % PI_CODES
-
-    edge_0 = clock_phase(waves_first, "v(xrx.y_e)") - data_0
-    edge_31 = clock_phase(waves_second, "v(xrx.y_e)") - data_32
-    deskew_range = (edge_31 - edge_0) % CK_PERIOD
-    if deskew_range > CK_PERIOD / 2:
-        deskew_range = 0.0
-    strobe = measure.crossings(time, waves_first["v(dqs)"], mid)
-    strobe = strobe[(strobe > arrive) & (strobe < t_end)]
-    strobe_phase = phase_of(strobe, 0.0, UI)
-    edge_at_code = data_0 + pi_code * per_code + edge_0
-    shift = (strobe_phase - edge_at_code) % UI
-    if shift > UI / 2:
-        shift -= UI
-    edge_code = 16
-    if deskew_range > 0:
-        edge_code = int(round(shift / (deskew_range / (DESKEW_CODES - 1))))
-        edge_code = min(max(edge_code, 0), DESKEW_CODES - 1)
-
-    # DAC end points from the two codes of the first run
-    vref_low = float(np.mean(waves_first["v(xrx.vref_a)"][time > arrive]))
-    vref_high = float(np.mean(waves_first["v(xrx.vref_b)"][time > arrive]))
-    centre_samples = measure.sample(time, waves_first["v(dq)"], centre + UI * np.arange(int((t_end - centre) // UI)), mid)
-    values = np.interp(centre + UI * np.arange(len(centre_samples)), time, waves_first["v(dq)"])
-    ones, zeros = values[centre_samples == 1], values[centre_samples == 0]
+    count = int((t_end - centre) // UI)
+    at_centre = np.interp(centre + UI * np.arange(count), time, pads["v(dq)"])
+    ones, zeros = at_centre[at_centre > mid], at_centre[at_centre < mid]
     middle = (ones.min() + zeros.max()) / 2
+    strobe = measure.crossings(time, pads["v(dqs)"], mid)
+    strobe_phase = phase_of(strobe[(strobe > arrive) & (strobe < t_end)], 0.0, UI)
+
+    # PI phase per code and the edge line's range, from the two clock runs
+    data_0 = clock_phase(results["clock_a"], "v(y_d)", vdd)
+    data_32 = clock_phase(results["clock_b"], "v(y_d)", vdd)
+    per_code = ((data_32 - data_0) % CK_PERIOD) / 32
+    if not 0.5 * CK_PERIOD / PI_CODES < per_code < 1.5 * CK_PERIOD / PI_CODES:
+        raise SimulationError(f"PI moved {per_code * 1e12:.1f} ps a code between codes 0 and 32")
+    pi_code = int(round(((centre - data_0) % UI) / per_code)) % PI_CODES
+
+    edge_0 = circular_offset(clock_phase(results["clock_a"], "v(y_e)", vdd), data_0, CK_PERIOD)
+    edge_31 = circular_offset(clock_phase(results["clock_b"], "v(y_e)", vdd), data_32, CK_PERIOD)
+    edge_step = (edge_31 - edge_0) / (DESKEW_CODES - 1)
+    if edge_step <= 0:
+        raise SimulationError("the edge line did not delay the edge clock")
+    edge_at_zero = data_0 + pi_code * per_code + edge_0
+    shift = (strobe_phase - edge_at_zero) % UI
+    edge_code = int(round(shift / edge_step))
+    if edge_code > DESKEW_CODES - 1:
+        # past the line's end: the nearer of its end or code 0 one UI later
+        edge_code = DESKEW_CODES - 1 if shift - edge_step * (DESKEW_CODES - 1) < UI - shift else 0
+
+    # reference code at the eye's vertical middle
+    vref_low, vref_high = dac["vref_a"], dac["vref_b"]
     vref_code = int(round((middle - vref_low) / (vref_high - vref_low) * 63))
     vref_code = min(max(vref_code, 0), 63)
 
     found = Codes(pi=pi_code, dq_deskew=16, edge_deskew=edge_code, vref_a=vref_code, vref_b=vref_code)
     figures = {
         "pi_ps_per_code": per_code * 1e12,
-        "edge_deskew_range_ps": deskew_range * 1e12,
+        "edge_deskew_step_ps": edge_step * 1e12,
         "vref_low_mv": vref_low * 1e3,
         "vref_high_mv": vref_high * 1e3,
-        "probe_eye_centre_ps": eye.centre_s * 1e12,
+        "pad_eye_middle_mv": middle * 1e3,
+        "pad_eye_width_ui": eye.width_ui,
     }
     return found, figures
 
@@ -515,7 +598,7 @@ def main():
     write_bits = int(os.environ.get("ALTSTROBE_WRITE_BITS", "160"))
     if corner.behavioural:
         print(f"note: bench stand-ins in place of {', '.join(corner.behavioural)}")
-    with ProcessPoolExecutor(max_workers=3) as pool:
+    with ProcessPoolExecutor(max_workers=4) as pool:
         write_job = pool.submit(run_write, corner, write_bits)
         codes, search = search_codes(corner, pool)
         for name, value in search.items():

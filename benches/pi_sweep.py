@@ -51,11 +51,12 @@ def deck(code, header, netlist, vdd):
         "",
         # The code reaches the mixers on the second rising edge of the divided
         # clock after reset. The jump from code 0 then upsets the AC coupling
-        # of the converters, which takes some 2 ns to settle at slow.
+        # of the converters, which still shows 4 degrees 2.5 ns later at slow,
+        # so the measured edge comes 4 ns after that clock edge.
         ".control",
-        "tran 2p 8.6n 0 20p",
+        "tran 2p 10.2n 0 20p",
         f"meas tran t_retime when v(xpi.clkd)={half} rise=2",
-        "let t_from = t_retime + 2500p",
+        "let t_from = t_retime + 4000p",
         "let t_to = t_from + 1250p",
         f"meas tran rise_d when v(ck_data)={half} rise=1 td=$&t_from",
         f"meas tran fall_d when v(ck_data)={half} fall=1 td=$&rise_d",

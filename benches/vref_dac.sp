@@ -151,11 +151,13 @@ alter rckb resistance = 1e12
 alter rdq resistance = 1e12
 alter rdqs resistance = 1e12
 alter @vcode[pwl] = [ 0 24 1n 24 1.04n 40 ]
+tran 0.1n 600n
 let settle_a = -1
 let settle_b = -1
-tran 0.1n 600n
-meas tran settle_a when v(vref_a)=$&{$a40 - $lsb_v} rise=1 > /dev/null
-meas tran settle_b when v(vref_b)=$&{$b23 + $lsb_v} fall=1 > /dev/null
+let target_a = $a40 - $lsb_v
+let target_b = $b23 + $lsb_v
+meas tran settle_a when v(vref_a)=$&target_a rise=1 > /dev/null
+meas tran settle_b when v(vref_b)=$&target_b fall=1 > /dev/null
 let settle = 1e9*(max(settle_a, settle_b) - 1n)
 echo "settle_ns = $&settle"
 .endc

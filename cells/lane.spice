@@ -15,14 +15,9 @@ xdrv din oe odt pad vdd_drv vss dq_drv
 xesd pad vdd_esd vss pad_esd
 .ends lane_pad
 
-* READ CAPTURE
-.subckt lane_rx dq dqs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
-+ dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4
-+ va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
-+ ck200rx r0 r1 r2 r3 r4 r5 r6 r7 e0 e1 e2 e3 e4 e5 e6 e7
-+ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vss
-
-* clocks
+* SAMPLING CLOCKS
+.subckt lane_clocks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
++ dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4 y_d yb_d y_e yb_e vdd_pi vdd_dsk vdd_ckb vss
 xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd_pi vss pi
 xdsk_d ck_data dd0 dd1 dd2 dd3 dd4 ckd vdd_dsk vss deskew
 xdsk_e ck_edge de0 de1 de2 de3 de4 cke vdd_dsk vss deskew
@@ -32,6 +27,17 @@ cw_y_d y_d vss 6f ; est wire, data clock spine 60 um
 cw_yb_d yb_d vss 6f ; est wire, data clock spine 60 um
 cw_y_e y_e vss 3f ; est wire
 cw_yb_e yb_e vss 3f ; est wire
+.ends lane_clocks
+
+* READ CAPTURE
+.subckt lane_rx dq dqs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
++ dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4
++ va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
++ ck200rx r0 r1 r2 r3 r4 r5 r6 r7 e0 e1 e2 e3 e4 e5 e6 e7
++ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vss
+
+xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4
++ y_d yb_d y_e yb_e vdd_pi vdd_dsk vdd_ckb vss lane_clocks
 
 * references
 xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ref vss vref_dac

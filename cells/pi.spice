@@ -185,7 +185,7 @@ xu6 te to l6 k6 nbias vss pi_unit
 xu7 te to l7 k7 nbias vss pi_unit
 
 * loads
-* The RC of the load sets the interpolation, about 120 ps, near the phase spacing.
+* The RC of the load sets the interpolation, about 90 ps against 156 ps between phases.
 xrlp vdd outp vss rppd w=2u l=5.4u ; 0.3 V swing at 400 uA
 xrln vdd outn vss rppd w=2u l=5.4u
 xclp outp vss cap_cmim w=7u l=7u
@@ -217,7 +217,7 @@ xo m y vdd vss pi_inv wn=1u wp=2u ; drives a 3 um steering gate
 .subckt pi_cml2cmos inp inn vtrip out outb vdd vss
 xcp inp ap cap_cmim w=5u l=5u
 xcn inn an cap_cmim w=5u l=5u
-xrp ap vtrip vss rhigh w=0.5u l=4u ; about 0.4 ns with the coupling cap
+xrp ap vtrip vss rhigh w=0.5u l=4u ; about 0.5 ns with the coupling cap
 xrn an vtrip vss rhigh w=0.5u l=4u
 xip ap bn vdd vss pi_inv wn=0.6u wp=1.2u
 xin an bp vdd vss pi_inv wn=0.6u wp=1.2u
@@ -231,7 +231,8 @@ xon cp outb vdd vss pi_inv wn=1u wp=2u
 
 * FLOPS
 * True single-phase flops. pi_dffl clears while its clock is held low,
-* pi_dffh while its clock is held high. Both then read q = 0.
+* pi_dffh while its clock is held high. Both then read q = 0. Devices sit
+* near minimum size, since the flops run at 400 MHz with light loads.
 .subckt pi_dffl d ck rstb q vdd vss
 xp1 x1 d vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xp2 x ck x1 vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u

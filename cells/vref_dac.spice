@@ -4,7 +4,7 @@
 * LADDER
 * 210 equal rhigh units put tap k at (73 + k)/210 of vdd, so code 32 (vref_s) sits exactly on vdd/2
 * and the range is 0.348 to 0.648 vdd, half a step below nominal, at 5.71 mV a step for 1.2 V.
-* Units are wide and short to reach 42 ohm in rhigh, 8.9 kohm and 0.16 mW in all.
+* Units are wide and short to reach about 37 ohm in rhigh, 7.8 kohm and 0.18 mW in all at typ.
 xbottom vss t0 vss vref_dac_string73
 xr0 t0 t1 vss rhigh w=36u l=1u
 xr1 t1 t2 vss rhigh w=36u l=1u
