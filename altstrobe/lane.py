@@ -89,7 +89,8 @@ class ReadResult:
     block_mw: dict = field(default_factory=dict)
     sampling_offset_ps: float = 0.0
     edge_offset_ps: float = 0.0
-    late_votes_pct: float = 0.0
+    dqs_rise_ones_pct: float = 0.0
+    dqs_fall_ones_pct: float = 0.0
 
 
 # NETLIST
@@ -389,6 +390,11 @@ def phase_of(times, reference_time, period):
     return float(np.angle(np.mean(np.exp(2j * np.pi * (np.asarray(times) - reference_time) / period))) % (2 * np.pi)) / (2 * np.pi) * period
 
 
+def forward(later, earlier, period):
+    """How far `later` lies after `earlier` on a circle of `period`, in [0, period)."""
+    return (later - earlier) % period
+
+
 def circular_offset(a, b, period):
     """a - b wrapped into [-period/2, period/2)."""
     return (a - b + period / 2) % period - period / 2
@@ -420,10 +426,13 @@ def analyse_read(waves, vdd, bit_count, codes):
     errors, label, offset, compared = best_alignment(
         reference, [("rising first", interleave(even, odd)), ("falling first", interleave(odd, even))])
 
+    # DQS toggles every UI, so each edge sampler always meets one polarity of transition and
+    # reads half ones when it sits on the crossing
     votes_time = measure.clock_edges(time, waves["v(ck200rx)"], vdd / 2, rising=True, t_start=arrive + WORD_PERIOD, t_end=t_end)
     votes = np.array([measure.sample(time, waves[f"v(e{index})"], votes_time + RX_WORD_SAMPLE_AFTER_CK200, vdd / 2)
                       for index in range(8)])
-    late_pct = 100.0 * float(np.mean(votes))
+    rise_ones = 100.0 * float(np.mean(votes[0::2]))
+    fall_ones = 100.0 * float(np.mean(votes[1::2]))
 
     bits_in_window = int((t_end - arrive - WORD_PERIOD) // UI)
     window = (arrive + WORD_PERIOD, arrive + WORD_PERIOD + bits_in_window * UI)
@@ -435,7 +444,7 @@ def analyse_read(waves, vdd, bit_count, codes):
         energy += measure.energy_pj_per_bit(time, current, vdd, window[0], window[1], bits_in_window)
     return ReadResult(errors=errors, bits=compared, eye=eye, energy_pj=energy, block_mw=block_mw,
                       sampling_offset_ps=sampling_offset * 1e12, edge_offset_ps=edge_offset * 1e12,
-                      late_votes_pct=late_pct), label
+                      dqs_rise_ones_pct=rise_ones, dqs_fall_ones_pct=fall_ones), label
 
 
 def analyse_write(waves, vdd, first_bit_time, bit_count):
@@ -508,18 +517,19 @@ def search_codes(corner, pool):
     # PI phase per code and the edge line's range, from the two clock runs
     data_0 = clock_phase(results["clock_a"], "v(y_d)", vdd)
     data_32 = clock_phase(results["clock_b"], "v(y_d)", vdd)
-    per_code = ((data_32 - data_0) % CK_PERIOD) / 32
+    per_code = forward(data_32, data_0, CK_PERIOD) / 32
     if not 0.5 * CK_PERIOD / PI_CODES < per_code < 1.5 * CK_PERIOD / PI_CODES:
         raise SimulationError(f"PI moved {per_code * 1e12:.1f} ps a code between codes 0 and 32")
-    pi_code = int(round(((centre - data_0) % UI) / per_code)) % PI_CODES
+    pi_code = int(round(forward(centre, data_0, UI) / per_code)) % PI_CODES
 
     edge_0 = circular_offset(clock_phase(results["clock_a"], "v(y_e)", vdd), data_0, CK_PERIOD)
     edge_31 = circular_offset(clock_phase(results["clock_b"], "v(y_e)", vdd), data_32, CK_PERIOD)
-    edge_step = (edge_31 - edge_0) / (DESKEW_CODES - 1)
-    if edge_step <= 0:
-        raise SimulationError("the edge line did not delay the edge clock")
+    # the line spans less than a clock period, so its delay is the difference taken forward
+    edge_step = forward(edge_31, edge_0, CK_PERIOD) / (DESKEW_CODES - 1)
+    if not 0 < edge_step < UI / (DESKEW_CODES - 1):
+        raise SimulationError(f"the edge line moved {edge_step * 1e12:.1f} ps a code")
     edge_at_zero = data_0 + pi_code * per_code + edge_0
-    shift = (strobe_phase - edge_at_zero) % UI
+    shift = forward(strobe_phase, edge_at_zero, UI)
     edge_code = int(round(shift / edge_step))
     if edge_code > DESKEW_CODES - 1:
         # past the line's end: the nearer of its end or code 0 one UI later
@@ -594,7 +604,7 @@ def main():
     corner = corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
     corner.netlist = netlist_for(corner)
-    read_bits = int(os.environ.get("ALTSTROBE_READ_BITS", "160"))
+    read_bits = int(os.environ.get("ALTSTROBE_READ_BITS", "176"))
     write_bits = int(os.environ.get("ALTSTROBE_WRITE_BITS", "160"))
     if corner.behavioural:
         print(f"note: bench stand-ins in place of {', '.join(corner.behavioural)}")
@@ -623,7 +633,8 @@ def main():
     print(f"read_eye_height_mv = {read.eye.height_v * 1e3:.1f}")
     print(f"sampling_offset_ps = {read.sampling_offset_ps:.1f}")
     print(f"edge_offset_ps = {read.edge_offset_ps:.1f}")
-    print(f"late_votes_pct = {read.late_votes_pct:.1f}")
+    print(f"dqs_rise_ones_pct = {read.dqs_rise_ones_pct:.1f}")
+    print(f"dqs_fall_ones_pct = {read.dqs_fall_ones_pct:.1f}")
     for block, power in read.block_mw.items():
         print(f"{block}_mw = {power:.4f}")
     print(f"read_energy_pj = {read.energy_pj:.4f}")

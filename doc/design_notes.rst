@@ -35,3 +35,109 @@ T lines without rel
    read run slowed from 0.15 s a ns to a halt near 22 ns, because every
    reflection between the terminations adds breakpoints at each line delay.
    Every T line now has ``rel=10``.
+
+Write serialiser
+----------------
+
+Slow divider
+   The first clk_div had 260 ps from clock to q at typical (365 ps at slow)
+   and 20 ps between q and qb, from a small clock buffer, small slave pass
+   gates and a 2:1 output ratio that slowed the nmos fall. Larger buffers and
+   pass gates and nmos 2.0u / pmos 3.2u outputs give 221 ps (309 ps at slow)
+   and under 10 ps of skew.
+
+Uneven mux2 edges
+   Rising din edges came 15 to 17 ps after falling ones, because the pmos stack
+   of the select clocked inverter was too weak at 1.2u. At 1.5u the spread is
+   6 to 9 ps over the corners.
+
+Too many latches
+   The 2:1 stages were first a flip-flop, a flip-flop and a latch (five latches
+   each). A latch for a and a flip-flop for b, sampling on the same edge, does
+   the same with three and saves 12 latches a ser4.
+
+Gearbox stand-in on the load edge
+   The lane bench first changed the ser4 inputs half a word after the ck200tx
+   rising edge, which is the falling edge on which ser4 loads. The stand-in now
+   changes them 0.7 ns after the ck800tx edge that raises ck200tx, so the load
+   edge sits near the middle of each word at every corner.
+
+Driver and reference
+--------------------
+
+Pre-driver order
+   The first pre-driver gated data with a NOR2 ahead of the pmos-gate inverter.
+   The pull-up turned off 285 to 330 ps after din and after the pull-down had
+   turned on (fall 116 ps, rise 43 ps). The static enables moved into NAND2 and
+   NOR2 last stages with large turn-off devices, and the edges are 34 and 37 ps.
+
+Leg MOS share
+   With the MOS at a quarter of the 240 ohm leg, the termination read 70 ohm
+   because the nmos saturates with 0.9 V across the leg. At a sixth of the leg
+   (56u pmos, 18u nmos, 202 ohm of rppd) it reads 61 ohm.
+
+Sampler and demultiplexer
+-------------------------
+
+Kickback offset
+   With the reference fed through 1 kohm and 200 fF, every decision at
+   +-2 mV came out 1. The input pair's gate charge pulls the reference about
+   10 mV down for some 200 ps when the tail turns on. A 0.6u/0.3u nmos dummy on
+   each input, with source and drain on ck, returns that charge, and the trip
+   point is within 1.5 mV of zero at every corner. A 2.2 fF cap_cmim to ck
+   over-cancelled, and the kit's smallest MIM is no smaller.
+
+Latch hysteresis
+   The NAND SR gates loaded the StrongARM outputs directly, and their input
+   capacitance followed the held state, so the trip point moved from -10 to
+   +16 mV with history. Small equal inverters between the two cut it to 0.6 mV.
+
+Word load in the wrong window
+   A long-channel delay of about 700 ps on ck200 put the word load after the
+   shift of the demux on y_d, giving 11 bit errors. The delay was removed and
+   the shift clock delayed by about 120 ps instead.
+
+Reference at 0.45 V
+   The sampler resolves 2 mV in 446 ps at a 0.6 V reference at typical, but in
+   703 ps at 0.45 V and not at all within the period at slow. The nmos input
+   pair is nearly off there, and wider pairs, a larger tail or a larger latch
+   gained under 10%. The lane trains its reference near 0.57 V, so this case
+   stays open (``sampler_low_reference``) until the input stage is made
+   complementary.
+
+Deskew and clock buffer
+-----------------------
+
+Switch network as decoder
+   Each load first returned to vss through a row switch in parallel with a
+   series pair, whose top device was on in every unit of the active row. Its
+   channel loaded the floating bottom plates, and the steps at codes 8, 16 and
+   24 were 43 ps at fast against 7.5 ps. One select gate a unit and a single
+   switch a capacitor fixed it.
+
+Off-state load
+   With 1.2u of switch drain on each bottom plate, an off unit still loaded the
+   line with about 1.2 fF, and the code-0 delay was 944 ps at slow, past a
+   period. A single 0.3u switch and 1u/2u line inverters brought it to 454 ps
+   at slow before wire estimates.
+
+Crossing skew in clk_buf
+   The transmission gate of the phase splitter passed the rising edge 10 ps
+   late with a 0.5u pmos, so y rose after yb fell and the duty cycle was
+   48.6%. A 1u pmos brought the worst crossing to 0.9 ps at typical.
+
+Bench cost
+----------
+
+Device cost in ngspice
+   A PSP device costs about 10 to 15 us an iteration here, and the read lane
+   holds some 2750 transistors (PI 667, reference DAC 528, each deskew line
+   286, four demux4 560). The first code search ran two 40-bit runs of the
+   whole read lane, some 10 minutes each. The search now simulates the clock
+   path alone (twice), the pads alone and the DAC's operating point, in
+   parallel, in about a minute, and only the final read carries every block.
+
+ngspice step limit
+   ``tran 1p`` limits ngspice's largest step to 1 ps, so quiet stretches cost
+   as much as edges. The benches give the largest step explicitly (5 to 10 ps)
+   and let the truncation error control refine the edges.

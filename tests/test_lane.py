@@ -105,6 +105,13 @@ def test_circular_offset_sign_and_wrap():
     assert lane.circular_offset(600e-12, 0.0, lane.UI) == pytest.approx(-25e-12)
 
 
+def test_forward_delay_across_the_wrap():
+    # an edge line of 588 ps seen from offsets either side of half a period (slow corner case)
+    assert lane.forward(-58.5e-12, 603.3e-12, 1250e-12) == pytest.approx(588.2e-12)
+    assert lane.forward(603.3e-12, -58.5e-12, 1250e-12) == pytest.approx(661.8e-12)
+    assert lane.forward(100e-12, 100e-12, 1250e-12) == 0.0
+
+
 def test_phase_of_edges_with_wrap():
     edges = 3e-9 + lane.UI * np.arange(20) + 610e-12
     edges[::2] += 20e-12
