@@ -42,6 +42,7 @@ TX_CLOCK_DELAY = 0.3e-9
 WORD_BITS = 8
 WORD_PERIOD = WORD_BITS * UI
 LOGIC_LOAD = "2f"
+RUN_TIMEOUT_S = 95 * 60
 
 # ser4 loads on the falling edge of ck200tx, which rises 0.33 to 0.61 ns after the ck800tx
 # edge that clocks it. The gearbox stand-in changes d 0.7 ns after that ck800tx edge, as flops
@@ -558,7 +559,7 @@ def run_read(corner, codes, bit_count):
     stop = READ_DATA_START + bit_count * UI
     deck, _ = read_deck(corner, codes, bit_count, stop)
     folder = corner.folder / "read"
-    run(deck, folder, "read")
+    run(deck, folder, "read", timeout_s=RUN_TIMEOUT_S)
     waves = read_wrdata(folder / "read.txt")
     return analyse_read(waves, corner.vdd, bit_count, codes)
 
@@ -575,7 +576,8 @@ def run_write(corner, bit_count):
     stop = first_rise + (words + 1) * WORD_PERIOD
     deck, _ = write_deck(corner, words * WORD_BITS, stop, first_rise)
     folder = corner.folder / "write"
-    run(deck, folder, "write")
+    # the read is the longer run and comes last, so the write yields to it
+    run(deck, folder, "write", timeout_s=RUN_TIMEOUT_S, niceness=5)
     waves = read_wrdata(folder / "write.txt")
     return analyse_write(waves, corner.vdd, first_rise + 3 * WORD_PERIOD, bit_count)
 

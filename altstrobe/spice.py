@@ -42,8 +42,11 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name, timeout_s=3600):
-    """Write DECK as FOLDER/NAME.sp, run it in batch mode and return the log text."""
+def run(deck, folder, name, timeout_s=3600, niceness=0):
+    """Write DECK as FOLDER/NAME.sp, run it in batch mode and return the log text.
+
+    A positive niceness lowers the run's CPU priority, for sweeps that share
+    the machine with a longer run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(spiceinit_text())
@@ -51,8 +54,11 @@ def run(deck, folder, name, timeout_s=3600):
     log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
     try:
+        command = ["ngspice", "-b", deck_path.name]
+        if niceness:
+            command = ["nice", "-n", str(niceness)] + command
         result = subprocess.run(
-            ["ngspice", "-b", deck_path.name],
+            command,
             cwd=folder,
             stdout=subprocess.PIPE,
             stderr=subprocess.STDOUT,

@@ -85,7 +85,8 @@ def wrap_deg(angle):
 
 
 def simulate(code, header, netlist, vdd, folder):
-    log = run(deck(code, header, netlist, vdd), folder / f"code{code:02d}", "pi")
+    # below the lane's read run, which is the longest run of a sign-off
+    log = run(deck(code, header, netlist, vdd), folder / f"code{code:02d}", "pi", niceness=10)
     t_from = measured(log, "t_from") * 1e12
     result = {}
     for name in ("d", "e"):
