@@ -5,7 +5,9 @@ altstrobe is one DQ bit of a x8 DDR-style DRAM PHY at 1.6 Gb/s in IHP SG13G2,
 on one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 C. Every figure below is
 from the schematic (transistors with junction areas and estimated wire loads),
 simulated in ngspice 45 with the kit's models. None is from an extracted
-layout yet. Each table names the bench that printed it.
+layout yet. Each table names the bench that printed it. The lane, PI and
+deskew figures come from the sign-off run of ``make test``; the other block
+figures come from ``signoff sim`` runs of each block's testbench.
 
 Corners
 -------
@@ -37,12 +39,107 @@ Corners
 Lane
 ----
 
-LANE_TABLE
+The lane bench writes and reads PRBS7 through the coupled channel at each
+corner, with every leaf block in transistors. The table comes from the
+sign-off run of the lane bench (one continuous write of 176 bits and one
+continuous read of 176 bits a corner, with 165 and 144 of them compared
+after start-up and latency). The codes come from the bench's own search on
+block runs at the corner. A run of this length shows the lane working. It
+proves no bit error rate, because ngspice's devices add no noise in a
+transient.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+   * - write errors / bits compared
+     - 0 / 165
+     - 0 / 165
+     - 0 / 165
+   * - read errors / bits compared
+     - 0 / 144
+     - 0 / 144
+     - 0 / 144
+   * - read eye width at the sampler input (UI)
+     - 0.933
+     - 0.935
+     - 0.926
+   * - read eye height at the sampler input (mV)
+     - 421
+     - 438
+     - 409
+   * - write eye width / height at the DRAM pad (UI, mV)
+     - 0.908 / 429
+     - 0.879 / 377
+     - 0.926 / 475
+   * - PI code, DQ and edge deskew codes, reference code
+     - 22, 16, 18, 28
+     - 26, 16, 17, 28
+     - 10, 16, 16, 28
+   * - data clock against the eye centre (ps)
+     - -14.1
+     - 4.5
+     - -14.2
+   * - edge clock against the DQS crossing (ps)
+     - 16.8
+     - 23.4
+     - -11.0
+
+The edge clock misses the DQS crossing by up to 23 ps, a little more than one
+edge-line step, because the search reads the line's step from its two end
+codes. The tracking loop will close that gap once the logic exists.
 
 Read energy by block
 --------------------
 
-ENERGY_TABLE
+Read energy is taken from each block's own supply over the compared part of
+the read, with the PI and the DQS path charged to this bit. The driver in
+termination, the pads and the bench sources are excluded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block (mW)
+     - typ
+     - slow
+     - fast
+   * - pi
+     - 1.605
+     - 1.223
+     - 2.087
+   * - deskew, data and edge
+     - 0.501
+     - 0.459
+     - 0.529
+   * - clk_buf, data and edge
+     - 0.332
+     - 0.292
+     - 0.381
+   * - sampler, four
+     - 0.116
+     - 0.105
+     - 0.135
+   * - demux4, four
+     - 0.208
+     - 0.183
+     - 0.237
+   * - clk_div, receive
+     - 0.135
+     - 0.119
+     - 0.155
+   * - vref_dac
+     - 0.162
+     - 0.150
+     - 0.198
+   * - read energy (pJ/bit)
+     - 1.91
+     - 1.58
+     - 2.33
+
+The limit is 9 pJ/bit at typical, with a stretch goal of 5.
 
 Blocks
 ------
@@ -87,6 +184,51 @@ Blocks
      - ph0..ph7 g0..g5 rst ck_edge ck_data vdd vss
      - current-mode PI, Gray code in, 64 codes a period, ck_data 90 degrees after ck_edge
 
+.. list-table:: Phase interpolator (bench pi, sign-off run, 64 static codes a corner)
+   :header-rows: 1
+
+   * - figure
+     - typ
+     - slow
+     - fast
+     - limit (extracted PI)
+   * - smallest step of ck_data (deg)
+     - 3.74
+     - 3.99
+     - 2.16
+     - at least 0, every corner
+   * - largest step of ck_data (deg)
+     - 7.83
+     - 8.69
+     - 9.56
+     -
+   * - INL, end-point fit over a period (deg)
+     - 4.47
+     - 4.37
+     - 6.70
+     - at most 16 at slow
+   * - ck_edge to ck_data, worst departure from 90 (deg)
+     - 1.85
+     - 1.67
+     - 1.09
+     -
+   * - output duty cycle (%)
+     - 49.9 to 50.6
+     - 50.3 to 51.1
+     - 49.8 to 50.2
+     -
+   * - supply power, worst code (uW)
+     - 1663
+     - 1288
+     - 2163
+     -
+
+The PI rows of the specification hold the extracted PI, which is not drawn
+yet, so these schematic figures are printed but do not sign the rows off.
+A code-step run (bench pi_step) moved the code across 31 to 32 and 63 to 0,
+both ways, at 8 phases of the update against ph0, and counted no slip of
+ck200rx at typical.
+
 .. list-table:: Driver and pad (bench drv)
    :header-rows: 1
 
@@ -122,7 +264,7 @@ Blocks
 There is no impedance calibration yet, so the drive and termination follow
 the corners by about +15% and -12%.
 
-.. list-table:: Deskew line (bench deskew)
+.. list-table:: Deskew line (bench deskew, sign-off run)
    :header-rows: 1
 
    * - figure

@@ -126,6 +126,32 @@ Crossing skew in clk_buf
    late with a 0.5u pmos, so y rose after yb fell and the duty cycle was
    48.6%. A 1u pmos brought the worst crossing to 0.9 ps at typical.
 
+Phase interpolator
+------------------
+
+Converter stuck after its first edge
+   The weak cross-coupled keeper sat on the first inverters of the CML-to-CMOS
+   converter and overpowered the AC-coupled input of about 0.13 V, so the
+   outputs stopped after one edge. The keeper moved behind a second inverter
+   stage, where the swing is full.
+
+Measuring too soon after the retime
+   After reset the code jumps from 0, up to 180 degrees, and the converters'
+   AC coupling recovers with a time constant of about 0.5 ns. Measured 1 ns
+   after the retime, this showed as a 20 degree edge-to-data error and a
+   code-dependent duty cycle of 50 to 55% at typical, and at 2.5 ns as a
+   0.69 degree smallest step at slow. Stronger keepers, a resistor-loaded
+   preamp and an OTA front end were tried on codes 0 and 32 and none helped,
+   because the cause was the bench timing. The sweep now measures 4 ns after
+   the retime edge.
+
+Sweep cost with real deskew loads
+   With a deskew line on both outputs a code cost about 70 s, and the bench
+   was stopped at its time limit after 43 codes. Each output now carries a
+   3 fF equivalent of the line's input inverter. A code still costs 35 to
+   50 CPU s (about 700 PSP devices and the synchroniser latency), some 45 CPU
+   minutes a corner, so the sweep runs at lower priority than the lane's read.
+
 Bench cost
 ----------
 
@@ -141,3 +167,17 @@ ngspice step limit
    ``tran 1p`` limits ngspice's largest step to 1 ps, so quiet stretches cost
    as much as edges. The benches give the largest step explicitly (5 to 10 ps)
    and let the truncation error control refine the edges.
+
+Phase wrap in the code search
+   At slow the edge clock sits about 630 ps from the data clock at edge code 0,
+   past half a period, so the edge line's delay between codes 0 and 31 came out
+   negative and the search stopped. The line spans less than a clock period, so
+   its delay is now taken forward around the circle (``forward`` in the lane
+   bench), which has a test for this case.
+
+Lane runs past the bench limit
+   The first read with every block in transistors at typical ran past the
+   40-minute limit of the bench and was stopped, as were the first fast and
+   slow runs. A read of 176 bits costs some 45 to 60 CPU minutes. The limit is
+   now 100 minutes, and the lane's write and the PI sweep run at lower priority
+   so that the read keeps a core.

@@ -66,8 +66,11 @@ Findings
        shows codes half a period away, and the dividers count an extra cycle.
      - Gray code at the PI port, one weight unit a step, handover at full
        weight, decoder outputs retimed on the PI's own divided clock.
-     - ``pi_step`` bench: the code crosses 31 to 32 and 63 to 0 both ways
-       with the clocks running, and ck200rx cycles are counted (``slips``).
+     - ``pi_step`` bench (``make pi_step``): the code crosses 31 to 32 and
+       63 to 0 both ways with the clocks running, and ck200rx cycles are
+       counted. At typical it printed slips = 0 and a largest phase change of
+       3.98 degrees between periods over 8 updates. Not yet run at slow or
+       fast, and not part of the sign-off run.
    * - R7
      - high
      - A 4-entry receive FIFO read two entries at a time cannot carry the
@@ -128,8 +131,10 @@ Findings
        through 15).
      - Each Gray bit passes two flops on the PI's divided clock before the
        decoder, and the decoded outputs are retimed again.
-     - ``pi_step`` bench, with the code changing at swept phases of the PI
-       clock.
+     - Fixed in the PI (two flops a Gray bit on its divided clock, then the
+       decoder, then the retiming flops). ``pi_step`` moves the code at 8
+       phases 156 ps apart against ph0 (update period 10.156 ns) and printed
+       slips = 0 at typical.
    * - C4
      - high
      - Votes reach the loop up to 4 clk cycles after sampling, so a read
