@@ -181,3 +181,15 @@ Lane runs past the bench limit
    slow runs. A read of 176 bits costs some 45 to 60 CPU minutes. The limit is
    now 100 minutes, and the lane's write and the PI sweep run at lower priority
    so that the read keeps a core.
+
+Stand-in netlist written by every worker
+   The first transistor swap (pad_esd and dq_drv) failed with an unknown
+   dq_drv in one of the two probe runs. Each worker rewrote the same netlist of
+   cells and stand-ins while another was reading it. The bench now writes that
+   file once, before the workers start.
+
+Order of the swaps
+   The stand-ins were replaced in four steps, each closing write and read at
+   typical before the next: pad_esd and dq_drv; the write chain (ser4, mux2,
+   clk_div); the capture path (sampler, demux4, deskew, clk_buf); and last the
+   pi and vref_dac, whose full read is the one in the sign-off run.
