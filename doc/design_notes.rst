@@ -189,7 +189,9 @@ Stand-in netlist written by every worker
    file once, before the workers start.
 
 Order of the swaps
-   The stand-ins were replaced in four steps, each closing write and read at
-   typical before the next: pad_esd and dq_drv; the write chain (ser4, mux2,
-   clk_div); the capture path (sampler, demux4, deskew, clk_buf); and last the
-   pi and vref_dac, whose full read is the one in the sign-off run.
+   The stand-ins were replaced in three steps, each closing write and read at
+   typical before the next: the driver, pad and write chain (pad_esd, dq_drv,
+   ser4, mux2, clk_div); the capture path (sampler, demux4, deskew, clk_buf);
+   and last the pi and vref_dac, whose full read is the one in the sign-off
+   run. A first step with pad_esd and dq_drv alone stopped on the race above
+   and was folded into the next.
