@@ -2,17 +2,15 @@ from dataclasses import dataclass
 
 import numpy as np
 
-MINIMUM_EYE_CROSSINGS = 8
-
-
 @dataclass(frozen=True)
 class Eye:
     width_s: float
     width_ui: float
-    centre_s: float  # phase from t_start, in [0, ui)
+    centre_s: float  # from a sent bit's start at the source to its eye centre at the node
     height_v: float
-    crossings: int
-    samples: int
+    middle_v: float  # halfway between the lowest one and the highest zero at the centre
+    bits: int
+    is_open: bool
 
 
 # INPUT CHECKS
@@ -119,45 +117,85 @@ def clock_edges(t, v, level, rising=True, t_start=None, t_end=None):
 
 # EYE
 
-def eye(t, v, ui, level, t_start, t_end):
-    """Data eye at threshold level over [t_start, t_end], folded on ui."""
+def _fold(t, v, sent, first_bit_time, ui, delay, offsets):
+    """Waveform at bit j's time first_bit_time + j*ui + delay + offset, one row an offset."""
+    instants = first_bit_time + ui * np.arange(sent.size)[None, :] + delay + offsets[:, None]
+    return np.interp(instants, t, v)
+
+
+def bit_delay(t, v, sent, first_bit_time, ui, level, t_start, t_end, max_delay_ui=8, phases=64):
+    """Lag of the waveform behind the sent bits, from 0 to max_delay_ui UI, at which
+    the sent bits best match it: the middle of the UI that correlates best."""
+    lags = np.arange(max_delay_ui * phases) * ui / phases
+    chosen = np.flatnonzero((first_bit_time + ui * np.arange(sent.size) + lags[-1] + ui <= t_end)
+                            & (first_bit_time + ui * np.arange(sent.size) >= t_start))
+    if chosen.size < 16:
+        raise ValueError(f"{chosen.size} sent bits fall in the window at every delay, the eye needs 16")
+    signs = 2 * sent[chosen] - 1
+    instants = first_bit_time + ui * chosen[None, :] + lags[:, None] + ui / 2
+    score = np.mean((np.interp(instants, t, v) - level) * signs[None, :], axis=1)
+    return float(lags[int(np.argmax(score))] + ui / 2)
+
+
+def eye(t, v, ui, level, sent, first_bit_time, t_start, t_end, max_delay_ui=8, step_ui=1e-3):
+    """Eye of v against the bits sent, at threshold level, over [t_start, t_end].
+
+    Sent bit j leaves the source over [first_bit_time + j*ui, +ui) and reaches the
+    node after a lag found by bit_delay. The waveform is folded on the UI at each
+    bit's time: at every phase the height is the lowest sent one less the highest
+    sent zero, and the phase is open when level lies strictly between the two.
+    Width is the longest run of open phases and height is taken at its middle.
+    With no open phase the eye is closed: width 0, and height is twice the best
+    signed margin to level, which is then at most 0."""
     t, v = _waveform(t, v)
     ui = _number("ui", ui)
     if ui <= 0:
         raise ValueError("ui must be positive")
     level = _number("level", level)
+    first_bit_time = _number("first_bit_time", first_bit_time)
     t_start, t_end = _window(t, t_start, t_end)
+    sent = _bits("sent", sent)
+    delay = bit_delay(t, v, sent, first_bit_time, ui, level, t_start, t_end, max_delay_ui)
 
-    # crossing phases
-    times = crossings(t, v, level)
-    times = times[(times >= t_start) & (times <= t_end)]
-    if times.size < MINIMUM_EYE_CROSSINGS:
-        raise ValueError(f"{times.size} crossings in the window, the eye needs {MINIMUM_EYE_CROSSINGS}")
-    phases = np.sort(np.mod(times - t_start, ui))
+    # bits whose whole UI lies in the window
+    bit_times = first_bit_time + ui * np.arange(sent.size) + delay
+    inside = (bit_times - ui >= t_start) & (bit_times + ui <= t_end)
+    ones = inside & (sent == 1)
+    zeros = inside & (sent == 0)
+    if np.count_nonzero(ones) == 0 or np.count_nonzero(zeros) == 0:
+        raise ValueError(f"the window holds {np.count_nonzero(ones)} sent ones and {np.count_nonzero(zeros)} zeros, need both")
 
-    # largest circular gap
-    gaps = np.append(np.diff(phases), phases[0] + ui - phases[-1])
-    widest = int(np.argmax(gaps))
-    width = gaps[widest]
-    centre = np.mod(phases[widest] + width / 2, ui)
+    # Fold over a UI either side of the lag, because a flat correlation puts the
+    # lag anywhere in the open part of the eye. Beyond the eye a bit meets its
+    # neighbour's waveform, which closes every phase there.
+    count = 2 * int(round(1 / step_ui))
+    offsets = (np.arange(count) / count - 0.5) * 2 * ui
+    folded = _fold(t, v, sent, first_bit_time, ui, delay, offsets)
+    lowest_one = folded[:, ones].min(axis=1)
+    highest_zero = folded[:, zeros].max(axis=1)
+    height = lowest_one - highest_zero
+    margin = np.minimum(lowest_one - level, level - highest_zero)
 
-    # height at the centre of every whole UI
-    count = int(np.floor((t_end - t_start - centre) / ui)) + 1
-    instants = t_start + centre + ui * np.arange(max(count, 0))
-    values = np.interp(instants, t, v)
-    ones = values[values > level]
-    zeros = values[values <= level]
-    if ones.size == 0 or zeros.size == 0:
-        raise ValueError(f"eye centre samples hold {ones.size} ones and {zeros.size} zeros, need both")
+    open_phase = margin > 0
+    if not np.any(open_phase):
+        best = int(np.argmax(margin))
+        return Eye(width_s=0.0, width_ui=0.0, centre_s=float(delay + offsets[best]),
+                   height_v=float(2 * margin[best]), middle_v=float((lowest_one[best] + highest_zero[best]) / 2), bits=int(np.count_nonzero(inside)), is_open=False)
 
-    return Eye(
-        width_s=float(width),
-        width_ui=float(width / ui),
-        centre_s=float(centre),
-        height_v=float(ones.min() - zeros.max()),
-        crossings=int(times.size),
-        samples=int(values.size),
-    )
+    # longest run of open phases, its ends interpolated on the margin
+    edges = np.diff(np.concatenate(([0], open_phase.astype(int), [0])))
+    starts, stops = np.flatnonzero(edges == 1), np.flatnonzero(edges == -1) - 1
+    longest = int(np.argmax(stops - starts))
+    first, last = starts[longest], stops[longest]
+    spacing = 2 * ui / count
+    left = offsets[first] - (spacing * margin[first] / (margin[first] - margin[first - 1]) if first > 0 else 0.0)
+    right = offsets[last] + (spacing * margin[last] / (margin[last] - margin[last + 1]) if last < count - 1 else 0.0)
+    width = right - left
+    middle = (left + right) / 2
+    centre_height = float(np.interp(middle, offsets, height))
+    centre_middle = float(np.interp(middle, offsets, (lowest_one + highest_zero) / 2))
+    return Eye(width_s=float(width), width_ui=float(width / ui), centre_s=float(delay + middle),
+               height_v=centre_height, middle_v=centre_middle, bits=int(np.count_nonzero(inside)), is_open=True)
 
 
 # BITS

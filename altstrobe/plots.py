@@ -16,13 +16,15 @@ def read_eye(run_folder, output, title):
 
     waves = read_wrdata(Path(run_folder) / "read" / "read.txt")
     time = waves["time"]
+    stop_time, window = lane.read_timing()
+    sent = lane.read_patterns(lane.read_bit_count(stop_time))["victim"]
     start = lane.READ_DATA_START + 2e-9
-    stop = time[-1] - lane.WORD_PERIOD
-    level = float(np.mean(waves["v(xrx.vref_a)"][time > start]))
-    eye = measure.eye(time, waves["v(dq)"], lane.UI, level, start, stop)
+    stop = window[1]
+    level = float(np.mean(waves["v(xrx.vref_a)"][(time >= window[0]) & (time <= window[1])]))
+    eye = measure.eye(time, waves["v(dq)"], lane.UI, level, sent, lane.READ_DATA_START, lane.READ_DATA_START + 0.5e-9, stop)
 
     # two UI a trace, the eye centre in the middle of the first UI
-    origin = start + eye.centre_s - lane.UI / 2
+    origin = lane.READ_DATA_START + eye.centre_s + lane.UI * np.ceil((start - lane.READ_DATA_START - eye.centre_s) / lane.UI) - lane.UI / 2
     grid = np.linspace(0, 2 * lane.UI, 200)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for first in np.arange(origin, stop - 2 * lane.UI, lane.UI):

@@ -2,6 +2,7 @@
 
 import os
 import re
+import resource
 import subprocess
 from pathlib import Path
 
@@ -42,33 +43,36 @@ def spiceinit_text():
     return "\n".join(lines) + "\n"
 
 
-def run(deck, folder, name, timeout_s=3600, niceness=0):
+def run(deck, folder, name, niceness=0):
     """Write DECK as FOLDER/NAME.sp, run it in batch mode and return the log text.
 
     A positive niceness lowers the run's CPU priority, for sweeps that share
     the machine with a longer run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / ".spiceinit").write_text(spiceinit_text())
     deck_path = folder / f"{name}.sp"
-    log_path = folder / f"{name}.log"
     deck_path.write_text(deck)
+    log, _ = run_file(deck_path, folder, name, niceness)
+    return log
+
+
+def run_file(deck_path, folder, name, niceness=0):
+    """Run the deck file DECK_PATH in FOLDER (its includes resolve there or beside the
+    deck) and return the log text and the CPU seconds that ngspice used."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text(spiceinit_text())
+    log_path = folder / f"{name}.log"
+    command = ["ngspice", "-b", str(Path(deck_path).resolve())]
+    if niceness:
+        command = ["nice", "-n", str(niceness)] + command
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        command = ["ngspice", "-b", deck_path.name]
-        if niceness:
-            command = ["nice", "-n", str(niceness)] + command
-        result = subprocess.run(
-            command,
-            cwd=folder,
-            stdout=subprocess.PIPE,
-            stderr=subprocess.STDOUT,
-            text=True,
-            timeout=timeout_s,
-        )
+        result = subprocess.run(command, cwd=folder, stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     except FileNotFoundError as error:
         raise SimulationError("ngspice is not on PATH") from error
-    except subprocess.TimeoutExpired as error:
-        raise SimulationError(f"{name}: ngspice ran past {timeout_s} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     log = result.stdout
     log_path.write_text(log)
     if result.returncode != 0:
@@ -78,7 +82,7 @@ def run(deck, folder, name, timeout_s=3600, niceness=0):
         if hit:
             line = log[hit.start():].splitlines()[0]
             raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
-    return log
+    return log, cpu
 
 
 def read_wrdata(path):

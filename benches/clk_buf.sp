@@ -46,7 +46,7 @@ cw_yb yb 0 6f ; est wire, data clock spine 60 um
 .control
 set num_threads=1
 save a y yb i(vckb)
-tran 1p 8.9n
+tran 1p 8.9n 0 5p
 
 let low = 0.2*vsup
 let high = 0.8*vsup

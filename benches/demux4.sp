@@ -67,7 +67,8 @@ cr6 r6 0 5f ; equivalent of a logic input and wire
 cr7 r7 0 5f ; equivalent of a logic input and wire
 
 .control
-tran 2p 48n
+set num_threads=1
+tran 2p 48n 0 5p
 
 let half = 0.5 * v(vdd)[0]
 compose bits values 1 1 1 1 1 1 1 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1
@@ -82,20 +83,36 @@ let earliest = 5n
 let word = 1
 while word le 8
   let rise = word + 1
+  let tload = -1
   meas tran tload when v(ck200)=$&half rise=$&rise
+  if tload < 0
+    echo "demux4: ck200 edge $&rise not found"
+    quit 1
+  end
   let tread = tload + 2.5n
   let tprev = tload - 0.1n
   let bit = 0
   while bit lt 8
     let expect = bits[8 * (word - 1) + bit]
+    let vnow = -1000
+    let vprev = -1000
     meas tran vnow find v(r$&bit) at=$&tread
     meas tran vprev find v(r$&bit) at=$&tprev
+    if (vnow < -999) | (vprev < -999)
+      echo "demux4: r$&bit not read in word $&word"
+      quit 1
+    end
     let got = vnow gt half
     if got ne expect
       let errors = errors + 1
     end
     if got ne (vprev gt half)
+      let tchange = -1
       meas tran tchange when v(r$&bit)=$&half cross=1 td=$&tload
+      if tchange < 0
+        echo "demux4: r$&bit change not found in word $&word"
+        quit 1
+      end
       let delay = tchange - tload
       if delay gt latest
         let latest = delay
@@ -109,8 +126,14 @@ while word le 8
   let word = word + 1
 end
 
+let period = -1
+let idmx = 1
 meas tran period trig v(ck200) val=$&half rise=2 targ v(ck200) val=$&half rise=3
 meas tran idmx avg i(vdmx) from=10n to=45n
+if (period < 0) | (idmx > 0)
+  echo "demux4: period or supply measurement failed"
+  quit 1
+end
 let stable_from = latest * 1e12
 let stable_to = (period + earliest) * 1e12
 let power = -idmx * 2 * half * 1e6 / 2
@@ -118,6 +141,7 @@ echo "bit_errors = $&errors"
 echo "stable_from_ps = $&stable_from"
 echo "stable_to_ps = $&stable_to"
 echo "demux_power_uw = $&power"
+quit 0
 .endc
 
 .end

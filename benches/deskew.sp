@@ -40,9 +40,7 @@ cw_yb yb 0 6f ; est wire, data clock spine 60 um
 .control
 set num_threads=1
 save ckin ckout
-* The internal step is capped at 4 ps. Against a 2 ps cap the delays moved by
-* 0.2 ps and the steps by 0.01 ps, at half the run time.
-tran 2p 83n 0 4p
+tran 2p 83n 0 5p
 
 let half = vsup/2
 let delay = vector(32)

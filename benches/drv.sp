@@ -96,7 +96,9 @@ alter rhold resistance = 1e9
 alter rforce resistance = 1e12
 alter rterm resistance = 60
 alter voe dc = $vsup
-tran 1p 11n
+tran 1p 11n 0 5p
+let vlow = -1000
+let vhigh = -1000
 meas tran vlow find v(pad) at=3.4n > /dev/null
 meas tran vhigh find v(pad) at=5.9n > /dev/null
 let v20 = vlow + 0.2*(vhigh - vlow)
@@ -105,6 +107,10 @@ let rise = -1
 let fall = -1
 meas tran rise trig v(pad) val=$&v20 rise=1 targ v(pad) val=$&v80 rise=1 > /dev/null
 meas tran fall trig v(pad) val=$&v80 fall=1 targ v(pad) val=$&v20 fall=1 > /dev/null
+if (vlow < -999) | (vhigh < -999) | (rise < 0) | (fall < 0)
+  echo "drv: pad levels or edges not measured"
+  quit 1
+end
 let rise_ps = 1e12*rise
 let fall_ps = 1e12*fall
 let high_mv = 1000*vhigh
@@ -113,5 +119,6 @@ echo "pad_high_mv = $&high_mv"
 echo "pad_low_mv = $&low_mv"
 echo "rise_ps = $&rise_ps"
 echo "fall_ps = $&fall_ps"
+quit 0
 .endc
 .end

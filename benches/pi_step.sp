@@ -61,11 +61,13 @@ ccke ck_edge 0 3f ; equivalent load, deskew input inverter 0.5u/1u
 .csparam vsup={vdd}
 
 .control
+set num_threads=1
+
 * Each tran opens a new plot, so the first pass hands its results on in
 * shell variables.
 
 * PASS AROUND 0 AND 63
-tran 2p 48n 0 20p
+tran 2p 48n 0 5p
 let half = vsup/2
 let t_from = 5n
 
@@ -83,7 +85,12 @@ let late = time[1,count-1] gt t_from
 let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
 let k = 1
 while k <= edges
+  let t_edge = -1
   meas tran t_edge when v(ck_data)=$&half rise=$&k td=$&t_from
+  if t_edge < 0
+    echo "pi_step: ck_data edge $&k not found"
+    quit 1
+  end
   if k > 1
     let jump = abs(t_edge - t_last - 1250p) * 360 / 1250p
     if jump > worst
@@ -102,7 +109,12 @@ let late = time[1,count-1] gt t_from
 let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
 let k = 1
 while k <= edges
+  let t_word = -1
   meas tran t_word when v(ck200rx)=$&half rise=$&k td=$&t_from
+  if t_word < 0
+    echo "pi_step: ck200rx edge $&k not found"
+    quit 1
+  end
   if k > 1
     let periods = floor((t_word - t_last) / 1250p + 0.5)
     let slips = slips + abs(periods - 4)
@@ -118,7 +130,7 @@ set slips_first = $&slips
 * PASS AROUND 31 AND 32, FOUR PHASES LATER
 alter vg4 = $&vsup
 alter @vg5[pwl] = [ 0 0 6.625n 0 6.665n $&vsup 16.78125n $&vsup 16.82125n 0 26.9375n 0 26.9775n $&vsup 37.09375n $&vsup 37.13375n 0 ]
-tran 2p 48n 0 20p
+tran 2p 48n 0 5p
 let half = vsup/2
 let t_from = 5n
 
@@ -136,7 +148,12 @@ let late = time[1,count-1] gt t_from
 let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
 let k = 1
 while k <= edges
+  let t_edge = -1
   meas tran t_edge when v(ck_data)=$&half rise=$&k td=$&t_from
+  if t_edge < 0
+    echo "pi_step: ck_data edge $&k not found"
+    quit 1
+  end
   if k > 1
     let jump = abs(t_edge - t_last - 1250p) * 360 / 1250p
     if jump > worst
@@ -155,7 +172,12 @@ let late = time[1,count-1] gt t_from
 let edges = mean((above[1,count-1] - above[0,count-2] gt 0.5) * late) * (count - 1)
 let k = 1
 while k <= edges
+  let t_word = -1
   meas tran t_word when v(ck200rx)=$&half rise=$&k td=$&t_from
+  if t_word < 0
+    echo "pi_step: ck200rx edge $&k not found"
+    quit 1
+  end
   if k > 1
     let periods = floor((t_word - t_last) / 1250p + 0.5)
     let slips = slips + abs(periods - 4)
@@ -173,6 +195,7 @@ end
 echo "slips = $&slips"
 echo "max_jump_deg = $&worst"
 echo "updates = $&updates"
+quit 0
 .endc
 
 .end

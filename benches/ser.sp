@@ -52,7 +52,21 @@ cpad pad 0 200f
 .tran 1p 38.5n 0 5p
 
 .control
+set num_threads=1
 run
+
+* A failed meas keeps the value set here, so every one is checked.
+let vsup_avg = -1
+let t_din_edge = -1
+let out_rise = -1
+let out_fall = -1
+let i_tx = -1
+let t_ck800 = -1
+let t_ck200 = -1
+let t_qa = -1
+let t_mux_clock = -1
+let t_s02 = -1
+let t_rank2 = -1
 meas tran vsup_avg avg v(vdd) from=1n to=2n
 let half = vsup_avg / 2
 let lo = 0.2 * vsup_avg
@@ -62,6 +76,10 @@ let hi = 0.8 * vsup_avg
 * Bit 0 of word 0 starts on the ck800 rising edge at 7.72 ns. Only the
 * delay inside one UI is taken from din, so a slip of whole bits still counts.
 meas tran t_din_edge when v(din)=$&half cross=1 td=7.72n
+if (vsup_avg < 0) | (t_din_edge < 0)
+  echo "ser: supply or first din edge not found"
+  quit 1
+end
 let delay = t_din_edge - 7.72n
 let phase = delay - 625p * floor(delay / 625p)
 let t_first = 7.72n + phase + 312.5p
@@ -71,6 +89,10 @@ meas tran out_rise trig v(din) val=$&lo rise=1 td=$&t_first targ v(din) val=$&hi
 meas tran out_fall trig v(din) val=$&hi fall=1 td=$&t_first targ v(din) val=$&lo fall=1 td=$&t_first
 let t_last = t_first + 625p * 47
 meas tran i_tx avg i(vtx) from=$&t_first to=$&t_last
+if (out_rise < 0) | (out_fall < 0) | (i_tx < 0)
+  echo "ser: din edges or supply current not measured"
+  quit 1
+end
 let out_rise_ps = out_rise * 1e12
 let out_fall_ps = out_fall * 1e12
 let tx_current_ua = i_tx * 1e6
@@ -85,6 +107,10 @@ meas tran t_qa when v(qa)=$&half cross=1 td=$&t_ck800
 meas tran t_mux_clock when v(xmux.ckp)=$&half rise=1 td=$&t_ck800
 meas tran t_s02 when v(xser_a.s02)=$&half cross=1 td=$&t_ck800
 meas tran t_rank2 when v(xser_a.c400n)=$&half rise=1 td=$&t_s02
+if (t_ck800 < 0) | (t_ck200 < 0) | (t_qa < 0) | (t_mux_clock < 0) | (t_s02 < 0) | (t_rank2 < 0)
+  echo "ser: retiming edge not found"
+  quit 1
+end
 let ck200_delay = (t_ck200 - t_ck800) - 1250p * floor((t_ck200 - t_ck800) / 1250p)
 let qa_delay = (t_qa - t_ck800) - 1250p * floor((t_qa - t_ck800) / 1250p)
 let mux_clock_delay = t_mux_clock - t_ck800
@@ -140,5 +166,6 @@ let out_jitter_ps = (vecmax(folded * marked - (1 - marked)) - vecmin(folded * ma
 echo "bit_errors = $&bit_errors"
 echo "bits_checked = $&bits_checked"
 echo "out_jitter_ps = $&out_jitter_ps"
+quit 0
 .endc
 .end

@@ -36,8 +36,8 @@ xdac code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 cod
 
 * SAMPLER CLOCKS
 * 800 MHz, 0 to vdd, 40 ps edges through 100 ohm, true and complement
-vck ck_src 0 pulse(0 {vdd} 0 40p 40p 585p 1250p)
-vckb ckb_src 0 pulse({vdd} 0 0 40p 40p 585p 1250p)
+vck ck_src 0 pulse(0 {vdd} 0 40p 40p 585p 1250p 10)
+vckb ckb_src 0 pulse({vdd} 0 0 40p 40p 585p 1250p 10)
 rck ck_src ck 100
 rckb ckb_src ckb 100
 rck_idle ck 0 1meg
@@ -46,8 +46,8 @@ rckb_idle ckb 0 1meg
 * PAD SIGNALS
 * DQ toggles 0.24 to 0.96 V every 625 ps with 80 ps edges through the 60 ohm termination,
 * DQS is an 800 MHz square wave of the same swing
-vdq dq_src 0 pulse(0.24 0.96 20p 80p 80p 545p 1250p)
-vdqs dqs_src 0 pulse(0.24 0.96 330p 80p 80p 545p 1250p)
+vdq dq_src 0 pulse(0.24 0.96 20p 80p 80p 545p 1250p 10)
+vdqs dqs_src 0 pulse(0.24 0.96 330p 80p 80p 545p 1250p 10)
 rdq dq_src dq 60
 rdqs dqs_src dqs 60
 rdq_idle dq 0 1meg
@@ -122,6 +122,13 @@ set lsb_v = "$&lsb"
 set a40 = "$&v40"
 set b23 = "$&b23"
 set s32 = "$&s23"
+let half_step = lsb/2
+let a63 = va[63]
+let b63 = vb[63]
+let b40 = vb[40]
+set half_step = "$&half_step"
+set final_full = ( "$&a63" "$&b63" )
+set final_16 = ( "$&v40" "$&b40" )
 
 * KICKBACK
 * codes held at 40 (vref_a) and 23 (vref_b), samplers clocked, ripple read over the last 5 cycles
@@ -145,20 +152,53 @@ echo "kick_s_mv = $&kick_s"
 echo "kick_dev_lsb = $&dev"
 
 * SETTLING
-* code_a steps from 24 to 40 and code_b from 39 to 23 with the samplers idle
+* Full-scale move (code_a 0 to 63, code_b 63 to 0), then the 16-code move across mid-rail
+* that opens the trip search (code_a 24 to 40, code_b 39 to 23), samplers idle. Settled is
+* the last crossing of the band of half a step around each output's DC value.
 alter rck resistance = 1e12
 alter rckb resistance = 1e12
 alter rdq resistance = 1e12
 alter rdqs resistance = 1e12
-alter @vcode[pwl] = [ 0 24 1n 24 1.04n 40 ]
-tran 0.1n 600n
-let settle_a = -1
-let settle_b = -1
-let target_a = $a40 - $lsb_v
-let target_b = $b23 + $lsb_v
-meas tran settle_a when v(vref_a)=$&target_a rise=1 > /dev/null
-meas tran settle_b when v(vref_b)=$&target_b fall=1 > /dev/null
-let settle = 1e9*(max(settle_a, settle_b) - 1n)
-echo "settle_ns = $&settle"
+foreach move 0 1
+  if $move eq 0
+    alter @vcode[pwl] = [ 0 0 1n 0 1.04n 63 ]
+    set final = ( $final_full )
+  else
+    alter @vcode[pwl] = [ 0 24 1n 24 1.04n 40 ]
+    set final = ( $final_16 )
+  end
+  tran 10n 4u
+  let settled = 0
+  foreach output 1 2
+    let target = $final[$output]
+    let band_low = target - $half_step
+    let band_high = target + $half_step
+    let t_low = -1
+    let t_high = -1
+    if $output eq 1
+      meas tran t_low when v(vref_a)=$&band_low cross=last
+      meas tran t_high when v(vref_a)=$&band_high cross=last
+    else
+      meas tran t_low when v(vref_b)=$&band_low cross=last
+      meas tran t_high when v(vref_b)=$&band_high cross=last
+    end
+    if (t_low < 0) & (t_high < 0)
+      echo "vref_dac: output $output never crosses its band"
+      quit 1
+    end
+    let settled = max(settled, max(t_low, t_high))
+  end
+  if settled > 3.5u
+    echo "vref_dac: no settling within the run"
+    quit 1
+  end
+  let settle = 1e9*(settled - 1n)
+  if $move eq 0
+    echo "settle_full_ns = $&settle"
+  else
+    echo "settle_16_ns = $&settle"
+  end
+end
+quit 0
 .endc
 .end

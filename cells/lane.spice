@@ -15,51 +15,62 @@ xdrv din oe odt pad vdd_drv vss dq_drv
 xesd pad vdd_esd vss pad_esd
 .ends lane_pad
 
-* SAMPLING CLOCKS
+* DATA CLOCK
 .subckt lane_clocks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
-+ dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4 y_d yb_d y_e yb_e vdd_pi vdd_dsk vdd_ckb vss
++ dd0 dd1 dd2 dd3 dd4 ck_edge y_d yb_d vdd_pi vdd_dsk vdd_ckb vss
 xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd_pi vss pi
 xdsk_d ck_data dd0 dd1 dd2 dd3 dd4 ckd vdd_dsk vss deskew
-xdsk_e ck_edge de0 de1 de2 de3 de4 cke vdd_dsk vss deskew
 xbuf_d ckd y_d yb_d vdd_ckb vss clk_buf
-xbuf_e cke y_e yb_e vdd_ckb vss clk_buf
 cw_y_d y_d vss 6f ; est wire, data clock spine 60 um
 cw_yb_d yb_d vss 6f ; est wire, data clock spine 60 um
-cw_y_e y_e vss 3f ; est wire
-cw_yb_e yb_e vss 3f ; est wire
 .ends lane_clocks
 
-* READ CAPTURE
-.subckt lane_rx dq dqs ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
-+ dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4
-+ va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
-+ ck200rx r0 r1 r2 r3 r4 r5 r6 r7 e0 e1 e2 e3 e4 e5 e6 e7
-+ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vss
+* EDGE CLOCK
+.subckt lane_edge_clock ck_edge de0 de1 de2 de3 de4 y_e yb_e vdd_dsk vdd_ckb vss
+xdsk_e ck_edge de0 de1 de2 de3 de4 cke vdd_dsk vss deskew
+xbuf_e cke y_e yb_e vdd_ckb vss clk_buf
+cw_y_e y_e vss 3f ; est wire
+cw_yb_e yb_e vss 3f ; est wire
+.ends lane_edge_clock
 
-xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4 de0 de1 de2 de3 de4
-+ y_d yb_d y_e yb_e vdd_pi vdd_dsk vdd_ckb vss lane_clocks
-
-* references
-xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ref vss vref_dac
-
-* samplers
-xs_r dq vref_a y_d sq_r sqb_r vdd_smp vss sampler
-xs_f dq vref_b yb_d sq_f sqb_f vdd_smp vss sampler
-xs_er dqs vref_s y_e eq_r eqb_r vdd_smp vss sampler
-xs_ef dqs vref_s yb_e eq_f eqb_f vdd_smp vss sampler
-cw_dq dq vss 5f ; est wire, pad to samplers 50 um
-cw_dqs dqs vss 3f ; est wire
-
-* word clocks
+* WORD CLOCKS
+.subckt lane_word_clocks y_d rst ck400rx ck200rx vdd_div vss
 xdiv400 y_d rst ck400rx ck400rxb vdd_div vss clk_div
 xdiv200 ck400rx rst ck200rx ck200rxb vdd_div vss clk_div
 cw_ck400 ck400rx vss 4f ; est wire, four demux4
 cw_ck200 ck200rx vss 5f ; est wire, four demux4 and logic
+.ends lane_word_clocks
 
-* demultiplexers
+* DQ CAPTURE
+.subckt lane_dq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vss
+xs_r dq vref_a y_d sq_r sqb_r vdd_smp vss sampler
+xs_f dq vref_b yb_d sq_f sqb_f vdd_smp vss sampler
+cw_dq dq vss 5f ; est wire, pad to samplers 50 um
 xdmx_r sq_r yb_d ck400rx ck200rx r0 r2 r4 r6 vdd_dmx vss demux4
 xdmx_f sq_f y_d ck400rx ck200rx r1 r3 r5 r7 vdd_dmx vss demux4
-* the DQS samplers fire a quarter period ahead, so their demuxes take the opposite data clock
+.ends lane_dq
+
+* DQS CAPTURE
+* The DQS samplers fire a quarter period ahead, so their demuxes take the opposite data clock.
+.subckt lane_dqs dqs vref_s y_e yb_e y_d yb_d ck400rx ck200rx e0 e1 e2 e3 e4 e5 e6 e7 vdd_smp vdd_dmx vss
+xs_er dqs vref_s y_e eq_r eqb_r vdd_smp vss sampler
+xs_ef dqs vref_s yb_e eq_f eqb_f vdd_smp vss sampler
+cw_dqs dqs vss 3f ; est wire
 xdmx_er eq_r y_d ck400rx ck200rx e0 e2 e4 e6 vdd_dmx vss demux4
 xdmx_ef eq_f yb_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
+.ends lane_dqs
+
+* READ DATA PATH
+* Everything that carries DQ from the pad to the words, with the PI, the reference
+* DAC and the word clocks. The DQS path hangs on ck_edge, y_d, yb_d, ck400rx,
+* ck200rx and vref_s.
+.subckt lane_rx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
++ va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
++ ck_edge y_d yb_d ck400rx ck200rx vref_s r0 r1 r2 r3 r4 r5 r6 r7
++ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vss
+xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
++ ck_edge y_d yb_d vdd_pi vdd_dsk vdd_ckb vss lane_clocks
+xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ref vss vref_dac
+xwords y_d rst ck400rx ck200rx vdd_div vss lane_word_clocks
+xdq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vss lane_dq
 .ends lane_rx

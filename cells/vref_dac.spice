@@ -2,10 +2,12 @@
 + vref_a vref_b vref_s vdd vss
 
 * LADDER
-* 210 equal rhigh units put tap k at (73 + k)/210 of vdd, so code 32 (vref_s) sits exactly on vdd/2
+* 210 rhigh units put tap k at (73 + k)/210 of vdd, so code 32 (vref_s) sits exactly on vdd/2
 * and the range is 0.348 to 0.648 vdd, half a step below nominal, at 5.71 mV a step for 1.2 V.
-* Units are wide and short to reach about 37 ohm in rhigh, 7.8 kohm and 0.18 mW in all at typ.
-xbottom vss t0 vss vref_dac_string73
+* Units are wide and short to reach about 42 ohm, 8.9 kohm and 0.16 mW in all at typ. Each end
+* is one long resistor, sized to 73 and 74 units at typ, and runs about 2% long at slow and -40 C
+* because its two contact heads weigh less than those of the units.
+xbottom vss t0 vss rhigh w=36u l=81.5u ; 73 units
 xr0 t0 t1 vss rhigh w=36u l=1u
 xr1 t1 t2 vss rhigh w=36u l=1u
 xr2 t2 t3 vss rhigh w=36u l=1u
@@ -69,7 +71,7 @@ xr59 t59 t60 vss rhigh w=36u l=1u
 xr60 t60 t61 vss rhigh w=36u l=1u
 xr61 t61 t62 vss rhigh w=36u l=1u
 xr62 t62 t63 vss rhigh w=36u l=1u
-xtop t63 vdd vss vref_dac_string74
+xtop t63 vdd vss rhigh w=36u l=82.6u ; 74 units
 
 * CODE COMPLEMENTS
 * minimum inverters, the codes are static
@@ -99,8 +101,9 @@ xmp_b5 code_b5b code_b5 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.1
 xmn_b5 code_b5b code_b5 vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * TAP SELECTORS
-* A transmission-gate tree needs no decoder and draws no static current. Its six series gates are
-* harmless because the outputs only see sampler gates, and the hold capacitors set the kickback.
+* A transmission-gate tree needs no decoder and draws no static current. At slow and -40 C a
+* minimum gate near mid-rail measures about 51 kohm, so the gates widen towards the output,
+* where there are few of them, and the six in series come to about 75 kohm there.
 xsel_a
 + t0 t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15
 + t16 t17 t18 t19 t20 t21 t22 t23 t24 t25 t26 t27 t28 t29 t30 t31
@@ -127,162 +130,6 @@ cw_s vref_s vss 20f ; est wire, 200 um M3 to the DQS samplers
 .ends vref_dac
 
 
-* LADDER ENDS
-.subckt vref_dac_string73 low high vss
-xr0 low n1 vss rhigh w=36u l=1u
-xr1 n1 n2 vss rhigh w=36u l=1u
-xr2 n2 n3 vss rhigh w=36u l=1u
-xr3 n3 n4 vss rhigh w=36u l=1u
-xr4 n4 n5 vss rhigh w=36u l=1u
-xr5 n5 n6 vss rhigh w=36u l=1u
-xr6 n6 n7 vss rhigh w=36u l=1u
-xr7 n7 n8 vss rhigh w=36u l=1u
-xr8 n8 n9 vss rhigh w=36u l=1u
-xr9 n9 n10 vss rhigh w=36u l=1u
-xr10 n10 n11 vss rhigh w=36u l=1u
-xr11 n11 n12 vss rhigh w=36u l=1u
-xr12 n12 n13 vss rhigh w=36u l=1u
-xr13 n13 n14 vss rhigh w=36u l=1u
-xr14 n14 n15 vss rhigh w=36u l=1u
-xr15 n15 n16 vss rhigh w=36u l=1u
-xr16 n16 n17 vss rhigh w=36u l=1u
-xr17 n17 n18 vss rhigh w=36u l=1u
-xr18 n18 n19 vss rhigh w=36u l=1u
-xr19 n19 n20 vss rhigh w=36u l=1u
-xr20 n20 n21 vss rhigh w=36u l=1u
-xr21 n21 n22 vss rhigh w=36u l=1u
-xr22 n22 n23 vss rhigh w=36u l=1u
-xr23 n23 n24 vss rhigh w=36u l=1u
-xr24 n24 n25 vss rhigh w=36u l=1u
-xr25 n25 n26 vss rhigh w=36u l=1u
-xr26 n26 n27 vss rhigh w=36u l=1u
-xr27 n27 n28 vss rhigh w=36u l=1u
-xr28 n28 n29 vss rhigh w=36u l=1u
-xr29 n29 n30 vss rhigh w=36u l=1u
-xr30 n30 n31 vss rhigh w=36u l=1u
-xr31 n31 n32 vss rhigh w=36u l=1u
-xr32 n32 n33 vss rhigh w=36u l=1u
-xr33 n33 n34 vss rhigh w=36u l=1u
-xr34 n34 n35 vss rhigh w=36u l=1u
-xr35 n35 n36 vss rhigh w=36u l=1u
-xr36 n36 n37 vss rhigh w=36u l=1u
-xr37 n37 n38 vss rhigh w=36u l=1u
-xr38 n38 n39 vss rhigh w=36u l=1u
-xr39 n39 n40 vss rhigh w=36u l=1u
-xr40 n40 n41 vss rhigh w=36u l=1u
-xr41 n41 n42 vss rhigh w=36u l=1u
-xr42 n42 n43 vss rhigh w=36u l=1u
-xr43 n43 n44 vss rhigh w=36u l=1u
-xr44 n44 n45 vss rhigh w=36u l=1u
-xr45 n45 n46 vss rhigh w=36u l=1u
-xr46 n46 n47 vss rhigh w=36u l=1u
-xr47 n47 n48 vss rhigh w=36u l=1u
-xr48 n48 n49 vss rhigh w=36u l=1u
-xr49 n49 n50 vss rhigh w=36u l=1u
-xr50 n50 n51 vss rhigh w=36u l=1u
-xr51 n51 n52 vss rhigh w=36u l=1u
-xr52 n52 n53 vss rhigh w=36u l=1u
-xr53 n53 n54 vss rhigh w=36u l=1u
-xr54 n54 n55 vss rhigh w=36u l=1u
-xr55 n55 n56 vss rhigh w=36u l=1u
-xr56 n56 n57 vss rhigh w=36u l=1u
-xr57 n57 n58 vss rhigh w=36u l=1u
-xr58 n58 n59 vss rhigh w=36u l=1u
-xr59 n59 n60 vss rhigh w=36u l=1u
-xr60 n60 n61 vss rhigh w=36u l=1u
-xr61 n61 n62 vss rhigh w=36u l=1u
-xr62 n62 n63 vss rhigh w=36u l=1u
-xr63 n63 n64 vss rhigh w=36u l=1u
-xr64 n64 n65 vss rhigh w=36u l=1u
-xr65 n65 n66 vss rhigh w=36u l=1u
-xr66 n66 n67 vss rhigh w=36u l=1u
-xr67 n67 n68 vss rhigh w=36u l=1u
-xr68 n68 n69 vss rhigh w=36u l=1u
-xr69 n69 n70 vss rhigh w=36u l=1u
-xr70 n70 n71 vss rhigh w=36u l=1u
-xr71 n71 n72 vss rhigh w=36u l=1u
-xr72 n72 high vss rhigh w=36u l=1u
-.ends vref_dac_string73
-
-
-.subckt vref_dac_string74 low high vss
-xr0 low n1 vss rhigh w=36u l=1u
-xr1 n1 n2 vss rhigh w=36u l=1u
-xr2 n2 n3 vss rhigh w=36u l=1u
-xr3 n3 n4 vss rhigh w=36u l=1u
-xr4 n4 n5 vss rhigh w=36u l=1u
-xr5 n5 n6 vss rhigh w=36u l=1u
-xr6 n6 n7 vss rhigh w=36u l=1u
-xr7 n7 n8 vss rhigh w=36u l=1u
-xr8 n8 n9 vss rhigh w=36u l=1u
-xr9 n9 n10 vss rhigh w=36u l=1u
-xr10 n10 n11 vss rhigh w=36u l=1u
-xr11 n11 n12 vss rhigh w=36u l=1u
-xr12 n12 n13 vss rhigh w=36u l=1u
-xr13 n13 n14 vss rhigh w=36u l=1u
-xr14 n14 n15 vss rhigh w=36u l=1u
-xr15 n15 n16 vss rhigh w=36u l=1u
-xr16 n16 n17 vss rhigh w=36u l=1u
-xr17 n17 n18 vss rhigh w=36u l=1u
-xr18 n18 n19 vss rhigh w=36u l=1u
-xr19 n19 n20 vss rhigh w=36u l=1u
-xr20 n20 n21 vss rhigh w=36u l=1u
-xr21 n21 n22 vss rhigh w=36u l=1u
-xr22 n22 n23 vss rhigh w=36u l=1u
-xr23 n23 n24 vss rhigh w=36u l=1u
-xr24 n24 n25 vss rhigh w=36u l=1u
-xr25 n25 n26 vss rhigh w=36u l=1u
-xr26 n26 n27 vss rhigh w=36u l=1u
-xr27 n27 n28 vss rhigh w=36u l=1u
-xr28 n28 n29 vss rhigh w=36u l=1u
-xr29 n29 n30 vss rhigh w=36u l=1u
-xr30 n30 n31 vss rhigh w=36u l=1u
-xr31 n31 n32 vss rhigh w=36u l=1u
-xr32 n32 n33 vss rhigh w=36u l=1u
-xr33 n33 n34 vss rhigh w=36u l=1u
-xr34 n34 n35 vss rhigh w=36u l=1u
-xr35 n35 n36 vss rhigh w=36u l=1u
-xr36 n36 n37 vss rhigh w=36u l=1u
-xr37 n37 n38 vss rhigh w=36u l=1u
-xr38 n38 n39 vss rhigh w=36u l=1u
-xr39 n39 n40 vss rhigh w=36u l=1u
-xr40 n40 n41 vss rhigh w=36u l=1u
-xr41 n41 n42 vss rhigh w=36u l=1u
-xr42 n42 n43 vss rhigh w=36u l=1u
-xr43 n43 n44 vss rhigh w=36u l=1u
-xr44 n44 n45 vss rhigh w=36u l=1u
-xr45 n45 n46 vss rhigh w=36u l=1u
-xr46 n46 n47 vss rhigh w=36u l=1u
-xr47 n47 n48 vss rhigh w=36u l=1u
-xr48 n48 n49 vss rhigh w=36u l=1u
-xr49 n49 n50 vss rhigh w=36u l=1u
-xr50 n50 n51 vss rhigh w=36u l=1u
-xr51 n51 n52 vss rhigh w=36u l=1u
-xr52 n52 n53 vss rhigh w=36u l=1u
-xr53 n53 n54 vss rhigh w=36u l=1u
-xr54 n54 n55 vss rhigh w=36u l=1u
-xr55 n55 n56 vss rhigh w=36u l=1u
-xr56 n56 n57 vss rhigh w=36u l=1u
-xr57 n57 n58 vss rhigh w=36u l=1u
-xr58 n58 n59 vss rhigh w=36u l=1u
-xr59 n59 n60 vss rhigh w=36u l=1u
-xr60 n60 n61 vss rhigh w=36u l=1u
-xr61 n61 n62 vss rhigh w=36u l=1u
-xr62 n62 n63 vss rhigh w=36u l=1u
-xr63 n63 n64 vss rhigh w=36u l=1u
-xr64 n64 n65 vss rhigh w=36u l=1u
-xr65 n65 n66 vss rhigh w=36u l=1u
-xr66 n66 n67 vss rhigh w=36u l=1u
-xr67 n67 n68 vss rhigh w=36u l=1u
-xr68 n68 n69 vss rhigh w=36u l=1u
-xr69 n69 n70 vss rhigh w=36u l=1u
-xr70 n70 n71 vss rhigh w=36u l=1u
-xr71 n71 n72 vss rhigh w=36u l=1u
-xr72 n72 n73 vss rhigh w=36u l=1u
-xr73 n73 high vss rhigh w=36u l=1u
-.ends vref_dac_string74
-
-
 * 64:1 TREE, LSB FIRST
 .subckt vref_dac_tree
 + in0 in1 in2 in3 in4 in5 in6 in7 in8 in9 in10 in11 in12 in13 in14 in15
@@ -291,81 +138,82 @@ xr73 n73 high vss rhigh w=36u l=1u
 + in48 in49 in50 in51 in52 in53 in54 in55 in56 in57 in58 in59 in60 in61 in62 in63
 + s0 s1 s2 s3 s4 s5 s0b s1b s2b s3b s4b s5b out vdd vss
 
-xm1_0 in0 in1 s0 s0b l1_0 vdd vss vref_dac_mux
-xm1_1 in2 in3 s0 s0b l1_1 vdd vss vref_dac_mux
-xm1_2 in4 in5 s0 s0b l1_2 vdd vss vref_dac_mux
-xm1_3 in6 in7 s0 s0b l1_3 vdd vss vref_dac_mux
-xm1_4 in8 in9 s0 s0b l1_4 vdd vss vref_dac_mux
-xm1_5 in10 in11 s0 s0b l1_5 vdd vss vref_dac_mux
-xm1_6 in12 in13 s0 s0b l1_6 vdd vss vref_dac_mux
-xm1_7 in14 in15 s0 s0b l1_7 vdd vss vref_dac_mux
-xm1_8 in16 in17 s0 s0b l1_8 vdd vss vref_dac_mux
-xm1_9 in18 in19 s0 s0b l1_9 vdd vss vref_dac_mux
-xm1_10 in20 in21 s0 s0b l1_10 vdd vss vref_dac_mux
-xm1_11 in22 in23 s0 s0b l1_11 vdd vss vref_dac_mux
-xm1_12 in24 in25 s0 s0b l1_12 vdd vss vref_dac_mux
-xm1_13 in26 in27 s0 s0b l1_13 vdd vss vref_dac_mux
-xm1_14 in28 in29 s0 s0b l1_14 vdd vss vref_dac_mux
-xm1_15 in30 in31 s0 s0b l1_15 vdd vss vref_dac_mux
-xm1_16 in32 in33 s0 s0b l1_16 vdd vss vref_dac_mux
-xm1_17 in34 in35 s0 s0b l1_17 vdd vss vref_dac_mux
-xm1_18 in36 in37 s0 s0b l1_18 vdd vss vref_dac_mux
-xm1_19 in38 in39 s0 s0b l1_19 vdd vss vref_dac_mux
-xm1_20 in40 in41 s0 s0b l1_20 vdd vss vref_dac_mux
-xm1_21 in42 in43 s0 s0b l1_21 vdd vss vref_dac_mux
-xm1_22 in44 in45 s0 s0b l1_22 vdd vss vref_dac_mux
-xm1_23 in46 in47 s0 s0b l1_23 vdd vss vref_dac_mux
-xm1_24 in48 in49 s0 s0b l1_24 vdd vss vref_dac_mux
-xm1_25 in50 in51 s0 s0b l1_25 vdd vss vref_dac_mux
-xm1_26 in52 in53 s0 s0b l1_26 vdd vss vref_dac_mux
-xm1_27 in54 in55 s0 s0b l1_27 vdd vss vref_dac_mux
-xm1_28 in56 in57 s0 s0b l1_28 vdd vss vref_dac_mux
-xm1_29 in58 in59 s0 s0b l1_29 vdd vss vref_dac_mux
-xm1_30 in60 in61 s0 s0b l1_30 vdd vss vref_dac_mux
-xm1_31 in62 in63 s0 s0b l1_31 vdd vss vref_dac_mux
+xm1_0 in0 in1 s0 s0b l1_0 vdd vss vref_dac_mux wn=2u
+xm1_1 in2 in3 s0 s0b l1_1 vdd vss vref_dac_mux wn=2u
+xm1_2 in4 in5 s0 s0b l1_2 vdd vss vref_dac_mux wn=2u
+xm1_3 in6 in7 s0 s0b l1_3 vdd vss vref_dac_mux wn=2u
+xm1_4 in8 in9 s0 s0b l1_4 vdd vss vref_dac_mux wn=2u
+xm1_5 in10 in11 s0 s0b l1_5 vdd vss vref_dac_mux wn=2u
+xm1_6 in12 in13 s0 s0b l1_6 vdd vss vref_dac_mux wn=2u
+xm1_7 in14 in15 s0 s0b l1_7 vdd vss vref_dac_mux wn=2u
+xm1_8 in16 in17 s0 s0b l1_8 vdd vss vref_dac_mux wn=2u
+xm1_9 in18 in19 s0 s0b l1_9 vdd vss vref_dac_mux wn=2u
+xm1_10 in20 in21 s0 s0b l1_10 vdd vss vref_dac_mux wn=2u
+xm1_11 in22 in23 s0 s0b l1_11 vdd vss vref_dac_mux wn=2u
+xm1_12 in24 in25 s0 s0b l1_12 vdd vss vref_dac_mux wn=2u
+xm1_13 in26 in27 s0 s0b l1_13 vdd vss vref_dac_mux wn=2u
+xm1_14 in28 in29 s0 s0b l1_14 vdd vss vref_dac_mux wn=2u
+xm1_15 in30 in31 s0 s0b l1_15 vdd vss vref_dac_mux wn=2u
+xm1_16 in32 in33 s0 s0b l1_16 vdd vss vref_dac_mux wn=2u
+xm1_17 in34 in35 s0 s0b l1_17 vdd vss vref_dac_mux wn=2u
+xm1_18 in36 in37 s0 s0b l1_18 vdd vss vref_dac_mux wn=2u
+xm1_19 in38 in39 s0 s0b l1_19 vdd vss vref_dac_mux wn=2u
+xm1_20 in40 in41 s0 s0b l1_20 vdd vss vref_dac_mux wn=2u
+xm1_21 in42 in43 s0 s0b l1_21 vdd vss vref_dac_mux wn=2u
+xm1_22 in44 in45 s0 s0b l1_22 vdd vss vref_dac_mux wn=2u
+xm1_23 in46 in47 s0 s0b l1_23 vdd vss vref_dac_mux wn=2u
+xm1_24 in48 in49 s0 s0b l1_24 vdd vss vref_dac_mux wn=2u
+xm1_25 in50 in51 s0 s0b l1_25 vdd vss vref_dac_mux wn=2u
+xm1_26 in52 in53 s0 s0b l1_26 vdd vss vref_dac_mux wn=2u
+xm1_27 in54 in55 s0 s0b l1_27 vdd vss vref_dac_mux wn=2u
+xm1_28 in56 in57 s0 s0b l1_28 vdd vss vref_dac_mux wn=2u
+xm1_29 in58 in59 s0 s0b l1_29 vdd vss vref_dac_mux wn=2u
+xm1_30 in60 in61 s0 s0b l1_30 vdd vss vref_dac_mux wn=2u
+xm1_31 in62 in63 s0 s0b l1_31 vdd vss vref_dac_mux wn=2u
 
-xm2_0 l1_0 l1_1 s1 s1b l2_0 vdd vss vref_dac_mux
-xm2_1 l1_2 l1_3 s1 s1b l2_1 vdd vss vref_dac_mux
-xm2_2 l1_4 l1_5 s1 s1b l2_2 vdd vss vref_dac_mux
-xm2_3 l1_6 l1_7 s1 s1b l2_3 vdd vss vref_dac_mux
-xm2_4 l1_8 l1_9 s1 s1b l2_4 vdd vss vref_dac_mux
-xm2_5 l1_10 l1_11 s1 s1b l2_5 vdd vss vref_dac_mux
-xm2_6 l1_12 l1_13 s1 s1b l2_6 vdd vss vref_dac_mux
-xm2_7 l1_14 l1_15 s1 s1b l2_7 vdd vss vref_dac_mux
-xm2_8 l1_16 l1_17 s1 s1b l2_8 vdd vss vref_dac_mux
-xm2_9 l1_18 l1_19 s1 s1b l2_9 vdd vss vref_dac_mux
-xm2_10 l1_20 l1_21 s1 s1b l2_10 vdd vss vref_dac_mux
-xm2_11 l1_22 l1_23 s1 s1b l2_11 vdd vss vref_dac_mux
-xm2_12 l1_24 l1_25 s1 s1b l2_12 vdd vss vref_dac_mux
-xm2_13 l1_26 l1_27 s1 s1b l2_13 vdd vss vref_dac_mux
-xm2_14 l1_28 l1_29 s1 s1b l2_14 vdd vss vref_dac_mux
-xm2_15 l1_30 l1_31 s1 s1b l2_15 vdd vss vref_dac_mux
+xm2_0 l1_0 l1_1 s1 s1b l2_0 vdd vss vref_dac_mux wn=3u
+xm2_1 l1_2 l1_3 s1 s1b l2_1 vdd vss vref_dac_mux wn=3u
+xm2_2 l1_4 l1_5 s1 s1b l2_2 vdd vss vref_dac_mux wn=3u
+xm2_3 l1_6 l1_7 s1 s1b l2_3 vdd vss vref_dac_mux wn=3u
+xm2_4 l1_8 l1_9 s1 s1b l2_4 vdd vss vref_dac_mux wn=3u
+xm2_5 l1_10 l1_11 s1 s1b l2_5 vdd vss vref_dac_mux wn=3u
+xm2_6 l1_12 l1_13 s1 s1b l2_6 vdd vss vref_dac_mux wn=3u
+xm2_7 l1_14 l1_15 s1 s1b l2_7 vdd vss vref_dac_mux wn=3u
+xm2_8 l1_16 l1_17 s1 s1b l2_8 vdd vss vref_dac_mux wn=3u
+xm2_9 l1_18 l1_19 s1 s1b l2_9 vdd vss vref_dac_mux wn=3u
+xm2_10 l1_20 l1_21 s1 s1b l2_10 vdd vss vref_dac_mux wn=3u
+xm2_11 l1_22 l1_23 s1 s1b l2_11 vdd vss vref_dac_mux wn=3u
+xm2_12 l1_24 l1_25 s1 s1b l2_12 vdd vss vref_dac_mux wn=3u
+xm2_13 l1_26 l1_27 s1 s1b l2_13 vdd vss vref_dac_mux wn=3u
+xm2_14 l1_28 l1_29 s1 s1b l2_14 vdd vss vref_dac_mux wn=3u
+xm2_15 l1_30 l1_31 s1 s1b l2_15 vdd vss vref_dac_mux wn=3u
 
-xm3_0 l2_0 l2_1 s2 s2b l3_0 vdd vss vref_dac_mux
-xm3_1 l2_2 l2_3 s2 s2b l3_1 vdd vss vref_dac_mux
-xm3_2 l2_4 l2_5 s2 s2b l3_2 vdd vss vref_dac_mux
-xm3_3 l2_6 l2_7 s2 s2b l3_3 vdd vss vref_dac_mux
-xm3_4 l2_8 l2_9 s2 s2b l3_4 vdd vss vref_dac_mux
-xm3_5 l2_10 l2_11 s2 s2b l3_5 vdd vss vref_dac_mux
-xm3_6 l2_12 l2_13 s2 s2b l3_6 vdd vss vref_dac_mux
-xm3_7 l2_14 l2_15 s2 s2b l3_7 vdd vss vref_dac_mux
+xm3_0 l2_0 l2_1 s2 s2b l3_0 vdd vss vref_dac_mux wn=4u
+xm3_1 l2_2 l2_3 s2 s2b l3_1 vdd vss vref_dac_mux wn=4u
+xm3_2 l2_4 l2_5 s2 s2b l3_2 vdd vss vref_dac_mux wn=4u
+xm3_3 l2_6 l2_7 s2 s2b l3_3 vdd vss vref_dac_mux wn=4u
+xm3_4 l2_8 l2_9 s2 s2b l3_4 vdd vss vref_dac_mux wn=4u
+xm3_5 l2_10 l2_11 s2 s2b l3_5 vdd vss vref_dac_mux wn=4u
+xm3_6 l2_12 l2_13 s2 s2b l3_6 vdd vss vref_dac_mux wn=4u
+xm3_7 l2_14 l2_15 s2 s2b l3_7 vdd vss vref_dac_mux wn=4u
 
-xm4_0 l3_0 l3_1 s3 s3b l4_0 vdd vss vref_dac_mux
-xm4_1 l3_2 l3_3 s3 s3b l4_1 vdd vss vref_dac_mux
-xm4_2 l3_4 l3_5 s3 s3b l4_2 vdd vss vref_dac_mux
-xm4_3 l3_6 l3_7 s3 s3b l4_3 vdd vss vref_dac_mux
+xm4_0 l3_0 l3_1 s3 s3b l4_0 vdd vss vref_dac_mux wn=8u
+xm4_1 l3_2 l3_3 s3 s3b l4_1 vdd vss vref_dac_mux wn=8u
+xm4_2 l3_4 l3_5 s3 s3b l4_2 vdd vss vref_dac_mux wn=8u
+xm4_3 l3_6 l3_7 s3 s3b l4_3 vdd vss vref_dac_mux wn=8u
 
-xm5_0 l4_0 l4_1 s4 s4b l5_0 vdd vss vref_dac_mux
-xm5_1 l4_2 l4_3 s4 s4b l5_1 vdd vss vref_dac_mux
+xm5_0 l4_0 l4_1 s4 s4b l5_0 vdd vss vref_dac_mux wn=8u
+xm5_1 l4_2 l4_3 s4 s4b l5_1 vdd vss vref_dac_mux wn=8u
 
-xm6_0 l5_0 l5_1 s5 s5b out vdd vss vref_dac_mux
+xm6_0 l5_0 l5_1 s5 s5b out vdd vss vref_dac_mux wn=8u
+
 .ends vref_dac_tree
 
 
 * TWO-INPUT TRANSMISSION-GATE MUX, s=1 selects in1
-.subckt vref_dac_mux in0 in1 s sb out vdd vss
-xmn0 in0 sb out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; small, the tree only charges a hold capacitor
-xmp0 in0 s out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmn1 in1 s out vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmp1 in1 sb out vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+.subckt vref_dac_mux in0 in1 s sb out vdd vss wn=1u
+xmn0 in0 sb out vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xmp0 in0 s out vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={0.68u*wn} ad={0.68u*wn} ps={4*wn+0.68u} pd={4*wn+0.68u} ; twice the nmos, equal near mid-rail
+xmn1 in1 s out vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={0.34u*wn} ad={0.34u*wn} ps={2*wn+0.68u} pd={2*wn+0.68u}
+xmp1 in1 sb out vdd sg13_lv_pmos w={2*wn} l=0.13u ng=1 as={0.68u*wn} ad={0.68u*wn} ps={4*wn+0.68u} pd={4*wn+0.68u}
 .ends vref_dac_mux

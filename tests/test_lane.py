@@ -1,12 +1,18 @@
+import os
 import re
+import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from altstrobe import lane, prbs, sources
+from altstrobe import bringup, lane, prbs, sources
+from altstrobe.spice import SimulationError, read_wrdata
 
 ROOT = Path(__file__).resolve().parent.parent
+VDD = 1.2
+PERIOD = lane.CK_PERIOD
 
 
 def subckt_ports(name):
@@ -27,7 +33,71 @@ def corner(tmp_path):
     netlist = tmp_path / "cells.spice"
     header.write_text("* corner\n")
     netlist.write_text("* cells\n")
-    return lane.Corner(name="typ", vdd=1.2, header=header, netlist=netlist, folder=tmp_path)
+    return lane.Corner(name="typ", vdd=VDD, header=header, netlist=netlist, folder=tmp_path)
+
+
+# SYNTHETIC WAVEFORMS
+
+def grid(stop):
+    return np.linspace(0.0, stop, int(stop / 2e-12) + 1)
+
+
+def nrz(time, bits, start, delay, edge=60e-12, low=0.0, high=VDD):
+    points = sources.pwl_points(bits, lane.UI, edge, start + delay, low, high, hold=time[-1])
+    return np.interp(time, *zip(*points))
+
+
+def square(time, first_rise, period=PERIOD):
+    phase = np.mod(time - first_rise, period)
+    wave = np.where(phase < period / 2, VDD, 0.0)
+    wave[time < first_rise] = 0.0
+    return wave
+
+
+def steps(time, change_times, values):
+    wave = np.zeros_like(time)
+    for when, value in zip(change_times, values):
+        wave[time >= when] = value * VDD
+    return wave
+
+
+def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e-3):
+    """A read with ideal clocks: y_d rises at the eye centres of even bits, the words
+    load 450 ps after every fourth y_d edge and hold the bits the lane's demux would."""
+    stop, window = lane.read_timing()
+    count = lane.read_bit_count(stop)
+    sent = prbs.prbs7(count) if victim is None else victim[:count]
+    time = grid(stop)
+    centre_delay = lane.CHANNEL_DELAY + lane.DRAM_EDGE / 2 + lane.UI / 2
+    waves = {"time": time, "v(dq)": nrz(time, sent, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
+    first_rise = lane.READ_DATA_START + centre_delay + 2 * lane.UI
+    waves["v(y_d)"] = square(time, first_rise)
+    waves["v(yb_d)"] = square(time, first_rise + PERIOD / 2)
+    waves["v(xrx.vref_a)"] = np.full_like(time, VDD / 2)
+    waves["v(xrx.vref_b)"] = np.full_like(time, VDD / 2)
+
+    rises = first_rise + PERIOD * np.arange(int((stop - first_rise) / PERIOD) + 1)
+    word_edges = rises[4::4] + 450e-12
+    waves["v(ck200rx)"] = np.zeros_like(time)
+    for edge in word_edges:
+        waves["v(ck200rx)"][(time >= edge) & (time < edge + 2.5e-9)] = VDD
+    sent_index = lambda when: int(round((when - lane.READ_DATA_START - centre_delay) / lane.UI))
+    for index in range(8):
+        values = []
+        for edge in word_edges:
+            back = rises[rises < edge][-1 - lane.WORD_FIRST_EDGE_BACK]
+            when = back + (index // 2) * PERIOD + (index % 2) * PERIOD / 2
+            position = sent_index(when) - 8 * word_delay
+            values.append(sent[position] if position >= 0 else 0)
+        waves[f"v(r{index})"] = steps(time, word_edges + 300e-12, values)
+    if swap:
+        for index in range(0, 8, 2):
+            waves[f"v(r{index})"], waves[f"v(r{index + 1})"] = waves[f"v(r{index + 1})"], waves[f"v(r{index})"]
+    if stuck is not None:
+        waves[f"v(r{stuck})"] = np.zeros_like(time)
+    for ammeter in lane.READ_BLOCKS.values():
+        waves[f"i({ammeter})"] = np.full_like(time, current)
+    return waves, sent, window
 
 
 # PRBS AND CODES
@@ -40,9 +110,28 @@ def test_prbs7_period_and_balance():
         assert bits[shift:shift + prbs.PERIOD] != bits[:prbs.PERIOD]
 
 
-def test_prbs7_rejects_zero_seed():
+def test_prbs15_period_and_balance():
+    bits = prbs.prbs15(2 * prbs.PERIOD_15, prbs.SEEDS_15["aggressor_left"])
+    assert bits[:prbs.PERIOD_15] == bits[prbs.PERIOD_15:]
+    assert sum(bits[:prbs.PERIOD_15]) == 2 ** 14
+    assert bits[1:prbs.PERIOD_15 + 1] != bits[:prbs.PERIOD_15]
+
+
+def test_prbs_rejects_zero_seed():
     with pytest.raises(ValueError):
         prbs.prbs7(10, 0)
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, 0)
+
+
+def test_aggressors_are_not_the_victim():
+    patterns = lane.read_patterns(200)
+    victim = np.array(patterns["victim"])
+    for name in ("left", "right"):
+        aggressor = np.array(patterns[name])
+        for shift in range(prbs.PERIOD):
+            assert np.count_nonzero(np.roll(victim[:prbs.PERIOD], shift) != aggressor[:prbs.PERIOD]) > 30
+    assert patterns["left"] != patterns["right"]
 
 
 def test_gray_steps_change_one_bit():
@@ -72,96 +161,297 @@ def test_pwl_rejects_edge_longer_than_ui():
         sources.pwl_points([0, 1], 625e-12, 700e-12, 0.0, 0.0, 1.2)
 
 
-# COMPARISON
+# READ ANALYSIS
 
-def test_interleave_keeps_order_of_first_stream():
-    first = np.array([1, 1, 1])
-    second = np.array([0, 0, 0, 0])
-    assert list(lane.interleave(first, second)) == [1, 0, 1, 0, 1, 0]
-    assert list(lane.interleave(second, first)) == [0, 1, 0, 1, 0, 1]
-
-
-def test_best_alignment_picks_fewer_errors_in_both_orders():
-    reference = prbs.period()
-    stream = np.array(prbs.prbs7(200))
-    damaged = stream.copy()
-    damaged[[5, 50, 120]] ^= 1
-    for candidates in ([("clean", stream), ("damaged", damaged)], [("damaged", damaged), ("clean", stream)]):
-        errors, label, offset, compared = lane.best_alignment(reference, candidates)
-        assert (errors, label, offset, compared) == (0, "clean", 0, 200)
+def test_read_known_answer():
+    waves, sent, window = synthetic_read()
+    result = lane.analyse_read(waves, VDD, sent, window)
+    assert result.errors == 0
+    assert result.bits == 128
+    assert result.eye.width_ui == pytest.approx(1.0, abs=0.002)
+    assert result.eye.height_v == pytest.approx(VDD)
+    assert result.sampling_offset_ps == pytest.approx(0.0, abs=1.0)
+    # 1 mA at 1.2 V on each of seven ammeters: 1.2 mW and 0.75 pJ a bit each
+    assert result.block_mw == pytest.approx({block: 1.2 for block in lane.READ_BLOCKS})
+    assert result.energy_pj == pytest.approx(7 * 0.75)
 
 
-def test_read_bits_interleaved_even_first_recover_prbs():
-    sent = prbs.prbs7(300)
-    even, odd = np.array(sent[0::2]), np.array(sent[1::2])
-    errors, label, offset, compared = lane.best_alignment(
-        prbs.period(), [("rising first", lane.interleave(even, odd)), ("falling first", lane.interleave(odd, even))])
-    assert label == "rising first" and errors == 0
+def test_read_energy_follows_the_current():
+    waves, sent, window = synthetic_read(current=2e-3)
+    assert lane.analyse_read(waves, VDD, sent, window).energy_pj == pytest.approx(7 * 1.5)
 
 
-def test_circular_offset_sign_and_wrap():
-    assert lane.circular_offset(100e-12, 0.0, lane.UI) == pytest.approx(100e-12)
-    assert lane.circular_offset(0.0, 100e-12, lane.UI) == pytest.approx(-100e-12)
-    assert lane.circular_offset(600e-12, 0.0, lane.UI) == pytest.approx(-25e-12)
+def test_read_with_swapped_samplers_fails():
+    waves, sent, window = synthetic_read(swap=True)
+    with pytest.raises(lane.LatencyError):
+        lane.analyse_read(waves, VDD, sent, window)
 
 
-def test_forward_delay_across_the_wrap():
-    # an edge line of 588 ps seen from offsets either side of half a period (slow corner case)
-    assert lane.forward(-58.5e-12, 603.3e-12, 1250e-12) == pytest.approx(588.2e-12)
-    assert lane.forward(603.3e-12, -58.5e-12, 1250e-12) == pytest.approx(661.8e-12)
-    assert lane.forward(100e-12, 100e-12, 1250e-12) == 0.0
+def test_read_with_a_stuck_output_counts_its_errors():
+    waves, sent, window = synthetic_read(stuck=3)
+    clean, _, _ = synthetic_read()
+    result = lane.analyse_read(waves, VDD, sent, window)
+    ones = int(round(np.mean(clean["v(r3)"][waves["time"] > window[0] + 3e-9] > VDD / 2) * 16))
+    assert result.errors > 0
+    assert abs(result.errors - ones) <= 2
 
 
-def test_phase_of_edges_with_wrap():
-    edges = 3e-9 + lane.UI * np.arange(20) + 610e-12
-    edges[::2] += 20e-12
-    assert lane.phase_of(edges, 3e-9, lane.UI) == pytest.approx(620e-12, abs=1e-14)
+def test_read_one_word_late_fails_the_latency_check():
+    waves, sent, window = synthetic_read(word_delay=1)
+    with pytest.raises(lane.LatencyError):
+        lane.analyse_read(waves, VDD, sent, window)
 
 
-def test_read_bits_need_words():
-    time = np.linspace(0, 10e-9, 1001)
-    waves = {"time": time, "v(ck200rx)": np.zeros_like(time)}
-    waves.update({f"v(r{index})": np.zeros_like(time) for index in range(8)})
-    with pytest.raises(ValueError):
-        lane.read_bits_from_words(waves, 1e-9, 9e-9, 1.2)
+def test_read_of_an_aggressor_stream_fails():
+    stop, _ = lane.read_timing()
+    aggressor = lane.read_patterns(lane.read_bit_count(stop))["left"]
+    waves, _, window = synthetic_read(victim=aggressor)
+    victim = lane.read_patterns(lane.read_bit_count(stop))["victim"]
+    with pytest.raises(lane.LatencyError):
+        lane.analyse_read(waves, VDD, victim, window)
+
+
+def test_aligning_an_aggressor_stream_fails():
+    victim = prbs.prbs7(300)
+    aggressor = prbs.prbs15(150, prbs.SEEDS_15["aggressor_right"])
+    with pytest.raises(lane.LatencyError):
+        lane.compare_bits(victim, aggressor, expected=10, what="read")
+
+
+def test_compare_bits_takes_the_expected_shift():
+    victim = prbs.prbs7(300)
+    assert lane.compare_bits(victim, victim[12:140], expected=12, what="read") == (12, 0, 128)
+    with pytest.raises(lane.LatencyError):
+        lane.compare_bits(victim, victim[15:143], expected=12, what="read")
+
+
+def test_read_with_missing_vector_fails():
+    waves, sent, window = synthetic_read()
+    del waves["v(r5)"]
+    with pytest.raises(lane.SimulationError):
+        lane.analyse_read(waves, VDD, sent, window)
+
+
+def test_missing_or_garbled_waveform_file_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        read_wrdata(tmp_path / "read.txt")
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(dq)\n0 0.1\n1e-12 nan\n2e-12 0.3\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(garbled)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(dq)\n0 0.1\n1e-12\n")
+    with pytest.raises(SimulationError):
+        read_wrdata(short)
+
+
+# DQS AND WRITE ANALYSIS
+
+def synthetic_strobe(edge_late):
+    stop, window = lane.strobe_timing()
+    time = grid(stop)
+    strobe = [1 - (index % 2) for index in range(lane.read_bit_count(stop))]
+    waves = {"time": time, "v(dqs)": nrz(time, strobe, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
+    crossing = lane.READ_DATA_START + lane.CHANNEL_DELAY + lane.DRAM_EDGE / 2
+    waves["v(y_e)"] = square(time, crossing + 4 * PERIOD + edge_late)
+    waves["v(yb_e)"] = square(time, crossing + 4 * PERIOD + edge_late + PERIOD / 2)
+    waves["v(vref_s)"] = np.full_like(time, VDD / 2)
+    word_edges = 3.9e-9 + lane.WORD_PERIOD * np.arange(int(stop / lane.WORD_PERIOD))
+    waves["v(ck200rx)"] = np.zeros_like(time)
+    for edge in word_edges:
+        waves["v(ck200rx)"][(time >= edge) & (time < edge + 2.5e-9)] = VDD
+    # rising sampler late on a rising DQS reads ones, the falling one reads zeros
+    for index in range(8):
+        waves[f"v(e{index})"] = np.full_like(time, VDD if index % 2 == 0 else 0.0)
+    for index, ammeter in enumerate(lane.STROBE_BLOCKS.values()):
+        waves[f"i({ammeter})"] = np.full_like(time, (index + 1) * 1e-3)
+    return waves, window
+
+
+@pytest.mark.parametrize("late", [30e-12, -50e-12])
+def test_strobe_known_answer(late):
+    waves, window = synthetic_strobe(late)
+    result = lane.analyse_strobe(waves, VDD, window)
+    assert result.edge_offset_ps == pytest.approx(late * 1e12, abs=1.0)
+    assert (result.rise_ones_pct, result.fall_ones_pct) == (100.0, 0.0)
+    assert list(result.block_mw.values()) == pytest.approx([1.2, 2.4, 3.6, 4.8])
+
+
+def test_read_energy_adds_the_dqs_path():
+    waves, sent, window = synthetic_read()
+    read = lane.analyse_read(waves, VDD, sent, window)
+    strobe_waves, strobe_window = synthetic_strobe(0.0)
+    strobe = lane.analyse_strobe(strobe_waves, VDD, strobe_window)
+    write = lane.WriteResult(errors=0, bits=128, offset_bits=3, eye=read.eye, energy_pj=1.0)
+    figures = lane.lane_figures(lane.Codes(), write, read, strobe, {"read": 10.0})
+    # seven blocks at 1.2 mW, and 1.2 + 2.4 + 3.6 + 4.8 mW of the DQS path
+    assert figures["dqs_path_mw"] == pytest.approx(12.0)
+    assert figures["deskew_mw"] == pytest.approx(2.4)
+    assert figures["read_energy_pj"] == pytest.approx((7 * 1.2 + 12.0) * 0.625)
+    assert figures["errors"] == 0 and figures["read_cpu_s"] == 10.0
+
+
+def synthetic_write(extra_delay=0.0):
+    stop, launch, window = lane.write_timing()
+    time = grid(stop)
+    sent = prbs.prbs7(int((stop - launch) / lane.UI) + 8)
+    delay = lane.TX_OUTPUT_DELAY + lane.CHANNEL_DELAY + extra_delay - 30e-12
+    waves = {"time": time, "v(dram)": nrz(time, sent, launch, delay, 60e-12, 0.24, 0.96)}
+    waves["v(din)"] = nrz(time, sent, launch, lane.TX_OUTPUT_DELAY / 2)
+    waves["i(vam_tx)"] = np.full_like(time, 1e-3)
+    waves["i(vam_drv)"] = np.full_like(time, 1e-3)
+    return waves, sent, launch, window
+
+
+def test_write_known_answer():
+    waves, sent, launch, window = synthetic_write()
+    result = lane.analyse_write(waves, VDD, sent, launch, window)
+    assert (result.errors, result.bits) == (0, 128)
+    assert result.eye.height_v == pytest.approx(0.72)
+    assert result.energy_pj == pytest.approx(1.5)
+
+
+def test_write_two_bits_late_fails_the_latency_check():
+    waves, sent, launch, window = synthetic_write(extra_delay=2 * lane.UI)
+    with pytest.raises(lane.LatencyError):
+        lane.analyse_write(waves, VDD, sent, launch, window)
 
 
 # DECKS
 
-def test_read_deck_matches_lane_rx_ports(corner):
-    deck, victim = lane.read_deck(corner, lane.Codes(pi=5), 40, 30e-9)
+def test_read_data_path_ports_match():
+    deck = (ROOT / "benches" / "read.sp").read_text()
     assert len(instance_nodes(deck, "xrx")) == len(subckt_ports("lane_rx"))
     assert len(instance_nodes(deck, "xpad_dq")) == len(subckt_ports("lane_pad"))
-    assert victim == prbs.prbs7(40)
+
+
+def test_strobe_and_write_ports_match():
+    deck = (ROOT / "benches" / "strobe.sp").read_text()
+    for instance, subckt in (("xclk", "lane_clocks"), ("xwords", "lane_word_clocks"),
+                             ("xedge", "lane_edge_clock"), ("xdqs", "lane_dqs")):
+        assert len(instance_nodes(deck, instance)) == len(subckt_ports(subckt))
+    deck = (ROOT / "benches" / "write.sp").read_text()
+    assert len(instance_nodes(deck, "xtx")) == len(subckt_ports("lane_tx"))
+
+
+def test_decks_save_what_the_analysis_reads():
+    for deck, vectors in (("read.sp", lane.READ_VECTORS), ("strobe.sp", lane.STROBE_VECTORS),
+                          ("write.sp", lane.WRITE_VECTORS)):
+        text = (ROOT / "benches" / deck).read_text().replace("\n+", " ")
+        written = re.search(r"^wrdata \S+ (.*)$", text, flags=re.MULTILINE).group(1).split()
+        assert set(vectors) <= set(written), deck
+
+
+def test_run_setup_gives_codes_and_patterns(corner):
+    lines = lane.all_code_sources(lane.Codes(pi=5, vref_a=40), VDD)
+    setup = lane.run_setup(corner, 90e-9, (8e-9, 88e-9), lines)
+    assert ".csparam stop_time=9e-08" in setup and ".csparam window_start=8e-09" in setup
     gray_five = lane.gray(5)
     for bit in range(6):
-        level = 1.2 * ((gray_five >> bit) & 1)
-        assert re.search(rf"^vg{bit} g{bit}_src 0 dc {level:.4g}$", deck, flags=re.MULTILINE)
+        level = VDD * ((gray_five >> bit) & 1)
+        assert re.search(rf"^vg{bit} g{bit}_src 0 dc {level:.4g}$", setup, flags=re.MULTILINE)
+        level = VDD * ((40 >> bit) & 1)
+        assert re.search(rf"^vva{bit} va{bit}_src 0 dc {level:.4g}$", setup, flags=re.MULTILINE)
 
 
-def test_write_deck_matches_lane_tx_ports(corner):
-    deck, victim = lane.write_deck(corner, 64, 60e-9, 10e-9)
-    assert len(instance_nodes(deck, "xtx")) == len(subckt_ports("lane_tx"))
-    assert "dram_dq_write" in deck
+def test_read_timing_gives_enough_bits():
+    stop, window = lane.read_timing()
+    assert lane.READ_WORDS * lane.WORD_BITS >= lane.MINIMUM_BITS
+    assert window[1] - window[0] == pytest.approx((lane.READ_WORDS - 1) * lane.WORD_PERIOD + lane.RX_WINDOW_SLACK)
+    assert stop < 87e-9
 
 
-def test_stand_ins_replace_only_named_cells(corner):
-    corner.netlist.write_text(".subckt pi a b\nm1 a b\n.ends pi\n.subckt deskew a b\nm2 a b\n.ends deskew\n")
-    corner.behavioural = ("pi",)
-    text = lane.netlist_for(corner).read_text()
-    assert "m1 a b" not in text and "m2 a b" in text
-    assert "behavioural stand-in" in text
+# SIGN-OFF ENVIRONMENT
+
+def signoff_environment(tmp_path):
+    return {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.2"}
 
 
-def test_unknown_stand_in_is_refused(monkeypatch, tmp_path):
-    for name, value in {"SIGNOFF_HEADER": "h", "SIGNOFF_NETLIST": "n", "SIGNOFF_DIR": str(tmp_path),
-                        "SIGNOFF_VDD": "1.2", "ALTSTROBE_BEHAVIOURAL": "pi,nokit_block"}.items():
+def test_stand_ins_are_refused(monkeypatch, tmp_path):
+    for name, value in signoff_environment(tmp_path).items():
         monkeypatch.setenv(name, value)
+    monkeypatch.setenv("ALTSTROBE_BEHAVIOURAL", "all")
     with pytest.raises(lane.SimulationError):
         lane.corner_from_environment()
+
+
+def test_sign_off_lane_exits_non_zero_with_stand_ins(tmp_path):
+    environment = dict(os.environ, **signoff_environment(tmp_path), ALTSTROBE_BEHAVIOURAL="pi")
+    result = subprocess.run([sys.executable, "-m", "altstrobe.lane"], cwd=ROOT, env=environment,
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "ALTSTROBE_BEHAVIOURAL" in result.stderr
+    assert not list(tmp_path.iterdir())
 
 
 def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
+    monkeypatch.delenv("ALTSTROBE_BEHAVIOURAL", raising=False)
     with pytest.raises(lane.SimulationError):
         lane.corner_from_environment()
+
+
+# BRING-UP
+
+def test_bring_up_swaps_only_the_named_cells():
+    netlist = ".subckt pi a b\nm1 a b\n.ends pi\n.subckt deskew a b\nm2 a b\n.ends deskew\n"
+    text = bringup.stand_in_netlist(netlist, ("pi",))
+    assert "m1 a b" not in text and "m2 a b" in text
+    assert "behavioural stand-in" in text
+
+
+def test_bring_up_refuses_unknown_or_missing_cells():
+    with pytest.raises(SimulationError):
+        bringup.chosen_leaves("pi,nokit_block")
+    with pytest.raises(SimulationError):
+        bringup.chosen_leaves(",")
+    with pytest.raises(SimulationError):
+        bringup.stand_in_netlist(".subckt deskew a b\n.ends deskew\n", ("pi",))
+    assert bringup.chosen_leaves("all") == lane.LEAVES
+
+
+# TRAINED CODES
+
+def test_trained_codes_take_bit_zero():
+    class Trained:
+        pass
+    trained = Trained()
+    trained.codes = Trained()
+    trained.codes.pi, trained.codes.edge_deskew = 41, 7
+    trained.codes.dq_deskew = [3] + [16] * 7
+    trained.codes.vref_a, trained.codes.vref_b = [30] + [32] * 7, [35] + [32] * 7
+    assert lane.lane_codes(trained) == lane.Codes(pi=41, dq_deskew=3, edge_deskew=7, vref_a=30, vref_b=35)
+
+
+@pytest.mark.parametrize("matched, transistor, expected", [(0.6, 0.5, 20.0), (0.5, 0.6, 100 / 6)])
+def test_eye_agreement_against_the_transistor_eye(matched, transistor, expected):
+    assert lane.eye_agreement_pct(matched, transistor) == pytest.approx(expected)
+
+
+def test_eye_agreement_needs_an_open_eye():
+    with pytest.raises(SimulationError):
+        lane.eye_agreement_pct(0.6, 0.0)
+
+
+@pytest.mark.parametrize("text", ["0", "-1", "two", ""])
+def test_worker_count_must_be_whole_and_positive(monkeypatch, text):
+    monkeypatch.setenv("ALTSTROBE_WORKERS", text)
+    with pytest.raises(SimulationError):
+        lane.worker_count()
+
+
+def test_worker_count_defaults_to_three(monkeypatch):
+    monkeypatch.delenv("ALTSTROBE_WORKERS", raising=False)
+    assert lane.worker_count() == 3
+
+
+def test_deck_timing_matches_the_analysis():
+    for deck in ("read.sp", "strobe.sp"):
+        text = (ROOT / "benches" / deck).read_text()
+        assert re.search(r"^vph0 ph0_src 0 pulse\(0 \{vdd\} 300p 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
+        assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
+    text = (ROOT / "benches" / "write.sp").read_text()
+    assert re.search(r"^vck800 ck800tx_src 0 pulse\(0 \{vdd\} 300p 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
+    assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
+    assert (lane.PH0_DELAY, lane.TX_CLOCK_DELAY, lane.RESET_RELEASE) == (0.3e-9, 0.3e-9, 2.0e-9)
+    assert lane.CLOCK_EDGE == 40e-12

@@ -113,33 +113,29 @@ def test_clock_edges_raise_without_an_edge():
 
 # EYE
 
-@pytest.mark.parametrize("start_phase", [0.0, 100e-12])
-def test_eye_width_is_ui_less_jitter_spread(start_phase):
+@pytest.mark.parametrize("lag", [0.0, 100e-12, 1.7e-9])
+def test_eye_width_is_ui_less_jitter_spread(lag):
     bits = prbs7(254)
     shifts = edge_shifts(bits, [0.0, 20e-12, 0.0, -10e-12, 5e-12])
-    t, v = nrz(bits * VDD, shifts)
-    t_start = 2 * UI + start_phase
-    result = eye(t, v, UI, MID, t_start, 250 * UI)
+    t, v = nrz(bits * VDD, shifts + lag)
+    result = eye(t, v, UI, MID, bits, 0.0, 2 * UI, 240 * UI)
 
-    assert result.width_s == pytest.approx(UI - 30e-12, rel=0.01)
-    assert result.width_ui == pytest.approx(1 - 30e-12 / UI, rel=0.01)
-    assert result.centre_s == pytest.approx(RISE / 2 + 20e-12 + (UI - 30e-12) / 2 - start_phase, abs=1e-12)
+    assert result.is_open
+    assert result.width_s == pytest.approx(UI - 30e-12, rel=0.005)
+    assert result.width_ui == pytest.approx(1 - 30e-12 / UI, rel=0.005)
+    assert result.centre_s == pytest.approx(lag + RISE / 2 + 5e-12 + UI / 2, abs=0.5e-12)
     assert result.height_v == pytest.approx(VDD)
-    assert result.samples == 248
-
-    edges = np.flatnonzero(np.diff(bits)) + 1
-    times = edges * UI + shifts[edges] + RISE / 2
-    assert result.crossings == np.count_nonzero((times >= t_start) & (times <= 250 * UI))
+    assert result.middle_v == pytest.approx(MID)
 
 
 @pytest.mark.parametrize("delay_ui, centre_ui", [(0.3, 0.65), (0.7, 0.35)])
-def test_eye_takes_the_largest_gap(delay_ui, centre_ui):
+def test_eye_width_between_late_and_early_edges(delay_ui, centre_ui):
+    # every other edge late by delay_ui: the eye runs from the late edges to the next on-time edge
     bits = prbs7(127)
     t, v = nrz(bits * VDD, edge_shifts(bits, [0.0, delay_ui * UI]))
-    result = eye(t, v, UI, MID, 0.0, 127 * UI)
+    result = eye(t, v, UI, MID, bits, 0.0, 0.0, 127 * UI)
 
-    assert result.width_ui == pytest.approx(0.7, rel=1e-6)
-    assert result.centre_s == pytest.approx(centre_ui * UI + RISE / 2, abs=1e-13)
+    assert result.width_ui == pytest.approx(1 - delay_ui, abs=0.002)
     assert result.height_v == pytest.approx(VDD)
 
 
@@ -147,40 +143,68 @@ def test_eye_takes_the_largest_gap(delay_ui, centre_ui):
 def test_eye_height_takes_lowest_one_and_highest_zero(weak_first):
     bits = prbs7(127)
     levels = np.where(bits == 1, 1.1, 0.1)
-    ones = np.flatnonzero(bits[4:120]) + 4
-    zeros = np.flatnonzero(bits[4:120] == 0) + 4
+    ones = np.flatnonzero(bits[8:110]) + 8
+    zeros = np.flatnonzero(bits[8:110] == 0) + 8
     weak_one, strong_zero = (ones[0], zeros[-1]) if weak_first else (ones[-1], zeros[0])
     levels[weak_one] = 0.9
     levels[strong_zero] = 0.25
     t, v = nrz(levels)
-    result = eye(t, v, UI, MID, 0.0, 127 * UI)
+    result = eye(t, v, UI, MID, bits, 0.0, 0.0, 127 * UI)
 
     assert result.height_v == pytest.approx(0.9 - 0.25, abs=1e-9)
+    assert result.middle_v == pytest.approx((0.9 + 0.25) / 2, abs=1e-9)
 
 
-def test_eye_needs_eight_crossings():
-    t, v = nrz(np.resize([0.0, VDD], 12))
-    assert eye(t, v, UI, MID, 0.0, 8.5 * UI).crossings == 8
-    with pytest.raises(ValueError):
-        eye(t, v, UI, MID, 0.0, 7.5 * UI)
+def test_eye_height_scales_with_swing():
+    bits = prbs7(127)
+    t, v = nrz(MID + (bits - 0.5) * 0.5)
+    assert eye(t, v, UI, MID, bits, 0.0, 0.0, 127 * UI).height_v == pytest.approx(0.5)
 
 
-def test_eye_needs_enough_crossings_and_both_levels():
+def test_isolated_ones_under_the_reference_close_the_eye():
+    # 160 PRBS7 bits whose isolated ones peak at 0.5 V against a 0.6 V reference
+    bits = prbs7(160)
+    levels = np.where(bits == 1, VDD, 0.0)
+    isolated = [k for k in range(1, 159) if bits[k] == 1 and bits[k - 1] == 0 and bits[k + 1] == 0]
+    assert len(isolated) == 20
+    levels[isolated] = 0.5
+    t, v = nrz(levels)
+    result = eye(t, v, UI, 0.6, bits, 0.0, 0.0, 160 * UI)
+
+    assert not result.is_open
+    assert result.width_ui == 0.0
+    assert result.height_v == pytest.approx(2 * (0.5 - 0.6), abs=1e-9)
+
+
+def test_eye_against_the_wrong_bits_is_closed():
+    bits = prbs7(160)
+    t, v = nrz(bits * VDD)
+    other = np.roll(bits, 40)
+    assert eye(t, v, UI, MID, other, 0.0, 0.0, 160 * UI, max_delay_ui=4).width_ui == 0.0
+
+
+def test_inverted_data_is_closed():
+    bits = prbs7(160)
+    t, v = nrz((1 - bits) * VDD)
+    result = eye(t, v, UI, MID, bits, 0.0, 0.0, 160 * UI)
+    assert not result.is_open and result.height_v < 0
+
+
+def test_eye_raises_without_enough_bits_or_levels():
     bits = prbs7(127)
     t, v = nrz(bits * VDD)
     with pytest.raises(ValueError):
-        eye(t, v, UI, MID, 0.0, 5 * UI)
+        eye(t, v, UI, MID, bits, 0.0, 0.0, 12 * UI)
     with pytest.raises(ValueError):
-        eye(t, v, UI, 2 * VDD, 0.0, 127 * UI)
+        eye(t, v, UI, MID, bits, 0.0, 0.0, 130 * UI)
     with pytest.raises(ValueError):
-        eye(t, v, UI, MID, 0.0, 130 * UI)
+        eye(t, v, 0.0, MID, bits, 0.0, 0.0, 127 * UI)
     with pytest.raises(ValueError):
-        eye(t, v, 0.0, MID, 0.0, 127 * UI)
-
-    # low for the whole eye centre
-    t, v = clock(UI, 0.3, 40)
+        eye(t, v, UI, MID, np.zeros(127, dtype=int), 0.0, 0.0, 127 * UI)
     with pytest.raises(ValueError):
-        eye(t, v, UI, MID, 0.0, 40 * UI)
+        eye(t, v, UI, MID, bits[:10], 0.0, 0.0, 127 * UI)
+    with pytest.raises(ValueError):
+        eye(t, v, UI, MID, [2] * 127, 0.0, 0.0, 127 * UI)
 
 
 # SAMPLING
@@ -345,7 +369,7 @@ def test_duty_cycle_needs_a_whole_period():
 CALLS = {
     "crossings": lambda t, v: crossings(t, v, MID),
     "clock_edges": lambda t, v: clock_edges(t, v, MID),
-    "eye": lambda t, v: eye(t, v, UI, MID, 0.0, 60 * UI),
+    "eye": lambda t, v: eye(t, v, UI, MID, prbs7(64), 0.0, 0.0, 60 * UI),
     "sample": lambda t, v: sample(t, v, [UI / 2, 1.5 * UI], MID),
     "energy": lambda t, v: energy_pj_per_bit(t, v, VDD, 0.0, 60 * UI, 60),
     "power": lambda t, v: average_power_w(t, v, VDD, 0.0, 60 * UI),

@@ -1,0 +1,159 @@
+// Bang-bang strobe loop: votes from the DQS samplers inside the read window move the PI code.
+module cdr_loop (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [1:0]  mode,           // 0 frozen, 1 train, 2 track
+    input  logic [15:0] rd_dqs,
+    input  logic        rd_valid,
+    input  logic        burst_issued,   // a read burst left in this cycle
+    input  logic        stream_active,  // a read stream is running
+    input  logic [7:0]  gate,           // samples from command slot to first data UI
+    input  logic        phase_load,
+    input  logic [5:0]  phase_value,
+    output logic [15:0] window,         // valid mask of the current entry
+    output logic [5:0]  code,
+    output logic [5:0]  pi_gray,
+    output logic        moving,
+    output logic        update,
+    output logic [13:0] phase,          // code with eight fractional bits
+    output logic signed [9:0] vote_sum
+);
+
+    localparam logic [1:0] FROZEN = 2'd0;
+    localparam logic [1:0] TRAIN  = 2'd1;
+    localparam logic [1:0] TRACK  = 2'd2;
+
+    localparam logic [13:0] STEP_TRAIN = 14'd256;  // one code
+    localparam logic [13:0] STEP_TRACK = 14'd32;   // an eighth of a code
+    localparam logic signed [11:0] INTEGRAL_STEP  = 12'sd1;
+    localparam logic signed [11:0] INTEGRAL_LIMIT = 12'sd64;
+
+    // READ WINDOW
+    // Each entry slot gets a level word (burst or stream) that is delayed by the gate in samples, so the
+    // mask follows the votes through the same pipeline and a burst across two entries keeps all its samples.
+    logic         burst_pending;
+    logic [15:0]  level;
+    logic [271:0] history;
+    logic [271:0] history_next;
+    logic [8:0]   window_shift;
+
+    assign level        = (stream_active ? 16'hffff : 16'h0000) | ((burst_pending || burst_issued) ? 16'h00ff : 16'h0000);
+    assign history_next = {level, history[271:16]};
+    assign window_shift = 9'd256 - {1'b0, gate};
+    assign window       = rd_valid ? 16'((history_next >> window_shift)) : 16'h0000;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            burst_pending <= 1'b0;
+            history       <= '0;
+        end else if (rd_valid) begin
+            burst_pending <= 1'b0;
+            history       <= history_next;
+        end else if (burst_issued) begin
+            burst_pending <= 1'b1;
+        end
+    end
+
+    // VOTES
+    // Even samples come from the rising-edge sampler, which reads 1 when the edge clock is late.
+    logic signed [5:0] entry_sum;
+    logic [4:0]        entry_count;
+
+    logic [4:0] late_count;
+
+    assign late_count  = 5'($countones(window & (rd_dqs ^ 16'haaaa)));
+    assign entry_count = 5'($countones(window));
+    assign entry_sum   = 6'(signed'({1'b0, late_count}) * 2) - 6'(signed'({1'b0, entry_count}));
+
+    // UPDATE PERIOD
+    // An update needs 128 valid votes (eight cycles of a stream) and at least eight cycles since the last.
+    logic signed [9:0] sum;
+    logic [8:0]        count;
+    logic [3:0]        cycles;
+    logic              ready;
+
+    assign ready  = (count >= 9'd128) && (cycles >= 4'd8);
+    assign update = ready && (mode != FROZEN);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sum      <= '0;
+            count    <= '0;
+            cycles   <= '0;
+            vote_sum <= '0;
+        end else if (mode == FROZEN || ready) begin
+            sum      <= entry_sum;
+            count    <= {4'd0, entry_count};
+            cycles   <= 4'd1;
+            if (ready)
+                vote_sum <= sum;
+        end else begin
+            sum    <= sum + 10'(entry_sum);
+            count  <= (count + {4'd0, entry_count} > 9'd400) ? 9'd400 : count + {4'd0, entry_count};
+            cycles <= (cycles == 4'd15) ? cycles : cycles + 4'd1;
+        end
+    end
+
+    // PHASE AND INTEGRATOR
+    // phase holds six integer and eight fractional bits and wraps with the PI period.
+    logic signed [11:0] integral;
+    logic signed [1:0]  direction;
+    logic [13:0]        proportional;
+    logic signed [11:0] integral_next;
+
+    // A net vote of one is taken as none: an update boundary can split a burst between two updates, which
+    // leaves one sampler's vote over even where the strobe gives no net vote.
+    assign direction     = (sum > 1) ? -2'sd1 : (sum < -1) ? 2'sd1 : 2'sd0;
+    assign proportional  = (mode == TRACK) ? STEP_TRACK : STEP_TRAIN;
+    assign integral_next = integral + ((mode == TRACK) ? direction * INTEGRAL_STEP : 12'sd0);
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase    <= '0;
+            integral <= '0;
+        end else if (phase_load) begin
+            phase    <= {phase_value, 8'd0};
+            integral <= '0;
+        end else if (update) begin
+            if (integral_next > INTEGRAL_LIMIT)
+                integral <= INTEGRAL_LIMIT;
+            else if (integral_next < -INTEGRAL_LIMIT)
+                integral <= -INTEGRAL_LIMIT;
+            else
+                integral <= integral_next;
+            if (direction > 0)
+                phase <= phase + proportional + 14'(integral);
+            else if (direction < 0)
+                phase <= phase - proportional + 14'(integral);
+            else
+                phase <= phase + 14'(integral);
+        end
+    end
+
+    // CODE STEPPING
+    // The PI code moves one step at most every eight cycles toward the rounded phase, the short way round.
+    logic [5:0] target;
+    logic [5:0] difference;
+    logic [3:0] since_step;
+
+    assign target     = 6'((phase + 14'd128) >> 8);
+    assign difference = target - code;
+    assign moving     = difference != 6'd0;
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            code       <= '0;
+            pi_gray    <= '0;
+            since_step <= '0;
+        end else begin
+            if (moving && since_step >= 4'd7) begin
+                code       <= difference[5] ? code - 6'd1 : code + 6'd1;
+                since_step <= '0;
+            end else if (since_step != 4'd15) begin
+                since_step <= since_step + 4'd1;
+            end
+            pi_gray <= code ^ (code >> 1);
+        end
+    end
+
+endmodule

@@ -1,0 +1,1318 @@
+// Training sequencer: read gate, strobe lock and check, timing centring, Vref search, word alignment, range check.
+module train_seq #(
+    parameter int DAC_DWELL = 200  // clk cycles for the reference DAC to settle after a code change
+) (
+    input  logic         clk,
+    input  logic         rst_n,
+    input  logic         start,          // whole sequence
+    input  logic         start_vref,     // step 6 alone
+    input  logic         start_align,    // read gate and step 7 alone
+    input  logic         user_active,    // a user command ends the training stream
+    input  logic [5:0]   pi_start,
+    input  logic [127:0] rd_dq,
+    input  logic [15:0]  rd_dqs,
+    input  logic         rd_valid,
+    input  logic [15:0]  window,
+    input  logic [5:0]   code,
+    input  logic         moving,
+    input  logic         update,
+    input  logic [13:0]  phase,          // loop phase, code with eight fractional bits
+    input  logic [7:0]   check_error,    // per line, this entry
+    input  logic [15:0]  reference_bits,
+    input  logic [6:0]   reference_next,
+    output logic [1:0]   loop_mode,
+    output logic         phase_load,
+    output logic [5:0]   phase_value,
+    output logic [7:0]   gate,
+    output logic         burst_issue,
+    output logic         stream_on,
+    output logic         dram_off,
+    output logic [39:0]  dq_deskew,
+    output logic [4:0]   edge_deskew,
+    output logic [47:0]  vref_a,
+    output logic [47:0]  vref_b,
+    output logic [31:0]  slip,
+    output logic         check_aligned,
+    output logic         check_load,
+    output logic         check_clear,
+    output logic         reference_load,
+    output logic         reference_step,
+    output logic         reference_valid,  // advance the reference with this entry
+    output logic         busy,
+    output logic         done,
+    output logic [3:0]   step,
+    output logic [3:0]   timeout_step,
+    output logic         no_strobe,
+    output logic         over_range,
+    output logic         deskew_fail,
+    output logic         locked,
+    output logic         retried,        // the strobe check found the loop half a period off
+    output logic [15:0]  vref_fail,
+    output logic [7:0]   align_fail,
+    output logic [7:0]   range_fail,
+    output logic [127:0] dq_step,        // 16 bits a line, PI codes per deskew code in 1/256
+    output logic [15:0]  edge_step,
+    output logic [63:0]  centre_error,   // 8 bits a line, half PI codes, signed
+    output logic [47:0]  window_width,   // 6 bits a line, PI codes
+    output logic [15:0]  lock_updates,
+    output logic [5:0]   lock_code
+);
+
+    // CONSTANTS
+    localparam logic [1:0] FROZEN = 2'd0;
+    localparam logic [1:0] TRAIN  = 2'd1;
+    localparam logic [1:0] TRACK  = 2'd2;
+
+    localparam logic [13:0] STEP_LIMIT   = 14'd4096;
+    localparam logic [13:0] CENTRE_LIMIT = 14'd8192;
+    localparam logic [4:0]  SETTLE       = 5'd10;  // entries after a code move, the sampling path's latency
+    localparam logic [4:0]  MEASURE      = 5'd6;   // entries a sweep point
+    localparam logic [10:0] PATTERN      = 11'b001_0101_0100;  // preamble, eight data UIs, postamble; oldest in bit 0
+    localparam int          FIT_SCALE    = 2756;   // 2^16 * 128 / 3044, half codes to 1/256 codes
+    localparam logic [5:0]  SWEEP_VREF   = 6'd52;  // mid scale plus 20 codes, about 115 mV
+
+    typedef enum logic [5:0] {
+        IDLE, INIT,
+        GATE_BURST, GATE_CAPTURE, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
+        LOCK,
+        CHECK_UP, CHECK_COUNT, CHECK_DOWN, CHECK_EVALUATE, CHECK_RETURN,
+        CENTRE_LINE, CENTRE_STORE, CENTRE_FIT, CENTRE_EDGE, CENTRE_EDGE_WAIT, CENTRE_BITS, CENTRE_BITS_WAIT,
+        CENTRE_REGATE, CENTRE_MOVE,
+        SWEEP_LOAD, SWEEP_WAIT, SWEEP_MEASURE, SWEEP_RECORD, SCAN,
+        VREF_SETTLE, VREF_TRIAL, VREF_COUNT, VREF_DECIDE,
+        ALIGN_START, ALIGN_PRELOAD, ALIGN_RUN,
+        RANGE_SETTLE, RANGE_SWEEP, RANGE_CHECK, RANGE_RETURN, RANGE_FIX, RANGE_FIX_WAIT,
+        TRACK_RUN, FAILED
+    } state_t;
+
+    state_t state;
+    state_t return_state;
+
+    // STEP TIMER
+    logic [13:0] timer;
+    logic [13:0] limit;
+    logic        timed_out;
+
+    assign timed_out = timer >= limit;
+
+    // SHARED COUNTERS
+    logic [5:0]   index;
+    logic [4:0]   entries;
+    logic [8:0]   waited;
+    logic         attempt;
+    logic         partial;           // a single step was asked for, not the whole sequence
+
+    // READ GATE
+    logic [255:0] gate_mask;
+    logic [255:0] gate_seen;
+    logic [1:0]   gate_bursts;
+    logic [4:0]   gate_entry;
+    logic [9:0]   dqs_tail;
+    logic         gate_escape;
+    logic [5:0]   gate_home;
+
+    // Positions where eleven samples read the whole burst; position = first data sample. An idle strobe with
+    // sampler offsets of opposite sign reads 1, 0, 1, 0 as well, so the postamble must be seen too.
+    function automatic logic [255:0] gate_positions(input logic [15:0] dqs, input logic [9:0] tail,
+                                                    input logic [4:0] entry_index);
+        logic [25:0]  recent;
+        logic [255:0] found;
+        int           position;
+        recent = {dqs, tail};
+        found  = '0;
+        for (int j = 0; j < 16; j++) begin
+            position = 16 * entry_index + j - 8;
+            if (position >= 0 && position < 256)
+                found[position] = recent[j +: 11] == PATTERN;
+        end
+        return found;
+    endfunction
+
+    function automatic logic [7:0] lowest_set(input logic [255:0] mask);
+        logic [7:0] first;
+        first = '0;
+        for (int position = 255; position >= 0; position--)
+            if (mask[position]) first = 8'(position);
+        return first;
+    endfunction
+
+    // STROBE CHECK COUNTS
+    logic [6:0]  rise_ones, fall_ones, rise_total, fall_total;
+    logic [6:0]  up_rise, up_fall;
+    logic [4:0]  window_rise_ones, window_fall_ones, window_rise, window_fall;
+    logic [5:0]  lock_reference;
+    logic [4:0]  lock_count;
+    logic [5:0]  lock_distance;
+
+    assign window_rise_ones = 5'($countones(window & rd_dqs & 16'h5555));
+    assign window_fall_ones = 5'($countones(window & rd_dqs & 16'haaaa));
+    assign window_rise      = 5'($countones(window & 16'h5555));
+    assign window_fall      = 5'($countones(window & 16'haaaa));
+
+    assign lock_distance = code - lock_reference;
+
+    // SWEEP RECORDS
+    logic [63:0] pass_map [0:7];
+    logic [63:0] edge_map;               // rising strobe sampler reads high
+    logic [63:0] fall_map;               // falling strobe sampler reads low
+    logic [7:0]  sweep_fail;
+    logic [6:0]  edge_ones;
+    logic [6:0]  low_ones;
+    logic [5:0]  sweep_start;
+    logic [5:0]  sweep_count;
+    logic [2:0]  line_index;
+    logic [4:0]  line_code;
+
+    always_comb begin
+        case (line_index)
+            3'd0:    line_code = 5'd0;
+            3'd1:    line_code = 5'd8;
+            3'd2:    line_code = 5'd16;
+            3'd3:    line_code = 5'd24;
+            default: line_code = 5'd31;
+        endcase
+    end
+
+    // RUN SCANNERS
+    // Nine scanners walk their map twice round, so a run across code 63 to 0 is seen whole.
+    logic [6:0] scan_position;
+    logic [6:0] run_length [0:9];
+    logic [6:0] best_length [0:9];
+    logic [6:0] best_end [0:9];
+    logic       scan_bit [0:9];
+
+    // In the centring sweeps a line's map is folded onto one UI, so an eye edge that one UI's sweep points
+    // missed is still taken from the other.
+    logic fold;
+
+    always_comb begin
+        for (int k = 0; k < 8; k++)
+            if (fold)
+                scan_bit[k] = pass_map[k][{1'b0, scan_position[4:0]}] && pass_map[k][{1'b1, scan_position[4:0]}];
+            else
+                scan_bit[k] = pass_map[k][scan_position[5:0]];
+        scan_bit[8] = edge_map[scan_position[5:0]];
+        scan_bit[9] = fall_map[scan_position[5:0]];
+    end
+
+    // CENTRES
+    // Half-code units throughout. A line's centre is kept modulo one UI (64 half codes) and unwrapped
+    // across the five line codes, whose moves stay under 16 PI codes.
+    logic signed [10:0] unwrapped [0:8][0:4];
+    logic [6:0]         scan_centre [0:9];
+    logic [6:0]         scan_start [0:9];
+    logic [6:0]         edge_crossing;   // mean of the two strobe samplers' crossings, half codes
+    logic [6:0]         crossing_gap;
+
+    assign crossing_gap  = scan_start[9] - scan_start[8];
+    assign edge_crossing = scan_start[8] + 7'(signed'(crossing_gap) >>> 1);
+
+    always_comb begin
+        for (int k = 0; k < 10; k++) begin
+            scan_centre[k] = 7'(2 * best_end[k] - (best_length[k] - 7'd1));
+            scan_start[k]  = 7'(2 * (best_end[k] - best_length[k] + 7'd1) - 7'd1);
+        end
+    end
+
+    // LINE FITS
+    // slope = (5 sum(x y) - 79 sum(y)) / 3044 for x = 0, 8, 16, 24, 31
+    logic signed [39:0] fit_slope [0:8];
+
+    always_comb begin
+        for (int k = 0; k < 9; k++) begin : scan_results
+            logic signed [39:0] sum_y, sum_xy, numerator;
+            sum_y  = 40'(unwrapped[k][0]) + 40'(unwrapped[k][1]) + 40'(unwrapped[k][2]) + 40'(unwrapped[k][3])
+                   + 40'(unwrapped[k][4]);
+            sum_xy = 8 * 40'(unwrapped[k][1]) + 16 * 40'(unwrapped[k][2]) + 24 * 40'(unwrapped[k][3])
+                   + 31 * 40'(unwrapped[k][4]);
+            numerator    = 5 * sum_xy - 79 * sum_y;
+            fit_slope[k] = (numerator * FIT_SCALE) >>> 16;
+        end
+    end
+
+    // BYTE CENTRE
+    logic signed [7:0]  offset_from_first [0:7];
+    logic signed [7:0]  offset_min, offset_max, offset_mid;
+    logic [5:0]         byte_centre;
+    logic [5:0]         byte_gap;
+    logic signed [7:0]  byte_shift;      // half codes from the strobe edge, -32..31
+    logic [6:0]         edge_at_16;      // strobe edge at line code 16, half codes from the lock code
+    logic signed [6:0]  edge_offset;     // the same in whole codes
+    logic signed [6:0]  pi_shift;        // whole codes
+    logic [5:0]         centre_at_16 [0:7];
+
+    always_comb begin
+        offset_min = 8'sd127;
+        offset_max = -8'sd128;
+        for (int k = 0; k < 8; k++) begin : first_offsets
+            logic [5:0] difference;
+            difference           = centre_at_16[k] - centre_at_16[0];
+            offset_from_first[k] = 8'(signed'({difference[5], difference}));
+            if (offset_from_first[k] < offset_min) offset_min = offset_from_first[k];
+            if (offset_from_first[k] > offset_max) offset_max = offset_from_first[k];
+        end
+        offset_mid  = (offset_min + offset_max) >>> 1;
+        byte_centre = centre_at_16[0] + 6'(offset_mid);
+        byte_gap    = byte_centre - edge_at_16[5:0];
+        byte_shift  = 8'(signed'({byte_gap[5], byte_gap}));
+    end
+
+    // DIVIDER
+    logic        divide_start;
+    logic [19:0] divide_dividend;
+    logic [11:0] divide_divisor;
+    logic        divide_busy;
+    logic [19:0] divide_quotient;
+    logic        divide_negative;
+    logic [3:0]  divide_index;
+
+    divider u_divider (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (divide_start),
+        .dividend (divide_dividend),
+        .divisor  (divide_divisor),
+        .busy     (divide_busy),
+        .quotient (divide_quotient)
+    );
+
+    // Rounded signed division: |a| + b/2 over b, sign put back.
+    function automatic logic [19:0] magnitude(input logic signed [20:0] value);
+        return (value < 0) ? 20'(-value) : 20'(value);
+    endfunction
+
+    // DESKEW RESULTS
+    logic [4:0]         line_code_of [0:7];
+    logic [4:0]         edge_code;
+    logic signed [6:0]  pi_final_shift;
+    logic [11:0]        dq_slope [0:7];
+    logic [11:0]        edge_slope;
+
+    // STORE, FIT AND DIVISION TERMS
+    logic signed [8:0]  track_offset;    // where track mode holds the clocks, 1/256 code from final_code
+    logic signed [10:0] unwrapped_next [0:8];
+    logic               fit_bad;
+    logic signed [20:0] line_numerator;
+    logic signed [21:0] signed_quotient;
+    logic signed [21:0] edge_target;
+    logic signed [21:0] line_target;
+    logic signed [21:0] fixed_target;
+    logic signed [20:0] fix_numerator;   // line's centre less the track position, 1/256 code
+
+    always_comb begin
+        for (int k = 0; k < 8; k++) begin
+            if (line_index == 3'd0)
+                unwrapped_next[k] = 11'(scan_centre[k][5:0]);
+            else
+                unwrapped_next[k] = unwrapped[k][line_index - 3'd1]
+                                  + 11'(signed'(6'(scan_centre[k][5:0] - unwrapped[k][line_index - 3'd1][5:0])));
+        end
+        if (line_index == 3'd0)
+            unwrapped_next[8] = 11'(scan_start[8]);
+        else
+            unwrapped_next[8] = unwrapped[8][line_index - 3'd1]
+                              + 11'(signed'(7'(scan_start[8] - unwrapped[8][line_index - 3'd1][6:0])));
+
+        fit_bad = (-fit_slope[8] < 40'sd16) || (-fit_slope[8] > 40'sd2047);
+        for (int k = 0; k < 8; k++)
+            if (-fit_slope[k] < 40'sd16 || -fit_slope[k] > 40'sd2047 || window_width[6*k +: 6] == '0)
+                fit_bad = 1'b1;
+
+        line_numerator  = 21'sd128 * (21'(byte_shift) + 21'(offset_from_first[divide_index[2:0]])
+                        - 21'(offset_mid) - 21'sd2 * 21'(pi_final_shift));
+        signed_quotient = divide_negative ? -22'(divide_quotient) : 22'(divide_quotient);
+        edge_target     = 22'sd16 - signed_quotient;
+        line_target     = 22'sd16 + signed_quotient;
+        fixed_target    = 22'(line_code_of[divide_index[2:0]]) + signed_quotient;
+        fix_numerator   = 21'sd128 * 21'(signed'(centre_error[8*divide_index[2:0] +: 8])) - 21'(track_offset);
+    end
+
+    // VREF SEARCH
+    logic [5:0]  vref_code [0:15];
+    logic [5:0]  vref_trial [0:15];
+    logic [6:0]  vref_ones [0:15];
+    logic [6:0]  vref_low_ones [0:15];
+    logic [2:0]  vref_bit;
+    logic [1:0]  vref_phase;             // 0 search, 1 at the code, 2 one above
+    logic [8:0]  dwell;
+    logic [5:0]  vref_drive [0:15];
+    logic [5:0]  final_code;
+    logic        corrected;              // step 8 has moved the lines to the centres it measured
+    logic [5:0]  settle_updates;
+
+    // SAMPLE COUNTS AND SEARCH CHOICES
+    logic [3:0] rise_ones_now;
+    logic [3:0] fall_ones_now;
+    logic [3:0] sampler_ones [0:15];
+    logic [6:0] run_next [0:9];
+    logic [5:0] vref_kept [0:15];
+    logic [5:0] vref_chosen [0:15];
+    logic       vref_outside [0:15];
+
+    assign rise_ones_now = 4'($countones(rd_dqs & 16'h5555));
+    assign fall_ones_now = 4'($countones(rd_dqs & 16'haaaa));
+
+    for (genvar k = 0; k < 10; k++) begin : runs
+        assign run_next[k] = scan_bit[k] ? ((run_length[k] == 7'd64) ? 7'd64 : run_length[k] + 7'd1) : 7'd0;
+    end
+
+    for (genvar sampler = 0; sampler < 16; sampler++) begin : samplers
+        assign sampler_ones[sampler] = 4'($countones(rd_dq[16*(sampler/2) +: 16] & ((sampler % 2 == 1) ? 16'haaaa : 16'h5555)));
+        assign vref_kept[sampler]    = (vref_ones[sampler] > 7'd32) ? vref_trial[sampler] : vref_code[sampler];
+        assign vref_outside[sampler] = vref_code[sampler] == 6'd63 || (vref_code[sampler] == 6'd0 && vref_low_ones[sampler] <= 7'd32);
+        assign vref_chosen[sampler]  = (!vref_outside[sampler] && vref_ones[sampler] <= 7'd32 && vref_low_ones[sampler] > 7'd32
+                                        && 7'd32 - vref_ones[sampler] < vref_low_ones[sampler] - 7'd32)
+                                       ? vref_code[sampler] + 6'd1 : vref_code[sampler];
+    end
+
+    // WORD ALIGNMENT
+    logic [127:0] previous_dq;
+    logic [127:0] align_mask;           // 16 bits a line
+    logic [7:0]   align_found;
+    logic [3:0]   slip_of [0:7];
+    logic [5:0]   preload_left;
+    logic [4:0]   stream_entry;
+    logic [1:0]   align_round;
+    logic         stream_marked;
+    logic         reference_running;
+    logic         compare_now;
+
+    assign compare_now     = state == ALIGN_RUN && stream_marked && stream_entry >= 5'(gate[7:4]) + 5'd3;
+    assign reference_valid = rd_valid && (reference_running || compare_now);
+
+
+    function automatic logic [15:0] slip_matches(input logic [31:0] joined, input logic [15:0] reference);
+        logic [15:0] hits;
+        for (int slip = 0; slip < 16; slip++)
+            hits[slip] = joined[slip +: 16] == reference;
+        return hits;
+    endfunction
+
+    function automatic logic [3:0] lowest_slip(input logic [15:0] passed);
+        logic [3:0] first;
+        first = '0;
+        for (int slip = 15; slip >= 0; slip--)
+            if (passed[slip]) first = 4'(slip);
+        return first;
+    endfunction
+
+    // Called in the alignment states only, which keeps the simulation fast.
+    function automatic logic [15:0] line_matches(input logic [127:0] dq, input logic [127:0] earlier, input int line,
+                                                 input logic [15:0] reference);
+        return slip_matches({dq[16*line +: 16], earlier[16*line +: 16]}, reference);
+    endfunction
+
+    function automatic logic [7:0] lines_found(input logic [7:0] found, input logic [127:0] mask,
+                                               input logic [127:0] dq, input logic [127:0] earlier,
+                                               input logic [15:0] reference);
+        logic [7:0] result;
+        for (int line = 0; line < 8; line++)
+            result[line] = found[line] || (mask[16*line +: 16] & line_matches(dq, earlier, line, reference)) != '0;
+        return result;
+    endfunction
+
+    // RANGE CHECK
+    // A line passes when its code plus its whole skew, slip difference included, stays inside 0..31:
+    // 0 <= code * slope + 128 * skew <= 31 * slope, with the skew in half codes and the slope in 1/256 codes.
+    logic [3:0]          byte_slip;
+    logic signed [10:0]  line_skew [0:7];
+    logic [7:0]          range_bad;
+
+    always_comb begin : range_terms
+        logic [3:0] rank;
+        byte_slip = '0;
+        for (int k = 7; k >= 0; k--) begin
+            rank = '0;
+            for (int j = 0; j < 8; j++)
+                rank = rank + {3'd0, slip_of[j] <= slip_of[k]};
+            if (rank >= 4'd4 && (byte_slip == '0 || slip_of[k] < byte_slip))
+                byte_slip = slip_of[k];
+        end
+        for (int k = 0; k < 8; k++) begin : range_lines
+            logic signed [31:0] reach;
+            line_skew[k] = 11'(signed'(centre_error[8*k +: 8]))
+                         + 11'sd64 * (11'(signed'({1'b0, slip_of[k]})) - 11'(signed'({1'b0, byte_slip})));
+            reach        = 32'(line_code_of[k]) * 32'(dq_slope[k]) + 32'sd128 * 32'(line_skew[k]);
+            range_bad[k] = (reach < 0) || (reach > 32'sd31 * 32'(dq_slope[k])) || (window_width[6*k +: 6] == '0);
+        end
+    end
+
+    // OUTPUT CODES
+    always_comb begin
+        for (int k = 0; k < 8; k++) begin
+            dq_deskew[5*k +: 5] = line_code_of[k];
+            vref_a[6*k +: 6]    = vref_drive[2*k];
+            vref_b[6*k +: 6]    = vref_drive[2*k + 1];
+            slip[4*k +: 4]      = slip_of[k];
+        end
+        edge_deskew = edge_code;
+    end
+
+    // SEQUENCE
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            state          <= IDLE;
+            return_state   <= IDLE;
+            timer          <= '0;
+            limit          <= STEP_LIMIT;
+            index          <= '0;
+            entries        <= '0;
+            waited         <= '0;
+            attempt        <= 1'b0;
+            retried        <= 1'b0;
+            partial        <= 1'b0;
+            gate_mask      <= '0;
+            gate_seen      <= '0;
+            gate_bursts    <= '0;
+            gate_entry     <= '0;
+            dqs_tail       <= '0;
+            gate_escape    <= 1'b0;
+            gate_home      <= '0;
+            gate           <= '0;
+            rise_ones      <= '0;
+            fall_ones      <= '0;
+            rise_total     <= '0;
+            fall_total     <= '0;
+            up_rise        <= '0;
+            up_fall        <= '0;
+            lock_reference <= '0;
+            lock_count     <= '0;
+            lock_updates   <= '0;
+            lock_code      <= '0;
+            for (int k = 0; k < 8; k++) pass_map[k] <= '0;
+            edge_map       <= '0;
+            sweep_fail     <= '0;
+            edge_ones      <= '0;
+            sweep_start    <= '0;
+            sweep_count    <= '0;
+            line_index     <= '0;
+            scan_position  <= '0;
+            for (int k = 0; k < 10; k++) begin
+                run_length[k]  <= '0;
+                best_length[k] <= '0;
+                best_end[k]    <= '0;
+            end
+            for (int k = 0; k < 9; k++)
+                for (int n = 0; n < 5; n++) unwrapped[k][n] <= '0;
+            edge_at_16     <= '0;
+            edge_offset    <= '0;
+            fall_map       <= '0;
+            low_ones       <= '0;
+            fold           <= 1'b0;
+            for (int k = 0; k < 8; k++) begin
+                centre_at_16[k] <= '0;
+                line_code_of[k] <= 5'd16;
+                dq_slope[k]     <= '0;
+                slip_of[k]      <= '0;
+            end
+            edge_code       <= 5'd16;
+            align_mask      <= '0;
+            edge_slope      <= '0;
+            pi_final_shift  <= '0;
+            pi_shift        <= '0;
+            divide_start    <= 1'b0;
+            divide_dividend <= '0;
+            divide_divisor  <= 12'd1;
+            divide_negative <= 1'b0;
+            divide_index    <= '0;
+            for (int s = 0; s < 16; s++) begin
+                vref_code[s]     <= 6'd32;
+                vref_trial[s]    <= 6'd32;
+                vref_ones[s]     <= '0;
+                vref_low_ones[s] <= '0;
+            end
+            vref_bit        <= '0;
+            vref_phase      <= '0;
+            dwell           <= '0;
+            previous_dq     <= '0;
+            align_found     <= '0;
+            preload_left    <= '0;
+            stream_entry    <= '0;
+            align_round     <= '0;
+            stream_marked   <= 1'b0;
+            loop_mode       <= FROZEN;
+            phase_load      <= 1'b0;
+            phase_value     <= '0;
+            burst_issue     <= 1'b0;
+            stream_on       <= 1'b0;
+            dram_off        <= 1'b0;
+            check_aligned   <= 1'b0;
+            check_load      <= 1'b0;
+            check_clear     <= 1'b0;
+            reference_load  <= 1'b0;
+            reference_step  <= 1'b0;
+            reference_running <= 1'b0;
+            final_code      <= '0;
+            corrected       <= 1'b0;
+            track_offset    <= '0;
+            settle_updates  <= '0;
+            for (int s = 0; s < 16; s++) vref_drive[s] <= 6'd32;
+            busy            <= 1'b0;
+            done            <= 1'b0;
+            step            <= '0;
+            timeout_step    <= '0;
+            no_strobe       <= 1'b0;
+            over_range      <= 1'b0;
+            deskew_fail     <= 1'b0;
+            locked          <= 1'b0;
+            vref_fail       <= '0;
+            align_fail      <= '0;
+            range_fail      <= '0;
+            dq_step         <= '0;
+            edge_step       <= '0;
+            centre_error    <= '0;
+            window_width    <= '0;
+        end else begin
+            phase_load      <= 1'b0;
+            burst_issue     <= 1'b0;
+            check_load      <= 1'b0;
+            check_clear     <= 1'b0;
+            reference_load  <= 1'b0;
+            reference_step  <= 1'b0;
+            divide_start    <= 1'b0;
+            timer           <= (timer == 14'h3fff) ? timer : timer + 14'd1;
+
+            if (rd_valid) begin
+                dqs_tail    <= rd_dqs[15:6];
+                previous_dq <= rd_dq;
+            end
+
+            // STEP TIME-OUT
+            if (busy && timed_out && state != FAILED) begin
+                timeout_step <= step;
+                if (step == 4'd7) align_fail <= ~align_found;
+                if (step == 4'd8) over_range <= 1'b1;
+                if (step == 4'd2 || step == 4'd4) no_strobe <= 1'b1;
+                state <= FAILED;
+            end else begin
+                case (state)
+
+                // STEP 1, RESET VALUES
+                IDLE: begin
+                    if (user_active)
+                        stream_on <= 1'b0;
+                    if (start || start_vref || start_align) begin
+                        busy         <= 1'b1;
+                        done         <= 1'b0;
+                        timer        <= '0;
+                        limit        <= STEP_LIMIT;
+                        timeout_step <= '0;
+                        partial      <= !start;
+                        if (start) begin
+                            step        <= 4'd1;
+                            no_strobe   <= 1'b0;
+                            over_range  <= 1'b0;
+                            deskew_fail <= 1'b0;
+                            locked      <= 1'b0;
+                            vref_fail   <= '0;
+                            align_fail  <= '0;
+                            range_fail  <= '0;
+                            retried     <= 1'b0;
+                            loop_mode   <= FROZEN;
+                            phase_load  <= 1'b1;
+                            phase_value <= pi_start;
+                            stream_on   <= 1'b0;
+                            dram_off    <= 1'b0;
+                            for (int k = 0; k < 8; k++) line_code_of[k] <= 5'd16;
+                            edge_code   <= 5'd16;
+                            for (int s = 0; s < 16; s++) begin
+                                vref_code[s]  <= 6'd32;
+                                vref_drive[s] <= 6'd32;
+                            end
+                            for (int k = 0; k < 8; k++) slip_of[k] <= '0;
+                            waited      <= '0;
+                            state       <= INIT;
+                        end else if (start_vref) begin
+                            step        <= 4'd6;
+                            loop_mode   <= FROZEN;
+                            stream_on   <= 1'b0;
+                            dram_off    <= 1'b1;
+                            waited      <= '0;
+                            state       <= VREF_SETTLE;
+                        end else begin
+                            step         <= 4'd7;
+                            loop_mode    <= FROZEN;
+                            stream_on    <= 1'b0;
+                            attempt      <= 1'b0;
+                            gate_escape  <= 1'b0;
+                            gate_home    <= code;
+                            phase_load   <= 1'b1;
+                            phase_value  <= code + 6'd16;
+                            gate_bursts  <= '0;
+                            return_state <= ALIGN_START;
+                            state        <= GATE_ESCAPE;
+                        end
+                    end
+                end
+
+                INIT: begin
+                    waited <= waited + 9'd1;
+                    if (waited == 9'd63 && !moving) begin
+                        step         <= 4'd2;
+                        timer        <= '0;
+                        attempt      <= 1'b0;
+                        gate_escape  <= 1'b1;
+                        gate_home    <= pi_start;
+                        gate_bursts  <= '0;
+                        return_state <= LOCK;
+                        state        <= GATE_BURST;
+                    end
+                end
+
+                // READ GATE
+                // Four bursts must all show the whole burst (preamble, eight data UIs, postamble) at the same
+                // sample; the first data sample is the gate. If no sample passes, the clock may sit on the
+                // strobe's crossings, so the code moves a quarter period and the search runs once more.
+                GATE_BURST: begin
+                    burst_issue <= 1'b1;
+                    gate_entry  <= '0;
+                    gate_seen   <= '0;
+                    state       <= GATE_CAPTURE;
+                end
+
+                GATE_CAPTURE: begin
+                    if (rd_valid) begin
+                        gate_seen  <= gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry);
+                        gate_entry <= gate_entry + 5'd1;
+                        if (gate_entry == 5'd15) begin
+                            if (gate_bursts == 2'd0)
+                                gate_mask <= gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry);
+                            else
+                                gate_mask <= gate_mask & (gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry));
+                            gate_bursts <= gate_bursts + 2'd1;
+                            if (gate_bursts == 2'd3)
+                                state <= GATE_EVALUATE;
+                            else
+                                state <= GATE_BURST;
+                        end
+                    end
+                end
+
+                GATE_EVALUATE: begin
+                    if (gate_mask != '0) begin
+                        gate        <= lowest_set(gate_mask);
+                        phase_load  <= 1'b1;
+                        phase_value <= gate_home;
+                        state       <= GATE_HOME;
+                    end else if (gate_escape && !attempt) begin
+                        attempt     <= 1'b1;
+                        phase_load  <= 1'b1;
+                        phase_value <= code + 6'd16;
+                        gate_bursts <= '0;
+                        state       <= GATE_ESCAPE;
+                    end else begin
+                        no_strobe    <= 1'b1;
+                        timeout_step <= step;
+                        state        <= FAILED;
+                    end
+                end
+
+                GATE_ESCAPE: begin
+                    if (!phase_load && !moving)
+                        state <= GATE_BURST;
+                end
+
+                GATE_HOME: begin
+                    if (!phase_load && !moving) begin
+                        if (return_state == LOCK) begin
+                            step           <= 4'd3;
+                            timer          <= '0;
+                            loop_mode      <= TRAIN;
+                            lock_reference <= code;
+                            lock_count     <= '0;
+                            lock_updates   <= '0;
+                        end
+                        state <= return_state;
+                    end
+                end
+
+                // STEP 3, STROBE LOCK
+                // A burst leaves every cycle and the loop updates on 128 valid votes. Lock is 16 updates in a row
+                // within two codes of a reference code.
+                LOCK: begin
+                    burst_issue <= 1'b1;
+                    if (update) begin
+                        lock_updates <= lock_updates + 16'd1;
+                        if (lock_distance <= 6'd2 || lock_distance >= 6'd62) begin
+                            lock_count <= lock_count + 5'd1;
+                            if (lock_count == 5'd15) begin
+                                locked      <= 1'b1;
+                                lock_code   <= code;
+                                loop_mode   <= FROZEN;
+                                phase_load  <= 1'b1;
+                                phase_value <= code + 6'd16;
+                                step        <= 4'd4;
+                                timer       <= '0;
+                                state       <= CHECK_UP;
+                            end
+                        end else begin
+                            lock_reference <= code;
+                            lock_count     <= '0;
+                        end
+                    end
+                end
+
+                // STEP 4, STROBE CHECK
+                // At a quarter period late the rising sampler must read 1 and the falling one 0; a quarter period
+                // early the opposite. The read gate is found again at the late point, where the samples are clean.
+                CHECK_UP: begin
+                    if (!phase_load && !moving) begin
+                        attempt      <= 1'b1;
+                        gate_escape  <= 1'b0;
+                        gate_home    <= code;
+                        gate_bursts  <= '0;
+                        return_state <= CHECK_COUNT;
+                        index        <= '0;
+                        entries      <= '0;
+                        rise_ones    <= '0;
+                        fall_ones    <= '0;
+                        rise_total   <= '0;
+                        fall_total   <= '0;
+                        state        <= GATE_BURST;
+                    end
+                end
+
+                CHECK_COUNT: begin
+                    burst_issue <= 1'b1;
+                    if (rd_valid) begin
+                        if (entries < 5'd8) begin
+                            entries <= entries + 5'd1;
+                        end else begin
+                            rise_ones  <= rise_ones + {2'd0, window_rise_ones};
+                            fall_ones  <= fall_ones + {2'd0, window_fall_ones};
+                            rise_total <= rise_total + {2'd0, window_rise};
+                            fall_total <= fall_total + {2'd0, window_fall};
+                        end
+                    end
+                    if (rise_total >= 7'd64 && fall_total >= 7'd64) begin
+                        burst_issue <= 1'b0;
+                        if (index == 6'd0) begin
+                            up_rise     <= rise_ones;
+                            up_fall     <= fall_ones;
+                            index       <= 6'd1;
+                            phase_load  <= 1'b1;
+                            phase_value <= lock_code - 6'd16;
+                            state       <= CHECK_DOWN;
+                        end else begin
+                            state <= CHECK_EVALUATE;
+                        end
+                    end
+                end
+
+                CHECK_DOWN: begin
+                    if (!phase_load && !moving) begin
+                        entries    <= '0;
+                        rise_ones  <= '0;
+                        fall_ones  <= '0;
+                        rise_total <= '0;
+                        fall_total <= '0;
+                        state      <= CHECK_COUNT;
+                    end
+                end
+
+                CHECK_EVALUATE: begin
+                    if (up_rise >= 7'd56 && up_fall <= 7'd8 && rise_ones <= 7'd8 && fall_ones >= 7'd56) begin
+                        phase_load  <= 1'b1;
+                        phase_value <= lock_code;
+                        state       <= CHECK_RETURN;
+                    end else if (!retried && up_rise <= 7'd8 && up_fall >= 7'd56 && rise_ones >= 7'd56 && fall_ones <= 7'd8) begin
+                        // half a period off: relock from the other side
+                        retried        <= 1'b1;
+                        locked         <= 1'b0;
+                        phase_load     <= 1'b1;
+                        phase_value    <= lock_code + 6'd32;
+                        return_state   <= LOCK;
+                        gate_home      <= lock_code + 6'd32;
+                        state          <= GATE_HOME;
+                    end else begin
+                        no_strobe    <= 1'b1;
+                        locked       <= 1'b0;
+                        timeout_step <= step;
+                        state        <= FAILED;
+                    end
+                end
+
+                CHECK_RETURN: begin
+                    if (!phase_load && !moving) begin
+                        step       <= 4'd5;
+                        timer      <= '0;
+                        limit      <= CENTRE_LIMIT;
+                        stream_on  <= 1'b1;
+                        line_index <= '0;
+                        waited     <= '0;
+                        dwell      <= '0;
+                        for (int s = 0; s < 16; s++) vref_drive[s] <= SWEEP_VREF;
+                        state      <= CENTRE_LINE;
+                    end
+                end
+
+                // STEP 5, TIMING CENTRING
+                // Five whole-period sweeps with every line, the edge line included, at 0, 8, 16, 24 and 31.
+                // The DQ references sit 115 mV above mid scale during the sweeps. The read eye is nearly a
+                // whole UI wide, so at mid scale an eye edge can fall between two PI codes and show no error;
+                // the offset moves rising and falling crossings apart by some 50 ps, about the same either way.
+                CENTRE_LINE: begin
+                    for (int k = 0; k < 8; k++) line_code_of[k] <= line_code;
+                    edge_code <= line_code;
+                    waited    <= waited + 9'd1;
+                    if (dwell < 9'(DAC_DWELL))
+                        dwell <= dwell + 9'd1;
+                    if (waited >= 9'd31 && dwell >= 9'(DAC_DWELL)) begin
+                        sweep_start  <= lock_code;
+                        sweep_count  <= 6'd63;
+                        fold         <= 1'b1;
+                        index        <= '0;
+                        return_state <= CENTRE_STORE;
+                        state        <= SWEEP_LOAD;
+                    end
+                end
+
+                CENTRE_STORE: begin
+                    for (int k = 0; k < 9; k++)
+                        unwrapped[k][line_index] <= unwrapped_next[k];
+                    if (line_index == 3'd2) begin
+                        edge_at_16 <= edge_crossing;
+                        for (int k = 0; k < 8; k++) begin
+                            centre_at_16[k]        <= scan_centre[k][5:0];
+                            window_width[6*k +: 6] <= (best_length[k] >= 7'd32) ? 6'd0 : best_length[k][5:0];
+                        end
+                    end
+                    waited <= '0;
+                    if (line_index == 3'd4) begin
+                        state <= CENTRE_FIT;
+                    end else begin
+                        line_index <= line_index + 3'd1;
+                        state      <= CENTRE_LINE;
+                    end
+                end
+
+                CENTRE_FIT: begin
+                    for (int k = 0; k < 8; k++) begin
+                        dq_slope[k]         <= 12'(-fit_slope[k]);
+                        dq_step[16*k +: 16] <= 16'(-fit_slope[k]);
+                    end
+                    edge_slope <= 12'(-fit_slope[8]);
+                    edge_step  <= 16'(-fit_slope[8]);
+                    pi_shift    <= 7'((byte_shift + 8'sd1) >>> 1);
+                    edge_offset <= 7'((8'(signed'(edge_at_16)) + 8'sd1) >>> 1);
+                    if (fit_bad) begin
+                        deskew_fail  <= 1'b1;
+                        timeout_step <= step;
+                        state        <= FAILED;
+                    end else begin
+                        state <= CENTRE_EDGE;
+                    end
+                end
+
+                // edge line takes the byte-wide shift the other way: 16 - round(shift * 256 / slope)
+                CENTRE_EDGE: begin
+                    divide_start    <= 1'b1;
+                    divide_dividend <= magnitude(21'(pi_shift) * 21'sd256) + 20'(edge_slope >> 1);
+                    divide_divisor  <= edge_slope;
+                    divide_negative <= pi_shift < 0;
+                    state           <= CENTRE_EDGE_WAIT;
+                end
+
+                CENTRE_EDGE_WAIT: begin
+                    if (!divide_start && !divide_busy) begin
+                        if (edge_target < 0) begin
+                            edge_code      <= 5'd0;
+                            pi_final_shift <= 7'((16 * 32'(edge_slope) + 128) >>> 8);
+                        end else if (edge_target > 31) begin
+                            edge_code      <= 5'd31;
+                            pi_final_shift <= 7'((-15 * 32'(signed'({1'b0, edge_slope})) - 128) >>> 8);
+                        end else begin
+                            edge_code      <= 5'(edge_target);
+                            pi_final_shift <= pi_shift;
+                        end
+                        divide_index <= '0;
+                        state        <= CENTRE_BITS;
+                    end
+                end
+
+                // each line: 16 + round((shift + offset - 2 * pi move) * 128 / slope)
+                CENTRE_BITS: begin
+                    divide_start    <= 1'b1;
+                    divide_dividend <= magnitude(line_numerator) + 20'(dq_slope[divide_index[2:0]] >> 1);
+                    divide_divisor  <= dq_slope[divide_index[2:0]];
+                    divide_negative <= line_numerator < 0;
+                    state           <= CENTRE_BITS_WAIT;
+                end
+
+                CENTRE_BITS_WAIT: begin
+                    if (!divide_start && !divide_busy) begin
+                        if (line_target < 0) begin
+                            line_code_of[divide_index[2:0]] <= 5'd0;
+                        end else if (line_target > 31) begin
+                            line_code_of[divide_index[2:0]] <= 5'd31;
+                        end else begin
+                            line_code_of[divide_index[2:0]] <= 5'(line_target);
+                        end
+                        if (divide_index == 4'd7) begin
+                            // regate a quarter period late, where the strobe samples are clean
+                            for (int s = 0; s < 16; s++) vref_drive[s] <= vref_code[s];
+                            stream_on    <= 1'b0;
+                            phase_load   <= 1'b1;
+                            phase_value  <= lock_code + 6'(edge_offset) + 6'd16;
+                            waited       <= '0;
+                            state        <= CENTRE_REGATE;
+                        end else begin
+                            divide_index <= divide_index + 4'd1;
+                            state        <= CENTRE_BITS;
+                        end
+                    end
+                end
+
+                CENTRE_REGATE: begin
+                    if (!phase_load && !moving) begin
+                        waited <= waited + 9'd1;
+                        if (waited == 9'd31) begin
+                            attempt      <= 1'b1;
+                            gate_escape  <= 1'b0;
+                            gate_home    <= lock_code + 6'(edge_offset) + 6'(pi_final_shift);
+                            gate_bursts  <= '0;
+                            return_state <= CENTRE_MOVE;
+                            state        <= GATE_BURST;
+                        end
+                    end
+                end
+
+                CENTRE_MOVE: begin
+                    step       <= 4'd6;
+                    timer      <= '0;
+                    limit      <= STEP_LIMIT;
+                    dram_off   <= 1'b1;
+                    waited     <= '0;
+                    state      <= VREF_SETTLE;
+                end
+
+                // SWEEP
+                // Points sweep_start .. sweep_start + sweep_count, each after a settling time, self-synchronising
+                // checkers on every line and the rising DQS sampler's majority for the edge map.
+                SWEEP_LOAD: begin
+                    phase_load  <= 1'b1;
+                    phase_value <= sweep_start + index;
+                    sweep_fail  <= '0;
+                    edge_ones   <= '0;
+                    low_ones    <= '0;
+                    entries     <= '0;
+                    state       <= SWEEP_WAIT;
+                end
+
+                SWEEP_WAIT: begin
+                    if (!phase_load && !moving && rd_valid) begin
+                        entries <= entries + 5'd1;
+                        if (entries == SETTLE - 5'd1) begin
+                            entries <= '0;
+                            state   <= SWEEP_MEASURE;
+                        end
+                    end
+                end
+
+                SWEEP_MEASURE: begin
+                    if (rd_valid) begin
+                        sweep_fail <= sweep_fail | check_error;
+                        edge_ones  <= edge_ones + {3'd0, rise_ones_now};
+                        low_ones   <= low_ones + {3'd0, fall_ones_now};
+                        entries    <= entries + 5'd1;
+                        if (entries == MEASURE - 5'd1)
+                            state <= SWEEP_RECORD;
+                    end
+                end
+
+                SWEEP_RECORD: begin
+                    for (int k = 0; k < 8; k++) pass_map[k][index] <= !sweep_fail[k];
+                    edge_map[index] <= edge_ones > 7'd32;
+                    fall_map[index] <= low_ones < 7'd32;
+                    if (index == sweep_count) begin
+                        scan_position <= '0;
+                        for (int k = 0; k < 10; k++) begin
+                            run_length[k]  <= '0;
+                            best_length[k] <= '0;
+                            best_end[k]    <= '0;
+                        end
+                        state <= SCAN;
+                    end else begin
+                        index <= index + 6'd1;
+                        state <= SWEEP_LOAD;
+                    end
+                end
+
+                SCAN: begin
+                    for (int k = 0; k < 10; k++) begin
+                        run_length[k] <= run_next[k];
+                        if (run_next[k] > best_length[k]) begin
+                            best_length[k] <= run_next[k];
+                            best_end[k]    <= scan_position;
+                        end
+                    end
+                    scan_position <= scan_position + 7'd1;
+                    if (scan_position == 7'd127)
+                        state <= return_state;
+                end
+
+                // STEP 6, VREF SEARCH
+                // DRAM off and termination on put the pad at the termination midpoint. Each sampler's trip code is
+                // found by a binary search, then the code or the one above is kept, whichever reads nearer half ones.
+                VREF_SETTLE: begin
+                    waited <= waited + 9'd1;
+                    if (waited == 9'd31) begin
+                        vref_bit   <= 3'd5;
+                        vref_phase <= 2'd0;
+                        for (int s = 0; s < 16; s++) begin
+                            vref_code[s]  <= 6'd0;
+                            vref_trial[s] <= 6'd32;
+                        end
+                        state <= VREF_TRIAL;
+                    end
+                end
+
+                VREF_TRIAL: begin
+                    dwell   <= '0;
+                    entries <= '0;
+                    for (int s = 0; s < 16; s++) begin
+                        vref_ones[s]  <= '0;
+                        vref_drive[s] <= vref_trial[s];
+                    end
+                    state <= VREF_COUNT;
+                end
+
+                VREF_COUNT: begin
+                    if (dwell < 9'(DAC_DWELL)) begin
+                        dwell <= dwell + 9'd1;
+                    end else if (rd_valid) begin
+                        for (int s = 0; s < 16; s++)
+                            vref_ones[s] <= vref_ones[s] + {3'd0, sampler_ones[s]};
+                        entries <= entries + 5'd1;
+                        if (entries == 5'd7)
+                            state <= VREF_DECIDE;
+                    end
+                end
+
+                VREF_DECIDE: begin
+                    state <= VREF_TRIAL;
+                    case (vref_phase)
+                        2'd0: begin
+                            for (int s = 0; s < 16; s++) begin
+                                vref_code[s] <= vref_kept[s];
+                                if (vref_bit == 3'd0)
+                                    vref_trial[s] <= vref_kept[s];
+                                else
+                                    vref_trial[s] <= vref_kept[s] | (6'd1 << (vref_bit - 3'd1));
+                            end
+                            if (vref_bit == 3'd0)
+                                vref_phase <= 2'd1;
+                            else
+                                vref_bit <= vref_bit - 3'd1;
+                        end
+                        2'd1: begin
+                            for (int s = 0; s < 16; s++) begin
+                                vref_low_ones[s] <= vref_ones[s];
+                                vref_trial[s]    <= (vref_code[s] == 6'd63) ? 6'd63 : vref_code[s] + 6'd1;
+                            end
+                            vref_phase <= 2'd2;
+                        end
+                        default: begin
+                            for (int s = 0; s < 16; s++) begin
+                                if (vref_outside[s])
+                                    vref_fail[s] <= 1'b1;
+                                vref_code[s]  <= vref_chosen[s];
+                                vref_drive[s] <= vref_chosen[s];
+                            end
+                            dram_off <= 1'b0;
+                            if (partial) begin
+                                state <= TRACK_RUN;
+                            end else begin
+                                step  <= 4'd7;
+                                timer <= '0;
+                                state <= ALIGN_START;
+                            end
+                        end
+                    endcase
+                end
+
+                // STEP 7, WORD ALIGNMENT
+                // The reference starts at the sender's first data UI, advanced so that the nominal slip is 8:
+                // compared from entry gate/16 + 3 of the stream, it is 40 - gate%16 bits into the sequence.
+                ALIGN_START: begin
+                    reference_load    <= 1'b1;
+                    reference_running <= 1'b0;
+                    preload_left      <= 6'd40 - {2'd0, gate[3:0]};
+                    stream_on         <= 1'b0;
+                    state             <= ALIGN_PRELOAD;
+                end
+
+                ALIGN_PRELOAD: begin
+                    if (preload_left != '0) begin
+                        reference_step <= 1'b1;
+                        preload_left   <= preload_left - 6'd1;
+                    end else if (!reference_step) begin
+                        stream_on     <= 1'b1;
+                        stream_marked <= 1'b0;
+                        stream_entry  <= '0;
+                        align_round   <= '0;
+                        align_found   <= '0;
+                        check_aligned <= 1'b0;
+                        state         <= ALIGN_RUN;
+                    end
+                end
+
+                ALIGN_RUN: begin
+                    if (rd_valid) begin
+                        if (!stream_marked) begin
+                            stream_marked <= 1'b1;
+                            stream_entry  <= 5'd1;
+                        end else if (stream_entry != 5'd31) begin
+                            stream_entry <= stream_entry + 5'd1;
+                        end
+                    end
+                    if (rd_valid && compare_now) begin
+                        reference_running <= 1'b1;
+                        for (int k = 0; k < 8; k++)
+                            if (align_round == 2'd0)
+                                align_mask[16*k +: 16] <= line_matches(rd_dq, previous_dq, k, reference_bits);
+                            else
+                                align_mask[16*k +: 16] <= align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits);
+                        align_round <= align_round + 2'd1;
+                        if (align_round == 2'd3) begin
+                            for (int k = 0; k < 8; k++)
+                                if (!align_found[k] && (align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits)) != '0)
+                                    slip_of[k] <= lowest_slip(align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits));
+                            align_found <= lines_found(align_found, align_mask, rd_dq, previous_dq, reference_bits);
+                            if (lines_found(align_found, align_mask, rd_dq, previous_dq, reference_bits) == 8'hff) begin
+                                check_load    <= 1'b1;
+                                check_clear   <= 1'b1;
+                                check_aligned <= 1'b1;
+                                if (partial) begin
+                                    state <= TRACK_RUN;
+                                end else begin
+                                    step         <= 4'd8;
+                                    timer        <= '0;
+                                    corrected      <= 1'b0;
+                                    settle_updates <= '0;
+                                    loop_mode      <= TRACK;
+                                    sweep_count    <= 6'd40;
+                                    index          <= '0;
+                                    return_state   <= RANGE_CHECK;
+                                    state          <= RANGE_SETTLE;
+                                end
+                            end
+                        end
+                    end
+                end
+
+                // STEP 8, RANGE CHECK
+                // A sweep of 20 codes either side of the final code measures each line's centre error with the
+                // checkers against the sender's sequence, so the eye's edges show wherever they fall: past an
+                // edge a sampler reads its neighbour's UI. The first sweep's errors move the lines once more,
+                // because the PI's own nonlinearity and the raised references of step 5 enter the offsets it
+                // measured. The second sweep's error, with the slip, gives each line's whole skew. A byte out of
+                // range keeps sweeping until the step times out.
+                // The loop tracks for 32 updates first: the lines are centred on where track mode will hold
+                // the clocks, which lies between two codes.
+                RANGE_SETTLE: begin
+                    if (update)
+                        settle_updates <= settle_updates + 6'd1;
+                    if (settle_updates == 6'd32) begin
+                        loop_mode    <= FROZEN;
+                        final_code   <= code;
+                        track_offset <= 9'(signed'(phase - {code, 8'd0}));
+                        sweep_start  <= code - 6'd20;
+                        state        <= RANGE_SWEEP;
+                    end
+                end
+
+                RANGE_SWEEP: begin
+                    check_aligned <= 1'b1;
+                    fold          <= 1'b0;
+                    for (int k = 0; k < 8; k++) pass_map[k] <= '0;
+                    edge_map      <= '0;
+                    fall_map      <= '0;
+                    state         <= SWEEP_LOAD;
+                end
+
+                RANGE_CHECK: begin
+                    for (int k = 0; k < 8; k++) begin
+                        centre_error[8*k +: 8] <= 8'(scan_centre[k]) - 8'd40;
+                        window_width[6*k +: 6] <= (best_length[k] == 7'd0) ? 6'd0 : best_length[k][5:0];
+                    end
+                    phase_load  <= 1'b1;
+                    phase_value <= final_code;
+                    state       <= RANGE_RETURN;
+                end
+
+                RANGE_FIX: begin
+                    divide_start    <= 1'b1;
+                    divide_dividend <= magnitude(fix_numerator) + 20'(dq_slope[divide_index[2:0]] >> 1);
+                    divide_divisor  <= dq_slope[divide_index[2:0]];
+                    divide_negative <= fix_numerator < 0;
+                    state           <= RANGE_FIX_WAIT;
+                end
+
+                RANGE_FIX_WAIT: begin
+                    if (!divide_start && !divide_busy) begin
+                        if (fixed_target < 0)
+                            line_code_of[divide_index[2:0]] <= 5'd0;
+                        else if (fixed_target > 31)
+                            line_code_of[divide_index[2:0]] <= 5'd31;
+                        else
+                            line_code_of[divide_index[2:0]] <= 5'(fixed_target);
+                        if (divide_index == 4'd7) begin
+                            corrected   <= 1'b1;
+                            sweep_start <= final_code - 6'd20;
+                            index       <= '0;
+                            state       <= RANGE_SWEEP;
+                        end else begin
+                            divide_index <= divide_index + 4'd1;
+                            state        <= RANGE_FIX;
+                        end
+                    end
+                end
+
+                RANGE_RETURN: begin
+                    if (!phase_load && !moving && rd_valid && !corrected) begin
+                        divide_index <= '0;
+                        state        <= RANGE_FIX;
+                    end else if (!phase_load && !moving && rd_valid) begin
+                        if (range_bad == '0) begin
+                            check_load    <= 1'b1;
+                            check_clear   <= 1'b1;
+                            check_aligned <= 1'b1;
+                            loop_mode     <= TRACK;
+                            state         <= TRACK_RUN;
+                        end else begin
+                            range_fail  <= range_bad;
+                            sweep_start <= final_code - 6'd20;
+                            index       <= '0;
+                            state       <= RANGE_SWEEP;
+                        end
+                    end
+                end
+
+                // STEP 9, TRACK
+                TRACK_RUN: begin
+                    if (!partial) begin
+                        step      <= 4'd9;
+                        loop_mode <= TRACK;
+                    end
+                    busy  <= 1'b0;
+                    done  <= 1'b1;
+                    state <= IDLE;
+                end
+
+                FAILED: begin
+                    busy      <= 1'b0;
+                    done      <= 1'b1;
+                    stream_on <= 1'b0;
+                    dram_off  <= 1'b0;
+                    loop_mode <= FROZEN;
+                    state     <= IDLE;
+                end
+
+                default: state <= IDLE;
+                endcase
+            end
+        end
+    end
+
+endmodule
