@@ -1,11 +1,13 @@
 CONFIG := signoff/altstrobe.toml
 CORNER ?= typ
-BLOCK_BENCHES := drv clk_div ser sampler demux4 vref_dac deskew clk_buf pi pi_step
+BLOCKS_CONFIG := benches/blocks.toml
+SIGNOFF_BENCHES := deskew pi
+DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 
 STAND_INS ?= all
 SETUP := build/requirements.stamp
 
-.PHONY: setup lane lane-behavioural blocks $(BLOCK_BENCHES) channel test pytest signoff
+.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -21,10 +23,17 @@ lane: $(SETUP)
 lane-behavioural: $(SETUP)
 	ALTSTROBE_BEHAVIOURAL=$(STAND_INS) signoff sim benches/bringup.toml bringup --corner $(CORNER)
 
-blocks: $(BLOCK_BENCHES)
+blocks: $(SIGNOFF_BENCHES) $(DESIGN_BENCHES)
 
-$(BLOCK_BENCHES):
+$(SIGNOFF_BENCHES): $(SETUP)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+$(DESIGN_BENCHES):
+	signoff sim $(BLOCKS_CONFIG) $@ --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners of benches/crossed.toml, tabulated in build/crossed.md
+crossed:
+	python3 benches/crossed.py
 
 channel:
 	python3 -m altstrobe.channel

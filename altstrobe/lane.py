@@ -54,11 +54,12 @@ TX_DATA_CHANGE_AFTER_CK800 = 0.7e-9
 TX_LATENCY = 4 * CK_PERIOD
 TX_OUTPUT_DELAY = 0.5e-9
 
-# Read words are taken this long after each ck200rx rising edge. The first word edge whose
-# bits were all sampled after the data reached the pad falls 8.6 to 9.4 ns into the run, so
-# windows open at 8 ns and close 2 ns after their last word edge is due.
+# Read words are taken this long after each ck200rx rising edge. The PI loads its code two
+# divided periods after reset, which moves the data clock by up to a period near 7 ns (8.3 ns
+# at slow), so the first word compared must be sampled after that: its edge falls 13.8 to
+# 14.1 ns into the run. Windows open at 13 ns and close 2 ns after their last word edge is due.
 RX_WORD_SAMPLE_AFTER_CK200 = 1.0e-9
-RX_WINDOW_START = 8.0e-9
+RX_WINDOW_START = 13.0e-9
 RX_WINDOW_SLACK = 2.0e-9
 READ_WORDS = 16
 STROBE_WORDS = 2
@@ -82,9 +83,11 @@ STROBE_BLOCKS = {
     "sampler": "vam_smp",
     "demux4": "vam_dmx",
 }
-READ_VECTORS = (["v(dq)", "v(y_d)", "v(yb_d)", "v(ck200rx)", "v(xrx.vref_a)", "v(xrx.vref_b)"]
+DQ_AT_SAMPLERS = "v(xrx.xdq.dq_in)"
+DQS_AT_SAMPLERS = "v(xdqs.dqs_in)"
+READ_VECTORS = ([DQ_AT_SAMPLERS, "v(y_d)", "v(yb_d)", "v(ck200rx)", "v(xrx.vref_a)", "v(xrx.vref_b)"]
                 + [f"v(r{index})" for index in range(8)] + [f"i({name})" for name in READ_BLOCKS.values()])
-STROBE_VECTORS = (["v(dqs)", "v(y_e)", "v(yb_e)", "v(ck200rx)", "v(vref_s)"]
+STROBE_VECTORS = ([DQS_AT_SAMPLERS, "v(y_e)", "v(yb_e)", "v(ck200rx)", "v(vref_s)"]
                   + [f"v(e{index})" for index in range(8)] + [f"i({name})" for name in STROBE_BLOCKS.values()])
 WRITE_VECTORS = ["v(dram)", "v(din)", "i(vam_tx)", "i(vam_drv)"]
 
@@ -329,7 +332,7 @@ def analyse_read(waves, vdd, sent, window):
 
     # eye at the sampler input
     level = float(np.mean(waves["v(xrx.vref_a)"][(time >= window[0]) & (time <= window[1])]))
-    eye = measure.eye(time, waves["v(dq)"], UI, level, sent, READ_DATA_START, READ_DATA_START + 0.5e-9, window[1])
+    eye = measure.eye(time, waves[DQ_AT_SAMPLERS], UI, level, sent, READ_DATA_START, READ_DATA_START + 0.5e-9, window[1])
     check_centre(eye.centre_s, CHANNEL_DELAY + DRAM_EDGE / 2 + UI / 2, "read")
 
     # sampling clocks against the eye centre
@@ -371,7 +374,7 @@ def analyse_strobe(waves, vdd, window):
     require(waves, STROBE_VECTORS, "strobe")
     time = waves["time"]
     level = float(np.mean(waves["v(vref_s)"][(time >= window[0]) & (time <= window[1])]))
-    strobe_cross = measure.crossings(time, waves["v(dqs)"], level)
+    strobe_cross = measure.crossings(time, waves[DQS_AT_SAMPLERS], level)
     strobe_cross = strobe_cross[(strobe_cross >= window[0]) & (strobe_cross <= window[1])]
     if strobe_cross.size < 8:
         raise SimulationError(f"strobe: DQS crosses its reference {strobe_cross.size} times in the window")

@@ -21,14 +21,14 @@ def read_eye(run_folder, output, title):
     start = lane.READ_DATA_START + 2e-9
     stop = window[1]
     level = float(np.mean(waves["v(xrx.vref_a)"][(time >= window[0]) & (time <= window[1])]))
-    eye = measure.eye(time, waves["v(dq)"], lane.UI, level, sent, lane.READ_DATA_START, lane.READ_DATA_START + 0.5e-9, stop)
+    eye = measure.eye(time, waves[lane.DQ_AT_SAMPLERS], lane.UI, level, sent, lane.READ_DATA_START, lane.READ_DATA_START + 0.5e-9, stop)
 
     # two UI a trace, the eye centre in the middle of the first UI
     origin = lane.READ_DATA_START + eye.centre_s + lane.UI * np.ceil((start - lane.READ_DATA_START - eye.centre_s) / lane.UI) - lane.UI / 2
     grid = np.linspace(0, 2 * lane.UI, 200)
     figure, axes = plt.subplots(figsize=(5, 3.2), dpi=100)
     for first in np.arange(origin, stop - 2 * lane.UI, lane.UI):
-        axes.plot(grid * 1e12, np.interp(first + grid, time, waves["v(dq)"]) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
+        axes.plot(grid * 1e12, np.interp(first + grid, time, waves[lane.DQ_AT_SAMPLERS]) * 1e3, color="tab:blue", lw=0.4, alpha=0.5)
     axes.axhline(level * 1e3, color="k", lw=0.6, ls="--")
     axes.set_xlabel("time (ps)")
     axes.set_ylabel("DQ at the sampler input (mV)")

@@ -21,7 +21,7 @@ RX_BASE_PS = 5000      # receive clock half a clk period from the clk edge
 CHUNK_UI = 32          # UIs a lane call; the lane runs up to one clk cycle ahead of the words
 READ_LATENCY_UI = 36   # DRAM read latency seen by the testbench, even so that DQS is high in even UIs
 TRAINING_CYCLES = 30000
-DAC_DWELL_CYCLES = 200
+DAC_DWELL_CYCLES = 300
 
 # register addresses
 CONTROL, STATUS, FLAGS, PI, EDGE, LOCK, BITS, VOTES = range(8)
@@ -154,12 +154,12 @@ class Harness:
         self.codes_seen = None
         self.unwrapped = 0
         self.last_code = 0
+        self.last_step = 0
         self.rebased_ui = 0       # UIs the lane runs ahead of the words after its re-basing
         self.rotation_ui = 2 * rotation  # decisions the demux start state holds back
-        self.trace = []           # (cycle, PI code, step) at every change
+        self.trace = []           # (cycle, PI code, step) at every change of either
         self.bypass = None        # a callable giving words directly, for the FIFO case
         self.rx_sweep_ps = 0.0
-        self.tx_seen = []
         self.running = True
         self.handles = {name: getattr(dut, name) for name in (
             "pi_gray", "dq_deskew", "vref_a", "vref_b", "edge_deskew", "train_step", "dram_cmd_toggle",
@@ -190,11 +190,14 @@ class Harness:
                 vref_a=[(vref_a >> (6 * line)) & 63 for line in range(LINES)],
                 vref_b=[(vref_b >> (6 * line)) & 63 for line in range(LINES)]))
         slip = 0
+        step = int(handles["train_step"].value)
+        if code != self.last_code or step != self.last_step:
+            self.trace.append((self.cycle, code, step))
+            self.last_step = step
         if code != self.last_code:
             move = (code - self.last_code + 32) % 64 - 32
             self.unwrapped += move
             self.last_code = code
-            self.trace.append((self.cycle, code, int(handles["train_step"].value)))
 
             # The lane is kept within half a turn either side of code 0, where its sampling instants stay
             # inside the UIs it has been given. A whole turn is a whole period that the dividers gain or lose
@@ -456,10 +459,6 @@ def simulate(runner, folder, module, extra_env=None, module_folder=None, testcas
         raise RuntimeError(f"no test ran in {module}")
     if failed:
         raise RuntimeError(f"cocotb test failed: {', '.join(failed)}")
-
-
-def dac_dwell():
-    return DAC_DWELL_CYCLES
 
 
 def train(params, scenario, folder, seed=1):

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import numpy as np
 
-from altstrobe.spice import SimulationError, read_wrdata, run
+from altstrobe.spice import SimulationError, read_wrdata, run_file
 
 PERIOD_PS = 1250.0
 CODES = 64
@@ -16,7 +16,7 @@ CODE_EDGE_PS = 50.0
 # code is held for one divided period. The hold also grows by one code step so
 # that the pin changes walk with the clock and stay mid-way between its edges.
 HOLD_PS = 2 * PERIOD_PS + PERIOD_PS / CODES
-FIRST_CHANGE_PS = 4765.0
+FIRST_CHANGE_PS = 4765.0  # mid-way between divided-clock edges at typ
 PIN_MARGIN_PS = 400.0
 SETTLE_PS = 600.0
 SEQUENCE = list(range(CODES)) + [0]
@@ -302,10 +302,13 @@ def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
 
-    # below the lane's read run, which is the longest run of a sign-off; the
-    # run is bounded by its length and step cap, not by a time-out
-    run(deck(header, netlist, vdd), folder / "sweep", "pi", timeout_s=None, niceness=10)
-    rows, powers, values = measure(read_wrdata(folder / "sweep" / "sweep.txt"), vdd)
+    # below the lane's read run, which is the longest run of a sign-off
+    work = folder / "sweep"
+    work.mkdir(parents=True, exist_ok=True)
+    (work / "pi.sp").write_text(deck(header, netlist, vdd))
+    _, cpu_s = run_file(work / "pi.sp", work, "pi", niceness=10)
+    rows, powers, values = measure(read_wrdata(work / "sweep.txt"), vdd)
+    values["sweep_cpu_s"] = cpu_s
 
     for index, row in enumerate(rows):
         label = f"code {SEQUENCE[index]:2d}" if index < CODES else "code  0 after 63"

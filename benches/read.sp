@@ -77,7 +77,7 @@ xpad_dq din_idle oe odt dq vdd_trm vdd_esd 0 lane_pad
 xrx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
 + va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
 + ck_edge y_d yb_d ck400rx ck200rx vref_s r0 r1 r2 r3 r4 r5 r6 r7
-+ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref 0 lane_rx
++ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vdd_esd 0 lane_rx
 
 * DQS PATH LOADS
 * The DQS path runs in benches/strobe.sp, so its input pins stay here as charge over
@@ -102,7 +102,7 @@ cl_r7 r7 0 2f ; gearbox flop input
 .csparam vsup={vdd}
 
 .control
-save v(dq) v(y_d) v(yb_d) v(ck200rx) v(xrx.vref_a) v(xrx.vref_b)
+save v(dq) v(xrx.xdq.dq_in) v(y_d) v(yb_d) v(ck200rx) v(xrx.vref_a) v(xrx.vref_b)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + i(vam_pi) i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx) i(vam_div) i(vam_ref)
 * The internal step is capped at 10 ps. A 20 ps cap moved edges by 7 to 10 ps.
@@ -115,7 +115,7 @@ let t_words = -1
 let swing = -1
 meas tran t_data when v(y_d)=$&half rise=4
 meas tran t_words when v(ck200rx)=$&half rise=1
-meas tran swing pp v(dq) from=$&window_start to=$&window_end
+meas tran swing pp v(xrx.xdq.dq_in) from=$&window_start to=$&window_end
 if (t_data < 0) | (t_data > window_start)
   echo "read: the data clock is not running before the window"
   quit 1
@@ -125,14 +125,14 @@ if (t_words < 0) | (t_words > window_start)
   quit 1
 end
 if swing < 0.2*vsup
-  echo "read: DQ swings $&swing V in the window"
+  echo "read: DQ at the samplers swings $&swing V in the window"
   quit 1
 end
 echo "dq_swing_v = $&swing"
 
 set wr_singlescale
 set wr_vecnames
-wrdata read.txt v(dq) v(y_d) v(yb_d) v(ck200rx) v(xrx.vref_a) v(xrx.vref_b)
+wrdata read.txt v(dq) v(xrx.xdq.dq_in) v(y_d) v(yb_d) v(ck200rx) v(xrx.vref_a) v(xrx.vref_b)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + i(vam_pi) i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx) i(vam_div) i(vam_ref)
 quit 0

@@ -1,4 +1,4 @@
-sampler decision time, 2 mV resolution, power and kickback
+sampler: resolve time of 5 mV steps about the trip point over the reference span
 
 * SUPPLIES
 vdd vdd 0 {vdd}
@@ -15,20 +15,29 @@ xbn2 ck ckm 0 0 sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.6
 xbp3 ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xbn3 ckb ck 0 0 sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
-* REFERENCE, 0.6 V THEN 0.45 V THEN 0.75 V
-* inn is fed like a DAC output, so its deviation from vr is the kickback.
-vref vr 0 pwl(0 0.6 10.55n 0.6 10.6n 0.45 20.55n 0.45 20.6n 0.75)
+* REFERENCE
+* Each DAC output is held by 1.9 pF, so its deviation from vr is the kickback.
+vref vr 0 dc 0.4
 rref vr inn 1k
-cref inn 0 200f
+cref inn 0 1.9p
+rref_other vr inn_other 1k
+cref_other inn_other 0 1.9p
 edev dev 0 inn vr 1
 
-* INPUT, +2 MV AT EVEN EDGES AND -2 MV AT ODD EDGES
-vdiff inpsrc vr pulse(-2m 2m 0.55n 20p 20p 1.23n 2.5n)
-rinp inpsrc inp 50
-cinp inp 0 200f ; pad equivalent
+* PAD, VR PLUS THE TRIP OFFSET, THEN 5 MV ABOVE AT EVEN EDGES AND BELOW AT ODD EDGES
+* The termination's 60 ohm feeds the pad, and both DQ samplers hang on the secondary clamp.
+vdiff padsrc vr pulse(-5m 5m 0.55n 20p 20p 1.23n 2.5n)
+rpad padsrc pad 60
+xpad pad vdd 0 pad_esd
+xsecondary pad inp vdd 0 esd_secondary
+cw_inp inp 0 5f ; est wire, clamp to samplers 50 um
+edevp devp 0 inp padsrc 1
 
-* DEVICE UNDER TEST
+* DEVICE UNDER TEST AND THE OTHER DQ SAMPLER
 xdut inp inn ck q qb vdds 0 sampler
+xother inp inn_other ckb q_other qb_other vdd 0 sampler
+cq_other q_other 0 6f ; demux4 input
+cqb_other qb_other 0 6f ; demux4 input
 
 * DEMUX LOAD
 vrstsrc rstsrc 0 pulse({vdd} 0 0.5n 40p 40p 100n 200n)
@@ -38,99 +47,142 @@ xdiv200 ck400 rst ck200 ck200b vddd 0 clk_div
 xdmx q ckb ck400 ck200 w0 w1 w2 w3 vddd 0 demux4
 
 .control
-tran 2p 31n
+set num_threads=1
+save vdd ck q qb dev devp i(vsamp)
+set worst = 0
+set errors = 0
+set kick = 0
+set kick_pad = 0
+set power = 0
+set names = ( low mid high )
 
-let half = 0.5 * v(vdd)[0]
-let resolve = 0
-let errors = 0
-let tfirst = 0
-let tlast = 0
+* CASES
+* Each reference first has its trip point found by bisection on the second decision of a
+* run, and the 5 mV steps are then applied about it. The trip point moves by up to 14 mV
+* with the reference because the samplers' kickback flows through the secondary clamp's
+* resistor, and the Vref training removes it in the lane. Every transient starts from its
+* own operating point.
+let case = 0
+while case < 3
+  let index = case + 1
+  if case eq 0
+    alter vref dc = 0.4
+  end
+  if case eq 1
+    alter vref dc = $half_supply
+  end
+  if case eq 2
+    alter vref dc = 0.8
+  end
 
-* DECISIONS
-* The first three edges of each 8-edge segment let inn settle after the reference step and are not judged.
-let edge = 0
-while edge lt 24
-  let phase = edge - 8 * floor(edge / 8)
-  let rise = edge + 1
-  meas tran tedge when v(ck)=$&half rise=$&rise
-  if phase ge 3
-    let tcheck = tedge + 1n
-    let tbefore = tedge - 50p
-    meas tran qbefore find v(q) at=$&tbefore
-    meas tran qnow find v(q) at=$&tcheck
-    let expect = 1 - (edge - 2 * floor(edge / 2))
-    let got = qnow gt half
-    let flipped = (qbefore gt half) ne got
-    if got ne expect
-      let errors = errors + 1
+  * TRIP POINT
+  set trip = 0
+  set span = 32m
+  let probe = 0
+  while probe < 6
+    let span = $span / 2
+    alter @vdiff[pulse] = [ $trip $trip 0.55n 20p 20p 1.23n 2.5n ]
+    tran 5p 3.7n 0 5p
+    let half = 0.5 * v(vdd)[0]
+    set half_supply = "$&half"
+    let t_edge = -1
+    meas tran t_edge when v(ck)=$&half rise=2
+    if t_edge < 0
+      echo "sampler: no clock edge"
+      quit 1
     end
-    if got eq expect
-      if flipped
-        meas tran tq when v(q)=$&half cross=1 td=$&tedge
-        meas tran tqb when v(qb)=$&half cross=1 td=$&tedge
-        let delay = tq - tedge
-        if tqb - tedge gt delay
-          let delay = tqb - tedge
-        end
-        if delay gt resolve
-          let resolve = delay
-        end
+    let t_settled = t_edge + 1200p
+    meas tran q_settled find v(q) at=$&t_settled
+    meas tran qb_settled find v(qb) at=$&t_settled
+    if (q_settled > half) eq (qb_settled > half)
+      echo "sampler: no decision while searching the trip point"
+      quit 1
+    end
+    if q_settled > half
+      let trip = $trip - span
+    else
+      let trip = $trip + span
+    end
+    set trip = "$&trip"
+    set span = "$&span"
+    let probe = probe + 1
+  end
+  let trip_mv = 1e3 * $trip
+  echo "trip_$names[$&index]_mv = $&trip_mv"
+
+  * STEPS ABOUT THE TRIP POINT
+  let below = $trip - 5m
+  let above = $trip + 5m
+  alter @vdiff[pulse] = [ $&below $&above 0.55n 20p 20p 1.23n 2.5n ]
+  tran 5p 7.6n 0 5p
+  let half = 0.5 * v(vdd)[0]
+  let delay = 0 * vector(5)
+  let wrong = 0 * vector(5)
+  let edge = 0
+  while edge < 5
+    let rise = edge + 1
+    let t_edge = -1
+    meas tran t_edge when v(ck)=$&half rise=$&rise
+    if t_edge < 0
+      echo "sampler: no clock edge $&rise"
+      quit 1
+    end
+    let t_settled = t_edge + 1200p
+    meas tran q_settled find v(q) at=$&t_settled
+    meas tran qb_settled find v(qb) at=$&t_settled
+    let expect = 1 - (edge - 2 * floor(edge / 2))
+    if ((q_settled > half) ne expect) | ((qb_settled > half) eq expect)
+      let wrong[edge] = 1
+    else
+      let t_q = -1
+      let t_qb = -1
+      meas tran t_q when v(q)=$&half cross=1 td=$&t_edge
+      meas tran t_qb when v(qb)=$&half cross=1 td=$&t_edge
+      if (t_q < 0) | (t_qb < 0) | (t_q > t_settled) | (t_qb > t_settled)
+        let wrong[edge] = 1
+      else
+        let delay[edge] = 1e12 * max(t_q - t_edge, t_qb - t_edge)
       end
     end
-    if edge eq 3
-      let tfirst = tedge
+    if edge eq 1
+      let t_first = t_edge
     end
-    let tlast = tedge
+    let t_last = t_edge
+    let edge = edge + 1
   end
-  let edge = edge + 1
+
+  let up = max(delay[2], delay[4])
+  let down = max(delay[1], delay[3])
+  let missed = wrong[1] + wrong[2] + wrong[3] + wrong[4]
+  let worst = max($worst, max(up, down))
+  let errors = $errors + missed
+  set worst = "$&worst"
+  set errors = "$&errors"
+  echo "resolve_$names[$&index]_up_ps = $&up"
+  echo "resolve_$names[$&index]_down_ps = $&down"
+
+  meas tran i_sampler avg i(vsamp) from=$&t_first to=$&t_last
+  let power = $power - i_sampler * 2 * half * 1e6 / 3
+  set power = "$&power"
+
+  let t_to = t_last + 1n
+  meas tran dev_max max v(dev) from=$&t_first to=$&t_to
+  meas tran dev_min min v(dev) from=$&t_first to=$&t_to
+  meas tran devp_max max v(devp) from=$&t_first to=$&t_to
+  meas tran devp_min min v(devp) from=$&t_first to=$&t_to
+  let kick = max($kick, 1e3 * max(dev_max, -dev_min))
+  let kick_pad = max($kick_pad, 1e3 * max(devp_max, -devp_min))
+  set kick = "$&kick"
+  set kick_pad = "$&kick_pad"
+  let case = case + 1
 end
 
-* POWER OVER WHOLE CYCLES
-meas tran isamp avg i(vsamp) from=$&tfirst to=$&tlast
-let power = -isamp * 2 * half * 1e6
-
-* KICKBACK ON INN
-meas tran kmax1 max v(dev) from=4.55n to=10.5n
-meas tran kmin1 min v(dev) from=4.55n to=10.5n
-meas tran kmax2 max v(dev) from=14.55n to=20.5n
-meas tran kmin2 min v(dev) from=14.55n to=20.5n
-meas tran kmax3 max v(dev) from=24.55n to=30.5n
-meas tran kmin3 min v(dev) from=24.55n to=30.5n
-let kick = kmax1
-if kmax2 gt kick
-  let kick = kmax2
-end
-if kmax3 gt kick
-  let kick = kmax3
-end
-if -kmin1 gt kick
-  let kick = -kmin1
-end
-if -kmin2 gt kick
-  let kick = -kmin2
-end
-if -kmin3 gt kick
-  let kick = -kmin3
-end
-
-* PELGROM ESTIMATE
-* Threshold spread from the kit is 3.9 mV um (nmos) and 2.2 mV um (pmos).
-* Latch pairs are divided by their gain to the input at 0.6 V, found by offsetting one latch
-* gate by 20 mV (3.9 for the nmos pair, 14 for the pmos pair). At 0.75 V the nmos gain drops to 2.1.
-* Current factor spread (0.5 %um) adds well under 1 mV at this overdrive and is left out.
-let sigma_in = sqrt(2) * 3.9 / sqrt(2.4 * 0.3)
-let sigma_nx = sqrt(2) * 3.9 / sqrt(1 * 0.13) / 3.9
-let sigma_px = sqrt(2) * 2.2 / sqrt(1 * 0.13) / 14
-let offset = sqrt(sigma_in^2 + sigma_nx^2 + sigma_px^2)
-
-let resolve_ps = resolve * 1e12
-let ok = errors eq 0
-let kick_mv = kick * 1e3
-echo "resolve_ps = $&resolve_ps"
-echo "ok_2mv = $&ok"
-echo "power_uw = $&power"
-echo "kick_mv = $&kick_mv"
-echo "offset_sigma_mv = $&offset"
+echo "resolve_ps = $worst"
+echo "errors = $errors"
+echo "power_uw = $power"
+echo "kick_mv = $kick"
+echo "kick_pad_mv = $kick_pad"
+quit 0
 .endc
 
 .end

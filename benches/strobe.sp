@@ -79,13 +79,13 @@ xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ba
 
 * DQS PATH
 xedge ck_edge de0 de1 de2 de3 de4 y_e yb_e vdd_dsk vdd_ckb 0 lane_edge_clock
-xdqs dqs vref_s y_e yb_e y_d yb_d ck400rx ck200rx e0 e1 e2 e3 e4 e5 e6 e7 vdd_smp vdd_dmx 0 lane_dqs
+xdqs dqs vref_s y_e yb_e y_d yb_d ck400rx ck200rx e0 e1 e2 e3 e4 e5 e6 e7 vdd_smp vdd_dmx vdd_esd 0 lane_dqs
 
 * DQ PATH LOADS
 * The DQ samplers and their demuxes run in benches/read.sp, so their pins stay here
 * as charge over swing at typ.
-cl_y_d y_d 0 13f ; sampler clock 10.2 fF and demux4 ck800 2.8 fF
-cl_yb_d yb_d 0 13f ; sampler clock 10.2 fF and demux4 ck800 2.8 fF
+cl_y_d y_d 0 18.3f ; sampler clock 15.5 fF and demux4 ck800 2.8 fF
+cl_yb_d yb_d 0 18.3f ; sampler clock 15.5 fF and demux4 ck800 2.8 fF
 cl_ck200rx ck200rx 0 6f ; two demux4 ck200 pins, 3.0 fF each
 cl_vref_a vref_a 0 1f ; sampler gate
 cl_vref_b vref_b 0 1f ; sampler gate
@@ -104,7 +104,7 @@ cl_e7 e7 0 2f ; gearbox flop input
 .csparam vsup={vdd}
 
 .control
-save v(dqs) v(y_e) v(yb_e) v(ck200rx) v(vref_s)
+save v(dqs) v(xdqs.dqs_in) v(y_e) v(yb_e) v(ck200rx) v(vref_s)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 + i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx)
 * The internal step is capped at 10 ps, as in benches/read.sp.
@@ -117,7 +117,7 @@ let t_words = -1
 let swing = -1
 meas tran t_edge when v(y_e)=$&half rise=4
 meas tran t_words when v(ck200rx)=$&half rise=1
-meas tran swing pp v(dqs) from=$&window_start to=$&window_end
+meas tran swing pp v(xdqs.dqs_in) from=$&window_start to=$&window_end
 if (t_edge < 0) | (t_edge > window_start)
   echo "strobe: the edge clock is not running before the window"
   quit 1
@@ -127,14 +127,14 @@ if (t_words < 0) | (t_words > window_start)
   quit 1
 end
 if swing < 0.2*vsup
-  echo "strobe: DQS swings $&swing V in the window"
+  echo "strobe: DQS at the samplers swings $&swing V in the window"
   quit 1
 end
 echo "dqs_swing_v = $&swing"
 
 set wr_singlescale
 set wr_vecnames
-wrdata strobe.txt v(dqs) v(y_e) v(yb_e) v(ck200rx) v(vref_s)
+wrdata strobe.txt v(dqs) v(xdqs.dqs_in) v(y_e) v(yb_e) v(ck200rx) v(vref_s)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 + i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx)
 quit 0

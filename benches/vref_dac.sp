@@ -2,6 +2,7 @@ vref_dac: tap voltages, step, DNL and sampler kickback
 
 * SUPPLY
 vdd vdd 0 {vdd}
+vdac vdd_dac vdd 0
 
 * CODES
 * the value of vcode is split into bits, vref_a gets the code and vref_b its complement
@@ -32,7 +33,7 @@ rcb4 cb4 code_b4 1k
 rcb5 cb5 code_b5 1k
 
 xdac code_a0 code_a1 code_a2 code_a3 code_a4 code_a5 code_b0 code_b1 code_b2 code_b3 code_b4 code_b5
-+ vref_a vref_b vref_s vdd 0 vref_dac
++ vref_a vref_b vref_s vdd_dac 0 vref_dac
 
 * SAMPLER CLOCKS
 * 800 MHz, 0 to vdd, 40 ps edges through 100 ohm, true and complement
@@ -76,7 +77,7 @@ dc vcode 0 63 1
 let va = v(vref_a)
 let vb = v(vref_b)
 let vs = v(vref_s)[32]
-let supply = -i(vdd)[32]
+let supply = -i(vdac)[32]
 let vsup = v(vdd)[0]
 
 let lo = 1000*va[0]

@@ -1,7 +1,7 @@
 .subckt esd_secondary pad out vdd vss
 
 * SERIES RESISTOR
-xr pad out vss rppd w=4u l=1.4u ; about 100 ohm, limits the charged-device current into the clamps
+xr pad out vss rppd w=4u l=1.4u ; 108 ohm, limits the charged-device current into the clamps
 
 * CLAMPS
 xdn vss out dantenna w=1.5u l=1.5u ; about 2 fF, out to vss

@@ -42,20 +42,24 @@ cw_ck200 ck200rx vss 5f ; est wire, four demux4 and logic
 .ends lane_word_clocks
 
 * DQ CAPTURE
-.subckt lane_dq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vss
-xs_r dq vref_a y_d sq_r sqb_r vdd_smp vss sampler
-xs_f dq vref_b yb_d sq_f sqb_f vdd_smp vss sampler
+* The sampler gates reach the pad through the secondary ESD stage, whose clamps sit on
+* vdd_esd with the pad's own diodes.
+.subckt lane_dq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vdd_esd vss
 cw_dq dq vss 5f ; est wire, pad to samplers 50 um
+xesd2 dq dq_in vdd_esd vss esd_secondary
+xs_r dq_in vref_a y_d sq_r sqb_r vdd_smp vss sampler
+xs_f dq_in vref_b yb_d sq_f sqb_f vdd_smp vss sampler
 xdmx_r sq_r yb_d ck400rx ck200rx r0 r2 r4 r6 vdd_dmx vss demux4
 xdmx_f sq_f y_d ck400rx ck200rx r1 r3 r5 r7 vdd_dmx vss demux4
 .ends lane_dq
 
 * DQS CAPTURE
 * The DQS samplers fire a quarter period ahead, so their demuxes take the opposite data clock.
-.subckt lane_dqs dqs vref_s y_e yb_e y_d yb_d ck400rx ck200rx e0 e1 e2 e3 e4 e5 e6 e7 vdd_smp vdd_dmx vss
-xs_er dqs vref_s y_e eq_r eqb_r vdd_smp vss sampler
-xs_ef dqs vref_s yb_e eq_f eqb_f vdd_smp vss sampler
+.subckt lane_dqs dqs vref_s y_e yb_e y_d yb_d ck400rx ck200rx e0 e1 e2 e3 e4 e5 e6 e7 vdd_smp vdd_dmx vdd_esd vss
 cw_dqs dqs vss 3f ; est wire
+xesd2 dqs dqs_in vdd_esd vss esd_secondary
+xs_er dqs_in vref_s y_e eq_r eqb_r vdd_smp vss sampler
+xs_ef dqs_in vref_s yb_e eq_f eqb_f vdd_smp vss sampler
 xdmx_er eq_r y_d ck400rx ck200rx e0 e2 e4 e6 vdd_dmx vss demux4
 xdmx_ef eq_f yb_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
 .ends lane_dqs
@@ -67,10 +71,10 @@ xdmx_ef eq_f yb_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
 .subckt lane_rx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
 + va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
 + ck_edge y_d yb_d ck400rx ck200rx vref_s r0 r1 r2 r3 r4 r5 r6 r7
-+ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vss
++ vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vdd_esd vss
 xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
 + ck_edge y_d yb_d vdd_pi vdd_dsk vdd_ckb vss lane_clocks
 xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ref vss vref_dac
 xwords y_d rst ck400rx ck200rx vdd_div vss lane_word_clocks
-xdq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vss lane_dq
+xdq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vdd_esd vss lane_dq
 .ends lane_rx

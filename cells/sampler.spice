@@ -1,38 +1,57 @@
 .subckt sampler inp inn ck q qb vdd vss
 
+* PREAMP CLOCK
+xmckp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; drives two pmos tails and two resets
+xmckn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * CLOCKED TAIL
 xmtail tail ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets the integration current
 
-* INPUT PAIR
-xminp dp inp tail vss sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 0.72 um2 for 8 mV sigma
+* NMOS INPUT PAIR
+* Carries the decision from mid-rail up. At slow and -40 C it gives under 2 uA at a 0.40 V reference.
+xminp dp inp tail vss sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 0.72 um2, 6.5 mV sigma
 xminn dn inn tail vss sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; matches xminp
 
+* PMOS PREAMP
+* Carries the decision from mid-rail down. During evaluation ap and an charge from vss at a rate
+* set by the pmos pair, and the slower of them pulls its side's integration node down less,
+* so inp above inn still makes dp fall first. Once both reach vdd the pair draws no current.
+xmptail ptail ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmpinp ap inp ptail ptail sg13_lv_pmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; 0.54 um2, 4.2 mV sigma, own well
+xmpinn an inn ptail ptail sg13_lv_pmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; matches xmpinp
+xmrap ap ckb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmran an ckb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+xmcp dn ap tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inp side of the preamp drives the dn side
+xmcn dp an tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
 * REGENERATIVE LATCH
-* xp falls when inp is above inn
+* xp falls when inp is above inn. At 1.14 V and -40 C the latch regenerates near 0.6 V, where
+* Vtn + |Vtp| leaves both pairs close to threshold, so its nodes are kept light.
 xmnp xp xn dp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration gm
 xmnn xn xp dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration gm
-xmpp xp xn vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the losing side
-xmpn xn xp vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; restores the losing side
+xmpp xp xn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; restores the losing side
+xmpn xn xp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; restores the losing side
 
 * KICKBACK CANCELLATION
-* Each dummy gives back about the channel charge that its input device draws when
-* the tail switches on. Without them a 1 kohm reference feed put the trip point 4 mV low.
-xmkp ck inp ck vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; trip within 1.5 mV of zero with 1 kohm feed
+* Each dummy gives back about the channel charge that its input device draws when the tail
+* switches on. The rest flows through the pad's secondary clamp resistor and moves the trip
+* point by up to 12 mV with the reference, which the Vref training takes out.
+xmkp ck inp ck vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmkn ck inn ck vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xmkp
 
 * PRECHARGE
-xmrp xp ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; resets xp within 150 ps
-xmrn xn ck vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; resets xn within 150 ps
+xmrp xp ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; resets xp within 150 ps
+xmrn xn ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; resets xn within 150 ps
 xmrdp dp ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clears decision memory on dp
 xmrdn dn ck vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; clears decision memory on dn
 
 * OUTPUT BUFFERS
 * The SR gates must not load xp and xn directly. Their input capacitance follows the
 * held state and gave the latch a hysteresis of several mV.
-xmbp1 sp xp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; light, equal load on xp
-xmbn1 sp xp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xp
-xmbp2 sn xn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; light, equal load on xn
-xmbn2 sn xn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xn
+xmbp1 sp xp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xp
+xmbn1 sp xp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xp
+xmbp2 sn xn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xn
+xmbn2 sn xn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xn
 
 * SR LATCH
 * Both set inputs idle low during precharge, so q and qb hold the last decision.

@@ -195,3 +195,188 @@ Order of the swaps
    and last the pi and vref_dac, whose full read is the one in the sign-off
    run. A first step with pad_esd and dq_drv alone stopped on the race above
    and was folded into the next.
+
+Phase interpolator bench
+------------------------
+
+Unit sources collapse while their weight moves
+   In each PI unit the steering gates on ``le`` and ``ld`` both sit low for a
+   moment while a retimed weight changes, because ``le`` is made from ``ld``
+   through an inverter. The unit's drain falls to 4 to 6 mV and its current
+   stops, about 240 ps after the divided-clock edge at typical and for over
+   400 ps at slow. The weight pair breaks before it makes. The fix belongs to
+   the PI's layout work: drive ``le`` and ``ld`` make-before-break from their
+   own flop outputs. Outside these moments the smallest drain voltage is
+   0.108 V at typical and 0.078 V at slow (bench pi, ``unit_drain_min_v``), so
+   the headroom finding of the review (S6) stands.
+
+Slow phase settling at slow
+   At slow, ck_data still moves 0.4 to 0.5 degree in the second period after
+   a code update and about 0.1 degree in the fourth, and code 0 takes about
+   15 ns from power-up to settle within 0.05 degree. The stepped sweep reads
+   each code one divided period after its update, so its steps at slow carry
+   up to 0.5 degree of settling. A hold of two periods a code would double
+   the bench's cost. The converters' AC coupling at 125 C is the suspected
+   cause and was not isolated.
+
+Stepped sweep cost
+   One transient that steps the code through all 64 codes costs 26 to 28
+   CPU minutes a corner, against 38.5 for the 64 static runs at slow. The PI
+   retimes once a divided period, so 64 codes need at least 160 ns, and the
+   two deskew lines that load its outputs are a third of the cost. A 20 ps
+   step cap saved nothing, because the truncation error sets the step (about
+   7 ps with an edge every 78 ps from the eight phases).
+
+Statistical model
+-----------------
+
+Behavioural lane ahead of its data
+   The measured data clock sits 1.43 ns after ph0 at code 0 (typical), so
+   near code 63 the falling sampler's instant needed UIs that the call had
+   not launched yet, and the strobe check failed after a PI wrap. The lane
+   now works out from its tables the whole periods of decision latency that
+   keep every instant causal (one period at every corner).
+
+Clock-path run cost
+   The PI, a deskew line and clk_buf cost 8 to 11 CPU s a simulated ns, and
+   a new PI code needs 2.5 to 5 ns through the PI's synchronisers, so four
+   codes cost 190 CPU s. The model bench runs one 8 ns clock run with the PI
+   at code 0 and the data line stepped from code 0 to 31 (its code acts at
+   once), and takes the PI's step as nominal. The PI's INL is therefore not
+   in the model.
+
+Clock windows across a code change
+   A deskew code acts at once, but an edge takes up to 1.25 ns (slow) to
+   cross the line, so the first schedule read a 32% duty cycle at code 31.
+   The second window now opens 1.4 ns after the change and stays open 1.5 ns.
+
+Pulse sum off by a picosecond a UI
+   A 625 ps UI is 312.5 samples of the 2 ps grid, so shifting the response by
+   whole samples misplaced each repeated pulse. The step response is now
+   summed on the simulated waveform by interpolation.
+
+Probability lost in the ISI distribution
+   Each two-bin split of a cursor reaches one bin past its value, and up to
+   7e-5 of the distribution fell off the grid. The grid is sized by the reach
+   of every split, and a test checks mass, mean and spread.
+
+Flagged training aborting the bench
+   A flagged training of the lane's own case ended the model bench with an
+   error, which a planted fault turns into a crash rather than a missed row.
+   The bench prints ``lane_flagged`` and goes on; only the lane refuses
+   flagged codes.
+
+Responses behind the secondary ESD stage
+   Taking the pulse responses at the sampler input, behind esd_secondary,
+   cost 111 CPU s in place of 27 for 1.9 ps and under 5 mV of difference, so
+   they are taken at the pad with 10 fF of sampler load.
+
+Training logic
+--------------
+
+Lane sampling past its launched UIs
+   After whole PI turns, or at large clock phases, the behavioural lane
+   needed UIs it had not been given, and every sweep point failed. The bench
+   keeps the lane within half a turn of code 0 and carries each whole turn
+   into the decision stream, as the dividers see it.
+
+Repeated period from an empty queue
+   A turn backwards repeats a period that was already handed over. Taken
+   from an empty queue, it slipped the words by a period, and the aligned
+   checkers lost the stream. The last period is now kept apart, and a later
+   forward turn takes the repeat back.
+
+Read gate fooled by an idle strobe
+   With DQS sampler offsets of opposite sign, an idle strobe reads 1, 0, 1, 0,
+   and postamble plus idle matched a 6-sample preamble pattern. The gate now
+   matches the whole 11-sample burst.
+
+Stray vote from a split burst
+   An update boundary can cut a burst and leave one sampler's vote over,
+   which pushed the loop out of the half-period zone of a 52% strobe. A net
+   vote of one either way now counts as none.
+
+Eye edges between PI codes
+   The model's eye is nearly a whole UI wide, so at mid-scale references an
+   edge often fell between two codes unseen. Centring sweeps run with the DQ
+   references 115 mV above mid scale, and each line's map is folded onto
+   one UI.
+
+Stale and short sweep points
+   The first settling entry after a code change still held the previous
+   code, and 96 bits missed rare worst-case patterns. Each point now waits 14
+   entries and counts 128 bits, one whole PRBS7 period.
+
+Byte centre against the lock code
+   The byte-wide centre was first taken against the lock code, which carries
+   the loop's dither. It is now taken against the strobe edge measured in
+   the same sweeps.
+
+Raised-reference bias and PI INL
+   The raised reference and the PI's INL bias each window's centre. Step 8
+   now tracks first, measures 20 codes either side of the final code with
+   checkers aligned to the sender's sequence, corrects the lines once and
+   runs the range check on a second measurement.
+
+Last Vref choice
+   64 samples could not choose between two neighbouring codes near the
+   middle of a step. The last choice of the binary search counts 1024.
+
+Centring time-out
+   Five sweeps take about 9000 cycles, past the 4096 of the other steps, so
+   timing centring has its own time-out of 12288 cycles.
+
+Deskew step read through the PI's INL
+   At fast a line's five centres move only about 13 PI codes, less than one
+   period of the PI's 16-code INL (about 1.2 codes peak), so a straight-line
+   fit read the steps up to 15.5% off (7.02 to 8.77 ps against 8.04). A sine
+   of 16-code period, with one gain shared by the nine lines, is now fitted
+   together with their slopes and taken out of each slope. The worst error
+   is 3.2% (logic bench, ``corner_fast``).
+
+Centre error at slow
+   At slow every line trains about one PI code early: the bit centres sit
+   15.5 to 25.5 ps from the eye centre against 19.5 ps (logic bench,
+   ``corner_slow``, a listed miss). About 10 ps is rounding, because a line
+   step of about 20 ps cannot reach a track position half a code from the
+   final code. The rest is a one-sided widening of the sweep window at slow
+   whose cause was not found. Tried: the INL fit above (no change), 24
+   settling entries in every sweep (centring ran out of its time-out) and in
+   the step-8 sweeps only (step 8 timed out).
+
+Reference DAC and offset search
+-------------------------------
+
+Tree of transmission gates too slow and too large
+   A mid-rail gate of the 64:1 tree measured 51 kohm at slow and -40 C. Wider
+   gates towards the output brought a 16-code move to 358 ns there, but the
+   tree kept its 528 MOSFETs, a quarter of the read deck's devices. The DAC
+   is now a fixed rhigh ladder with a 6-bit R-2R (100 kohm) for each output,
+   48 MOSFETs in all. It settles more slowly behind its 1.9 pF hold capacitor
+   (1.70 us full scale at slow and -40 C), so the sequencer waits 300 clk
+   cycles after each code change.
+
+Dwell too short for the R-2R
+   With the first dwell of 80 cycles the R-2R was still 0.42 to 0.45 LSB short
+   after a 16-code move at typical, and the offset bench would have trimmed
+   to a wrong code. At 300 cycles it is within 0.0004 LSB at every corner. The
+   offset bench reads the dwell from the sequencer's RTL.
+
+Control vectors lost with their plot
+   Vectors made with ``let`` in an ngspice control loop belong to the plot of
+   the last analysis and vanished with the next one. The offset deck copies
+   them to the const plot after each analysis.
+
+Comparison operators in control lines
+   ``>`` and ``<`` in a control ``let`` are redirections, and one run wrote a
+   file named ``half)``. The decks use ``gt``, ``lt`` and ``le``.
+
+Held clock sources still set breakpoints
+   A pulse source held at 0 V still puts a breakpoint at every edge, so an
+   800 ns dwell took 14,600 time points. Its first edge and period now lie
+   past the end of the dwell, which takes 80 to 190 points.
+
+Late decisions near the trip at slow
+   Near its trip point the sampler's q was at 0.89 of 1.14 V 1 ns after the
+   clock edge at slow. Decisions are read just before the next clock edge,
+   and only a mid-rail level counts as no decision.

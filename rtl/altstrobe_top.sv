@@ -1,6 +1,6 @@
 // Byte logic of the PHY: gearboxes, strobe loop, PRBS checkers, training sequencer and registers.
 module altstrobe_top #(
-    parameter int DAC_DWELL = 200
+    parameter int DAC_DWELL = 300
 ) (
     input  logic         clk,
     input  logic         ck200_tx,

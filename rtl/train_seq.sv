@@ -1,6 +1,8 @@
 // Training sequencer: read gate, strobe lock and check, timing centring, Vref search, word alignment, range check.
 module train_seq #(
-    parameter int DAC_DWELL = 200  // clk cycles for the reference DAC to settle after a code change
+    // Clk cycles after a reference code change: 3 us, 1.76 times the R-2R DAC's worst full-scale settling
+    // (1.70 us at slow and -40 C, schematic, bench vref_dac).
+    parameter int DAC_DWELL = 300
 ) (
     input  logic         clk,
     input  logic         rst_n,
@@ -64,9 +66,10 @@ module train_seq #(
     localparam logic [1:0] TRACK  = 2'd2;
 
     localparam logic [13:0] STEP_LIMIT   = 14'd4096;
-    localparam logic [13:0] CENTRE_LIMIT = 14'd8192;
-    localparam logic [4:0]  SETTLE       = 5'd10;  // entries after a code move, the sampling path's latency
-    localparam logic [4:0]  MEASURE      = 5'd6;   // entries a sweep point
+    localparam int          DWELL_BITS   = $clog2(DAC_DWELL + 1);
+    localparam logic [13:0] CENTRE_LIMIT = 14'd12288;  // five sweeps of about 2000 cycles, with margin
+    localparam logic [4:0]  SETTLE       = 5'd14;  // entries after a code move, the sampling path's latency with margin
+    localparam logic [4:0]  MEASURE      = 5'd8;   // entries a sweep point, one whole PRBS7 period a line
     localparam logic [10:0] PATTERN      = 11'b001_0101_0100;  // preamble, eight data UIs, postamble; oldest in bit 0
     localparam int          FIT_SCALE    = 2756;   // 2^16 * 128 / 3044, half codes to 1/256 codes
     localparam logic [5:0]  SWEEP_VREF   = 6'd52;  // mid scale plus 20 codes, about 115 mV
@@ -76,7 +79,7 @@ module train_seq #(
         GATE_BURST, GATE_CAPTURE, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
         LOCK,
         CHECK_UP, CHECK_COUNT, CHECK_DOWN, CHECK_EVALUATE, CHECK_RETURN,
-        CENTRE_LINE, CENTRE_STORE, CENTRE_FIT, CENTRE_EDGE, CENTRE_EDGE_WAIT, CENTRE_BITS, CENTRE_BITS_WAIT,
+        CENTRE_LINE, CENTRE_STORE, CENTRE_INL, CENTRE_INL_WAIT, CENTRE_FIT, CENTRE_EDGE, CENTRE_EDGE_WAIT, CENTRE_BITS, CENTRE_BITS_WAIT,
         CENTRE_REGATE, CENTRE_MOVE,
         SWEEP_LOAD, SWEEP_WAIT, SWEEP_MEASURE, SWEEP_RECORD, SCAN,
         VREF_SETTLE, VREF_TRIAL, VREF_COUNT, VREF_DECIDE,
@@ -216,19 +219,88 @@ module train_seq #(
 
     // LINE FITS
     // slope = (5 sum(x y) - 79 sum(y)) / 3044 for x = 0, 8, 16, 24, 31
+    // The PI's INL repeats every 16 codes and is zero where a quadrant starts. Its sine term is fitted with one
+    // gain shared by all nine lines, then taken out of each slope. At fast the five centres of a line span
+    // less than one INL period, and a line fit alone read the steps up to 15% off.
     logic signed [39:0] fit_slope [0:8];
+    logic signed [39:0] inl_weight [0:8];   // 5 sum(x s) - 79 sum(s), the sine's own slope numerator
+    logic signed [39:0] inl_numerator;      // sum over lines of 3044 s'(I - P) y, P the line fit's projection
+    logic signed [39:0] inl_denominator;    // the same for s'(I - P) s
+    logic signed [23:0] inl_gain;           // half codes a sine unit, 16 fractional bits
+
+    // round(64 sin(2 pi h / 32)) for half code h
+    function automatic logic signed [7:0] inl_shape(input logic [4:0] half_code);
+        case (half_code[3:0])
+            4'd0: inl_shape = 8'sd0;
+            4'd1: inl_shape = 8'sd12;
+            4'd2: inl_shape = 8'sd24;
+            4'd3: inl_shape = 8'sd36;
+            4'd4: inl_shape = 8'sd45;
+            4'd5: inl_shape = 8'sd53;
+            4'd6: inl_shape = 8'sd59;
+            4'd7: inl_shape = 8'sd63;
+            4'd8: inl_shape = 8'sd64;
+            4'd9: inl_shape = 8'sd63;
+            4'd10: inl_shape = 8'sd59;
+            4'd11: inl_shape = 8'sd53;
+            4'd12: inl_shape = 8'sd45;
+            4'd13: inl_shape = 8'sd36;
+            4'd14: inl_shape = 8'sd24;
+            4'd15: inl_shape = 8'sd12;
+            default: inl_shape = 8'sd0;
+        endcase
+        if (half_code[4])
+            inl_shape = -inl_shape;
+    endfunction
 
     always_comb begin
+        inl_numerator   = '0;
+        inl_denominator = '0;
         for (int k = 0; k < 9; k++) begin : scan_results
-            logic signed [39:0] sum_y, sum_xy, numerator;
+            logic signed [39:0] sum_y, sum_xy, numerator, sum_s, sum_xs, sum_sy, sum_ss;
+            logic signed [39:0] shape [0:4];
+            for (int i = 0; i < 5; i++)
+                shape[i] = 40'(inl_shape(5'(unwrapped[k][i] + 11'(2 * lock_code))));
             sum_y  = 40'(unwrapped[k][0]) + 40'(unwrapped[k][1]) + 40'(unwrapped[k][2]) + 40'(unwrapped[k][3])
                    + 40'(unwrapped[k][4]);
             sum_xy = 8 * 40'(unwrapped[k][1]) + 16 * 40'(unwrapped[k][2]) + 24 * 40'(unwrapped[k][3])
                    + 31 * 40'(unwrapped[k][4]);
-            numerator    = 5 * sum_xy - 79 * sum_y;
-            fit_slope[k] = (numerator * FIT_SCALE) >>> 16;
+            sum_s  = shape[0] + shape[1] + shape[2] + shape[3] + shape[4];
+            sum_xs = 8 * shape[1] + 16 * shape[2] + 24 * shape[3] + 31 * shape[4];
+            sum_sy = 40'(0);
+            sum_ss = 40'(0);
+            for (int i = 0; i < 5; i++) begin
+                sum_sy = sum_sy + shape[i] * 40'(unwrapped[k][i]);
+                sum_ss = sum_ss + shape[i] * shape[i];
+            end
+            inl_numerator   = inl_numerator + 3044 * sum_sy
+                            - (1857 * sum_s * sum_y - 79 * sum_s * sum_xy - 79 * sum_xs * sum_y + 5 * sum_xs * sum_xy);
+            inl_denominator = inl_denominator + 3044 * sum_ss
+                            - (1857 * sum_s * sum_s - 158 * sum_s * sum_xs + 5 * sum_xs * sum_xs);
+            inl_weight[k]   = 5 * sum_xs - 79 * sum_s;
+            numerator       = 5 * sum_xy - 79 * sum_y - ((40'(inl_gain) * inl_weight[k]) >>> 16);
+            fit_slope[k]    = (numerator * FIT_SCALE) >>> 16;
         end
     end
+
+    // INL GAIN DIVIDER
+    function automatic logic [39:0] magnitude_wide(input logic signed [39:0] value);
+        return (value < 0) ? 40'(-value) : 40'(value);
+    endfunction
+
+    logic        inl_start;
+    logic        inl_busy;
+    logic [55:0] inl_quotient;
+
+    divider #(.DIVIDEND_BITS(56), .DIVISOR_BITS(40)) u_inl_divider (
+        .clk      (clk),
+        .rst_n    (rst_n),
+        .start    (inl_start),
+        .dividend ({magnitude_wide(inl_numerator), 16'd0}),
+        .divisor  (inl_denominator),
+        .busy     (inl_busy),
+        .quotient (inl_quotient)
+    );
 
     // BYTE CENTRE
     logic signed [7:0]  offset_from_first [0:7];
@@ -330,11 +402,12 @@ module train_seq #(
     // VREF SEARCH
     logic [5:0]  vref_code [0:15];
     logic [5:0]  vref_trial [0:15];
-    logic [6:0]  vref_ones [0:15];
-    logic [6:0]  vref_low_ones [0:15];
+    logic [10:0] vref_ones [0:15];
+    logic [10:0] vref_low_ones [0:15];
+    logic [6:0]  vref_entries;           // 8 entries (64 samples) a search step, 128 for the last choice
     logic [2:0]  vref_bit;
     logic [1:0]  vref_phase;             // 0 search, 1 at the code, 2 one above
-    logic [8:0]  dwell;
+    logic [DWELL_BITS-1:0] dwell;
     logic [5:0]  vref_drive [0:15];
     logic [5:0]  final_code;
     logic        corrected;              // step 8 has moved the lines to the centres it measured
@@ -358,10 +431,10 @@ module train_seq #(
 
     for (genvar sampler = 0; sampler < 16; sampler++) begin : samplers
         assign sampler_ones[sampler] = 4'($countones(rd_dq[16*(sampler/2) +: 16] & ((sampler % 2 == 1) ? 16'haaaa : 16'h5555)));
-        assign vref_kept[sampler]    = (vref_ones[sampler] > 7'd32) ? vref_trial[sampler] : vref_code[sampler];
-        assign vref_outside[sampler] = vref_code[sampler] == 6'd63 || (vref_code[sampler] == 6'd0 && vref_low_ones[sampler] <= 7'd32);
-        assign vref_chosen[sampler]  = (!vref_outside[sampler] && vref_ones[sampler] <= 7'd32 && vref_low_ones[sampler] > 7'd32
-                                        && 7'd32 - vref_ones[sampler] < vref_low_ones[sampler] - 7'd32)
+        assign vref_kept[sampler]    = (vref_ones[sampler] > 11'd32) ? vref_trial[sampler] : vref_code[sampler];
+        assign vref_outside[sampler] = vref_code[sampler] == 6'd63 || (vref_code[sampler] == 6'd0 && vref_low_ones[sampler] <= 11'd512);
+        assign vref_chosen[sampler]  = (!vref_outside[sampler] && vref_ones[sampler] <= 11'd512 && vref_low_ones[sampler] > 11'd512
+                                        && 11'd512 - vref_ones[sampler] < vref_low_ones[sampler] - 11'd512)
                                        ? vref_code[sampler] + 6'd1 : vref_code[sampler];
     end
 
@@ -511,6 +584,8 @@ module train_seq #(
             pi_final_shift  <= '0;
             pi_shift        <= '0;
             divide_start    <= 1'b0;
+            inl_start       <= 1'b0;
+            inl_gain        <= '0;
             divide_dividend <= '0;
             divide_divisor  <= 12'd1;
             divide_negative <= 1'b0;
@@ -521,6 +596,7 @@ module train_seq #(
                 vref_ones[s]     <= '0;
                 vref_low_ones[s] <= '0;
             end
+            vref_entries    <= '0;
             vref_bit        <= '0;
             vref_phase      <= '0;
             dwell           <= '0;
@@ -570,6 +646,7 @@ module train_seq #(
             reference_load  <= 1'b0;
             reference_step  <= 1'b0;
             divide_start    <= 1'b0;
+            inl_start       <= 1'b0;
             timer           <= (timer == 14'h3fff) ? timer : timer + 14'd1;
 
             if (rd_valid) begin
@@ -855,9 +932,9 @@ module train_seq #(
                     for (int k = 0; k < 8; k++) line_code_of[k] <= line_code;
                     edge_code <= line_code;
                     waited    <= waited + 9'd1;
-                    if (dwell < 9'(DAC_DWELL))
-                        dwell <= dwell + 9'd1;
-                    if (waited >= 9'd31 && dwell >= 9'(DAC_DWELL)) begin
+                    if (dwell < DWELL_BITS'(DAC_DWELL))
+                        dwell <= dwell + 1'b1;
+                    if (waited >= 9'd31 && dwell >= DWELL_BITS'(DAC_DWELL)) begin
                         sweep_start  <= lock_code;
                         sweep_count  <= 6'd63;
                         fold         <= 1'b1;
@@ -879,10 +956,27 @@ module train_seq #(
                     end
                     waited <= '0;
                     if (line_index == 3'd4) begin
-                        state <= CENTRE_FIT;
+                        inl_gain <= '0;
+                        state    <= CENTRE_INL;
                     end else begin
                         line_index <= line_index + 3'd1;
                         state      <= CENTRE_LINE;
+                    end
+                end
+
+                CENTRE_INL: begin
+                    if (inl_denominator > 0) begin
+                        inl_start <= 1'b1;
+                        state     <= CENTRE_INL_WAIT;
+                    end else begin
+                        state     <= CENTRE_FIT;
+                    end
+                end
+
+                CENTRE_INL_WAIT: begin
+                    if (!inl_start && !inl_busy) begin
+                        inl_gain <= (inl_numerator < 0) ? -24'(inl_quotient) : 24'(inl_quotient);
+                        state    <= CENTRE_FIT;
                     end
                 end
 
@@ -1053,7 +1147,9 @@ module train_seq #(
 
                 // STEP 6, VREF SEARCH
                 // DRAM off and termination on put the pad at the termination midpoint. Each sampler's trip code is
-                // found by a binary search, then the code or the one above is kept, whichever reads nearer half ones.
+                // found by a binary search on 64 samples a step, then the code or the one above is kept, whichever
+                // reads nearer half ones over 1024 samples. The noise is small against a step, so near the middle
+                // of a step only a long count sees the rare flips that tell the two codes apart.
                 VREF_SETTLE: begin
                     waited <= waited + 9'd1;
                     if (waited == 9'd31) begin
@@ -1068,8 +1164,8 @@ module train_seq #(
                 end
 
                 VREF_TRIAL: begin
-                    dwell   <= '0;
-                    entries <= '0;
+                    dwell        <= '0;
+                    vref_entries <= '0;
                     for (int s = 0; s < 16; s++) begin
                         vref_ones[s]  <= '0;
                         vref_drive[s] <= vref_trial[s];
@@ -1078,13 +1174,13 @@ module train_seq #(
                 end
 
                 VREF_COUNT: begin
-                    if (dwell < 9'(DAC_DWELL)) begin
-                        dwell <= dwell + 9'd1;
+                    if (dwell < DWELL_BITS'(DAC_DWELL)) begin
+                        dwell <= dwell + 1'b1;
                     end else if (rd_valid) begin
                         for (int s = 0; s < 16; s++)
-                            vref_ones[s] <= vref_ones[s] + {3'd0, sampler_ones[s]};
-                        entries <= entries + 5'd1;
-                        if (entries == 5'd7)
+                            vref_ones[s] <= vref_ones[s] + {7'd0, sampler_ones[s]};
+                        vref_entries <= vref_entries + 7'd1;
+                        if (vref_entries == ((vref_phase == 2'd0) ? 7'd7 : 7'd127))
                             state <= VREF_DECIDE;
                     end
                 end

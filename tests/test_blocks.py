@@ -96,7 +96,7 @@ def test_step_from_pulses_of_a_known_line():
     gains = (0.7, -0.02, 0.01)
     for launch, gain in zip(blocks.PULSE_LAUNCH_S, gains):
         pad += gain * (step(time - launch - 0.8e-9) - step(time - launch - 0.8e-9 - UI_S))
-    base, steps = blocks.step_responses({"time": time, "v(dq)": pad})
+    base, steps = blocks.step_responses({"time": time, f"v({blocks.PAD_NODE})": pad})
     assert base == pytest.approx(0.25)
     grid = np.arange(0.0, RESPONSE_LENGTH_S, RESPONSE_STEP_S)
     for found, gain in zip(steps, gains):
@@ -106,7 +106,7 @@ def test_step_from_pulses_of_a_known_line():
 def test_step_responses_fail_on_a_short_run():
     time = np.arange(0.0, 20e-9, 1e-12)
     with pytest.raises(SimulationError):
-        blocks.step_responses({"time": time, "v(dq)": np.zeros(time.size)})
+        blocks.step_responses({"time": time, f"v({blocks.PAD_NODE})": np.zeros(time.size)})
 
 
 # LEVELS

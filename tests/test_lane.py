@@ -69,7 +69,7 @@ def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e
     sent = prbs.prbs7(count) if victim is None else victim[:count]
     time = grid(stop)
     centre_delay = lane.CHANNEL_DELAY + lane.DRAM_EDGE / 2 + lane.UI / 2
-    waves = {"time": time, "v(dq)": nrz(time, sent, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
+    waves = {"time": time, lane.DQ_AT_SAMPLERS: nrz(time, sent, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
     first_rise = lane.READ_DATA_START + centre_delay + 2 * lane.UI
     waves["v(y_d)"] = square(time, first_rise)
     waves["v(yb_d)"] = square(time, first_rise + PERIOD / 2)
@@ -251,7 +251,7 @@ def synthetic_strobe(edge_late):
     stop, window = lane.strobe_timing()
     time = grid(stop)
     strobe = [1 - (index % 2) for index in range(lane.read_bit_count(stop))]
-    waves = {"time": time, "v(dqs)": nrz(time, strobe, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
+    waves = {"time": time, lane.DQS_AT_SAMPLERS: nrz(time, strobe, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
     crossing = lane.READ_DATA_START + lane.CHANNEL_DELAY + lane.DRAM_EDGE / 2
     waves["v(y_e)"] = square(time, crossing + 4 * PERIOD + edge_late)
     waves["v(yb_e)"] = square(time, crossing + 4 * PERIOD + edge_late + PERIOD / 2)
@@ -358,7 +358,7 @@ def test_read_timing_gives_enough_bits():
     stop, window = lane.read_timing()
     assert lane.READ_WORDS * lane.WORD_BITS >= lane.MINIMUM_BITS
     assert window[1] - window[0] == pytest.approx((lane.READ_WORDS - 1) * lane.WORD_PERIOD + lane.RX_WINDOW_SLACK)
-    assert stop < 87e-9
+    assert stop < 92e-9
 
 
 # SIGN-OFF ENVIRONMENT

@@ -15,6 +15,9 @@ CASES = ("corner_typ", "word_offsets", "bursts_every_alignment", "write_idle_rea
          "strobe_high", "strobe_low", "strobe_midpoint", "strobe_half_period", "vref_offsets", "fifo_phase_sweep")
 
 
+CHAINED = ("word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold")
+
+
 def netlist_cells():
     """The bench has no analog cell; signoff's netlist for it must exist and hold no subcircuit."""
     name = os.environ.get("SIGNOFF_NETLIST")
@@ -24,7 +27,10 @@ def netlist_cells():
     return sum(1 for line in text.splitlines() if line.lower().startswith(".subckt"))
 
 
-def main():
+def main(arguments):
+    """With --only NAME,... the named cases alone run, and with --strict a miss exits 1 printing 'logic bench miss'."""
+    only = arguments[arguments.index("--only") + 1].split(",") if "--only" in arguments else None
+    strict = "--strict" in arguments
     folder = Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     cells = netlist_cells()
@@ -37,11 +43,14 @@ def main():
 
     runner = build(folder)
     simulate(runner, folder, "test_reset", module_folder=HERE)
-    simulate(runner, folder, "test_logic", module_folder=HERE)
+    simulate(runner, folder, "test_logic", module_folder=HERE, testcase=only)
 
     # RESULTS
+    # corner_typ records the cases that run after its training
+    expected = [name for name in CASES if only is None or name in only
+                or (name in CHAINED and "corner_typ" in only)]
     failures = 0
-    for name in CASES:
+    for name in expected:
         path = folder / "cases" / f"{name}.json"
         if not path.exists():
             print(f"case {name}: no result written")
@@ -60,8 +69,11 @@ def main():
     print(f"bench CPU seconds: {sum(usage.ru_utime + usage.ru_stime for usage in used):.0f}")
     print(f"failures = {failures}")
     print(f"reset_unknowns = {len(reset['unknown'])}")
+    if strict and (failures or reset["unknown"]):
+        print("logic bench miss")
+        return 1
     return 0
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

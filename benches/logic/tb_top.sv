@@ -1,7 +1,7 @@
 // Testbench wrapper: clocks, a PI-following receive clock and the demux word hand-over around the logic top.
 `timescale 1ps / 1ps
 module tb_top #(
-    parameter int DAC_DWELL = 200
+    parameter int DAC_DWELL = 300
 ) (
     input  logic         rst_n,
     input  logic         train_en,

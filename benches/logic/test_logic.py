@@ -7,7 +7,7 @@ import cocotb
 import numpy as np
 from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge
 
-from altstrobe.train import (CODE_PS, CONTROL, EDGE, ERRORS, FOLDER_VARIABLE, LINES, PI, READ_LATENCY_UI, STATUS,
+from altstrobe.train import (CODE_PS, CONTROL, EDGE, ERRORS, FOLDER_VARIABLE, LINES, READ_LATENCY_UI, STATUS,
                              prbs7_at, start)
 from model.lane import ByteLane, Codes, Scenario
 from model.params import Parameters
@@ -152,8 +152,10 @@ async def train_and_check(dut, name, corner, scenario, expect_clean=True, extra=
         checks.append(("measured deskew steps within 10% of the model's", worst <= STEP_TOLERANCE))
         residual = residual_offsets_mv(params, scenario, codes)
         figures["residual_offset_mv"] = round(float(np.max(np.abs(residual))), 2)
-        lock = [code for _, code, step in harness.trace if step == 3]
-        figures["lock_dither_codes"] = (max(lock[-16:]) - min(lock[-16:])) if len(lock) >= 2 else 0
+        # code span over the last 256 cycles of strobe lock (16 updates at least)
+        lock = [(cycle, code) for cycle, code, step in harness.trace if step == 3]
+        recent = [(code - lock[-1][1] + 32) % 64 - 32 for cycle, code in lock if cycle >= lock[-1][0] - 256] if lock else [0]
+        figures["lock_dither_codes"] = max(recent) - min(recent)
     if extra is not None:
         checks += extra(flags, figures, params)
     record(name, checks, figures)
@@ -241,11 +243,11 @@ async def corner_typ(dut):
             await control(harness, mode=2)
             first = await code_now(harness)
             codes_seen = [first]
-            for burst in range(125):
+            for _ in range(125):
                 dut.user_read.value = 1
                 await RisingEdge(dut.clk)
                 dut.user_read.value = 0
-                await ClockCycles(dut.clk, 2)
+                await RisingEdge(dut.clk)
                 codes_seen.append(int(dut.pi_code.value))
             spread = [((code - first + 32) % 64) - 32 for code in codes_seen]
             burst_codes.append(max(abs(value) for value in spread))
@@ -279,7 +281,7 @@ async def corner_typ(dut):
     before_idle = int(dut.pi_code.value)
     await ClockCycles(dut.clk, 600)
     after_idle = int(dut.pi_code.value)
-    for burst in range(32):
+    for _ in range(32):
         dut.user_read.value = 1
         await RisingEdge(dut.clk)
         dut.user_read.value = 0
@@ -293,17 +295,17 @@ async def corner_typ(dut):
            {"idle_code_move": idle_move, "read_code_move": read_move})
 
     # TRACK THROUGH SLOW DRIFT
-    drift = 0.004e-12
+    drift = 0.008e-12
     await control(harness, mode=0)
     harness.set_lane(ByteLane(params, replace(scenario, drift_s_per_period=drift), seed=SEED + 1))
     await control(harness, start_align=True, mode=0)
     await harness.wait_done(6000)
     await control(harness, mode=2)
-    await harness.cycles(32)
+    await harness.cycles(500)
     await control(harness, clear=True, mode=2)
     start_code = harness.unwrapped
     start_periods = harness.lane.period_count
-    await harness.cycles(4000)
+    await harness.cycles(2000)
     errors = await error_counts(harness)
     bits = await harness.read(0x06)
     moved = harness.unwrapped - start_code
@@ -313,7 +315,9 @@ async def corner_typ(dut):
            {"errors": errors, "bits_line0": bits, "code_move": moved, "drift_codes": round(expected, 2)})
 
     # FROZEN
+    # a code step already under way when the loop freezes still completes
     await control(harness, mode=0)
+    await harness.cycles(16)
     held = harness.unwrapped
     await harness.cycles(1000)
     record("frozen_hold", [("code unchanged for 1000 cycles of drift", harness.unwrapped == held)],

@@ -36,7 +36,7 @@ def main(trace_file, picture):
             if step in STEPS:
                 axes.axvspan(times[start], end, alpha=0.12, color=f"C{step % 10}", linewidth=0)
                 axes.text((times[start] + end) / 2, 66, STEPS[step], ha="center", va="bottom", fontsize=7,
-                          rotation=90 if end - times[start] < 6 else 0)
+                          rotation=90 if end - times[start] < 15 else 0)
             start = index
 
     axes.set_xlabel("time (us, 100 MHz logic clock)")
