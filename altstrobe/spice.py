@@ -24,7 +24,7 @@ FATAL_PATTERNS = (
     r"timestep too small",
     r"doAnalyses: .*aborted",
     r"simulation\(s\) aborted",
-    r"singular matrix",
+    r"^(?!\s*Warning).*singular matrix",
     r"no such vector",
 )
 
@@ -77,12 +77,23 @@ def run_file(deck_path, folder, name, niceness=0):
     log_path.write_text(log)
     if result.returncode != 0:
         raise SimulationError(f"{name}: ngspice exited {result.returncode}, see {log_path}")
+    line = fatal_line(log)
+    if line:
+        raise SimulationError(f"{name}: {line} (see {log_path})")
+    return log, cpu
+
+
+def fatal_line(log):
+    """First line of an ngspice log that marks a run as failed, or None.
+
+    A singular matrix that ngspice reports as a warning and then clears by gmin
+    stepping is not a failure; one that stops the analysis also prints an abort."""
     for pattern in FATAL_PATTERNS:
         hit = re.search(pattern, log, flags=re.MULTILINE | re.IGNORECASE)
         if hit:
-            line = log[hit.start():].splitlines()[0]
-            raise SimulationError(f"{name}: {line.strip()} (see {log_path})")
-    return log, cpu
+            start = log.rfind("\n", 0, hit.start()) + 1
+            return log[start:].splitlines()[0].strip()
+    return None
 
 
 def read_wrdata(path):

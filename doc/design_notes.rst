@@ -380,3 +380,33 @@ Late decisions near the trip at slow
    Near its trip point the sampler's q was at 0.89 of 1.14 V 1 ns after the
    clock edge at slow. Decisions are read just before the next clock edge,
    and only a mid-rail level counts as no decision.
+
+CI cost
+-------
+
+The whole CI must stay within 150 CPU minutes so that it can finish on two
+cores. The first schematic lane took 359. Three rounds of cuts were made,
+each measured, and the run is still over the ceiling (``ci_cpu`` in
+``signoff/pending``). PSP device evaluation sets the cost: about 1.4 ms a
+time point for the read deck, 29 of 36 s of a PI transient in the matrix
+load.
+
+1. Lane decks. Trap in place of gear and reltol 1e-3 in place of 1e-4 cut
+   the typical read from 1909 to 1584 CPU s, the write from 364 to 272 and
+   the DQS run from 474 to 379. Figures of the same decks at both settings:
+   0 errors in 128 bits each way, read eye 0.9200 against 0.9204 UI and
+   419.1 against 419.0 mV, read-deck energy 1.5973 against 1.5974 pJ/bit,
+   sampling and edge offsets within 0.2 ps, write eye 0.9104 against
+   0.9134 UI. The DQS capture path left the PRBS read for a 21 ns run of its
+   own, and the read carries 128 compared bits in 91.3 ns.
+2. Sweeps. The PI sweep became one transient that steps the code through
+   all 64 codes (26 to 33 CPU minutes a corner against about 38 for 64
+   static runs), block decks got a 5 ps step cap (clk_buf 171 to 68 CPU s,
+   clk_div 30 to 8, demux4 326 to 205), and the block benches that hold no
+   row moved out of the sign-off configuration to ``benches/blocks.toml``.
+3. Devices and decisions. The reference DAC went from 528 MOSFETs to 48 (the
+   typical read from 1584 to 1247 CPU s), and the offset bench takes one
+   clocked decision a trial with a 10 ps cap (85 to 28 CPU s a sample).
+
+The PI bench and the three reads remain the bulk. The PI cannot take more
+than one code a divided period, so its sweep needs at least 160 ns.
