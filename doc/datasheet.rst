@@ -2,389 +2,402 @@ altstrobe datasheet
 ===================
 
 altstrobe is one DQ bit of a x8 DDR-style DRAM PHY at 1.6 Gb/s in IHP SG13G2,
-on one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 C. Every figure below is
-from the schematic (transistors with junction areas and estimated wire loads),
-simulated in ngspice 45 with the kit's models. None is from an extracted
-layout yet. Each table names the bench that printed it. The lane, PI and
-deskew figures come from the sign-off run of ``make test``; the other block
-figures come from ``signoff sim`` runs of each block's testbench.
+on one 1.2 V supply (1.14 to 1.26 V) from -40 to 125 C. The read clock is an
+internal 800 MHz clock that a current-mode phase interpolator moves until the
+DQS samplers sit on the strobe's edges. The byte's logic trains the PI, deskew
+and reference codes and then tracks the strobe.
+
+Every transistor figure below is from the schematic (transistors with
+junction areas and estimated wire loads), simulated in ngspice 45 with the
+kit's models; none is from an extracted layout yet. Model figures are
+estimates of the statistical model and say so. Unless a table names another
+run, figures come from the sign-off run of ``.ci/run`` on a clean clone of
+commit 470ba73 (``signoff run signoff/altstrobe.toml``, ending SIGNOFF OPEN),
+called "the CI run" below. The run of commit ff61435 before it, with the same
+circuits, benches and seeds, printed the same figures.
 
 Corners
 -------
 
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - MOS
-     - supply
-     - temperature
-     - resistors, capacitors
-   * - typ
-     - tt
-     - 1.20 V
-     - 27 C
-     - typ
-   * - slow
-     - ss
-     - 1.14 V
-     - 125 C
-     - wcs
-   * - fast
-     - ff
-     - 1.26 V
-     - -40 C
-     - bcs
+======  ====  =======  ===========  ======================
+corner  MOS   supply   temperature  resistors, capacitors
+======  ====  =======  ===========  ======================
+typ     tt    1.20 V   27 C         typ
+slow    ss    1.14 V   125 C        wcs
+fast    ff    1.26 V   -40 C        bcs
+======  ====  =======  ===========  ======================
 
 Lane
 ----
 
-The lane bench writes and reads PRBS7 through the coupled channel at each
-corner, with every leaf block in transistors. The table comes from the
-sign-off run of the lane bench (one continuous write of 176 bits and one
-continuous read of 176 bits a corner, with 165 and 144 of them compared
-after start-up and latency). The codes come from the bench's own search on
-block runs at the corner. A run of this length shows the lane working. It
-proves no bit error rate, because ngspice's devices add no noise in a
-transient.
+The lane bench first runs block simulations at the corner, builds the
+model's parameters from them and trains the logic on the behavioural lane.
+It then writes and reads PRBS7 through the coupled channel on transistors
+with the codes that the logic found (PI, DQ deskew and edge deskew for the
+lane's bit, and both samplers' Vref codes). The aggressors carry PRBS15. The
+read carries the DQ data path (PI, data deskew and clk_buf, both DQ
+samplers behind the secondary ESD stage, the receive dividers and demux4s,
+the reference DAC, the pad in termination and the channel), and the DQS
+capture path runs beside it in a 21 ns deck of its own with DQS toggling
+through its pad and channel, whose power the read energy adds. A run of this
+length shows the lane working and proves no bit error rate, because
+ngspice's devices add no noise in a transient.
 
-.. list-table::
-   :header-rows: 1
+=====================================================  ==========  ==========  ==========
+figure (CI run, schematic)                             typ         slow        fast
+=====================================================  ==========  ==========  ==========
+write errors / bits compared                           0 / 128     0 / 128     0 / 128
+read errors / bits compared                            0 / 128     0 / 128     0 / 128
+read eye width at the sampler input (UI)               0.914       0.915       0.897
+read eye height at the sampler input (mV)              420         435         410
+write eye width / height at the DRAM (UI, mV)          0.913, 433  0.883, 384  0.928, 474
+read energy (pJ/bit)                                   1.99        1.64        2.42
+trained PI, DQ deskew, edge deskew codes               14, 13, 13  46, 14, 14  33, 17, 14
+trained Vref codes (rising, falling sampler)           33, 33      34, 34      35, 35
+model's matched eye (UI)                               0.939       0.937       0.924
+model against transistor eye width (%)                 2.71        2.33        2.93
+data clock against the eye centre (ps)                 11.9        -22.0       5.8
+edge clock against the DQS crossing (ps)               8.7         -22.6       -17.5
+=====================================================  ==========  ==========  ==========
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - write errors / bits compared
-     - 0 / 165
-     - 0 / 165
-     - 0 / 165
-   * - read errors / bits compared
-     - 0 / 144
-     - 0 / 144
-     - 0 / 144
-   * - read eye width at the sampler input (UI)
-     - 0.933
-     - 0.935
-     - 0.926
-   * - read eye height at the sampler input (mV)
-     - 421
-     - 438
-     - 409
-   * - write eye width / height at the DRAM pad (UI, mV)
-     - 0.908 / 429
-     - 0.879 / 377
-     - 0.926 / 475
-   * - PI code, DQ and edge deskew codes, reference code
-     - 22, 16, 18, 28
-     - 26, 16, 17, 28
-     - 10, 16, 16, 28
-   * - data clock against the eye centre (ps)
-     - -14.1
-     - 4.5
-     - -14.2
-   * - edge clock against the DQS crossing (ps)
-     - 16.8
-     - 23.4
-     - -11.0
-
-The edge clock misses the DQS crossing by up to 23 ps, a little more than one
-edge-line step, because the search reads the line's step from its two end
-codes. The tracking loop will close that gap once the logic exists.
+The limits are 0 errors in at least 127 bits each way at every corner, a
+read eye of at least 0.5 UI and 150 mV at slow, at most 9 pJ/bit at typ
+(stretch 5) and at most 20% between the model's matched eye and the
+transistor eye. The eyes are folded against the aligned sent bits. With
+static codes and no noise, each DQS sampler reads the same value at every
+edge (100% and 0% ones), because the edge clock sits the offset above from
+the crossing; the model takes the edge path to equal the data path, which
+accounts for that offset.
 
 Read energy by block
 --------------------
 
 Read energy is taken from each block's own supply over the compared part of
-the read, with the PI and the DQS path charged to this bit. The driver in
-termination, the pads and the bench sources are excluded.
+the read, with the PI and the DQS path (edge deskew, edge clk_buf, the DQS
+samplers and their demux4s) charged to this bit. The driver in termination,
+the ESD parts, the phase chains and the bench sources are excluded.
 
-.. list-table::
-   :header-rows: 1
+==========================================  ======  ======  ======
+block, CI run (mW)                          typ     slow    fast
+==========================================  ======  ======  ======
+pi                                          1.641   1.233   2.086
+deskew, data line                           0.458   0.433   0.524
+clk_buf, data                               0.357   0.314   0.411
+sampler, two DQ                             0.216   0.187   0.250
+demux4, two DQ                              0.215   0.184   0.241
+clk_div, receive                            0.135   0.119   0.155
+vref_dac                                    0.163   0.148   0.207
+DQS path (edge deskew and clk_buf, DQS      0.585   0.523   0.661
+samplers and demux4s)
+read energy (pJ/bit)                        1.99    1.64    2.42
+==========================================  ======  ======  ======
 
-   * - block (mW)
-     - typ
-     - slow
-     - fast
-   * - pi
-     - 1.605
-     - 1.223
-     - 2.087
-   * - deskew, data and edge
-     - 0.501
-     - 0.459
-     - 0.529
-   * - clk_buf, data and edge
-     - 0.332
-     - 0.292
-     - 0.381
-   * - sampler, four
-     - 0.116
-     - 0.105
-     - 0.135
-   * - demux4, four
-     - 0.208
-     - 0.183
-     - 0.237
-   * - clk_div, receive
-     - 0.135
-     - 0.119
-     - 0.155
-   * - vref_dac
-     - 0.162
-     - 0.150
-     - 0.198
-   * - read energy (pJ/bit)
-     - 1.91
-     - 1.58
-     - 2.33
+The limit is 9 pJ/bit at typical, with a stretch goal of 5. The write
+energy (serialiser, mux2 and driver) is 3.11, 2.64 and 3.64 pJ/bit at typ,
+slow and fast.
 
-The limit is 9 pJ/bit at typical, with a stretch goal of 5.
+Statistical model
+-----------------
+
+The model (``model/``) builds the eye of the byte from the pulse responses
+of the coupled channel at the corner, with the pad levels, the deskew line's
+step and range, the data clock's phase and duty, and the DAC's end points and
+step taken from block runs at the same corner (``altstrobe/blocks.py``). The
+byte is trained by the logic on the behavioural lane built from the same
+parameters, and the eye is then evaluated at the trained codes. The model
+assumes 2 ps rms of random jitter (PI, clock path and DRAM output together,
+28 ps peak to peak at 1e-12) and 1 mV rms of voltage noise at the sampler
+input (the StrongARM pair's kT/C on about 20 fF, doubled for supply and
+reference noise). ngspice's devices add no noise, so every rate below is an
+estimate under these assumptions.
+
+The stressed byte carries 0.3 UI peak-to-peak skew between bits, alternate
+bits 1.1 and 0.9 UI long, a 52% DQS, 40 ps between DQS and DQ, crosstalk
+from both neighbours and sampler offsets of 8 mV sigma, all with fixed
+seeds. Its eye width is the smallest over the 16 DQ samplers of the span
+open at an estimated BER of 1e-12 around the trained instant, less the loop
+dither (39 ps), the DQS dead zone (50 ps) and the sampler aperture (30 ps).
+
+The PI is measured at code 0 only and given its nominal step, so its INL is
+not in the model, and the edge line and its buffer are taken to equal the
+data line's.
+
+=====================================================  ======  ======  ======
+figure (CI run, model bench)                           typ     slow    fast
+=====================================================  ======  ======  ======
+trained eye width of the stressed byte at 1e-12 (UI)   0.528   0.544   0.525
+over-range byte flagged (skew 1.3 times the range)     1       1       1
+over-range byte spread (ps)                            518     826     326
+stressed byte's PI and edge deskew codes               16, 10  48, 12  37, 6
+pad low / high / termination midpoint (mV)             237     205     272
+                                                       964     939     995
+                                                       599     571     637
+DAC step (mV)                                          5.68    5.39    5.97
+deskew step / range, clock run (ps)                    12.9    20.5    8.1
+                                                       399     635     250
+data clock duty at PI code 0 (%)                       50.1    52.6    49.7
+model's matched eye width / height (UI, mV)            0.939   0.937   0.924
+                                                       444     457     435
+=====================================================  ======  ======  ======
+
+The row asks for at least 0.3 UI at every corner.
+
+Training logic
+--------------
+
+The logic (``rtl/``) is written for the byte and runs on clk at 100 MHz.
+After reset it runs the read gate, strobe lock, strobe check, timing
+centring over a whole period with each line's step measured on chip, the
+Vref offset search at the idle pad, word alignment over 16 slip positions
+and the over-range check, and then tracks in eighth-code steps inside the
+read window. A training takes about 17,600 to 17,900 clk cycles (178 us),
+300 cycles of which follow each reference code change for the DAC to
+settle.
+
+The logic bench (``benches/logic``) runs the RTL in Icarus under cocotb
+around the behavioural lane at the nominal parameters of each corner. In the
+CI run it printed ``failures = 1`` and ``reset_unknowns = 0``.
+
+=========================  ======  ==========================================================
+case                       result  figures
+=========================  ======  ==========================================================
+corner_typ                 pass    centre error -5.5 to 4.5 ps, steps 12.6 to 13.1 ps (12.73)
+corner_slow                miss    centre error -15.5 to -25.5 ps against one PI code (19.5)
+corner_fast                pass    centre error -15.5 to 4.5 ps, steps 7.8 to 8.2 ps (8.04)
+stressed_byte              pass    0.3 UI skew, 163 ps common offset, centre error -4.4 to 10.6
+word_offsets               pass    all 16 offsets aligned, 0 errors
+bursts_every_alignment     pass    1000 bursts, largest code move 1
+write_idle_read            pass    code moved 0 while idle
+track_drift                pass    0 errors on every line through the drift
+frozen_hold                pass    code moved 0
+over_range_typ, _fast      pass    flagged, step 8 timed out
+over_range_slow            pass    one bit 1.1 UI late, flagged
+strobe_high, _low,         pass    no strobe flagged
+_midpoint
+strobe_half_period         pass    inverse pattern seen, moved 32 and relocked
+vref_offsets               pass    30 mV trained to 2.17 mV, 250 mV flagged
+fifo_phase_sweep           pass    4182 entries, none lost or repeated
+reset test                 pass    no output x or z after reset
+=========================  ======  ==========================================================
+
+The steps in brackets are the model's. The centre error is measured on the
+model at the trained codes, against the mean code in track mode. The slow
+case is a listed miss (``signoff/pending``).
+
+Sampler offset after Vref training
+----------------------------------
+
+The offset bench holds the pad at the termination midpoint through the real
+pad_esd and the secondary ESD stage, finds each DQ sampler's trip code by
+the sequencer's binary search with its 300-cycle dwell, and then measures
+the trip voltage by bisecting the input. In the CI run, 20 fixed-seed
+mismatch samples at typ gave a residual offset of 1.25 to 5.75 mV against a
+limit of 12 mV, from raw offsets of -29.3 to 18.0 mV.
+
+Deskew line
+-----------
+
+======================================  ======  ======  ======  =========================
+figure (CI run, bench deskew)           typ     slow    fast    limit
+======================================  ======  ======  ======  =========================
+smallest step (ps)                      12.25   19.18   7.70    at least 0, every corner
+largest step (ps)                       13.30   21.10   8.39    at most 25 at slow
+range (UI)                              0.636   1.009   0.400   at least 0.35 at fast
+delay at code 0 (ps)                    366     524     262
+output duty over the 32 codes (%)       50.1    50.2    50.2
+                                        50.6    50.9    50.6
+======================================  ======  ======  ======  =========================
+
+Phase interpolator
+------------------
+
+The pi bench runs one transient a corner that steps the Gray code through all
+64 codes and back to 0 with the eight phases running. The phases reach the
+PI through kit inverter chains (``benches/parts/phases.spice``) with a few ps
+of spacing error, and each output drives a real deskew line. Each code is
+read one divided-clock period after it reaches the mixers.
+
+==================================================  ======  ======  ======  ===========================
+figure (CI run, bench pi)                           typ     slow    fast    limit (extracted PI)
+==================================================  ======  ======  ======  ===========================
+smallest step of ck_data (deg)                      3.80    2.72    2.18    at least 0, every corner
+largest step of ck_data (deg)                       7.51    8.71    9.76
+INL, end-point fit over a period (deg)              5.81    3.43    7.91    at most 16 at slow
+edge-to-data error, worst (ps)                      2.3     5.9     1.9     design target 30
+duty of both outputs (%)                            49.9    49.0    49.5
+                                                    50.2    50.7    50.1
+smallest unit-source drain voltage (V)              0.108   0.078   0.107
+phase spacing error at the PI pins (ps)             2.2     3.1     1.7
+supply power, largest code (uW)                     1680    1290    2169
+==================================================  ======  ======  ======  ===========================
+
+The PI rows of the specification hold the extracted PI, which is not drawn
+yet, so these schematic figures do not sign the rows off. At slow the phase
+is still settling by 0.4 to 0.5 degree when it is read, and code 0 after a
+whole turn reads 1.3 degrees from code 0 at the start. The code-step bench
+``pi_step`` (``make pi_step``) moved the code across 31 to 32 and 63 to 0 at
+8 phases of the update and counted no slip of ck200rx at typical.
+
+CPU time
+--------
+
+=======================================  ======  ======  ======
+run, ff61435 run (CPU minutes)           typ     slow    fast
+=======================================  ======  ======  ======
+lane: block runs, model and training     2.1     2.0     2.0
+lane: read                               18.1    17.2    18.8
+lane: DQS path                           6.0     5.3     6.0
+lane: write                              4.3     4.3     4.5
+model bench: block runs                  1.6     1.6     1.5
+model bench: model and trainings         1.9     1.9     1.8
+pi bench                                 25.4    22.5    28.8
+=======================================  ======  ======  ======
+
+The CPU figures above are those of the ff61435 run, which shared the
+machine with less. There the offset bench took 24.6 CPU s a sample (20
+samples at typ, 8.2 minutes in all) and the logic bench 184 CPU s. The deskew bench takes about 3 CPU
+minutes a corner (measured at typ while designing). The faults rerun the
+model bench at every corner, the deskew bench at every corner and one case of
+the logic bench. The whole ``.ci/run`` of commit ff61435 took 216.2 CPU minutes and 42.4
+minutes of wall time on 8 cores, and that of 470ba73 253.4 CPU minutes and
+50.1 minutes, against a ceiling of 150 CPU minutes (``ci_cpu`` in
+``signoff/pending``).
 
 Blocks
 ------
 
-.. list-table:: Leaf blocks and ports
-   :header-rows: 1
+The block figures below come from each block's own testbench, run with
+``signoff sim`` at one corner at a time (``make blocks``, configuration
+``benches/blocks.toml``), on the cells of this release. They are schematic
+figures and are not part of the sign-off run.
 
-   * - block
-     - ports
-     - job
-   * - pad_esd
-     - pad vdd vss
-     - kit ESD diodes (diodevdd_2kv, diodevss_2kv) and an estimated 148 fF of pad metal, 200 fF at the pad
-   * - dq_drv
-     - din oe odt pad vdd vss
-     - six 240 ohm legs (rppd and MOS), 40 ohm drive, 60 ohm termination to VDD/2 on two legs a side
-   * - ser4
-     - d0 d1 d2 d3 ck200 ck400 q vdd vss
-     - 4:1 serialiser, loads on the falling edge of ck200, d0 leaves first
-   * - mux2
-     - a b ck800 q vdd vss
-     - 2:1 half-rate mux, a leaves first in each pair
-   * - clk_div
-     - ck rst q qb vdd vss
-     - static divide-by-2 with asynchronous reset (q low while rst is high)
-   * - sampler
-     - inp inn ck q qb vdd vss
-     - StrongARM with SR latch, q high when inp is above inn at the rising edge of ck
-   * - vref_dac
-     - code_a[5:0] code_b[5:0] vref_a vref_b vref_s vdd vss
-     - 210-unit rhigh ladder, 64 taps from 0.348 to 0.648 VDD, two TG-tree selectors, vref_s at VDD/2
-   * - deskew
-     - ckin code[4:0] ckout vdd vss
-     - inverter line with 31 thermometer-switched cap_cmim load pairs on odd and even nodes
-   * - clk_buf
-     - a y yb vdd vss
-     - true and complement clock drive for samplers, demux4 and clk_div
-   * - demux4
-     - d ck800 ck400 ck200 q0 q1 q2 q3 vdd vss
-     - 1:4 demux, shift on ck800, word on ck200, q0 the earliest bit
-   * - pi
-     - ph0..ph7 g0..g5 rst ck_edge ck_data vdd vss
-     - current-mode PI, Gray code in, 64 codes a period, ck_data 90 degrees after ck_edge
+================  ===============================================  =========================================================================
+block             ports                                            design
+================  ===============================================  =========================================================================
+pad_esd           pad vdd vss                                      kit ESD diodes (diodevdd_2kv, diodevss_2kv) and 148 fF of estimated pad metal, 200 fF at the pad
+esd_secondary     pad out vdd vss                                  108 ohm rppd and two small kit diodes (dantenna, dpantenna, about 2 fF each) ahead of the sampler gates
+dq_drv            din oe odt pad vdd vss                           six 240 ohm legs (rppd and MOS), 40 ohm drive, 60 ohm termination to VDD/2 on two legs a side
+ser4              d0 d1 d2 d3 ck200 ck400 q vdd vss                4:1 serialiser, loads on the falling edge of ck200, d0 leaves first
+mux2              a b ck800 q vdd vss                              2:1 half-rate mux, a leaves first in each pair
+clk_div           ck rst q qb vdd vss                              static divide-by-2 with asynchronous reset (q low while rst is high)
+sampler           inp inn ck q qb vdd vss                          nmos StrongARM with a pmos dynamic preamplifier into its integration nodes, SR latch; q high when inp is above inn at the rising edge of ck
+vref_dac          code_a[5:0] code_b[5:0] vref_a vref_b vref_s     rhigh ladder in four sections (0.348, 0.5 and 0.652 VDD) and a 6-bit R-2R of 100 kohm for each output, 1.9 pF hold capacitors, vref_s at VDD/2
+                  vdd vss
+deskew            ckin code[4:0] ckout vdd vss                     inverter line with 31 thermometer-switched cap_cmim load pairs on odd and even nodes
+clk_buf           a y yb vdd vss                                   true and complement clock drive for samplers, demux4 and clk_div
+demux4            d ck800 ck400 ck200 q0 q1 q2 q3 vdd vss          1:4 demux, shift on ck800, word on ck200, q0 the earliest bit
+pi                ph0..ph7 g0..g5 rst ck_edge ck_data vdd vss      current-mode PI, Gray code in, 64 codes a period, ck_data 90 degrees after ck_edge
+================  ===============================================  =========================================================================
 
-.. list-table:: Phase interpolator (bench pi, sign-off run, 64 static codes a corner)
-   :header-rows: 1
+Sampler (bench sampler). The trip point is found by bisection with the
+lane's pad and DAC source impedances and the other DQ sampler on the same
+input, then a 5 mV step is applied either way at a 0.40 V reference, at mid
+scale and at 0.80 V.
 
-   * - figure
-     - typ
-     - slow
-     - fast
-     - limit (extracted PI)
-   * - smallest step of ck_data (deg)
-     - 3.74
-     - 3.99
-     - 2.16
-     - at least 0, every corner
-   * - largest step of ck_data (deg)
-     - 7.83
-     - 8.69
-     - 9.56
-     -
-   * - INL, end-point fit over a period (deg)
-     - 4.47
-     - 4.37
-     - 6.70
-     - at most 16 at slow
-   * - ck_edge to ck_data, worst departure from 90 (deg)
-     - 1.85
-     - 1.67
-     - 1.09
-     -
-   * - output duty cycle (%)
-     - 49.9 to 50.6
-     - 50.3 to 51.1
-     - 49.8 to 50.2
-     -
-   * - supply power, worst code (uW)
-     - 1663
-     - 1288
-     - 2163
-     -
+=============================================  ======  ======  ======  ===========
+figure                                         typ     slow    fast    slow, -40 C
+=============================================  ======  ======  ======  ===========
+worst resolve time, 5 mV about the trip (ps)   440.5   620.6   313.8   727.0
+wrong decisions                                0       0       0       0
+trip point at 0.40 V / mid / 0.80 V (mV)       0.5     0.5     -1.5    2.5
+                                               2.5     1.5     3.5     2.5
+                                               11.5    8.5     13.5    9.5
+power at 800 MHz (uW)                          60.1    52.8    70.7    47.0
+=============================================  ======  ======  ======  ===========
 
-The PI rows of the specification hold the extracted PI, which is not drawn
-yet, so these schematic figures are printed but do not sign the rows off.
-A code-step run (bench pi_step) moved the code across 31 to 32 and 63 to 0,
-both ways, at 8 phases of the update against ph0, and counted no slip of
-ck200rx at typical.
+The limit is half a period (625 ps). The case at slow and -40 C misses it
+and is listed in ``signoff/pending`` (``sampler_low_reference``). The trip
+point moves by up to 14.5 mV with the reference, because the kickback
+through the 108 ohm secondary resistor peaks at 13 to 19 mV at the sampler
+input. Vref training takes out the static part.
 
-.. list-table:: Driver and pad (bench drv)
-   :header-rows: 1
+Reference DAC (bench vref_dac).
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - pull-up (ohm)
-     - 39.9
-     - 45.7
-     - 34.9
-   * - pull-down (ohm)
-     - 39.7
-     - 45.6
-     - 35.6
-   * - termination (ohm)
-     - 61.3
-     - 72.1
-     - 53.7
-   * - termination midpoint (mV)
-     - 599
-     - 571
-     - 637
-   * - pad capacitance (fF)
-     - 199.9
-     - 202.6
-     - 197.1
-   * - pad rise / fall, 20-80% (ps)
-     - 34 / 37
-     - 50 / 49
-     - 25 / 31
+==============================================  ======  ======  ======  ===========
+figure                                          typ     slow    fast    slow, -40 C
+==============================================  ======  ======  ======  ===========
+code 0 / 32 / 63 (mV)                           418     397     439     397
+                                                600     570     630     570
+                                                776     737     815     737
+step (mV)                                       5.68    5.39    5.97    5.39
+largest DNL (LSB)                               0.18    0.19    0.18    0.18
+settling to half a step, 16-code move (ns)      750     818     590     1197
+settling to half a step, full scale (ns)        1064    1161    837     1697
+ladder power (uW)                               163     148     403     104
+==============================================  ======  ======  ======  ===========
 
-There is no impedance calibration yet, so the drive and termination follow
-the corners by about +15% and -12%.
+The training sequencer waits 300 clk cycles (3 us) after each code change.
+The slow and fast columns were run with an earlier sampler candidate as
+load.
 
-.. list-table:: Deskew line (bench deskew, sign-off run)
-   :header-rows: 1
+Secondary ESD stage. The delay from the pad to its output into two samplers
+is 2.2 to 2.5 ps at typ, slow, fast and slow at -40 C.
 
-   * - figure
-     - typ
-     - slow
-     - fast
-     - limit
-   * - smallest step (ps)
-     - 12.2
-     - 19.2
-     - 7.7
-     - at least 0, every corner
-   * - largest step (ps)
-     - 13.3
-     - 21.1
-     - 8.4
-     - at most 25 at slow
-   * - range (UI)
-     - 0.636
-     - 1.009
-     - 0.401
-     - at least 0.35 at fast
-   * - delay at code 0 (ps)
-     - 366
-     - 524
-     - 261
-     -
-   * - output duty cycle (%)
-     - 50.1 to 50.6
-     - 50.2 to 50.9
-     - 50.2 to 50.6
-     -
+Driver and pad (bench drv, figures of the first schematic lane's cells,
+unchanged since).
 
-.. list-table:: Clock buffer (bench clk_buf, real sampler, demux4 and clk_div loads)
-   :header-rows: 1
+========================================  ======  ======  ======
+figure                                    typ     slow    fast
+========================================  ======  ======  ======
+pull-up / pull-down (ohm)                 39.9    45.7    34.9
+                                          39.7    45.6    35.6
+termination (ohm)                         61.3    72.1    53.7
+termination midpoint (mV)                 599     571     637
+pad capacitance (fF)                      199.9   202.6   197.1
+pad rise / fall, 20-80% (ps)              34      50      25
+                                          37      49      31
+========================================  ======  ======  ======
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - y to yb crossing skew (ps)
-     - 0.9
-     - 1.4
-     - 1.6
-   * - y rise / fall, 20-80% (ps)
-     - 34 / 32
-     - 48 / 46
-     - 25 / 24
-   * - y duty cycle (%)
-     - 49.6
-     - 49.5
-     - 50.0
+There is no impedance calibration yet, so drive and termination follow the
+corners by about +15% and -12%.
 
-.. list-table:: Sampler and demux (benches sampler and demux4)
-   :header-rows: 1
+Clock buffer, demux and write chain, typ (benches clk_buf, demux4, clk_div,
+ser, each with a 5 ps step cap): y to yb crossing skew 0.81 ps, y rise and
+fall 34.5 and 32.6 ps, y duty 49.6%; demux4 0 bit errors, 62.9 uW; clk_div
+clock to q 220.8 ps; ser 0 errors over 48 bits at din, din rise and fall
+29.9 and 28.1 ps.
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - resolve time at +-2 mV, 0.6 V reference (ps)
-     - 446
-     - 651
-     - 309
-   * - resolve time at +-2 mV, 0.45 V reference (ps)
-     - 703
-     - no decision
-     - 520
-   * - estimated input offset sigma (mV)
-     - 7.6
-     - 7.6
-     - 7.6
-   * - demux4 bit errors over 64 bits
-     - 0
-     - 0
-     - 0
+Crossed corners
+---------------
 
-.. list-table:: Write chain (benches clk_div and ser)
-   :header-rows: 1
+Each block's shortest bench was run once at four crossings of the
+specification's ranges by ``make crossed`` (configuration
+``benches/crossed.toml``, outside the sign-off run): slow_cold (ss, 1.14 V,
+-40 C, resistors and capacitors wcs), fast_hot (ff, 1.14 V, 125 C, bcs),
+slow_passives_fast (ss, 1.14 V, 125 C, bcs) and fast_passives_slow (ff,
+1.26 V, -40 C, wcs). All figures are schematic.
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - clk_div clock to q (ps)
-     - 221
-     - 309
-     - 166
-   * - bit errors at din over 48 bits
-     - 0
-     - 0
-     - 0
-   * - din rise / fall, 20-80% (ps)
-     - 30 / 28
-     - 42 / 39
-     - 22 / 21
+======================================  ============  ============  ==================  ==================
+figure                                  slow_cold     fast_hot      slow_passives_fast  fast_passives_slow
+======================================  ============  ============  ==================  ==================
+drv pull-up / pull-down (ohm)           43.8, 43.0    36.6, 38.7    39.5, 39.4          41.0, 41.7
+drv termination (ohm)                   67.7          58.1          64.1                62.6
+drv leakage in high impedance (uA)      0.00001       1.75          0.057               0.0015
+ser bit errors over 48 bits             0             0             0                   0
+clk_div clock to q (ps)                 303           210           309                 166
+clk_div q duty (%)                      53.1          50.9          52.2                51.1
+clk_div q to qb skew (ps)               23.1          7.4           8.3                 2.3
+sampler worst resolve time (ps)         **727**       379           620                 315
+sampler wrong decisions                 0             0             0                   0
+demux4 bit errors                       0             0             0                   0
+vref_dac step (mV)                      5.39          5.40          5.40                5.96
+vref_dac settling, full scale (ns)      1697          574           576                 1692
+clk_buf crossing skew (ps)              1.5           2.4           1.7                 1.4
+deskew smallest / largest step (ps)     18.9, 20.3    9.6, 10.7     15.8, 17.2          9.3, 10.3
+deskew range (UI)                       0.98          0.51          0.83                0.49
+deskew duty (%)                         50.2 to 50.7  50.3 to 50.8  50.2 to 50.9        50.2 to 50.6
+======================================  ============  ============  ==================  ==================
 
-.. list-table:: Reference DAC (bench vref_dac)
-   :header-rows: 1
+What failed:
 
-   * - figure
-     - typ
-     - slow
-     - fast
-   * - code 0 / 32 / 63 (mV)
-     - 417 / 600 / 777
-     - 396 / 570 / 738
-     - 438 / 630 / 816
-   * - step (mV)
-     - 5.71
-     - 5.43
-     - 6.00
-   * - kickback on the outputs (mV)
-     - 2.7
-     - 2.3
-     - 3.3
-   * - ladder power (uW)
-     - 184
-     - 194
-     - 286
+- The sampler at slow_cold resolves 5 mV in 727 ps, past half a period
+  (625 ps). It is listed in ``signoff/pending`` (``sampler_low_reference``).
+  At slow_passives_fast it passes with 4.6 ps to spare.
+- The PI was not run at the crossed corners here: pi_step at slow_cold had
+  not finished after 40 minutes and was stopped, and the stepped pi bench
+  was not started there. The review of the first lane found its converters
+  at 57.7 to 60.8% duty at slow and -40 C, and that stays open
+  (``pi_crossed_corners``).
 
-The reference DAC settles to one step in 164 ns after a 16-code change at
-typical. The figure at slow and fast has not been measured.
+Nothing judges clk_div's 23 ps of q to qb skew at slow_cold or the driver's
+1.75 uA of leakage at fast_hot, and both are recorded here only.

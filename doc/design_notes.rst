@@ -408,5 +408,65 @@ load.
    typical read from 1584 to 1247 CPU s), and the offset bench takes one
    clocked decision a trial with a 10 ps cap (85 to 28 CPU s a sample).
 
-The PI bench and the three reads remain the bulk. The PI cannot take more
+Two whole CI runs after these cuts took 216 and 253 CPU minutes. The PI bench and the three reads remain the bulk. The PI cannot take more
 than one code a divided period, so its sweep needs at least 160 ns.
+
+Lane bench
+----------
+
+PI code loaded after reset
+   The PI leaves reset at code 0 and loads its code two divided periods
+   later, which moves the data clock by up to a period near 7 ns (8.3 ns at
+   slow). At slow, with code 46, the first read word was sampled partly
+   before the move and 2 of 128 bits were wrong. The latency check caught it
+   (alignment found 2 bits off the deck's timing). The compared windows now
+   open at 13 ns, which costs 5 ns of every receive run.
+
+Write latency constant
+   The write analysis first assumed that bit 0 leaves five ck800 periods
+   after the ck200tx edge, and the new latency check put the eye centre
+   402 ps after the bit left against 1162 ps expected. The serialiser takes
+   four periods, and mux2 with the driver about 0.5 ns at typical. Both are
+   constants of the bench now and are checked on every run.
+
+Eye against the sent bits
+   The crossing-based eye gave 0.933 UI and 421 mV on the typical read, the
+   fold against the aligned sent bits 0.920 UI and 419 mV on the same run.
+
+Sampler and secondary ESD
+-------------------------
+
+Kickback through the secondary resistor
+   With the pad fed through 60 ohm, pad_esd and the 108 ohm secondary
+   resistor, the sampler's kickback peaks at 13 to 19 mV at its input and
+   moves its trip point by up to 14.5 mV, worst at a 0.80 V reference. The
+   input dummies cancelled it only with the old 1 kohm and 200 fF reference
+   feed. Vref training removes the static part, and the sampler bench finds
+   the trip point before it steps 5 mV about it. A 202 ohm first version gave
+   22 mV peaks and was dropped.
+
+Double-tail latch
+   A double-tail sampler with a complementary first stage resolved in 550 to
+   620 ps at slow and -40 C, but at a 0.80 V reference the hold devices'
+   coupling from the fast-falling first stage reversed every decision. The
+   sampler is now an nmos StrongARM with a pmos dynamic preamplifier into its
+   integration nodes.
+
+Latch near threshold at 1.14 V and -40 C
+   At slow and -40 C the latch regenerates near 0.6 V, where both latch
+   pairs sit close to threshold (Vtn plus Vtp is about 1.05 V), which takes
+   250 to 300 ps of the 727 ps resolve time. This case stays open
+   (``sampler_low_reference``).
+
+R-2R switch size
+   Small R-2R switches gave 0.67 LSB of DNL. Switches of 4u (pmos) and 2u
+   (nmos) bring it to 0.18 LSB.
+
+DAC bench power
+   Samplers clocked high at the DC operating point sit balanced and draw
+   current, which inflated the DAC bench's ladder power. The DAC has its own
+   ammeter now.
+
+Control-language vectors
+   In an ngspice control block, ``vector(n)`` holds 0 to n-1, not zeros, and
+   an index with spaces inside the brackets is misread.
