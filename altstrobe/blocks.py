@@ -1,6 +1,5 @@
 import re
 from concurrent.futures import ProcessPoolExecutor
-from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
@@ -40,13 +39,7 @@ PAD_STOP_S = 40.0e-9
 PAD_NODE = "dq"
 
 
-@dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
+Corner = lane.Corner
 
 
 # DECKS
