@@ -1,4 +1,5 @@
 CONFIG := signoff/altstrobe.toml
+PI_CONFIG := signoff/pi.toml
 CORNER ?= typ
 BLOCKS_CONFIG := benches/blocks.toml
 SIGNOFF_BENCHES := deskew pi
@@ -7,7 +8,7 @@ DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 STAND_INS ?= all
 SETUP := build/requirements.stamp
 
-.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff
+.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -38,11 +39,16 @@ crossed:
 channel:
 	python3 -m altstrobe.channel
 
+# drawn PI: GDS for signoff/pi.toml and the picture in doc/
+layout:
+	python3 layout/pi.py build/gds/pi.gds
+	python3 layout/png.py build/gds/pi.gds doc/pi_layout.png
+
 pytest: $(SETUP)
 	python3 -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	signoff run $(CONFIG)
+	status=0; signoff run $(PI_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 test: $(SETUP) pytest signoff

@@ -240,15 +240,23 @@ def parse_levels(log):
 
 # RUNS
 
+def run_transient(deck, folder, name):
+    """run() with KLU, or with Sparse where the solver fails under KLU (lane.with_klu)."""
+    def run_once(klu):
+        run(deck.replace(".options method=trap\n", ".options method=trap klu\n", 1) if klu else deck, folder, name)
+
+    lane.with_klu(run_once, folder, name)
+
+
 def run_clocks(corner):
     folder = corner.folder / "blocks_clocks"
-    run(clock_deck(corner), folder, "clocks")
+    run_transient(clock_deck(corner), folder, "clocks")
     return window_phases(read_wrdata(folder / "clocks.txt"), corner.vdd)
 
 
 def run_pads(corner):
     folder = corner.folder / "blocks_pads"
-    run(pad_deck(corner), folder, "pads")
+    run_transient(pad_deck(corner), folder, "pads")
     return step_responses(read_wrdata(folder / "pads.txt"))
 
 

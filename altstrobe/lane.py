@@ -92,6 +92,14 @@ STROBE_VECTORS = ([DQS_AT_SAMPLERS, "v(y_e)", "v(yb_e)", "v(ck200rx)", "v(vref_s
 WRITE_VECTORS = ["v(dram)", "v(din)", "i(vam_tx)", "i(vam_drv)"]
 
 
+# SOLVER
+KLU_OPTION = ".options klu\n"
+SOLVER_FAILURES = ("operating point could not be simulated", "timestep too small")
+# The operating points of the read and strobe decks fail under KLU at typ (a singular
+# matrix in the PI mixers), so those two decks stay on Sparse.
+SPARSE_DECKS = ("read.sp", "strobe.sp")
+
+
 class LatencyError(SimulationError):
     pass
 
@@ -205,12 +213,45 @@ def run_setup(corner, stop, window, sources_lines):
     return "\n".join(lines + sources_lines) + "\n"
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def with_klu(run_once, folder, name):
+    """Run once with KLU and, when the solver fails, once more with Sparse.
+
+    KLU cut the factor and solve time of the lane decks about fourfold against ngspice's
+    default Sparse 1.3, with the same time points, but some operating points fail under it. A failed
+    operating point or time step is run again with Sparse, and any other failure stands.
+    Returns the result and the CPU seconds of both attempts."""
+    before = children_cpu()
+    try:
+        return run_once(True), children_cpu() - before
+    except SimulationError:
+        log_path = Path(folder) / f"{name}.log"
+        log = log_path.read_text().lower() if log_path.is_file() else ""
+        if not any(text in log for text in SOLVER_FAILURES):
+            raise
+        log_path.replace(log_path.with_suffix(".klu.log"))
+    print(f"note: {name}: the solver failed under KLU (see {name}.klu.log), so the run was repeated with Sparse")
+    return run_once(False), children_cpu() - before
+
+
 def run_deck(corner, deck, folder, setup, name, niceness=0):
     """Run benches/DECK in FOLDER with its lane_run.spice; CPU seconds of the run."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    (folder / "lane_run.spice").write_text(setup)
-    _, cpu = run_file(BENCHES / deck, folder, name, niceness)
+
+    def run_once(klu):
+        (folder / "lane_run.spice").write_text(setup + (KLU_OPTION if klu else ""))
+        run_file(BENCHES / deck, folder, name, niceness)
+
+    if deck in SPARSE_DECKS:
+        before = children_cpu()
+        run_once(False)
+        return children_cpu() - before
+    _, cpu = with_klu(run_once, folder, name)
     return cpu
 
 

@@ -5,7 +5,7 @@ from pathlib import Path
 
 CONFIG = "benches/crossed.toml"
 OUT = Path("build/crossed")
-BENCHES = ["drv", "ser", "clk_div", "sampler", "demux4", "vref_dac", "clk_buf", "deskew", "pi_step"]
+BENCHES = ["drv", "ser", "clk_div", "sampler", "demux4", "vref_dac", "clk_buf", "deskew", "pi_core", "pi", "pi_step"]
 CORNERS = ["slow_cold", "fast_hot", "slow_passives_fast", "fast_passives_slow"]
 CORES = 2
 

@@ -44,7 +44,10 @@ vrst rsts 0 pwl(0 {vdd} 100p {vdd} 140p 0)
 rrst rsts rst 1k
 
 * DATA CLOCK PATH
-xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd_pi 0 pi
+xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 le0 le1 le2 le3 le4 le5 le6 le7 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
++ se1 se1b se0 se0b so1 so1b so0 so0b ck_edge ck_data vdd_pi 0 pi
+xpi_dec ck_edge ck_data g0 g1 g2 g3 g4 g5 rst le0 le1 le2 le3 le4 le5 le6 le7 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
++ se1 se1b se0 se0b so1 so1b so0 so0b vdd_pi 0 pi_dec
 xdsk_d ck_data 0 0 0 0 vdd_dsk ckd vdd_dsk 0 deskew
 xbuf_d ckd y_d yb_d vdd_ckb 0 clk_buf
 xdiv400 y_d rst ck400rx ck400rxb vdd_div 0 clk_div

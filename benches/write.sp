@@ -3,7 +3,8 @@ altstrobe write lane, PRBS7 words through the serialiser, driver and channel to 
 * RUN SETUP
 * python3 -m altstrobe.lane writes lane_run.spice into the run folder: the corner's
 * models and cells, the gearbox stand-in's word bits d0_src to d7_src, the aggressor
-* patterns and the csparams stop_time, window_start and window_end.
+* patterns and the csparams stop_time, window_start and window_end. It also picks
+* the solver: KLU, or Sparse when the operating point fails under KLU.
 .include lane_run.spice
 .include ../cells/lane.spice
 .include parts/chan3.spice

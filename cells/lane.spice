@@ -18,7 +18,10 @@ xesd pad vdd_esd vss pad_esd
 * DATA CLOCK
 .subckt lane_clocks ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst
 + dd0 dd1 dd2 dd3 dd4 ck_edge y_d yb_d vdd_pi vdd_dsk vdd_ckb vss
-xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd_pi vss pi
+xpi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 le0 le1 le2 le3 le4 le5 le6 le7 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
++ se1 se1b se0 se0b so1 so1b so0 so0b ck_edge ck_data vdd_pi vss pi
+xpi_dec ck_edge ck_data g0 g1 g2 g3 g4 g5 rst le0 le1 le2 le3 le4 le5 le6 le7 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
++ se1 se1b se0 se0b so1 so1b so0 so0b vdd_pi vss pi_dec
 xdsk_d ck_data dd0 dd1 dd2 dd3 dd4 ckd vdd_dsk vss deskew
 xbuf_d ckd y_d yb_d vdd_ckb vss clk_buf
 cw_y_d y_d vss 6f ; est wire, data clock spine 60 um

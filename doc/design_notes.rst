@@ -227,6 +227,100 @@ Stepped sweep cost
    step cap saved nothing, because the truncation error sets the step (about
    7 ps with an edge every 78 ps from the eight phases).
 
+Split and drawn PI
+------------------
+
+Converter duty on one inverter's trip point
+   The first converters sliced each mixer output single-ended at an
+   inverter's trip point, which gave 57.7 to 60.8% duty at slow and -40 C.
+   Each converter now has two 5-transistor amplifiers of opposite polarity
+   on the mixer pair, so every output edge is made by one rising and one
+   falling amplifier output. A weak cross-couple (0.3u/0.6u against the
+   gain inverter) left one gain node at 52% at slow while the crossing of
+   the two nodes sat at 49.95%. The cross-couple is now 0.65u/1.3u against a
+   0.6u/1.5u gain inverter, strong enough to pull both nodes onto their
+   crossing.
+
+Converter delay bowing the interpolation
+   The amplifier's delay grows as the mixer slope falls, and an interpolated
+   code has the lowest slope, so with the 7x7 load capacitor the steps over
+   an octant ran 12, 10, 9, 6, 4, 3.3, 2.9 and 4 degrees at typical. A
+   slower load (rppd 2u/7u with a 12x12 cap_cmim, about 0.25 ns) and a
+   converter four times stronger (tail 64u/0.5u, pair and mirror 4u) made
+   the steps even. A 14x14 load made the duty follow the code.
+
+Unit sources in triode
+   The 2u/0.5u unit source needed 0.32 V of overdrive at slow against a
+   drain minimum of 0.09 V (S6). At 24u/0.5u, with 6u steering devices and
+   2u unit switches, the overdrive is 0.079 V and the drain minimum 0.179 V
+   at slow on the schematic (bench pi, margin +0.100 V). On the extracted PI
+   the bias node sits 24 mV higher (0.349 against 0.325 V) and the margin is
+   -0.016 V; this is open (``pi_crossed_corners``).
+
+Make-before-break weight lines
+   ``le`` was made from ``ld`` through an inverter, so both switches of a
+   unit were off for an inverter delay and the unit's drain fell to a few
+   mV at each weight move. A handshake of two NANDs added six stages and
+   moved the second line 530 to 860 ps after the clock at slow. Each line is
+   now driven by an inverter that rises fast and falls slowly (wn=2u,
+   wp=8u) from complementary flop outputs. The decoder check counts no
+   error, and the higher line of each pair stays above 0.64 V at slow.
+
+Phase lines too heavy for their buffers
+   The drawn phase lines carry 28 to 36 fF each, because each crosses both
+   mixers. With the 0.5u/1u input buffers they swung only 0.11 to 1.06 V at
+   slow with 330 to 360 ps edges, and the duty read 42.5 to 59.8% with the
+   code. The buffers are now 1.5u/3u and the mux output inverter a symmetric
+   1u/2u (a 4u pull-up, chosen for the unit headroom, skewed the steering
+   duty once the lines were slow).
+
+Steering gate lines coupled across pairs
+   In the first layout the four steering gate lines ran side by side, with
+   2.6 fF between neighbours and 3.9 fF from gon to the odd tail against
+   1.4 fF from gop. The duty read 53.8% at code 4 and 49.7% at code 44 at
+   slow and -40 C on the extraction. Moving only those couplings to ground
+   in the netlist gave 49.6 to 51.0%. Each gate line now has a vss shield on
+   both sides (0.06 to 0.15 fF between lines).
+
+Unequal extracted loads
+   Outer and inner phase lines first carried 42 and 59 fF, the mixer outputs
+   49.4 and 40.3 fF and the mux inner nodes 7.5 fF each, and 7.5 fF on each
+   mux node alone moved the slow duty from 48.7 to 45.2%. Shields between
+   the phase lines, equal output runs, mux nodes kept inside their row on
+   Metal2 and a mirrored right half of each converter brought them to 34 to
+   36 fF, 24.5 and 23.9 fF, 2.2 to 2.7 fF and halves within 0.4 fF.
+
+Layout slips caught by DRC and LVS
+   Metal2 tracks with one pin were 0.4 um long (M2.d, now at least 0.8 um).
+   The mux row and the steering row drew separate pieces of each steering
+   gate track that never met (LVS; each track is now drawn over all its
+   pins). The nbias line had a via at one end only and left the converter
+   tails floating (LVS; that slip is now the planted layout fault). A vss
+   strap stopped 0.1 um short of its via row (M3.b) and stray vias sat on
+   gate pads without Metal1 (V1.c1, 8 errors).
+
+Backward step on the extracted PI at slow
+   On the extracted PI at slow the phase steps back by 0.80 degree next to
+   each pure phase (codes 14 to 15, 30 to 31, 46 to 47 and 62 to 63), and
+   with held codes the steps at codes 13 to 18 are 8.7, 1.9, 12.4, 13.9 and
+   2.1 degrees against 8.4, 7.6, 9.8, 5.0 and 5.3 on the schematic: a lone
+   unit in a pair moves the phase far more than an eighth. Tried, each
+   without a change over one degree: the steering-gate, gate-to-tail and
+   tail-to-output couplings and all wiring capacitance on the tails, the
+   gate lines, the phase lines and the mux nodes taken out of the extracted
+   netlist one group at a time; mux inverter 0.5u/1u; steering devices 10u;
+   unit sources 12u. The extraction simulates each finger of the wide
+   sources as its own device and sets the bias node 24 mV higher; neither
+   was isolated as the cause.
+
+Sweep cost with the code path
+   Trap with reltol 1e-3 saved nothing on the old sweep (1659 against
+   1662 CPU s at typical, figures within 0.003 degree), because the step cap
+   and the eight phase edges set the step. The sweep now drives the weights
+   from bench sources one 800 MHz period a code (86 ns of about 900
+   MOSFETs) and checks pi_dec's decoding of all 64 codes in its own run at a
+   40 ps step cap: 739 CPU s at typical on the schematic against 1659.
+
 Statistical model
 -----------------
 

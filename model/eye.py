@@ -10,6 +10,7 @@ TARGET_BER = 1e-12
 BIN_V = 0.25e-3
 SMALLEST_CURSOR_V = 20e-6
 SWEEP_STEP_S = 1e-12
+SEARCH_COLUMNS = 64  # offsets added to each side of the sweep at a time
 
 # Track-mode terms that a static eye of trained codes does not hold: the loop's dither
 # of one code either way, and the sampler's aperture and setup.
@@ -95,8 +96,9 @@ def isi_distribution(values):
     return (np.arange(size) - origin) * BIN_V, pdf
 
 
-def bit_error_rate(params, lane, line, phase, offsets):
-    """Error rate of one DQ sampler when its clock is moved by each offset, without jitter."""
+def bit_error_rate(params, lane, line, phase, offsets, columns=None):
+    """Error rate of one DQ sampler when its clock is moved by each offset, without jitter.
+    With columns given, only those offsets are worked out and the others are NaN."""
     scenario = lane.scenario
     time, (own, left_table, right_table) = steps(params)
     instant = lane.clock[line, phase]
@@ -125,8 +127,8 @@ def bit_error_rate(params, lane, line, phase, offsets):
     terms = np.concatenate(terms, axis=0)
 
     sigma = params.noise_rms_v
-    rates = np.empty(offsets.size)
-    for column in range(offsets.size):
+    rates = np.full(offsets.size, np.nan)
+    for column in range(offsets.size) if columns is None else columns:
         grid, pdf = isi_distribution(terms[:, column])
         one = params.low_v + victim[main, column] + grid
         zero = params.low_v + grid
@@ -136,9 +138,13 @@ def bit_error_rate(params, lane, line, phase, offsets):
     return rates
 
 
+def jitter_reach(step_s, jitter_s):
+    return int(np.ceil(7.5 * jitter_s / step_s))
+
+
 def with_jitter(rates, step_s, jitter_s):
     """Error rate with a Gaussian jitter of the sampling instant."""
-    reach = int(np.ceil(7.5 * jitter_s / step_s))
+    reach = jitter_reach(step_s, jitter_s)
     shifts = np.arange(-reach, reach + 1) * step_s
     weights = np.exp(-0.5 * (shifts / jitter_s) ** 2)
     weights /= weights.sum()
@@ -167,6 +173,39 @@ def margins(offsets, rates, target=TARGET_BER):
     left = -crossing(left_index + 1, left_index)
     right = crossing(right_index - 1, right_index)
     return left, right, left + right
+
+
+def sampler_margins(params, lane, line, phase, offsets, block=SEARCH_COLUMNS):
+    """margins() of one DQ sampler's error rate with jitter.
+
+    The ISI distributions cost most of the stressed eye, and those far from the
+    trained instant are the widest. So the rate is worked out in blocks outward from
+    offset 0 until each side holds a closed offset, which gives the same margins as
+    the whole sweep."""
+    size = offsets.size
+    centre = int(np.argmin(np.abs(offsets)))
+    reach = jitter_reach(SWEEP_STEP_S, params.jitter_rms_s)
+    rates = np.full(size, np.nan)
+    low, high = max(centre - block, 0), min(centre + block + 1, size)
+    while True:
+        missing = low + np.flatnonzero(np.isnan(rates[low:high]))
+        rates[missing] = bit_error_rate(params, lane, line, phase, offsets, missing)[missing]
+        # a jittered rate whose window reaches an offset not worked out is NaN, so never closed
+        jittered = with_jitter(rates, SWEEP_STEP_S, params.jitter_rms_s)
+        if jittered[centre] > TARGET_BER:
+            break
+        closed = jittered > TARGET_BER
+        left_open = not closed[:centre].any() and low > 0
+        right_open = not closed[centre:].any() and high < size
+        if not (left_open or right_open):
+            break
+        low = max(low - block, 0) if left_open else low
+        high = min(high + block, size) if right_open else high
+    first = low + reach if low > 0 else 0
+    last = high - reach if high < size else size
+    if np.isnan(jittered[first:last]).any():
+        raise ValueError("the jittered error rate holds an offset that was not worked out")
+    return margins(offsets, jittered)
 
 
 # TRACK MODE
@@ -220,9 +259,7 @@ def sampler_eyes(params, scenario, codes, seed=1, shift_s=0.0):
     eyes = []
     for line in range(DQ_LINES):
         for phase, name in ((0, "a"), (1, "b")):
-            rates = bit_error_rate(params, lane, line, phase, offsets)
-            rates = with_jitter(rates, SWEEP_STEP_S, params.jitter_rms_s)
-            left, right, span = margins(offsets, rates)
+            left, right, span = sampler_margins(params, lane, line, phase, offsets)
             eyes.append(SamplerEye(line=line, sampler=name, left_s=left, right_s=right, span_s=span))
     return eyes
 

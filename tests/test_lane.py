@@ -455,3 +455,65 @@ def test_deck_timing_matches_the_analysis():
     assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
     assert (lane.PH0_DELAY, lane.TX_CLOCK_DELAY, lane.RESET_RELEASE) == (0.3e-9, 0.3e-9, 2.0e-9)
     assert lane.CLOCK_EDGE == 40e-12
+
+
+# SOLVER
+
+def failing_run(folder, log, calls):
+    def run_once(klu):
+        calls.append(klu)
+        if klu:
+            (folder / "read.log").write_text(log)
+            raise SimulationError("read: ngspice exited 1")
+        return "sparse result"
+    return run_once
+
+
+def test_klu_run_that_succeeds_runs_once(tmp_path):
+    calls = []
+    result, _ = lane.with_klu(lambda klu: calls.append(klu) or "klu result", tmp_path, "read")
+    assert (result, calls) == ("klu result", [True])
+
+
+def test_operating_point_failed_under_klu_runs_again_with_sparse(tmp_path, capsys):
+    calls = []
+    log = "Warning: Dynamic gmin stepping failed\nError: Transient op failed, timestep too small\n"
+    result, _ = lane.with_klu(failing_run(tmp_path, log, calls), tmp_path, "read")
+    assert (result, calls) == ("sparse result", [True, False])
+    assert "repeated with Sparse" in capsys.readouterr().out
+
+
+def test_other_failures_under_klu_stand(tmp_path):
+    calls = []
+    run_once = failing_run(tmp_path, "read: the data clock is not running before the window\n", calls)
+    with pytest.raises(SimulationError):
+        lane.with_klu(run_once, tmp_path, "read")
+    assert calls == [True]
+
+
+def test_failure_under_klu_without_a_log_stands(tmp_path):
+    calls = []
+
+    def run_once(klu):
+        calls.append(klu)
+        raise SimulationError("ngspice is not on PATH")
+
+    with pytest.raises(SimulationError):
+        lane.with_klu(run_once, tmp_path, "read")
+    assert calls == [True]
+
+
+def test_write_asks_for_klu_and_the_decks_with_the_pi_do_not(tmp_path, monkeypatch):
+    seen = []
+    monkeypatch.setattr(lane, "run_file", lambda deck, folder, name, niceness=0: seen.append(
+        (Path(folder) / "lane_run.spice").read_text()) or ("", 1.0))
+    for deck in ("write.sp", "read.sp", "strobe.sp"):
+        lane.run_deck(None, deck, tmp_path, "* setup\n", deck[:-3])
+    assert seen == ["* setup\n.options klu\n", "* setup\n", "* setup\n"]
+
+
+def test_block_transients_ask_for_klu_once(tmp_path):
+    from altstrobe import blocks
+    corner = lane.Corner(name="typ", vdd=VDD, header=tmp_path / "h", netlist=tmp_path / "n", folder=tmp_path)
+    for deck in (blocks.clock_deck(corner), blocks.pad_deck(corner)):
+        assert deck.count(".options method=trap\n") == 1

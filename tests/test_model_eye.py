@@ -110,6 +110,42 @@ def test_reference_off_centre_narrows_a_slow_eye():
     assert spans[1] < spans[0] - 20e-12
 
 
+def whole_sweep_margins(params, lane, line, phase, offsets):
+    rates = eye.bit_error_rate(params, lane, line, phase, offsets)
+    return eye.margins(offsets, eye.with_jitter(rates, eye.SWEEP_STEP_S, params.jitter_rms_s))
+
+
+@pytest.mark.parametrize("late_s", [-150e-12, 0.0, 230e-12])
+def test_outward_search_gives_the_whole_sweep_margins(late_s):
+    # a slow ramp, a reference off the middle and a clock off the centre, so the two
+    # sides close at different offsets and the search stops at a different block each side
+    time = np.arange(0.0, 3e-9, 2e-12)
+    ramp = SWING_V * np.clip((time - FLIGHT_S) / 150e-12, 0.0, 1.0)
+    dac = LOW_V + SWING_V / 2 + 0.01 * (np.arange(64) - 32)
+    params = ideal_parameters(victim_step_v=ramp.tolist(), dac_v=dac.tolist())
+    codes = centred_codes(params, FLIGHT_S + UI_S / 2 + late_s)
+    codes.vref_a = [40] * 8
+    lane = ByteLane(params, Scenario(noise=False))
+    lane.set_codes(codes)
+    lane.apply_codes()
+    offsets = np.arange(-UI_S, UI_S + eye.SWEEP_STEP_S / 2, eye.SWEEP_STEP_S)
+    for phase in (0, 1):
+        expected = whole_sweep_margins(params, lane, 3, phase, offsets)
+        found = eye.sampler_margins(params, lane, 3, phase, offsets, block=16)
+        assert found == expected
+        assert found[2] > 0.2 * UI_S
+
+
+def test_outward_search_of_a_closed_instant_is_zero():
+    params = sharp_parameters()
+    codes = centred_codes(params, FLIGHT_S)  # on the UI boundary
+    lane = ByteLane(params, Scenario(noise=False))
+    lane.set_codes(codes)
+    lane.apply_codes()
+    offsets = np.arange(-UI_S, UI_S + eye.SWEEP_STEP_S / 2, eye.SWEEP_STEP_S)
+    assert eye.sampler_margins(params, lane, 0, 0, offsets) == (0.0, 0.0, 0.0)
+
+
 # TRACK MODE
 
 def test_track_shift_brings_the_edge_clock_onto_the_strobe():

@@ -1,6 +1,7 @@
 * behavioural stand-in, bench only
 * the phases are slowed by RC so that a weighted sum of two neighbours interpolates
-.subckt pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst ck_edge ck_data vdd vss
+.subckt pi ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 le0 le1 le2 le3 le4 le5 le6 le7 ld0 ld1 ld2 ld3 ld4 ld5 ld6 ld7
++ se1 se1b se0 se0b so1 so1b so0 so0b ck_edge ck_data vdd vss
 r0 ph0 s0 1k
 r1 ph1 s1 1k
 r2 ph2 s2 1k
@@ -17,19 +18,14 @@ c4 s4 vss 120f
 c5 s5 vss 120f
 c6 s6 vss 120f
 c7 s7 vss 120f
-bb5 b5 vss v = v(g5) > 0.6
-bb4 b4 vss v = (v(b5) > 0.5) != (v(g4) > 0.6)
-bb3 b3 vss v = (v(b4) > 0.5) != (v(g3) > 0.6)
-bb2 b2 vss v = (v(b3) > 0.5) != (v(g2) > 0.6)
-bb1 b1 vss v = (v(b2) > 0.5) != (v(g1) > 0.6)
-bb0 b0 vss v = (v(b1) > 0.5) != (v(g0) > 0.6)
-bcode code vss v = v(b0) + 2*v(b1) + 4*v(b2) + 8*v(b3) + 16*v(b4) + 32*v(b5)
-bpair pair vss v = floor(v(code)/8 + 1e-3)
-bfrac frac vss v = (v(code) - 8*v(pair)) / 8
-bedge medge vss v = (1 - v(frac)) * ((v(pair) < 0.5) * v(s0) + (abs(v(pair) - 1) < 0.5) * v(s1) + (abs(v(pair) - 2) < 0.5) * v(s2) + (abs(v(pair) - 3) < 0.5) * v(s3) + (abs(v(pair) - 4) < 0.5) * v(s4) + (abs(v(pair) - 5) < 0.5) * v(s5) + (abs(v(pair) - 6) < 0.5) * v(s6) + (v(pair) > 6.5) * v(s7))
-+ + v(frac) * ((v(pair) < 0.5) * v(s1) + (abs(v(pair) - 1) < 0.5) * v(s2) + (abs(v(pair) - 2) < 0.5) * v(s3) + (abs(v(pair) - 3) < 0.5) * v(s4) + (abs(v(pair) - 4) < 0.5) * v(s5) + (abs(v(pair) - 5) < 0.5) * v(s6) + (abs(v(pair) - 6) < 0.5) * v(s7) + (v(pair) > 6.5) * v(s0))
-bdata mdata vss v = (1 - v(frac)) * ((v(pair) < 0.5) * v(s2) + (abs(v(pair) - 1) < 0.5) * v(s3) + (abs(v(pair) - 2) < 0.5) * v(s4) + (abs(v(pair) - 3) < 0.5) * v(s5) + (abs(v(pair) - 4) < 0.5) * v(s6) + (abs(v(pair) - 5) < 0.5) * v(s7) + (abs(v(pair) - 6) < 0.5) * v(s0) + (v(pair) > 6.5) * v(s1))
-+ + v(frac) * ((v(pair) < 0.5) * v(s3) + (abs(v(pair) - 1) < 0.5) * v(s4) + (abs(v(pair) - 2) < 0.5) * v(s5) + (abs(v(pair) - 3) < 0.5) * v(s6) + (abs(v(pair) - 4) < 0.5) * v(s7) + (abs(v(pair) - 5) < 0.5) * v(s0) + (abs(v(pair) - 6) < 0.5) * v(s1) + (v(pair) > 6.5) * v(s2))
+bweight weight vss v = (v(le0) > v(vdd) / 2) + (v(le1) > v(vdd) / 2) + (v(le2) > v(vdd) / 2) + (v(le3) > v(vdd) / 2) + (v(le4) > v(vdd) / 2) + (v(le5) > v(vdd) / 2) + (v(le6) > v(vdd) / 2) + (v(le7) > v(vdd) / 2)
+* pair indices from the Gray selects
+beven even vss v = 2 * (v(se1) > v(vdd) / 2) + ((v(se1) > v(vdd) / 2) != (v(se0) > v(vdd) / 2))
+bodd odd vss v = 2 * (v(so1) > v(vdd) / 2) + ((v(so1) > v(vdd) / 2) != (v(so0) > v(vdd) / 2))
+bedge medge vss v = v(weight) / 8 * ((abs(v(even) - 0) < 0.5) * v(s0) + (abs(v(even) - 1) < 0.5) * v(s2) + (abs(v(even) - 2) < 0.5) * v(s4) + (abs(v(even) - 3) < 0.5) * v(s6))
++ + (1 - v(weight) / 8) * ((abs(v(odd) - 0) < 0.5) * v(s1) + (abs(v(odd) - 1) < 0.5) * v(s3) + (abs(v(odd) - 2) < 0.5) * v(s5) + (abs(v(odd) - 3) < 0.5) * v(s7))
+bdata mdata vss v = v(weight) / 8 * ((abs(v(even) - 0) < 0.5) * v(s2) + (abs(v(even) - 1) < 0.5) * v(s4) + (abs(v(even) - 2) < 0.5) * v(s6) + (abs(v(even) - 3) < 0.5) * v(s0))
++ + (1 - v(weight) / 8) * ((abs(v(odd) - 0) < 0.5) * v(s3) + (abs(v(odd) - 1) < 0.5) * v(s5) + (abs(v(odd) - 2) < 0.5) * v(s7) + (abs(v(odd) - 3) < 0.5) * v(s1))
 bcke rawe vss v = v(vdd) / 2 * (1 + tanh(40 * (v(medge) - v(vdd) / 2)))
 bckd rawd vss v = v(vdd) / 2 * (1 + tanh(40 * (v(mdata) - v(vdd) / 2)))
 re rawe ck_edge 100
