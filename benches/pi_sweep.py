@@ -22,16 +22,19 @@ PHASES = [f"ph{k}" for k in range(8)]
 OPTIONS = ".options method=trap reltol=1e-3"
 
 # PI SWEEP TIMING
-# The mixers take the bench's weights directly, one code for each period plus one
-# code step, so that the changes walk with the output edges. An output edge follows
-# its mixer crossing by the converter's delay, which a code-0 probe run measures.
-# Each code is read from the edge-clock fall whose crossing comes SETTLE_PS after
-# the change to the data-clock rise 937 ps later. Crossings earlier than EARLIEST_PS
-# after a change, or within LATEST_PS of the next one, are refused, which leaves
-# about 80 ps (23 degrees) for the PI's own INL. The falls come less than one load
-# time constant after the change, so the duty cycles printed here carry part of the
-# step; benches/pi_core.sp reads the duty cycle on held codes.
-HOLD_PS = PERIOD_PS + PERIOD_PS / CODES
+# The mixers take the bench's weights directly, one code for each two periods plus
+# one code step, so that the changes walk with the output edges. An output edge
+# follows its mixer crossing by the converter's delay, which a code-0 probe run
+# measures. Each code is read one period after the change, from the edge-clock fall
+# whose crossing comes READ_AFTER_PS + SETTLE_PS after the change to the data-clock
+# rise 937 ps later. Crossings earlier than that less SETTLE_PS plus EARLIEST_PS, or
+# within LATEST_PS of the next change, are refused, which leaves about 80 ps
+# (23 degrees) for the PI's own INL.
+# Read in the first period after a change, the extracted PI stepped back by 0.9 degree
+# next to each pure phase while its held codes stepped forward by 4.8 degrees: the
+# pair that has just lost or gained its last unit was still settling.
+READ_AFTER_PS = PERIOD_PS
+HOLD_PS = READ_AFTER_PS + PERIOD_PS + PERIOD_PS / CODES
 SETTLE_PS = 200.0
 EARLIEST_PS = 120.0
 LATEST_PS = 40.0
@@ -280,13 +283,13 @@ def wrap_ps(delay):
 
 
 def held_pair(edges, change, delay, label):
-    """Falling edge whose crossing comes at least EARLIEST_PS after CHANGE, and the
+    """Falling edge whose crossing comes at least READ_AFTER_PS + EARLIEST_PS after CHANGE, and the
     rising edge after it. DELAY is the output's delay after its crossing.
 
     Both crossings must come before the next change less LATEST_PS, so that the pair
     belongs to one code."""
     rises, falls = edges
-    fall = first_after(falls, change + delay + EARLIEST_PS, f"{label} fall")
+    fall = first_after(falls, change + delay + READ_AFTER_PS + EARLIEST_PS, f"{label} fall")
     rise = first_after(rises, fall, f"{label} rise")
     if rise - delay > change + HOLD_PS - LATEST_PS:
         raise SimulationError(f"{label} edges at {fall:.0f} and {rise:.0f} ps leave the code held from {change:.0f} ps")

@@ -211,32 +211,102 @@ output duty over the 32 codes (%)       50.1    50.2    50.2
 Phase interpolator
 ------------------
 
-The pi bench runs one transient a corner that steps the Gray code through all
-64 codes and back to 0 with the eight phases running. The phases reach the
-PI through kit inverter chains (``benches/parts/phases.spice``) with a few ps
-of spacing error, and each output drives a real deskew line. Each code is
-read one divided-clock period after it reaches the mixers.
+The PI is two leaf blocks. ``pi`` is the analog interpolator that is drawn:
+eight phase input buffers, an rppd bias into a diode, two current-mode
+mixers fed the same weights (the data mixer's phases rotated by two), each
+with four 4:1 phase muxes, four steering devices, eight unit sources and
+rppd and cap_cmim loads, and two CML-to-CMOS converters. Each converter has
+two 5-transistor amplifiers of opposite polarity on the mixer pair, so its
+duty follows the crossing of the pair and not an inverter's trip point.
+``pi_dec`` is the code path, a schematic that is not drawn: the divided
+clock, two synchronising flops a Gray bit, the decoder, the retiming flops
+and make-before-break weight drivers, so that a moving unit is briefly on
+both pairs and never on none.
 
-==================================================  ======  ======  ======  ===========================
-figure (CI run, bench pi)                           typ     slow    fast    limit (extracted PI)
-==================================================  ======  ======  ======  ===========================
-smallest step of ck_data (deg)                      3.80    2.72    2.18    at least 0, every corner
-largest step of ck_data (deg)                       7.51    8.71    9.76
-INL, end-point fit over a period (deg)              5.81    3.43    7.91    at most 16 at slow
-edge-to-data error, worst (ps)                      2.3     5.9     1.9     design target 30
-duty of both outputs (%)                            49.9    49.0    49.5
-                                                    50.2    50.7    50.1
-smallest unit-source drain voltage (V)              0.108   0.078   0.107
-phase spacing error at the PI pins (ps)             2.2     3.1     1.7
-supply power, largest code (uW)                     1680    1290    2169
-==================================================  ======  ======  ======  ===========================
+The pi bench steps the PI through all 64 codes and back to 0 in one
+transient, one 800 MHz period a code, with the weights and selects driven by
+the bench from the decoder's table through 1 kohm and 4 fF. The phases reach
+the PI through kit inverter chains (``benches/parts/phases.spice``), each
+output drives a real deskew line and a clk_buf, and the sampler clocks are
+loaded. In the same command pi_dec alone is stepped through all 64 Gray
+codes on its own clock and every weight word is compared with the table
+(``dec_errors``). The unit-source margin is the smallest drain voltage of the
+16 units over the sweep, weight moves included, less the overdrive of a copy
+of the unit source on the same bias.
 
-The PI rows of the specification hold the extracted PI, which is not drawn
-yet, so these schematic figures do not sign the rows off. At slow the phase
-is still settling by 0.4 to 0.5 degree when it is read, and code 0 after a
-whole turn reads 1.3 degrees from code 0 at the start. The code-step bench
-``pi_step`` (``make pi_step``) moved the code across 31 to 32 and 63 to 0 at
-8 phases of the update and counted no slip of ck200rx at typical.
+===================================================  ======  ======  ======  ======  ======  ===========================
+figure (bench pi; sch. schematic, ext. extracted)    typ     typ     slow    slow    fast    limit or target
+                                                     sch.    ext.    sch.    ext.    ext.
+===================================================  ======  ======  ======  ======  ======  ===========================
+smallest step of ck_data (deg)                       4.94    -0.86   1.47    -0.80   -0.19   at least 0, every corner
+largest step of ck_data (deg)                        7.85    15.16   8.88    15.07   13.90
+INL, end-point fit over a period (deg)               4.14    9.37    9.40    9.79    8.03    at most 16 at slow
+edge-to-data error, worst (ps)                       4.4     7.8     6.6     10.0    4.9     design target 30
+PI output duty, sweep (%)                            47.9    47.8    47.2    46.6    48.4
+                                                     50.3    51.2    50.0    50.3    51.3
+sampler clock duty after deskew and clk_buf (%)      47.3    47.1    46.3    45.7    48.1
+                                                     52.7    52.9    53.6    54.3    52.0
+unit-source margin (V)                               0.190   0.055   0.100   -0.016  0.087   above 0 (S6)
+PI power, heaviest code (mW)                         3.01    3.26    2.49    2.64    4.07
+decoder errors over 64 codes                         0       0       0       0       0       0
+===================================================  ======  ======  ======  ======  ======  ===========================
+
+The extracted columns are from design runs of ``signoff sim
+signoff/altstrobe.toml pi --corner X`` on commit ccbc817 (the extracted PI,
+parasitic capacitance only); the schematic columns from runs of the same
+bench with ``--schematic`` on the same circuit, made while the sizes were
+set. The fast corner was not run on the schematic. The sweep reads each
+falling edge less than one load time constant after a code change, so its
+duty figures include part of the step; on held codes the PI's own
+configuration reads 49.3 to 51.3% (below). The CI run's figures are in the
+README.
+
+**Open:** the extracted PI steps back next to each pure phase (codes 14 to
+15, 30 to 31, 46 to 47 and 62 to 63) at every corner, where one unit alone in
+a pair moves the phase about as much as two. The schematic passes with the
+same sizes. ``pi_monotonic`` is listed in ``signoff/pending`` and the tries
+are in the design notes. The unit-source margin on the extracted PI at slow
+is also below zero, because its bias node sits 24 mV higher than the
+schematic's.
+
+Drawn PI
+--------
+
+``layout/pi.py`` draws the PI with the kit's KLayout device cells
+(sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and places every wire, via,
+tap and label by coordinate; ``make layout`` writes ``build/gds/pi.gds`` and
+draws ``doc/pi_layout.png`` from it. The mixer is one cell placed twice.
+Its unit sources sit in the order 6 4 2 0 1 3 5 7 with a shorted dummy at
+each end. The eight phase lines are equal in length with a vss shield
+between each two, each steering gate line is shielded on both sides, the
+differential outputs are routed alike, and each converter's right half is
+the mirror of its left. Substrate and well taps run along every row.
+Supply straps carry at most 1 mA a um of width.
+
+.. image:: pi_layout.png
+
+==========================================  ==================================================
+figure                                      value
+==========================================  ==================================================
+area                                        27848 um2 (231.0 x 120.5 um)
+extracted wiring capacitance                2243 fF
+devices, schematic                          145 nmos, 84 pmos, 5 rppd, 5 cap_cmim
+devices, drawn                              362 nmos and 116 pmos fingers (24 in dummies)
+phase line load, each                       34.3 to 36.3 fF
+mixer outputs                               24.5 and 23.9 fF
+steering gate lines                         28 fF each, 0.15 fF or less between lines
+weight and select lines inside the PI       91 to 93 fF and 63 to 109 fF
+DRC, kit KLayout deck                       0 errors (density and antenna rules not run)
+LVS, Magic and netgen                       match
+==========================================  ==================================================
+
+The PI's own configuration (``signoff/pi.toml``, kind analog) runs DRC, LVS
+and extraction, and one row on the block alone: the duty of both outputs on
+held codes 0, 4 and 44 (``benches/pi_core.sp``, 4.5 fF on each output) within
+48 to 52% at typ, slow, fast and the crossed corners slow_cold (ss, 1.14 V,
+-40 C, wcs) and fast_hot (ff, 1.14 V, 125 C, bcs). pi_dec keeps its own wire
+estimates for the weight and select lines, so at the lane level their wire
+is counted twice (once there and once in the extraction).
 
 CPU time
 --------
@@ -262,6 +332,32 @@ the logic bench. The whole ``.ci/run`` of commit ff61435 took 216.2 CPU minutes 
 minutes of wall time on 8 cores, and that of 470ba73 253.4 CPU minutes and
 50.1 minutes, against a ceiling of 150 CPU minutes (``ci_cpu`` in
 ``signoff/pending``).
+
+Planted faults
+--------------
+
+Each fault is a patch in ``tests/faults/`` that signoff applies to a copy of
+the project. It must turn a passing row or check into a failing one.
+
+======================  ============================  ================================================  ==============================
+fault                   patched file                  slip                                              caught by
+======================  ============================  ================================================  ==============================
+model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              overrange_flag (model bench)
+deskew_select_polarity  cells/deskew.spice            one unit's select on the wrong code polarity      deskew_monotonic (deskew bench)
+logic_fit_scale         rtl/train_seq.sv              line-step fit scaled as whole codes               logic bench, stressed_byte case
+pi_layout_nbias_via     layout/pi.py                  one via of the nbias drop left out                LVS of signoff/pi.toml
+======================  ============================  ================================================  ==============================
+
+The model fault was first a swap of the PI's mixer phases, which the drawn
+PI no longer allows, since the model benches simulate its extraction. Three
+other slips were tried on the model bench and left every model row met,
+because training absorbs them: the PI's two outputs swapped on their
+instance line (typ and fast), the data deskew line fed from the edge output
+(fast), and the rising samplers' reference network taken from the ladder's
+middle tap (typ). A slip that moves the clock duty to 56% (the driver above)
+leaves the over-range byte unflagged at slow. Two grosser slips (yb in phase
+with y, and the ladder's top section a tenth long) stop the model bench on
+its range checks, which signoff does not count as a catch.
 
 Blocks
 ------

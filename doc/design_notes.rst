@@ -299,19 +299,21 @@ Layout slips caught by DRC and LVS
    strap stopped 0.1 um short of its via row (M3.b) and stray vias sat on
    gate pads without Metal1 (V1.c1, 8 errors).
 
-Backward step on the extracted PI at slow
-   On the extracted PI at slow the phase steps back by 0.80 degree next to
-   each pure phase (codes 14 to 15, 30 to 31, 46 to 47 and 62 to 63), and
-   with held codes the steps at codes 13 to 18 are 8.7, 1.9, 12.4, 13.9 and
-   2.1 degrees against 8.4, 7.6, 9.8, 5.0 and 5.3 on the schematic: a lone
-   unit in a pair moves the phase far more than an eighth. Tried, each
-   without a change over one degree: the steering-gate, gate-to-tail and
-   tail-to-output couplings and all wiring capacitance on the tails, the
-   gate lines, the phase lines and the mux nodes taken out of the extracted
-   netlist one group at a time; mux inverter 0.5u/1u; steering devices 10u;
-   unit sources 12u. The extraction simulates each finger of the wide
-   sources as its own device and sets the bias node 24 mV higher; neither
-   was isolated as the cause.
+Backward step read too soon after a code change
+   The first sweep held each code one period and read it in that period.
+   On the extracted PI it read a step back next to each pure phase (codes 14
+   to 15, 30 to 31, 46 to 47 and 62 to 63): -0.86, -0.80 and -0.19 degree at
+   typ, slow and fast, with steps of 13 to 15 degrees after them. The
+   schematic read 4.94 and 1.47 degrees at typ and slow. Taking the
+   steering-gate, gate-to-tail and tail-to-output couplings and the wiring
+   capacitance on the tails, gate lines, phase lines and mux nodes out of the
+   extracted netlist one group at a time, a 0.5u/1u mux inverter, 10u
+   steering devices and 12u unit sources each moved it by less than a
+   degree. Held codes on the same extraction at typ stepped 4.66, 4.83, 6.76
+   and 7.20 degrees from code 13 to 17 (schematic 4.81, 4.88, 7.18 and
+   7.05): the pair that has just lost or gained its last unit was still
+   settling when the code was read. The sweep now holds each code for two
+   periods and reads it in the second.
 
 Sweep cost with the code path
    Trap with reltol 1e-3 saved nothing on the old sweep (1659 against

@@ -205,16 +205,21 @@ First schematic lane
      - The PI's single-ended converter gives 57.7 to 60.8% duty at slow and
        -40 C.
      - Differential converter front end.
-     - Not mended: it belongs to the PI's layout work. The ``pi`` bench
-       prints the duty of both outputs at every code (49.0 to 50.7% at
-       slow). Pending under ``pi_crossed_corners``.
+     - Mended: two 5-transistor amplifiers of opposite polarity in each
+       converter. Row ``pi_duty`` of ``signoff/pi.toml`` holds both outputs
+       within 48 to 52% on held codes on the extracted PI at typ, slow,
+       fast, slow_cold and fast_hot. The sampler-clock duty after deskew and
+       clk_buf is read only in the ``pi`` sweep (45.7 to 54.3% at slow,
+       extracted, with part of each code step in it); pending under
+       ``pi_crossed_corners``.
    * - S6
      - medium
      - The PI's unit sources lose saturation margin at slow.
      - Lower saturation voltage or wider steering devices.
-     - Not mended (PI layout work). The ``pi`` bench prints
-       ``unit_drain_min_v`` (0.078 V at slow). Pending under
-       ``pi_crossed_corners``.
+     - Unit sources 24u/0.5u, steering 6u, switches 2u, make-before-break
+       weight drivers. The ``pi`` bench prints ``unit_margin_v``: +0.100 V
+       at slow on the schematic, -0.016 V on the extracted PI, whose bias
+       node sits 24 mV higher. Pending under ``pi_crossed_corners``.
    * - S7
      - medium
      - PI benches fed ideal phases exactly 45 degrees apart and loaded the
@@ -301,7 +306,8 @@ Changed plan
      - Sweep a whole period; 30 ps design target for the PI's edge-to-data
        error.
      - Logic bench case ``stressed_byte``; the ``pi`` bench prints the
-       edge-to-data error at every code (at most 5.9 ps on the schematic).
+       edge-to-data error at every code (at most 10.0 ps on the extracted
+       PI, at slow).
    * - T3
      - medium
      - With the loop frozen at the lock code, every DQ sampler sits the

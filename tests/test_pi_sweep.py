@@ -18,13 +18,13 @@ CHANGES = pi_sweep.change_times(4123.0, DELAY_PS)
 
 
 # SYNTHETIC SWEEP
-# An ideal interpolator: in each hold the edge mixer falls SETTLE_PS after the change,
+# An ideal interpolator: in each hold the edge mixer falls READ_AFTER_PS + SETTLE_PS after the change,
 # ck_edge DELAY_PS later and rises half a period after, ck_data a quarter period later.
 
 def sweep_clocks(shift_ps=None, duty=50.0, edge_to_data_ps=0.0, complement_ps=0.0):
     shift_ps = np.zeros(65) if shift_ps is None else np.asarray(shift_ps, dtype=float)
     low = (1.0 - duty / 100.0) * PERIOD
-    fall_e = np.array(CHANGES) + DELAY_PS + pi_sweep.SETTLE_PS + shift_ps
+    fall_e = np.array(CHANGES) + DELAY_PS + pi_sweep.READ_AFTER_PS + pi_sweep.SETTLE_PS + shift_ps
     fall_d = fall_e + PERIOD / 4
     clocks = {
         "ck_edge": (fall_e + low, fall_e),
@@ -197,7 +197,7 @@ def test_changes_walk_with_the_code():
     fall = 4123.0
     changes = pi_sweep.change_times(fall, DELAY_PS)
     assert len(changes) == 65
-    assert np.diff(changes) == pytest.approx(np.full(64, PERIOD + PERIOD / 64))
+    assert np.diff(changes) == pytest.approx(np.full(64, 2 * PERIOD + PERIOD / 64))
     assert (changes[0] + pi_sweep.SETTLE_PS + DELAY_PS - fall) % PERIOD == pytest.approx(0.0, abs=1e-6)
     assert changes[1] >= pi_sweep.START_PS
     assert changes[1] - pi_sweep.HOLD_PS < pi_sweep.START_PS + PERIOD
@@ -406,3 +406,16 @@ def test_dec_pins_walk_through_gray_codes():
         assert levels[-1] == 0.0
         assert len(levels) - 1 == 2 * sum(
             1 for index in range(64) if (pi_sweep.gray(pi_sweep.SEQUENCE[index]) ^ pi_sweep.gray(pi_sweep.SEQUENCE[index + 1])) >> bit & 1)
+
+
+def test_code_is_read_a_period_after_its_change():
+    clocks = sweep_clocks()
+    # edges of the first period after each change, off by 0 and 20 degrees in turn, as settling pairs would be
+    shift = degrees(20.0 * (np.arange(65) % 2))
+    early = {}
+    for name, (rises, falls) in clocks.items():
+        early[name] = (np.sort(np.concatenate([rises, rises - PERIOD + shift])),
+                       np.sort(np.concatenate([falls, falls - PERIOD + shift])))
+    figures = run_sweep(early)[1]
+    assert figures["min_step_deg"] == pytest.approx(STEP)
+    assert figures["inl_deg"] == pytest.approx(0.0, abs=1e-9)
