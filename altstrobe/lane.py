@@ -56,11 +56,14 @@ TX_OUTPUT_DELAY = 0.5e-9
 
 # Read words are taken this long after each ck200rx rising edge. The PI loads its code two
 # divided periods after reset, which moves the data clock by up to a period near 7 ns (8.3 ns
-# at slow), so the first word compared must be sampled after that: its edge falls 13.8 to
-# 14.1 ns into the run. Windows open at 13 ns and close 2 ns after their last word edge is due.
+# at slow), so the first word compared must be sampled after that. Its edge falls 13.8 to
+# 14.1 ns into the run with the schematic PI and 15.4 ns at slow with the extracted PI, whose
+# code move costs the receive dividers one more data clock edge. Windows open at 13 ns and
+# close 3 ns after their last word edge is due, so a first edge from 13 to 16 ns gives
+# exactly the windows' count.
 RX_WORD_SAMPLE_AFTER_CK200 = 1.0e-9
 RX_WINDOW_START = 13.0e-9
-RX_WINDOW_SLACK = 2.0e-9
+RX_WINDOW_SLACK = 3.0e-9
 READ_WORDS = 16
 STROBE_WORDS = 2
 # The word register loads about 450 ps after the y_d edge that clocks the dividers (E0).

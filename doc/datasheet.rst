@@ -7,14 +7,18 @@ internal 800 MHz clock that a current-mode phase interpolator moves until the
 DQS samplers sit on the strobe's edges. The byte's logic trains the PI, deskew
 and reference codes and then tracks the strobe.
 
-Every transistor figure below is from the schematic (transistors with
-junction areas and estimated wire loads), simulated in ngspice 45 with the
-kit's models; none is from an extracted layout yet. Model figures are
-estimates of the statistical model and say so. Unless a table names another
-run, figures come from the sign-off run of ``.ci/run`` on a clean clone of
-commit 470ba73 (``signoff run signoff/altstrobe.toml``, ending SIGNOFF OPEN),
-called "the CI run" below. The run of commit ff61435 before it, with the same
-circuits, benches and seeds, printed the same figures.
+The PI is drawn, and every bench that holds it simulates its extraction
+(capacitance only); every other transistor figure is from the schematic
+(transistors with junction areas and estimated wire loads), simulated in
+ngspice 45 with the kit's models. Model figures are estimates of the
+statistical model and say so. Unless a table names another run, figures
+come from the run of ``.ci/run`` on a clean clone of commit a05d12f, called
+"the CI run" below. Its ``signoff/pi.toml`` ended SIGNOFF PASS and its
+``signoff/altstrobe.toml`` SIGNOFF FAIL, because the lane at slow stopped on
+its own read-window check (15 word edges against 16). The commit after it
+widens the receive windows by 1 ns, and its lane at slow was run alone
+(``signoff sim signoff/altstrobe.toml lane --corner slow``, "the slow lane
+run" below); the whole CI was not run again after it.
 
 Corners
 -------
@@ -44,21 +48,23 @@ length shows the lane working and proves no bit error rate, because
 ngspice's devices add no noise in a transient.
 
 =====================================================  ==========  ==========  ==========
-figure (CI run, schematic)                             typ         slow        fast
+figure (schematic, extracted PI)                       typ         slow        fast
 =====================================================  ==========  ==========  ==========
 write errors / bits compared                           0 / 128     0 / 128     0 / 128
 read errors / bits compared                            0 / 128     0 / 128     0 / 128
-read eye width at the sampler input (UI)               0.914       0.915       0.897
-read eye height at the sampler input (mV)              420         435         410
+read eye width at the sampler input (UI)               0.914       0.914       0.893
+read eye height at the sampler input (mV)              416         432         413
 write eye width / height at the DRAM (UI, mV)          0.913, 433  0.883, 384  0.928, 474
-read energy (pJ/bit)                                   1.99        1.64        2.42
-trained PI, DQ deskew, edge deskew codes               14, 13, 13  46, 14, 14  33, 17, 14
+read energy (pJ/bit)                                   2.99        2.52        3.54
+trained PI, DQ deskew, edge deskew codes               3, 13, 13   35, 15, 14  23, 13, 11
 trained Vref codes (rising, falling sampler)           33, 33      34, 34      35, 35
 model's matched eye (UI)                               0.939       0.937       0.924
-model against transistor eye width (%)                 2.71        2.33        2.93
-data clock against the eye centre (ps)                 11.9        -22.0       5.8
-edge clock against the DQS crossing (ps)               8.7         -22.6       -17.5
+model against transistor eye width (%)                 2.78        2.51        3.42
+data clock against the eye centre (ps)                 32.5        29.8        -5.8
+edge clock against the DQS crossing (ps)               30.4        7.1         -13.8
 =====================================================  ==========  ==========  ==========
+
+Typ and fast are from the CI run, slow from the slow lane run.
 
 The limits are 0 errors in at least 127 bits each way at every corner, a
 read eye of at least 0.5 UI and 150 mV at slow, at most 9 pJ/bit at typ
@@ -78,22 +84,27 @@ samplers and their demux4s) charged to this bit. The driver in termination,
 the ESD parts, the phase chains and the bench sources are excluded.
 
 ==========================================  ======  ======  ======
-block, CI run (mW)                          typ     slow    fast
+block (mW)                                  typ     slow    fast
 ==========================================  ======  ======  ======
-pi                                          1.641   1.233   2.086
-deskew, data line                           0.458   0.433   0.524
-clk_buf, data                               0.357   0.314   0.411
-sampler, two DQ                             0.216   0.187   0.250
-demux4, two DQ                              0.215   0.184   0.241
+pi (drawn, extracted)                       3.237   2.637   3.909
+deskew, data line                           0.458   0.438   0.486
+clk_buf, data                               0.358   0.314   0.411
+sampler, two DQ                             0.216   0.188   0.250
+demux4, two DQ                              0.212   0.190   0.245
 clk_div, receive                            0.135   0.119   0.155
 vref_dac                                    0.163   0.148   0.207
-DQS path (edge deskew and clk_buf, DQS      0.585   0.523   0.661
+DQS path (edge deskew and clk_buf, DQS      0.582   0.530   0.649
 samplers and demux4s)
-read energy (pJ/bit)                        1.99    1.64    2.42
+read energy (pJ/bit)                        2.99    2.52    3.54
 ==========================================  ======  ======  ======
 
+The pi group includes pi_dec (0.26 mW at typ in the pi bench). The drawn PI
+takes about twice the power of the first schematic PI (1.64 mW at typ),
+because its unit sources, steering devices and converters were widened for
+headroom and duty (S5, S6).
+
 The limit is 9 pJ/bit at typical, with a stretch goal of 5. The write
-energy (serialiser, mux2 and driver) is 3.11, 2.64 and 3.64 pJ/bit at typ,
+energy (serialiser, mux2 and driver) is 3.11, 2.64  and 3.64 pJ/bit at typ,
 slow and fast.
 
 Statistical model
@@ -125,17 +136,17 @@ data line's.
 =====================================================  ======  ======  ======
 figure (CI run, model bench)                           typ     slow    fast
 =====================================================  ======  ======  ======
-trained eye width of the stressed byte at 1e-12 (UI)   0.528   0.544   0.525
+trained eye width of the stressed byte at 1e-12 (UI)   0.549   0.524   0.551
 over-range byte flagged (skew 1.3 times the range)     1       1       1
-over-range byte spread (ps)                            518     826     326
-stressed byte's PI and edge deskew codes               16, 10  48, 12  37, 6
+over-range byte spread (ps)                            522     819     328
+stressed byte's PI and edge deskew codes               5, 10   37, 12  26, 7
 pad low / high / termination midpoint (mV)             237     205     272
                                                        964     939     995
                                                        599     571     637
 DAC step (mV)                                          5.68    5.39    5.97
-deskew step / range, clock run (ps)                    12.9    20.5    8.1
-                                                       399     635     250
-data clock duty at PI code 0 (%)                       50.1    52.6    49.7
+deskew step / range, clock run (ps)                    13.0    20.3    8.1
+                                                       402     630     252
+data clock duty at PI code 0 (%)                       49.3    48.0    49.5
 model's matched eye width / height (UI, mV)            0.939   0.937   0.924
                                                        444     457     435
 =====================================================  ======  ======  ======
@@ -224,8 +235,9 @@ and make-before-break weight drivers, so that a moving unit is briefly on
 both pairs and never on none.
 
 The pi bench steps the PI through all 64 codes and back to 0 in one
-transient, one 800 MHz period a code, with the weights and selects driven by
-the bench from the decoder's table through 1 kohm and 4 fF. The phases reach
+transient, two 800 MHz periods a code, read in the second, with the weights
+and selects driven by the bench from the decoder's table through 1 kohm and
+4 fF. The phases reach
 the PI through kit inverter chains (``benches/parts/phases.spice``), each
 output drives a real deskew line and a clk_buf, and the sampler clocks are
 loaded. In the same command pi_dec alone is stepped through all 64 Gray
@@ -234,40 +246,37 @@ codes on its own clock and every weight word is compared with the table
 16 units over the sweep, weight moves included, less the overdrive of a copy
 of the unit source on the same bias.
 
-===================================================  ======  ======  ======  ======  ======  ===========================
-figure (bench pi; sch. schematic, ext. extracted)    typ     typ     slow    slow    fast    limit or target
-                                                     sch.    ext.    sch.    ext.    ext.
-===================================================  ======  ======  ======  ======  ======  ===========================
-smallest step of ck_data (deg)                       4.94    -0.86   1.47    -0.80   -0.19   at least 0, every corner
-largest step of ck_data (deg)                        7.85    15.16   8.88    15.07   13.90
-INL, end-point fit over a period (deg)               4.14    9.37    9.40    9.79    8.03    at most 16 at slow
-edge-to-data error, worst (ps)                       4.4     7.8     6.6     10.0    4.9     design target 30
-PI output duty, sweep (%)                            47.9    47.8    47.2    46.6    48.4
-                                                     50.3    51.2    50.0    50.3    51.3
-sampler clock duty after deskew and clk_buf (%)      47.3    47.1    46.3    45.7    48.1
-                                                     52.7    52.9    53.6    54.3    52.0
-unit-source margin (V)                               0.190   0.055   0.100   -0.016  0.087   above 0 (S6)
-PI power, heaviest code (mW)                         3.01    3.26    2.49    2.64    4.07
-decoder errors over 64 codes                         0       0       0       0       0       0
-===================================================  ======  ======  ======  ======  ======  ===========================
+=========================================  ======  ======  ======  ======  ======  ======  ========================
+figure (bench pi)                          typ     typ     slow    slow    fast    fast    limit or target
+                                           sch.    ext.    sch.    ext.    sch.    ext.
+=========================================  ======  ======  ======  ======  ======  ======  ========================
+smallest step of ck_data (deg)             4.81    0.68    3.72    0.52    4.29    1.28    at least 0, every corner
+largest step of ck_data (deg)              7.73    13.07   8.52    13.23   8.86    11.98
+INL, end-point fit over a period (deg)     3.99    7.39    6.02    8.46    5.27    6.20    at most 16 at slow
+edge-to-data error, worst (ps)             2.7     4.9     5.1     5.9     1.9     3.4     design target 30
+PI output duty, lowest (%)                 49.6    49.6    49.0    49.0    49.8    49.7
+PI output duty, highest (%)                50.0    50.8    49.6    50.3    50.0    50.7
+sampler clock duty, lowest (%)             49.0    48.9    48.2    48.1    49.5    49.4    design target 48
+sampler clock duty, highest (%)            51.2    51.3    52.0    52.0    50.7    50.8    design target 52
+unit-source margin (V)                     0.186   0.057   0.111   -0.009  0.226   0.092   above 0 (S6)
+PI power, heaviest code (mW)               2.99    3.24    2.40    2.64    3.80    4.04
+decoder errors over 64 codes               0       0       0       0       0       0       0
+=========================================  ======  ======  ======  ======  ======  ======  ========================
 
-The extracted columns are from design runs of ``signoff sim
-signoff/altstrobe.toml pi --corner X`` on commit ccbc817 (the extracted PI,
-parasitic capacitance only); the schematic columns from runs of the same
-bench with ``--schematic`` on the same circuit, made while the sizes were
-set. The fast corner was not run on the schematic. The sweep reads each
-falling edge less than one load time constant after a code change, so its
-duty figures include part of the step; on held codes the PI's own
-configuration reads 49.3 to 51.3% (below). The CI run's figures are in the
-README.
+The extracted columns are from the CI run; the schematic columns from runs
+of the same bench with ``--schematic`` on commit a05d12f. Both read each code
+in the second of its two periods. The sampler clock duty is read through
+the deskew line and clk_buf; the highest at slow is 52.02% on the extracted
+PI and 51.96% on the schematic, against a design target of 52% (S5). On held
+codes the PI's own configuration reads 49.27 to 51.31% on its outputs at
+five corners (below).
 
-**Open:** the extracted PI steps back next to each pure phase (codes 14 to
-15, 30 to 31, 46 to 47 and 62 to 63) at every corner, where one unit alone in
-a pair moves the phase about as much as two. The schematic passes with the
-same sizes. ``pi_monotonic`` is listed in ``signoff/pending`` and the tries
-are in the design notes. The unit-source margin on the extracted PI at slow
-is also below zero, because its bias node sits 24 mV higher than the
-schematic's.
+**Open:** the extracted PI's unit sources sit 9 mV inside their knee at slow
+(``unit_margin_v``), because its bias node sits about 24 mV higher than the
+schematic's; it is listed under ``pi_crossed_corners`` in
+``signoff/pending``. The PI's smallest step on the extracted PI (0.52 degree
+at slow) is much smaller than on the schematic (3.72 degrees): the steps
+next to each pure phase stay uneven (13 degrees after 0.5).
 
 Drawn PI
 --------
@@ -312,26 +321,32 @@ CPU time
 --------
 
 =======================================  ======  ======  ======
-run, ff61435 run (CPU minutes)           typ     slow    fast
+run, CI run (CPU minutes)                typ     slow    fast
 =======================================  ======  ======  ======
-lane: block runs, model and training     2.1     2.0     2.0
-lane: read                               18.1    17.2    18.8
-lane: DQS path                           6.0     5.3     6.0
-lane: write                              4.3     4.3     4.5
-model bench: block runs                  1.6     1.6     1.5
-model bench: model and trainings         1.9     1.9     1.8
-pi bench                                 25.4    22.5    28.8
+lane: block runs, model and training     2.6     2.2     2.7
+lane: read                               32.5    24.2    28.5
+lane: DQS path                           10.1    6.5     10.7
+lane: write                              4.3     3.5     4.3
+model bench: block runs                  2.0     2.0     2.1
+model bench: model and trainings         1.9     1.9     1.9
+pi bench: sweep                          22.5    21.3    23.0
+pi bench: decoder check                  3.9     3.7     4.1
 =======================================  ======  ======  ======
 
-The CPU figures above are those of the ff61435 run, which shared the
-machine with less. There the offset bench took 24.6 CPU s a sample (20
-samples at typ, 8.2 minutes in all) and the logic bench 184 CPU s. The deskew bench takes about 3 CPU
-minutes a corner (measured at typ while designing). The faults rerun the
-model bench at every corner, the deskew bench at every corner and one case of
-the logic bench. The whole ``.ci/run`` of commit ff61435 took 216.2 CPU minutes and 42.4
-minutes of wall time on 8 cores, and that of 470ba73 253.4 CPU minutes and
-50.1 minutes, against a ceiling of 150 CPU minutes (``ci_cpu`` in
-``signoff/pending``).
+In the CI run the offset bench took 27 to 35 CPU s a sample (20 samples at
+typ), the logic bench 247 CPU s and the PI's own configuration (DRC, LVS,
+extraction, five pi_core runs and its fault) about 8 CPU minutes. The
+faults rerun the model bench at every corner, the deskew bench at every
+corner and one case of the logic bench, and the layout fault reruns LVS.
+Slow lane figures are from the slow lane run. The whole ``.ci/run`` took
+281.4 CPU minutes and 52.7 minutes of wall time on 8 cores, while other
+simulations shared the machine, against a ceiling of 170 CPU minutes with
+the drawn PI (``ci_cpu`` in ``signoff/pending``). The extracted PI made the
+read about 60% dearer than on the first schematic PI (1130 CPU s at typ on
+the same deck), and the PI sweep holds each code for two periods. KLU in
+place of Sparse cut the write and the block decks by 20 to 35% with the same
+time points; the read and DQS decks stay on Sparse, because their operating
+point fails under KLU.
 
 Planted faults
 --------------
@@ -489,11 +504,11 @@ What failed:
 - The sampler at slow_cold resolves 5 mV in 727 ps, past half a period
   (625 ps). It is listed in ``signoff/pending`` (``sampler_low_reference``).
   At slow_passives_fast it passes with 4.6 ps to spare.
-- The PI was not run at the crossed corners here: pi_step at slow_cold had
-  not finished after 40 minutes and was stopped, and the stepped pi bench
-  was not started there. The review of the first lane found its converters
-  at 57.7 to 60.8% duty at slow and -40 C, and that stays open
-  (``pi_crossed_corners``).
+- The PI's duty at the crossed corners is held by its own configuration
+  (``signoff/pi.toml``, extracted PI, held codes): 51.31% at slow_cold and
+  49.51% at fast_hot at worst. The stepped pi bench and pi_step were not
+  run at the crossed corners (a run of the sweep at slow_cold and fast_hot
+  was stopped when the sweep's read was moved to the second period).
 
 Nothing judges clk_div's 23 ps of q to qb skew at slow_cold or the driver's
 1.75 uA of leakage at fast_hot, and both are recorded here only.

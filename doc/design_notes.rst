@@ -253,9 +253,10 @@ Unit sources in triode
    The 2u/0.5u unit source needed 0.32 V of overdrive at slow against a
    drain minimum of 0.09 V (S6). At 24u/0.5u, with 6u steering devices and
    2u unit switches, the overdrive is 0.079 V and the drain minimum 0.179 V
-   at slow on the schematic (bench pi, margin +0.100 V). On the extracted PI
-   the bias node sits 24 mV higher (0.349 against 0.325 V) and the margin is
-   -0.016 V; this is open (``pi_crossed_corners``).
+   at slow on the schematic (bench pi, margin +0.100 V with one period a
+   code, +0.111 V with two). On the extracted PI the bias node sits 24 mV
+   higher (0.349 against 0.325 V) and the margin is -0.009 V; this is open
+   (``pi_crossed_corners``).
 
 Make-before-break weight lines
    ``le`` was made from ``ld`` through an inverter, so both switches of a
@@ -507,8 +508,34 @@ load.
 Two whole CI runs after these cuts took 216 and 253 CPU minutes. The PI bench and the three reads remain the bulk. The PI cannot take more
 than one code a divided period, so its sweep needs at least 160 ns.
 
+4. Solver, model and sweep. ngspice ran its Sparse 1.3 solver in every deck;
+   KLU gave the same time points and figures to six digits and cut the
+   typical write from 329 to 217 CPU s and the model's block decks from 124
+   to 86. The read and DQS decks stay on Sparse, because their operating
+   point fails under KLU (a singular matrix at a PSP noise node in the PI
+   mixer), and every KLU run that fails its operating point is repeated on
+   Sparse and says so. The stressed eye works out the error rate outward
+   from the trained instant (39 to 14 CPU s with the same margins). The PI
+   sweep drives the weights from the bench and checks pi_dec alone, 739
+   against 1659 CPU s at typical for one period a code.
+
+The drawn PI then made the run dearer: with the extraction in the lane the
+typical read took 1949 CPU s (1130 on the first schematic PI), and the sweep
+holds each code two periods (1349 CPU s at typical). The CI run of a05d12f
+took 281.4 CPU minutes, against 170 with the drawn PI.
+
 Lane bench
 ----------
+
+Receive window with the extracted PI at slow
+   In the CI run of a05d12f the lane at slow stopped on its own check: 15
+   word edges fell in the read window, where the deck's timing gives 16.
+   With the extracted PI the receive dividers start one data-clock edge
+   later at slow, and the first word edge came at 15.36 ns, so the sixteenth
+   (90.36 ns) fell past the window's end at 90 ns. The windows now close 3 ns
+   after their last word edge is due in place of 2 ns, which holds exactly
+   16 (or 2) edges for any first edge from 13 to 16 ns, and the read runs
+   1 ns longer.
 
 PI code loaded after reset
    The PI leaves reset at code 0 and loads its code two divided periods

@@ -209,8 +209,8 @@ First schematic lane
        converter. Row ``pi_duty`` of ``signoff/pi.toml`` holds both outputs
        within 48 to 52% on held codes on the extracted PI at typ, slow,
        fast, slow_cold and fast_hot. The sampler-clock duty after deskew and
-       clk_buf is read only in the ``pi`` sweep (45.7 to 54.3% at slow,
-       extracted, with part of each code step in it); pending under
+       clk_buf is read by the ``pi`` sweep: 48.1 to 52.02% at slow on the
+       extracted PI, just over the 52% target; pending under
        ``pi_crossed_corners``.
    * - S6
      - medium
@@ -218,8 +218,8 @@ First schematic lane
      - Lower saturation voltage or wider steering devices.
      - Unit sources 24u/0.5u, steering 6u, switches 2u, make-before-break
        weight drivers. The ``pi`` bench prints ``unit_margin_v``: +0.100 V
-       at slow on the schematic, -0.016 V on the extracted PI, whose bias
-       node sits 24 mV higher. Pending under ``pi_crossed_corners``.
+       at slow on the schematic (+0.111 V read in the second period),
+       -0.009 V on the extracted PI, whose bias node sits 24 mV higher. Pending under ``pi_crossed_corners``.
    * - S7
      - medium
      - PI benches fed ideal phases exactly 45 degrees apart and loaded the
@@ -306,7 +306,7 @@ Changed plan
      - Sweep a whole period; 30 ps design target for the PI's edge-to-data
        error.
      - Logic bench case ``stressed_byte``; the ``pi`` bench prints the
-       edge-to-data error at every code (at most 10.0 ps on the extracted
+       edge-to-data error at every code (at most 5.9 ps on the extracted
        PI, at slow).
    * - T3
      - medium

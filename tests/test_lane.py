@@ -358,7 +358,17 @@ def test_read_timing_gives_enough_bits():
     stop, window = lane.read_timing()
     assert lane.READ_WORDS * lane.WORD_BITS >= lane.MINIMUM_BITS
     assert window[1] - window[0] == pytest.approx((lane.READ_WORDS - 1) * lane.WORD_PERIOD + lane.RX_WINDOW_SLACK)
-    assert stop < 92e-9
+    assert stop < 93e-9
+
+
+@pytest.mark.parametrize("timing, words", [(lane.read_timing, lane.READ_WORDS), (lane.strobe_timing, lane.STROBE_WORDS)])
+@pytest.mark.parametrize("first", [13.05e-9, 14.0e-9, 15.4e-9, 15.95e-9])
+def test_windows_hold_their_words_for_every_first_edge(timing, words, first):
+    stop, window = timing()
+    edges = first + lane.WORD_PERIOD * np.arange(words + 2)
+    inside = edges[(edges >= window[0]) & (edges <= window[1])]
+    assert inside.size == words
+    assert inside[-1] + lane.RX_WORD_SAMPLE_AFTER_CK200 < stop
 
 
 # SIGN-OFF ENVIRONMENT
