@@ -65,13 +65,13 @@ xu7 te to l7 k7 nbias vss pi_unit
 * cycle follows the code.
 xrlp vdd outp vss rppd w=2u l=7u ; about 0.45 V swing at 460 uA
 xrln vdd outn vss rppd w=2u l=7u
-xclp outp vss cap_cmim w=12u l=12u
+xclp outp vss cap_cmim w=12u l=12u ; about 0.25 ns with the load, evens the steps
 xcln outn vss cap_cmim w=12u l=12u
 .ends pi_mixer
 
 .subckt pi_unit te to l lb nbias vss
 xcs src nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; about 55 uA, knee near 0.08 V at slow
-xse te l src vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xse te l src vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small drop, leaves src above the knee
 xso to lb src vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 .ends pi_unit
 
@@ -93,9 +93,9 @@ xo m y vdd vss pi_inv wn=1u wp=2u ; 6 um steering gate and its line
 * the duty cycle does not follow the trip point of a single inverter.
 .subckt pi_cml2cmos inp inn nbias out vdd vss
 xtla tla nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u ; 2.7 unit sources, about 150 uA at typ
-xina ma inp tla vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xina ma inp tla vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; delay little dependent on the mixer slope
 xinb oa inn tla vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlda ma ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+xlda ma ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror, output swings 0.12 to 1.08 V
 xlma oa ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 xtlb tlb nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u
 xinc mb inn tlb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
