@@ -17,7 +17,9 @@ CLOCK_EDGE_S = lane.CLOCK_EDGE
 CONTROL_SOURCE_OHM = lane.CONTROL_SOURCE_OHM
 DRAM_EDGE_S = lane.DRAM_EDGE
 RESET_RELEASE_S = lane.RESET_RELEASE
-MAX_STEP_S = 5e-12
+# Pad run step capped at 20 ps: against 5 ps at typ the victim's step response moved
+# by at most 3.5 mV (0.5 ps of its edge) and the run took 10 CPU s against 36.
+MAX_STEP_S = 20e-12
 
 # CLOCK RUN
 # The clock path costs about 8 CPU seconds a simulated ns, so one run holds the PI
@@ -28,7 +30,10 @@ MAX_STEP_S = 5e-12
 # slow) after the code change, and stays open 1.5 ns because the change stretches
 # one period of the line's output by the line's range.
 LINE_SCHEDULE = ((0, 4.0e-9, 5.4e-9), (31, 6.8e-9, 8.3e-9))  # code, window start and end
-CLOCK_MAX_STEP_S = 10e-12
+# Step capped at 20 ps and smooth phases, as in the lane decks. At typ the 20 ps cap moved
+# the data clock at code 0 by 3.4 ps, the deskew step 0.09 ps and the duty 0.08% (pulse
+# phases), and with the smooth phases the data clock reads 1663 ps against 1652.
+CLOCK_MAX_STEP_S = 20e-12
 # clock pins that the clock run stands in for: a sampler, two demux4 and a clk_div on
 # y_d, the same less the divider on yb_d, the edge line's input on ck_edge
 CLOCK_LOADS = {"y_d": "30f", "yb_d": "25f", "ck_edge": "6f"}
@@ -72,8 +77,8 @@ def clock_deck(corner):
 
     lines.append("* PHASES AND RESET")
     for phase in range(8):
-        pulse = sources.clock_pulse(PERIOD_S, CLOCK_EDGE_S, PH0_DELAY_S + phase * PERIOD_S / 8, 0.0, vdd)
-        lines.append(f"vph{phase} ph{phase}_src 0 {pulse}")
+        clock = sources.smooth_clock(PERIOD_S, CLOCK_EDGE_S, PH0_DELAY_S + phase * PERIOD_S / 8, 0.0, vdd)
+        lines.append(f"bph{phase} ph{phase}_src 0 {clock}")
     lines.append("xphases " + " ".join(f"ph{phase}_src" for phase in range(8)) + " "
                  + " ".join(f"ph{phase}" for phase in range(8)) + " vdd 0 phases")
     ramp = sources.step_pwl(vdd, 0.0, RESET_RELEASE_S, CLOCK_EDGE_S)

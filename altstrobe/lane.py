@@ -544,8 +544,8 @@ def clock_deck(corner, codes):
     lines = deck_head(corner, "* altstrobe sampling clocks")
     lines += ["vam_pi vdd vdd_pi dc 0", "vam_dsk vdd vdd_dsk dc 0", "vam_ckb vdd vdd_ckb dc 0"]
     for phase in range(8):
-        pulse = sources.clock_pulse(CK_PERIOD, CLOCK_EDGE, PH0_DELAY + phase * PHASE_STEP, 0.0, vdd)
-        lines.append(f"vph{phase} ph{phase}_src 0 {pulse}")
+        clock = sources.smooth_clock(CK_PERIOD, CLOCK_EDGE, PH0_DELAY + phase * PHASE_STEP, 0.0, vdd)
+        lines.append(f"bph{phase} ph{phase}_src 0 {clock}")
     lines.append("xphases " + " ".join(f"ph{phase}_src" for phase in range(8)) + " "
                  + " ".join(f"ph{phase}" for phase in range(8)) + " vdd 0 phases")
     ramp = sources.step_pwl(vdd, 0.0, RESET_RELEASE, CLOCK_EDGE)

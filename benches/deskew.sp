@@ -40,7 +40,9 @@ cw_yb yb 0 6f ; est wire, data clock spine 60 um
 .control
 set num_threads=1
 save ckin ckout
-tran 2p 83n 0 5p
+* Step capped at 10 ps: against 5 ps at typ, smallest step 12.22 against 12.25 ps,
+* largest 13.48 against 13.30, range 396.9 against 397.3 ps; 121 CPU s against 187.
+tran 2p 83n 0 10p
 
 let half = vsup/2
 let delay = vector(32)

@@ -5,15 +5,16 @@ vpi vdd_pi 0 {vdd}
 vdd vdd 0 {vdd}
 
 * PHASES, 800 MHz, through the kit inverter chains
+* Smooth sources as in benches/read.sp, ph0 rising through mid-level at 20 ps
 .include $ROOT/benches/parts/phases.spice
-vph0 phs0 0 pulse(0 {vdd} 0p 40p 40p 585p 1250p)
-vph1 phs1 0 pulse(0 {vdd} 156.25p 40p 40p 585p 1250p)
-vph2 phs2 0 pulse(0 {vdd} 312.5p 40p 40p 585p 1250p)
-vph3 phs3 0 pulse(0 {vdd} 468.75p 40p 40p 585p 1250p)
-vph4 phs4 0 pulse(0 {vdd} 625p 40p 40p 585p 1250p)
-vph5 phs5 0 pulse(0 {vdd} 781.25p 40p 40p 585p 1250p)
-vph6 phs6 0 pulse(0 {vdd} 937.5p 40p 40p 585p 1250p)
-vph7 phs7 0 pulse(0 {vdd} 1093.75p 40p 40p 585p 1250p)
+bph0 phs0 0 v={vdd/2}*(1+tanh(11.5*(time < -2.925e-10 ? -1 : sin(5026548246*(time-2e-11)))))
+bph1 phs1 0 v={vdd/2}*(1+tanh(11.5*(time < -1.3625e-10 ? -1 : sin(5026548246*(time-1.7625e-10)))))
+bph2 phs2 0 v={vdd/2}*(1+tanh(11.5*(time < 2e-11 ? -1 : sin(5026548246*(time-3.325e-10)))))
+bph3 phs3 0 v={vdd/2}*(1+tanh(11.5*(time < 1.7625e-10 ? -1 : sin(5026548246*(time-4.8875e-10)))))
+bph4 phs4 0 v={vdd/2}*(1+tanh(11.5*(time < 3.325e-10 ? -1 : sin(5026548246*(time-6.45e-10)))))
+bph5 phs5 0 v={vdd/2}*(1+tanh(11.5*(time < 4.8875e-10 ? -1 : sin(5026548246*(time-8.0125e-10)))))
+bph6 phs6 0 v={vdd/2}*(1+tanh(11.5*(time < 6.45e-10 ? -1 : sin(5026548246*(time-9.575e-10)))))
+bph7 phs7 0 v={vdd/2}*(1+tanh(11.5*(time < 8.0125e-10 ? -1 : sin(5026548246*(time-1.11375e-09)))))
 xphases phs0 phs1 phs2 phs3 phs4 phs5 phs6 phs7 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd 0 phases
 
 * WEIGHTS AND SELECTS
@@ -78,7 +79,9 @@ cload_d ck_data 0 4.5f ; equivalent load, deskew input and wire
 
 .control
 set num_threads=1
-tran 2p 12.5n 0 5p
+* Step capped at 10 ps. With the smooth phases, against a 5 ps cap and pulse phases at
+* typ, the worst duty read 50.555 against 50.559% (extracted PI), 23 CPU s against 66.
+tran 2p 12.5n 0 10p
 let half = vsup / 2
 
 * Each code is read on the falling edge 2 ns before the next change and the

@@ -6,12 +6,15 @@ from pathlib import Path
 
 import numpy as np
 
+from altstrobe.lane import with_klu
+from altstrobe.sources import smooth_clock
 from altstrobe.spice import SimulationError, read_wrdata, run_file
 
 PERIOD_PS = 1250.0
 CODES = 64
 CODE_DEG = 360.0 / CODES
-PH0_EDGE_PS = 20.0  # mid-rise of ph0 at its source, edges 40 ps
+PH0_EDGE_PS = 20.0  # mid-rise of ph0 at its source
+PHASE_EDGE_PS = 40.0
 CODE_EDGE_PS = 50.0
 CONTROL_OHM = 1000
 SEQUENCE = list(range(CODES)) + [0]
@@ -43,6 +46,9 @@ START_PS = 7500.0  # code 0 from power-up while the bias settles
 PROBE_STOP_PS = 4000.0
 TAIL_PS = 2 * PERIOD_PS  # the deskew line's copies of the last edges
 DESKEW_CODE = 16
+# At typ on the extracted PI, the smooth phases moved every code by 0.87 degree, the same
+# for all codes within 0.05 (10 ps cap, against pulse phases). A 20 ps cap then moved codes
+# by up to 0.37 degree and the smallest step from 0.70 to 0.84, so the cap stays at 10 ps.
 STEP_CAP_PS = 10
 SWEEP_LINES = [f"le{k}" for k in range(8)] + [f"ld{k}" for k in range(8)]
 SELECT_LINES = ["se1", "se1b", "se0", "se0b", "so1", "so1b", "so0", "so0b"]
@@ -175,7 +181,8 @@ def sweep_deck(header, netlist, vdd, changes=None, stop_ps=PROBE_STOP_PS):
         "* PHASES, 800 MHz",
     ]
     for k in range(8):
-        lines.append(f"vph{k} phs{k} 0 pulse(0 {{vdd}} {k * PERIOD_PS / 8}p 40p 40p 585p {PERIOD_PS}p)")
+        clock = smooth_clock(PERIOD_PS * 1e-12, PHASE_EDGE_PS * 1e-12, k * PERIOD_PS / 8 * 1e-12, 0.0, vdd)
+        lines.append(f"bph{k} phs{k} 0 {clock}")
     lines.append(f"xphases {' '.join(f'phs{k}' for k in range(8))} {' '.join(PHASES)} vdd 0 phases")
 
     lines += ["", "* WEIGHTS AND SELECTS", "* pi_dec's drivers, its line wire included"]
@@ -482,9 +489,9 @@ def dec_deck(header, netlist, vdd):
         "vdec vdd_dec 0 {vdd}",
         "",
         "* CLOCKS, as the PI's outputs",
-        f"vcke cke_src 0 pulse(0 {{vdd}} 0 40p 40p 585p {PERIOD_PS}p)",
+        f"bcke cke_src 0 {smooth_clock(PERIOD_PS * 1e-12, PHASE_EDGE_PS * 1e-12, 0.0, 0.0, vdd)}",
         "rcke cke_src ck_edge 100",
-        f"vckd ckd_src 0 pulse(0 {{vdd}} {PERIOD_PS / 4}p 40p 40p 585p {PERIOD_PS}p)",
+        f"bckd ckd_src 0 {smooth_clock(PERIOD_PS * 1e-12, PHASE_EDGE_PS * 1e-12, PERIOD_PS / 4 * 1e-12, 0.0, vdd)}",
         "rckd ckd_src ck_data 100",
         "",
         "* CODE AND RESET",
@@ -579,18 +586,26 @@ def dec_check(waves, vdd):
 
 # RUNS
 
+def run_deck(text, folder, name):
+    """Write TEXT to FOLDER/NAME.sp and run it under KLU, or under Sparse where the solver
+    fails under KLU. Returns the log and the CPU seconds of every attempt."""
+    folder.mkdir(parents=True, exist_ok=True)
+
+    def run_once(klu):
+        (folder / f"{name}.sp").write_text(text.replace(OPTIONS, OPTIONS + " klu", 1) if klu else text)
+        return run_file(folder / f"{name}.sp", folder, name, niceness=10)[0]
+
+    return with_klu(run_once, folder, name)
+
+
 def run_sweep(header, netlist, vdd, folder):
     probe = folder / "probe"
-    probe.mkdir(parents=True, exist_ok=True)
-    (probe / "probe.sp").write_text(sweep_deck(header, netlist, vdd))
-    _, probe_cpu = run_file(probe / "probe.sp", probe, "probe", niceness=10)
+    _, probe_cpu = run_deck(sweep_deck(header, netlist, vdd), probe, "probe")
     fall, delay = probe_timing(read_wrdata(probe / "sweep.txt"), vdd)
     changes = change_times(fall, delay)
 
     work = folder / "sweep"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "pi.sp").write_text(sweep_deck(header, netlist, vdd, changes, changes[-1] + HOLD_PS + TAIL_PS))
-    log, sweep_cpu = run_file(work / "pi.sp", work, "pi", niceness=10)
+    log, sweep_cpu = run_deck(sweep_deck(header, netlist, vdd, changes, changes[-1] + HOLD_PS + TAIL_PS), work, "pi")
     hit = re.search(r"^unit_knee_v = (\S+)", log, flags=re.MULTILINE)
     if not hit:
         raise SimulationError("the sweep log holds no unit_knee_v")
@@ -602,9 +617,7 @@ def run_sweep(header, netlist, vdd, folder):
 
 def run_dec(header, netlist, vdd, folder):
     work = folder / "dec"
-    work.mkdir(parents=True, exist_ok=True)
-    (work / "dec.sp").write_text(dec_deck(header, netlist, vdd))
-    _, cpu = run_file(work / "dec.sp", work, "dec", niceness=10)
+    _, cpu = run_deck(dec_deck(header, netlist, vdd), work, "dec")
     problems, overlap, power = dec_check(read_wrdata(work / "dec.txt"), vdd)
     return problems, {"dec_errors": float(len(problems)), "dec_overlap_min_v": overlap,
                       "dec_power_uw": power, "dec_cpu_s": cpu}

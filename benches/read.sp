@@ -12,7 +12,10 @@ altstrobe read lane, PRBS7 from the DRAM model through the channel to the demux 
 
 * Trap with reltol 1e-3 overrides the sign-off's reltol 1e-4. At typ the read then cost
 * 17% less, the sampling clock moved 0.2 ps and the eye 0.4 mUI, with the same bits.
-.options method=trap reltol=1e-3
+* The operating point goes straight to source stepping, where the direct and gmin
+* attempts ended after failing (same node voltages; 22 CPU s against about 100 in the
+* DQS run).
+.options method=trap reltol=1e-3 noopiter gminsteps=0
 
 * SUPPLIES
 vsupply vdd 0 {vdd}
@@ -28,15 +31,17 @@ vam_esd vdd vdd_esd dc 0
 vam_phs vdd vdd_phs dc 0
 
 * PHASES
-* ph0 rises at 300 ps, ph_k 156.25 ps after ph_(k-1)
-vph0 ph0_src 0 pulse(0 {vdd} 300p 40p 40p 585p 1250p)
-vph1 ph1_src 0 pulse(0 {vdd} 456.25p 40p 40p 585p 1250p)
-vph2 ph2_src 0 pulse(0 {vdd} 612.5p 40p 40p 585p 1250p)
-vph3 ph3_src 0 pulse(0 {vdd} 768.75p 40p 40p 585p 1250p)
-vph4 ph4_src 0 pulse(0 {vdd} 925p 40p 40p 585p 1250p)
-vph5 ph5_src 0 pulse(0 {vdd} 1081.25p 40p 40p 585p 1250p)
-vph6 ph6_src 0 pulse(0 {vdd} 1237.5p 40p 40p 585p 1250p)
-vph7 ph7_src 0 pulse(0 {vdd} 1393.75p 40p 40p 585p 1250p)
+* ph0 crosses mid-level rising at 320 ps, ph_k 156.25 ps after ph_(k-1). Each is tanh of
+* a sine with the 20-80% time of a 40 ps edge: a pulse source's breakpoints set about
+* half the time points of this deck.
+bph0 ph0_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.5e-12 ? -1 : sin(5026548246*(time-3.2e-10)))))
+bph1 ph1_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.6375e-10 ? -1 : sin(5026548246*(time-4.7625e-10)))))
+bph2 ph2_src 0 v={vdd/2}*(1+tanh(11.5*(time < 3.2e-10 ? -1 : sin(5026548246*(time-6.325e-10)))))
+bph3 ph3_src 0 v={vdd/2}*(1+tanh(11.5*(time < 4.7625e-10 ? -1 : sin(5026548246*(time-7.8875e-10)))))
+bph4 ph4_src 0 v={vdd/2}*(1+tanh(11.5*(time < 6.325e-10 ? -1 : sin(5026548246*(time-9.45e-10)))))
+bph5 ph5_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.8875e-10 ? -1 : sin(5026548246*(time-1.10125e-09)))))
+bph6 ph6_src 0 v={vdd/2}*(1+tanh(11.5*(time < 9.45e-10 ? -1 : sin(5026548246*(time-1.2575e-09)))))
+bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.10125e-09 ? -1 : sin(5026548246*(time-1.41375e-09)))))
 * The phases reach the PI through the bench's inverter chains, fed from vam_phs
 * and charged to no block.
 xphases ph0_src ph1_src ph2_src ph3_src ph4_src ph5_src ph6_src ph7_src
@@ -105,8 +110,10 @@ cl_r7 r7 0 2f ; gearbox flop input
 save v(dq) v(xrx.xdq.dq_in) v(y_d) v(yb_d) v(ck200rx) v(xrx.vref_a) v(xrx.vref_b)
 + v(r0) v(r1) v(r2) v(r3) v(r4) v(r5) v(r6) v(r7)
 + i(vam_pi) i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx) i(vam_div) i(vam_ref)
-* The internal step is capped at 10 ps. A 20 ps cap moved edges by 7 to 10 ps.
-tran 1p $&stop_time 0 10p
+* Internal step capped at 20 ps. With pulse phases, against 10 ps at typ: same bits,
+* sampling offset +1.6 ps, read eye +5 mUI, energy +0.1%. The smooth phases then put the
+* clocks about 7 ps later in the DQS run, 3 ps of it from the sources themselves.
+tran 1p $&stop_time 0 20p
 
 * CHECKS
 let half = vsup/2

@@ -11,7 +11,7 @@ altstrobe DQS path, the strobe from the DRAM model through its channel to the vo
 .include parts/phases.spice
 
 * Same options as benches/read.sp, whose energy this run completes.
-.options method=trap reltol=1e-3
+.options method=trap reltol=1e-3 noopiter gminsteps=0
 
 * SUPPLIES
 * vam_base feeds the blocks that benches/read.sp already charges.
@@ -26,15 +26,17 @@ vam_esd vdd vdd_esd dc 0
 vam_phs vdd vdd_phs dc 0
 
 * PHASES
-* ph0 rises at 300 ps, ph_k 156.25 ps after ph_(k-1)
-vph0 ph0_src 0 pulse(0 {vdd} 300p 40p 40p 585p 1250p)
-vph1 ph1_src 0 pulse(0 {vdd} 456.25p 40p 40p 585p 1250p)
-vph2 ph2_src 0 pulse(0 {vdd} 612.5p 40p 40p 585p 1250p)
-vph3 ph3_src 0 pulse(0 {vdd} 768.75p 40p 40p 585p 1250p)
-vph4 ph4_src 0 pulse(0 {vdd} 925p 40p 40p 585p 1250p)
-vph5 ph5_src 0 pulse(0 {vdd} 1081.25p 40p 40p 585p 1250p)
-vph6 ph6_src 0 pulse(0 {vdd} 1237.5p 40p 40p 585p 1250p)
-vph7 ph7_src 0 pulse(0 {vdd} 1393.75p 40p 40p 585p 1250p)
+* ph0 crosses mid-level rising at 320 ps, ph_k 156.25 ps after ph_(k-1). Each is tanh of
+* a sine with the 20-80% time of a 40 ps edge: a pulse source's breakpoints set about
+* half the time points of this deck.
+bph0 ph0_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.5e-12 ? -1 : sin(5026548246*(time-3.2e-10)))))
+bph1 ph1_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.6375e-10 ? -1 : sin(5026548246*(time-4.7625e-10)))))
+bph2 ph2_src 0 v={vdd/2}*(1+tanh(11.5*(time < 3.2e-10 ? -1 : sin(5026548246*(time-6.325e-10)))))
+bph3 ph3_src 0 v={vdd/2}*(1+tanh(11.5*(time < 4.7625e-10 ? -1 : sin(5026548246*(time-7.8875e-10)))))
+bph4 ph4_src 0 v={vdd/2}*(1+tanh(11.5*(time < 6.325e-10 ? -1 : sin(5026548246*(time-9.45e-10)))))
+bph5 ph5_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.8875e-10 ? -1 : sin(5026548246*(time-1.10125e-09)))))
+bph6 ph6_src 0 v={vdd/2}*(1+tanh(11.5*(time < 9.45e-10 ? -1 : sin(5026548246*(time-1.2575e-09)))))
+bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.10125e-09 ? -1 : sin(5026548246*(time-1.41375e-09)))))
 * The phases reach the PI through the bench's inverter chains, fed from vam_phs
 * and charged to no block.
 xphases ph0_src ph1_src ph2_src ph3_src ph4_src ph5_src ph6_src ph7_src
@@ -107,8 +109,8 @@ cl_e7 e7 0 2f ; gearbox flop input
 save v(dqs) v(xdqs.dqs_in) v(y_e) v(yb_e) v(ck200rx) v(vref_s)
 + v(e0) v(e1) v(e2) v(e3) v(e4) v(e5) v(e6) v(e7)
 + i(vam_dsk) i(vam_ckb) i(vam_smp) i(vam_dmx)
-* The internal step is capped at 10 ps, as in benches/read.sp.
-tran 1p $&stop_time 0 10p
+* Internal step capped at 20 ps, as in benches/read.sp.
+tran 1p $&stop_time 0 20p
 
 * CHECKS
 let half = vsup/2

@@ -10,7 +10,7 @@ altstrobe write lane, PRBS7 words through the serialiser, driver and channel to 
 .include parts/chan3.spice
 .include parts/dram_dq.spice
 
-* Same options as benches/read.sp.
+* Same tolerances as benches/read.sp; the operating point takes about 4 CPU s here.
 .options method=trap reltol=1e-3
 
 * SUPPLIES
@@ -59,8 +59,8 @@ xdram_agr agr_far vdd 0 dram_dq_write
 
 .control
 save v(dram) v(din) v(xtx.ck200) i(vam_tx) i(vam_drv)
-* The internal step is capped at 10 ps, as in benches/read.sp.
-tran 1p $&stop_time 0 10p
+* Internal step capped at 20 ps, as in benches/read.sp.
+tran 1p $&stop_time 0 20p
 
 * CHECKS
 let half = vsup/2

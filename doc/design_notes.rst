@@ -524,6 +524,40 @@ typical read took 1949 CPU s (1130 on the first schematic PI), and the sweep
 holds each code two periods (1349 CPU s at typical). The CI run of a05d12f
 took 281.4 CPU minutes, against 170 with the drawn PI.
 
+5. Operating point, phase sources and step caps. A profile of the DQS run
+   (647 CPU s at typ) put 97 s in its operating point and two thirds of the
+   transient in device evaluation, with 3295 time points in 21.3 ns.
+
+   - The read and DQS decks' operating point failed its direct and gmin
+     attempts before source stepping found it. They now go straight to
+     source stepping, which gives the same node voltages within 1 mV in
+     22 CPU s. KLU still fails there, with or without rshunt, gmin, pivrel
+     or a transient operating point.
+   - The eight phases came from pulse sources, whose four breakpoints a
+     period each restart the step. They set close to half the time points
+     of every deck that holds the PI. The phases are now tanh of a sine with
+     the pulse's mid-level crossings and 20-80% time, low until a quarter
+     period before the first rise (DQS run: 1268 time points against 2271,
+     kit-chain outputs within 0.1 ps of rise time and 0.02% of duty).
+   - Step caps of 20 ps in the lane decks and the model's clock and pad
+     runs, 10 ps in the PI sweep, the PI core deck and the deskew bench
+     (5 ps before in the last two), and KLU in the PI sweep and decoder runs.
+
+   Effects measured at typ: the PI sweep's codes moved by 0.87 degree, all
+   within 0.05 of each other, with the smooth phases; a 20 ps cap on the
+   sweep moved codes by up to 0.37 degree more, so it stays at 10 ps. The
+   DQS run's clocks came about 7 ps later (3 ps from the sources), the
+   read eye stayed within 0.006 UI and the read energy within 0.1%. The
+   deskew steps moved by at most 0.18 ps and the PI core duty by 0.004%.
+   Design runs at typ took: read 473 CPU s (1949 in the a05d12f CI run),
+   DQS 134 (605), write 97 (260), the lane's codes 52 (157), the PI sweep
+   386 with a 20 ps cap and about 760 with 10 ps (1349), decoder check 86
+   (234), model bench 147 (235). The deskew fault is aimed at the step row,
+   which runs at slow alone.
+
+   CPU seconds depend on how busy the machine is: the same write deck took
+   178 CPU s beside seven other simulations and 97 beside four.
+
 Lane bench
 ----------
 

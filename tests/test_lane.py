@@ -161,6 +161,38 @@ def test_pwl_rejects_edge_longer_than_ui():
         sources.pwl_points([0, 1], 625e-12, 700e-12, 0.0, 0.0, 1.2)
 
 
+def smooth_crossings(period=1.25e-9, edge=40e-12, delay=300e-12):
+    time = np.linspace(0.0, 4e-9, 400001)
+    level = sources.smooth_clock_level(time, period, edge, delay, 0.0, 1.2)
+    return time, level
+
+
+def test_smooth_clock_matches_pulse_crossings_and_edge():
+    time, level = smooth_crossings()
+    rising = time[1:][(level[:-1] < 0.6) & (level[1:] >= 0.6)]
+    falling = time[1:][(level[:-1] >= 0.6) & (level[1:] < 0.6)]
+    assert rising[:3] == pytest.approx(320e-12 + 1.25e-9 * np.arange(3), abs=2e-14)
+    assert falling[:3] == pytest.approx(945e-12 + 1.25e-9 * np.arange(3), abs=2e-14)
+    low = time[1:][(level[:-1] < 0.24) & (level[1:] >= 0.24)][0]
+    high = time[1:][(level[:-1] < 0.96) & (level[1:] >= 0.96)][0]
+    assert high - low == pytest.approx(24e-12, abs=2e-14)
+    assert np.all(level[time < 7.5e-12] < 1e-6)
+
+
+def test_smooth_clock_text_carries_the_same_numbers():
+    text = sources.smooth_clock(1.25e-9, 40e-12, 300e-12, 0.0, 1.2)
+    assert text.startswith("v=0.6+0.6*tanh(")
+    sharpness = float(re.search(r"tanh\(([0-9.]+)\*", text).group(1))
+    assert sharpness == pytest.approx(sources.smooth_clock_sharpness(1.25e-9, 40e-12), rel=1e-4)
+    assert sharpness == pytest.approx(11.5, abs=0.05)
+    assert "time < 7.5e-12" in text and "time-3.2e-10" in text and "5026548246" in text
+
+
+def test_smooth_clock_rejects_edge_past_half_period():
+    with pytest.raises(ValueError):
+        sources.smooth_clock(1.25e-9, 700e-12, 0.0, 0.0, 1.2)
+
+
 # READ ANALYSIS
 
 def test_read_known_answer():
@@ -458,7 +490,12 @@ def test_worker_count_defaults_to_three(monkeypatch):
 def test_deck_timing_matches_the_analysis():
     for deck in ("read.sp", "strobe.sp"):
         text = (ROOT / "benches" / deck).read_text()
-        assert re.search(r"^vph0 ph0_src 0 pulse\(0 \{vdd\} 300p 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
+        hit = re.search(r"^bph0 ph0_src 0 v=\{vdd/2\}\*\(1\+tanh\(([0-9.]+)\*\(time < ([-0-9.e]+) \? -1 : "
+                        r"sin\(5026548246\*\(time-([-0-9.e]+)\)\)\)\)\)$", text, flags=re.MULTILINE)
+        assert hit
+        assert float(hit.group(1)) == pytest.approx(sources.smooth_clock_sharpness(1.25e-9, lane.CLOCK_EDGE), abs=0.01)
+        assert float(hit.group(3)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2, abs=1e-15)
+        assert float(hit.group(2)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2 - 1.25e-9 / 4, abs=1e-15)
         assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
     text = (ROOT / "benches" / "write.sp").read_text()
     assert re.search(r"^vck800 ck800tx_src 0 pulse\(0 \{vdd\} 300p 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
