@@ -386,9 +386,11 @@ def analyse_read(waves, vdd, sent, window):
     sampling_offset = max(offsets, key=abs)
 
     # words against the sent bits
+    # The latency is read on the last word, whose sampling edges all come after the PI
+    # has loaded its code (near 8.3 ns at slow); the first word's can come before it.
     received, word_edges = read_words(waves, vdd, window)
-    first_sample = word_sampling_times(time, waves["v(y_d)"], word_edges[:1], vdd)[0]
-    expected = int(round((first_sample - centre) / UI))
+    last_sample = word_sampling_times(time, waves["v(y_d)"], word_edges[-1:], vdd)[0]
+    expected = int(round((last_sample - centre) / UI)) - (len(word_edges) - 1) * WORD_BITS
     shift, errors, compared = compare_bits(sent, received, expected, "read")
 
     block_mw = block_power(waves, READ_BLOCKS, vdd, (word_edges[0], word_edges[-1]))

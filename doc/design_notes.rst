@@ -571,6 +571,17 @@ Receive window with the extracted PI at slow
    16 (or 2) edges for any first edge from 13 to 16 ns, and the read runs
    1 ns longer.
 
+Read latency taken on the first word at slow
+   In the CI run of 182d809 the lane at slow stopped on its latency check
+   (bits found 10 into the sent stream, 9 expected) with 0 of 128 bits
+   wrong. Its first word edge came at 14.1 ns, so the y_d edge four back
+   from it, which the check took as the first word's first sampling
+   instant, fell near 8.4 ns, just after the PI's move to its code at slow,
+   where the edge count no longer follows the word. The latency is now
+   taken on the last word of the window and counted back by whole words;
+   the same run's read then aligns at 10 bits with 0 errors, and a test
+   with an extra y_d edge before the first word covers it.
+
 PI code loaded after reset
    The PI leaves reset at code 0 and loads its code two divided periods
    later, which moves the data clock by up to a period near 7 ns (8.3 ns at

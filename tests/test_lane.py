@@ -61,7 +61,7 @@ def steps(time, change_times, values):
     return wave
 
 
-def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e-3):
+def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e-3, glitch=None):
     """A read with ideal clocks: y_d rises at the eye centres of even bits, the words
     load 450 ps after every fourth y_d edge and hold the bits the lane's demux would."""
     stop, window = lane.read_timing()
@@ -72,6 +72,9 @@ def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e
     waves = {"time": time, lane.DQ_AT_SAMPLERS: nrz(time, sent, lane.READ_DATA_START, lane.CHANNEL_DELAY, lane.DRAM_EDGE)}
     first_rise = lane.READ_DATA_START + centre_delay + 2 * lane.UI
     waves["v(y_d)"] = square(time, first_rise)
+    if glitch is not None:
+        # an extra rise while the PI moves to its code
+        waves["v(y_d)"][(time >= glitch) & (time < glitch + 100e-12)] = VDD
     waves["v(yb_d)"] = square(time, first_rise + PERIOD / 2)
     waves["v(xrx.vref_a)"] = np.full_like(time, VDD / 2)
     waves["v(xrx.vref_b)"] = np.full_like(time, VDD / 2)
@@ -98,6 +101,16 @@ def synthetic_read(word_delay=0, swap=False, stuck=None, victim=None, current=1e
     for ammeter in lane.READ_BLOCKS.values():
         waves[f"i({ammeter})"] = np.full_like(time, current)
     return waves, sent, window
+
+
+def test_read_latency_holds_past_a_clock_glitch_before_the_first_word():
+    waves, sent, window = synthetic_read()
+    _, word_edges = lane.read_words(waves, VDD, window)
+    first = lane.word_sampling_times(waves["time"], waves["v(y_d)"], word_edges[:1], VDD)[0]
+    glitched, sent, window = synthetic_read(glitch=first + 700e-12)
+    result = lane.analyse_read(glitched, VDD, sent, window)
+    assert result.errors == 0
+    assert result.offset_bits == lane.analyse_read(waves, VDD, sent, window).offset_bits
 
 
 # PRBS AND CODES
