@@ -555,6 +555,13 @@ took 281.4 CPU minutes, against 170 with the drawn PI.
    (234), model bench 147 (235). The deskew fault is aimed at the step row,
    which runs at slow alone.
 
+   With the new phase sources and caps, the clk_buf fault (yb driver a tenth
+   wide) no longer left the over-range byte unflagged at slow in the CI run
+   of 182d809 (flagged at every corner), but it closed the stressed byte's
+   trained eye at fast (0 UI, data clock duty 53.5%; 0.49 UI at slow and
+   0.53 at typ). Its entry now names model_eye_width. The catch at slow had
+   been narrow before: only slow failed, by one flag.
+
    CPU seconds depend on how busy the machine is: the same write deck took
    178 CPU s beside seven other simulations and 97 beside four.
 
