@@ -12,13 +12,10 @@ The PI is drawn, and every bench that holds it simulates its extraction
 (transistors with junction areas and estimated wire loads), simulated in
 ngspice 45 with the kit's models. Model figures are estimates of the
 statistical model and say so. Unless a table names another run, figures
-come from the run of ``.ci/run`` on a clean clone of commit a05d12f, called
+come from the run of ``.ci/run`` on a clean clone of commit 24a94d9, called
 "the CI run" below. Its ``signoff/pi.toml`` ended SIGNOFF PASS and its
-``signoff/altstrobe.toml`` SIGNOFF FAIL, because the lane at slow stopped on
-its own read-window check (15 word edges against 16). The commit after it
-widens the receive windows by 1 ns, and its lane at slow was run alone
-(``signoff sim signoff/altstrobe.toml lane --corner slow``, "the slow lane
-run" below); the whole CI was not run again after it.
+``signoff/altstrobe.toml`` SIGNOFF OPEN, with every failing item listed in
+``signoff/pending``.
 
 Corners
 -------
@@ -52,19 +49,19 @@ figure (schematic, extracted PI)                       typ         slow        f
 =====================================================  ==========  ==========  ==========
 write errors / bits compared                           0 / 128     0 / 128     0 / 128
 read errors / bits compared                            0 / 128     0 / 128     0 / 128
-read eye width at the sampler input (UI)               0.914       0.914       0.893
-read eye height at the sampler input (mV)              416         432         413
-write eye width / height at the DRAM (UI, mV)          0.913, 433  0.883, 384  0.928, 474
-read energy (pJ/bit)                                   2.99        2.52        3.54
-trained PI, DQ deskew, edge deskew codes               3, 13, 13   35, 15, 14  23, 13, 11
+read eye width at the sampler input (UI)               0.920       0.921       0.903
+read eye height at the sampler input (mV)              414         432         412
+write eye width / height at the DRAM (UI, mV)          0.918, 434  0.889, 386  0.930, 479
+read energy (pJ/bit)                                   2.99        2.52        3.58
+trained PI, DQ deskew, edge deskew codes               2, 15, 13   34, 15, 14  21, 16, 14
 trained Vref codes (rising, falling sampler)           33, 33      34, 34      35, 35
-model's matched eye (UI)                               0.939       0.937       0.924
-model against transistor eye width (%)                 2.78        2.51        3.42
-data clock against the eye centre (ps)                 32.5        29.8        -5.8
-edge clock against the DQS crossing (ps)               30.4        7.1         -13.8
+model's matched eye (UI)                               0.940       0.938       0.925
+model against transistor eye width (%)                 2.26        1.90        2.49
+data clock against the eye centre (ps)                 43.8        16.1        3.6
+edge clock against the DQS crossing (ps)               13.1        -8.3        -14.3
 =====================================================  ==========  ==========  ==========
 
-Typ and fast are from the CI run, slow from the slow lane run.
+All three corners are from the CI run.
 
 The limits are 0 errors in at least 127 bits each way at every corner, a
 read eye of at least 0.5 UI and 150 mV at slow, at most 9 pJ/bit at typ
@@ -86,16 +83,16 @@ the ESD parts, the phase chains and the bench sources are excluded.
 ==========================================  ======  ======  ======
 block (mW)                                  typ     slow    fast
 ==========================================  ======  ======  ======
-pi (drawn, extracted)                       3.237   2.637   3.909
-deskew, data line                           0.458   0.438   0.486
-clk_buf, data                               0.358   0.314   0.411
-sampler, two DQ                             0.216   0.188   0.250
-demux4, two DQ                              0.212   0.190   0.245
-clk_div, receive                            0.135   0.119   0.155
+pi (drawn, extracted)                       3.224   2.624   3.933
+deskew, data line                           0.469   0.438   0.520
+clk_buf, data                               0.360   0.316   0.415
+sampler, two DQ                             0.216   0.188   0.248
+demux4, two DQ                              0.212   0.192   0.246
+clk_div, receive                            0.135   0.119   0.156
 vref_dac                                    0.163   0.148   0.207
-DQS path (edge deskew and clk_buf, DQS      0.582   0.530   0.649
+DQS path (edge deskew and clk_buf, DQS      0.584   0.532   0.666
 samplers and demux4s)
-read energy (pJ/bit)                        2.99    2.52    3.54
+read energy (pJ/bit)                        2.99    2.52    3.58
 ==========================================  ======  ======  ======
 
 The pi group includes pi_dec (0.26 mW at typ in the pi bench). The drawn PI
@@ -104,7 +101,7 @@ because its unit sources, steering devices and converters were widened for
 headroom and duty (S5, S6).
 
 The limit is 9 pJ/bit at typical, with a stretch goal of 5. The write
-energy (serialiser, mux2 and driver) is 3.11, 2.64  and 3.64 pJ/bit at typ,
+energy (serialiser, mux2 and driver) is 3.11, 2.64 and 3.65 pJ/bit at typ,
 slow and fast.
 
 Statistical model
@@ -136,18 +133,18 @@ data line's.
 =====================================================  ======  ======  ======
 figure (CI run, model bench)                           typ     slow    fast
 =====================================================  ======  ======  ======
-trained eye width of the stressed byte at 1e-12 (UI)   0.549   0.524   0.551
+trained eye width of the stressed byte at 1e-12 (UI)   0.553   0.566   0.539
 over-range byte flagged (skew 1.3 times the range)     1       1       1
-over-range byte spread (ps)                            522     819     328
-stressed byte's PI and edge deskew codes               5, 10   37, 12  26, 7
+over-range byte spread (ps)                            517     817     324
+stressed byte's PI and edge deskew codes               4, 10   37, 12  25, 9
 pad low / high / termination midpoint (mV)             237     205     272
                                                        964     939     995
                                                        599     571     637
 DAC step (mV)                                          5.68    5.39    5.97
-deskew step / range, clock run (ps)                    13.0    20.3    8.1
-                                                       402     630     252
-data clock duty at PI code 0 (%)                       49.3    48.0    49.5
-model's matched eye width / height (UI, mV)            0.939   0.937   0.924
+deskew step / range, clock run (ps)                    12.8    20.3    8.0
+                                                       398     628     249
+data clock duty at PI code 0 (%)                       49.3    48.1    49.5
+model's matched eye width / height (UI, mV)            0.940   0.938   0.925
                                                        444     457     435
 =====================================================  ======  ======  ======
 
@@ -211,11 +208,11 @@ Deskew line
 ======================================  ======  ======  ======  =========================
 figure (CI run, bench deskew)           typ     slow    fast    limit
 ======================================  ======  ======  ======  =========================
-smallest step (ps)                      12.25   19.18   7.70    at least 0, every corner
-largest step (ps)                       13.30   21.10   8.39    at most 25 at slow
-range (UI)                              0.636   1.009   0.400   at least 0.35 at fast
-delay at code 0 (ps)                    366     524     262
-output duty over the 32 codes (%)       50.1    50.2    50.2
+smallest step (ps)                      12.22   19.12   7.34    at least 0, every corner
+largest step (ps)                       13.48   21.09   8.61    at most 25 at slow
+range (UI)                              0.635   1.009   0.400   at least 0.35 at fast
+delay at code 0 (ps)                    368     525     263
+output duty over the 32 codes (%)       50.1    50.2    50.1
                                         50.6    50.9    50.6
 ======================================  ======  ======  ======  =========================
 
@@ -237,8 +234,8 @@ both pairs and never on none.
 The pi bench steps the PI through all 64 codes and back to 0 in one
 transient, two 800 MHz periods a code, read in the second, with the weights
 and selects driven by the bench from the decoder's table through 1 kohm and
-4 fF. The phases reach
-the PI through kit inverter chains (``benches/parts/phases.spice``), each
+4 fF. The phases reach the PI from smooth sources (tanh of a sine, 24 ps
+from 20 to 80%) through kit inverter chains (``benches/parts/phases.spice``), each
 output drives a real deskew line and a clk_buf, and the sampler clocks are
 loaded. In the same command pi_dec alone is stepped through all 64 Gray
 codes on its own clock and every weight word is compared with the table
@@ -250,10 +247,10 @@ of the unit source on the same bias.
 figure (bench pi)                          typ     typ     slow    slow    fast    fast    limit or target
                                            sch.    ext.    sch.    ext.    sch.    ext.
 =========================================  ======  ======  ======  ======  ======  ======  ========================
-smallest step of ck_data (deg)             4.81    0.68    3.72    0.52    4.29    1.28    at least 0, every corner
-largest step of ck_data (deg)              7.73    13.07   8.52    13.23   8.86    11.98
-INL, end-point fit over a period (deg)     3.99    7.39    6.02    8.46    5.27    6.20    at most 16 at slow
-edge-to-data error, worst (ps)             2.7     4.9     5.1     5.9     1.9     3.4     design target 30
+smallest step of ck_data (deg)             4.81    0.69    3.72    0.52    4.29    1.27    at least 0, every corner
+largest step of ck_data (deg)              7.73    13.05   8.52    13.23   8.86    11.95
+INL, end-point fit over a period (deg)     3.99    7.35    6.02    8.48    5.27    6.15    at most 16 at slow
+edge-to-data error, worst (ps)             2.7     4.8     5.1     6.0     1.9     3.4     design target 30
 PI output duty, lowest (%)                 49.6    49.6    49.0    49.0    49.8    49.7
 PI output duty, highest (%)                50.0    50.8    49.6    50.3    50.0    50.7
 sampler clock duty, lowest (%)             49.0    48.9    48.2    48.1    49.5    49.4    design target 48
@@ -264,8 +261,9 @@ decoder errors over 64 codes               0       0       0       0       0    
 =========================================  ======  ======  ======  ======  ======  ======  ========================
 
 The extracted columns are from the CI run; the schematic columns from runs
-of the same bench with ``--schematic`` on commit a05d12f. Both read each code
-in the second of its two periods. The sampler clock duty is read through
+of the same bench with ``--schematic`` on commit a05d12f, with pulse phase
+sources, Sparse and a 10 ps cap. Both read each code in the second of its
+two periods. The sampler clock duty is read through
 the deskew line and clk_buf; the highest at slow is 52.02% on the extracted
 PI and 51.96% on the schematic, against a design target of 52% (S5). On held
 codes the PI's own configuration reads 49.27 to 51.31% on its outputs at
@@ -323,30 +321,31 @@ CPU time
 =======================================  ======  ======  ======
 run, CI run (CPU minutes)                typ     slow    fast
 =======================================  ======  ======  ======
-lane: block runs, model and training     2.6     2.2     2.7
-lane: read                               32.5    24.2    28.5
-lane: DQS path                           10.1    6.5     10.7
-lane: write                              4.3     3.5     4.3
-model bench: block runs                  2.0     2.0     2.1
-model bench: model and trainings         1.9     1.9     1.9
-pi bench: sweep                          22.5    21.3    23.0
-pi bench: decoder check                  3.9     3.7     4.1
+lane: block runs, model and training     1.3     1.2     1.4
+lane: read                               10.0    9.7     10.8
+lane: DQS path                           2.8     2.8     3.2
+lane: write                              2.3     2.3     2.3
+model bench: block runs                  1.0     0.9     0.9
+model bench: model and trainings         1.6     1.6     1.5
+pi bench: sweep                          13.7    12.4    14.6
+pi bench: decoder check                  2.1     2.1     2.5
 =======================================  ======  ======  ======
 
-In the CI run the offset bench took 27 to 35 CPU s a sample (20 samples at
-typ), the logic bench 247 CPU s and the PI's own configuration (DRC, LVS,
-extraction, five pi_core runs and its fault) about 8 CPU minutes. The
-faults rerun the model bench at every corner, the deskew bench at every
-corner and one case of the logic bench, and the layout fault reruns LVS.
-Slow lane figures are from the slow lane run. The whole ``.ci/run`` took
-281.4 CPU minutes and 52.7 minutes of wall time on 8 cores, while other
-simulations shared the machine, against a ceiling of 170 CPU minutes with
-the drawn PI (``ci_cpu`` in ``signoff/pending``). The extracted PI made the
-read about 60% dearer than on the first schematic PI (1130 CPU s at typ on
-the same deck), and the PI sweep holds each code for two periods. KLU in
-place of Sparse cut the write and the block decks by 20 to 35% with the same
-time points; the read and DQS decks stay on Sparse, because their operating
-point fails under KLU.
+In the CI run the offset bench took 20 to 32 CPU s a sample (20 samples at
+typ) and the logic bench 209 CPU s. The PI's own configuration took 16 s
+of wall time for DRC, 3 for LVS, 3 for extraction, 39 for its five pi_core
+runs side by side and 4 for its fault. The
+faults rerun the model bench at every corner, the deskew bench at slow and
+one case of the logic bench, and the layout fault reruns LVS. The whole
+``.ci/run`` took 136.3 CPU minutes and 26.3 minutes of wall time on 8 cores,
+against a ceiling of 170 with the drawn PI. The cuts that brought it there
+from 281.4 (the run of a05d12f) are in the design notes (CI cost): the lane
+decks' operating point by source stepping, phase sources without
+breakpoints, 20 ps step caps in the lane and the model's clock and pad runs,
+and KLU in the PI sweep and decoder check. The read and DQS decks stay on
+Sparse, because their operating point fails under KLU. CPU seconds rise by
+up to half when every core is busy, so the figures of one run move with the
+machine's load.
 
 Planted faults
 --------------

@@ -482,9 +482,9 @@ CI cost
 -------
 
 The whole CI must stay within 150 CPU minutes so that it can finish on two
-cores. The first schematic lane took 359. Three rounds of cuts were made,
-each measured, and the run is still over the ceiling (``ci_cpu`` in
-``signoff/pending``). PSP device evaluation sets the cost: about 1.4 ms a
+cores (170 with the drawn PI). The first schematic lane took 359. Five
+rounds of cuts were made, each measured, and the CI run of 24a94d9 took
+136.3 CPU minutes. PSP device evaluation sets the cost: about 1.4 ms a
 time point for the read deck, 29 of 36 s of a PI transient in the matrix
 load.
 
@@ -564,6 +564,9 @@ took 281.4 CPU minutes, against 170 with the drawn PI.
 
    CPU seconds depend on how busy the machine is: the same write deck took
    178 CPU s beside seven other simulations and 97 beside four.
+
+   The CI run of 24a94d9 took 136.3 CPU minutes and 26.3 minutes of wall
+   time on 8 cores, with nothing else running.
 
 Lane bench
 ----------

@@ -250,8 +250,8 @@ First schematic lane
        design notes), the DQS path in its own short run, one stepped PI
        transient, 5 ps caps, block benches that hold no row outside the
        sign-off run, a smaller DAC.
-     - ``.ci/run`` prints its CPU and wall time. Still over the ceiling:
-       pending under ``ci_cpu``.
+     - ``.ci/run`` prints its CPU and wall time: 136.3 CPU minutes in the
+       CI run of 24a94d9, against 170 with the drawn PI.
    * - S11
      - medium
      - The lane's measurement code had no known-answer tests.
@@ -330,4 +330,4 @@ Changed plan
      - The CPU table did not close.
      - Rebuilt on measured rates.
      - ``.ci/run`` prints CPU and wall time; CPU by bench and corner in the
-       datasheet. Still over the ceiling (``ci_cpu``).
+       datasheet. Within the ceiling since the run of 24a94d9 (136.3 of 170).

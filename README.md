@@ -21,31 +21,29 @@ The codes that the transistor lane runs with are found by the real training logi
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit a05d12f with an empty HOME (`make test`: pytest, 298 passed, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml`), unless a row names another run. `signoff/pi.toml` ended `SIGNOFF PASS`. `signoff/altstrobe.toml` ended `SIGNOFF FAIL`: the lane at slow stopped on its own window check (15 word edges in the read window against 16), because with the extracted PI the receive dividers start one data-clock edge later at slow. The commit after it widens the receive windows by 1 ns (RX_WINDOW_SLACK 3 ns); its lane at slow was run alone (`signoff sim signoff/altstrobe.toml lane --corner slow`), and the whole CI was not run again after it. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
+Figures from the run of `.ci/run` on a clean clone of commit 24a94d9 with an empty HOME (`make test`: pytest, 310 passed, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml`). `signoff/pi.toml` ended `SIGNOFF PASS` and `signoff/altstrobe.toml` `SIGNOFF OPEN`, with every failing item listed in `signoff/pending`. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
 
 | figure | typ | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
-| PRBS7 write errors / bits compared | 0 / 128 | see below | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
-| PRBS7 read errors / bits compared | 0 / 128 | see below | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
-| read eye width at the sampler input (UI) | 0.914 | see below | 0.893 | at least 0.5 at slow | lane, schematic with extracted PI |
-| read eye height at the sampler input (mV) | 416 | see below | 413 | at least 150 at slow | lane, schematic with extracted PI |
-| read energy (pJ/bit) | 2.99 | | 3.54 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
-| trained codes: PI, DQ deskew, edge deskew, Vref | 3, 13, 13, 33 | | 23, 13, 11, 35 | none | lane, logic on the model |
-| model's matched eye against the transistor eye (%) | 2.78 | | 3.42 | at most 20 | lane, model and schematic |
-| trained eye width of the stressed byte at 1e-12 (UI) | 0.549 | 0.524 | 0.551 | at least 0.3 | model, model estimate |
+| PRBS7 write errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
+| PRBS7 read errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
+| read eye width at the sampler input (UI) | 0.920 | 0.921 | 0.903 | at least 0.5 at slow | lane, schematic with extracted PI |
+| read eye height at the sampler input (mV) | 414 | 432 | 412 | at least 150 at slow | lane, schematic with extracted PI |
+| read energy (pJ/bit) | 2.99 | 2.52 | 3.58 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
+| trained codes: PI, DQ deskew, edge deskew, Vref | 2, 15, 13, 33 | 34, 15, 14, 34 | 21, 16, 14, 35 | none | lane, logic on the model |
+| model's matched eye against the transistor eye (%) | 2.26 | 1.90 | 2.49 | at most 20 | lane, model and schematic |
+| trained eye width of the stressed byte at 1e-12 (UI) | 0.553 | 0.566 | 0.539 | at least 0.3 | model, model estimate |
 | over-range byte flagged | 1 | 1 | 1 | at least 1 | model, logic on the model |
 | residual sampler offset after Vref training (mV) | 5.75 (20 samples) | | | at most 12 | offset, schematic with mismatch |
-| deskew smallest / largest step (ps) | 12.3 / 13.3 | 19.2 / 21.1 | 7.7 / 8.4 | at least 0; at most 25 at slow | deskew, schematic |
-| deskew range (UI) | 0.636 | 1.009 | 0.400 | at least 0.35 at fast | deskew, schematic |
-| PI smallest step (deg) | 0.68 | 0.52 | 1.28 | at least 0 | pi, extracted PI |
-| PI INL (deg) | 7.39 | 8.46 | 6.20 | at most 16 at slow | pi, extracted PI |
-| PI duty on held codes, worst (%) | 50.56 | 49.27 | 50.46 | 48 to 52, own row (also 51.31 slow_cold, 49.51 fast_hot) | pi.toml core, extracted PI |
+| deskew smallest / largest step (ps) | 12.2 / 13.5 | 19.1 / 21.1 | 7.3 / 8.6 | at least 0; at most 25 at slow | deskew, schematic |
+| deskew range (UI) | 0.635 | 1.009 | 0.400 | at least 0.35 at fast | deskew, schematic |
+| PI smallest step (deg) | 0.69 | 0.52 | 1.27 | at least 0 | pi, extracted PI |
+| PI INL (deg) | 7.35 | 8.48 | 6.15 | at most 16 at slow | pi, extracted PI |
+| PI duty on held codes, worst (%) | 50.55 | 49.26 | 50.47 | 48 to 52, own row (also 51.31 slow_cold, 49.50 fast_hot) | pi.toml core, extracted PI |
 | PI area (um2), DRC errors, LVS | 27848, 0, match | | | none | pi.toml, layout |
 | logic bench failures / outputs unknown after reset | 1 / 0 | | | 0 / 0 | logic, RTL in Icarus on the model |
 
-At slow the lane was run alone after the window change (`signoff sim signoff/altstrobe.toml lane --corner slow`, schematic with the extracted PI): 0 errors in 128 write and 128 read bits, read eye 0.914 UI and 432 mV, 2.52 pJ/bit, codes 35, 15, 14 and 34, and 2.51% between the model's matched eye and the transistor eye.
-
-That run took 281.4 CPU minutes and 52.7 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 170 CPU minutes with the drawn PI (`ci_cpu` in `signoff/pending`). Other simulations shared the machine during it. All four planted faults were caught. The items listed as open in `signoff/pending` are the logic bench's slow-corner case, the flow rows, the PI's unit-source margin and sampler-clock duty at slow, the sampler at slow and -40 C, and the CPU ceiling.
+That run took 136.3 CPU minutes and 26.3 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 170 with the drawn PI. All four planted faults were caught. The items listed as open in `signoff/pending` are the logic bench's slow-corner case, the flow rows, the PI's unit-source margin and sampler-clock duty at slow, and the sampler at slow and -40 C.
 
 The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_typ.png` the read eye at the DQ sampler input of a typical read on the schematic PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`); these three come from the run of commit 470ba73 and were not redrawn. `doc/datasheet.rst` has the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
 
