@@ -45,7 +45,7 @@ Figures from the run of `.ci/run` on a clean clone of commit 24a94d9 with an emp
 
 That run took 136.3 CPU minutes and 26.3 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 170 with the drawn PI. All four planted faults were caught. The items listed as open in `signoff/pending` are the logic bench's slow-corner case, the flow rows, the PI's unit-source margin and sampler-clock duty at slow, and the sampler at slow and -40 C.
 
-The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_typ.png` the read eye at the DQ sampler input of a typical read on the schematic PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`); these three come from the run of commit 470ba73 and were not redrawn. `doc/datasheet.rst` has the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
+The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (corner_typ case of the logic bench, drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_slow.png` and `doc/read_eye_typ.png` the read eye at the DQ sampler input at slow and typ on transistors with the extracted PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`); all four are drawn from the run folders of the CI run of 24a94d9. `doc/datasheet.rst` has the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
 
 ## Use
 
