@@ -71,7 +71,6 @@ module train_seq #(
     localparam logic [4:0]  SETTLE       = 5'd14;  // entries after a code move, the sampling path's latency with margin
     localparam logic [4:0]  MEASURE      = 5'd8;   // entries a sweep point, one whole PRBS7 period a line
     localparam logic [10:0] PATTERN      = 11'b001_0101_0100;  // preamble, eight data UIs, postamble; oldest in bit 0
-    localparam int          FIT_SCALE    = 2756;   // 2^16 * 128 / 3044, half codes to 1/256 codes
     localparam logic [5:0]  SWEEP_VREF   = 6'd52;  // mid scale plus 20 codes, about 115 mV
 
     typedef enum logic [5:0] {
@@ -79,12 +78,12 @@ module train_seq #(
         GATE_BURST, GATE_CAPTURE, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
         LOCK,
         CHECK_UP, CHECK_COUNT, CHECK_DOWN, CHECK_EVALUATE, CHECK_RETURN,
-        CENTRE_LINE, CENTRE_STORE, CENTRE_INL, CENTRE_INL_WAIT, CENTRE_FIT, CENTRE_EDGE, CENTRE_EDGE_WAIT, CENTRE_BITS, CENTRE_BITS_WAIT,
-        CENTRE_REGATE, CENTRE_MOVE,
-        SWEEP_LOAD, SWEEP_WAIT, SWEEP_MEASURE, SWEEP_RECORD, SCAN,
+        CENTRE_LINE, CENTRE_STORE, CENTRE_FIT, CENTRE_REGATE, CENTRE_MOVE,
+        FINAL_START, FINAL_TRACK, FINAL_RETURN, FINAL_FIX,
+        SWEEP_LOAD, SWEEP_WAIT, SWEEP_MEASURE, SWEEP_RECORD,
         VREF_SETTLE, VREF_TRIAL, VREF_COUNT, VREF_DECIDE,
         ALIGN_START, ALIGN_PRELOAD, ALIGN_RUN,
-        RANGE_SETTLE, RANGE_SWEEP, RANGE_CHECK, RANGE_RETURN, RANGE_FIX, RANGE_FIX_WAIT,
+        RANGE_CHECK,
         TRACK_RUN, FAILED
     } state_t;
 
@@ -155,16 +154,14 @@ module train_seq #(
     assign lock_distance = code - lock_reference;
 
     // SWEEP RECORDS
-    logic [63:0] pass_map [0:7];
-    logic [63:0] edge_map;               // rising strobe sampler reads high
-    logic [63:0] fall_map;               // falling strobe sampler reads low
-    logic [7:0]  sweep_fail;
-    logic [6:0]  edge_ones;
-    logic [6:0]  low_ones;
-    logic [5:0]  sweep_start;
-    logic [5:0]  sweep_count;
-    logic [2:0]  line_index;
-    logic [4:0]  line_code;
+    logic [7:0] sweep_fail;
+    logic [6:0] edge_ones;
+    logic [6:0] low_ones;
+    logic [5:0] sweep_start;
+    logic [5:0] sweep_count;
+    logic [2:0] line_index;
+    logic [4:0] line_code;
+    logic       final_pass;          // the pass after the Vref search, at the trained references
 
     always_comb begin
         case (line_index)
@@ -176,228 +173,55 @@ module train_seq #(
         endcase
     end
 
-    // RUN SCANNERS
-    // Nine scanners walk their map twice round, so a run across code 63 to 0 is seen whole.
-    logic [6:0] scan_position;
-    logic [6:0] run_length [0:9];
-    logic [6:0] best_length [0:9];
-    logic [6:0] best_end [0:9];
-    logic       scan_bit [0:9];
-
-    // In the centring sweeps a line's map is folded onto one UI, so an eye edge that one UI's sweep points
-    // missed is still taken from the other.
-    logic fold;
-
-    always_comb begin
-        for (int k = 0; k < 8; k++)
-            if (fold)
-                scan_bit[k] = pass_map[k][{1'b0, scan_position[4:0]}] && pass_map[k][{1'b1, scan_position[4:0]}];
-            else
-                scan_bit[k] = pass_map[k][scan_position[5:0]];
-        scan_bit[8] = edge_map[scan_position[5:0]];
-        scan_bit[9] = fall_map[scan_position[5:0]];
-    end
-
-    // CENTRES
-    // Half-code units throughout. A line's centre is kept modulo one UI (64 half codes) and unwrapped
-    // across the five line codes, whose moves stay under 16 PI codes.
-    logic signed [10:0] unwrapped [0:8][0:4];
-    logic [6:0]         scan_centre [0:9];
-    logic [6:0]         scan_start [0:9];
-    logic [6:0]         edge_crossing;   // mean of the two strobe samplers' crossings, half codes
-    logic [6:0]         crossing_gap;
-
-    assign crossing_gap  = scan_start[9] - scan_start[8];
-    assign edge_crossing = scan_start[8] + 7'(signed'(crossing_gap) >>> 1);
-
-    always_comb begin
-        for (int k = 0; k < 10; k++) begin
-            scan_centre[k] = 7'(2 * best_end[k] - (best_length[k] - 7'd1));
-            scan_start[k]  = 7'(2 * (best_end[k] - best_length[k] + 7'd1) - 7'd1);
-        end
-    end
-
-    // LINE FITS
-    // slope = (5 sum(x y) - 79 sum(y)) / 3044 for x = 0, 8, 16, 24, 31
-    // The PI's INL repeats every 16 codes and is zero where a quadrant starts. Its sine term is fitted with one
-    // gain shared by all nine lines, then taken out of each slope. At fast the five centres of a line span
-    // less than one INL period, and a line fit alone read the steps up to 15% off.
-    logic signed [39:0] fit_slope [0:8];
-    logic signed [39:0] inl_weight [0:8];   // 5 sum(x s) - 79 sum(s), the sine's own slope numerator
-    logic signed [39:0] inl_numerator;      // sum over lines of 3044 s'(I - P) y, P the line fit's projection
-    logic signed [39:0] inl_denominator;    // the same for s'(I - P) s
-    logic signed [23:0] inl_gain;           // half codes a sine unit, 16 fractional bits
-
-    // round(64 sin(2 pi h / 32)) for half code h
-    function automatic logic signed [7:0] inl_shape(input logic [4:0] half_code);
-        case (half_code[3:0])
-            4'd0: inl_shape = 8'sd0;
-            4'd1: inl_shape = 8'sd12;
-            4'd2: inl_shape = 8'sd24;
-            4'd3: inl_shape = 8'sd36;
-            4'd4: inl_shape = 8'sd45;
-            4'd5: inl_shape = 8'sd53;
-            4'd6: inl_shape = 8'sd59;
-            4'd7: inl_shape = 8'sd63;
-            4'd8: inl_shape = 8'sd64;
-            4'd9: inl_shape = 8'sd63;
-            4'd10: inl_shape = 8'sd59;
-            4'd11: inl_shape = 8'sd53;
-            4'd12: inl_shape = 8'sd45;
-            4'd13: inl_shape = 8'sd36;
-            4'd14: inl_shape = 8'sd24;
-            4'd15: inl_shape = 8'sd12;
-            default: inl_shape = 8'sd0;
-        endcase
-        if (half_code[4])
-            inl_shape = -inl_shape;
-    endfunction
-
-    always_comb begin
-        inl_numerator   = '0;
-        inl_denominator = '0;
-        for (int k = 0; k < 9; k++) begin : scan_results
-            logic signed [39:0] sum_y, sum_xy, numerator, sum_s, sum_xs, sum_sy, sum_ss;
-            logic signed [39:0] shape [0:4];
-            for (int i = 0; i < 5; i++)
-                shape[i] = 40'(inl_shape(5'(unwrapped[k][i] + 11'(2 * lock_code))));
-            sum_y  = 40'(unwrapped[k][0]) + 40'(unwrapped[k][1]) + 40'(unwrapped[k][2]) + 40'(unwrapped[k][3])
-                   + 40'(unwrapped[k][4]);
-            sum_xy = 8 * 40'(unwrapped[k][1]) + 16 * 40'(unwrapped[k][2]) + 24 * 40'(unwrapped[k][3])
-                   + 31 * 40'(unwrapped[k][4]);
-            sum_s  = shape[0] + shape[1] + shape[2] + shape[3] + shape[4];
-            sum_xs = 8 * shape[1] + 16 * shape[2] + 24 * shape[3] + 31 * shape[4];
-            sum_sy = 40'(0);
-            sum_ss = 40'(0);
-            for (int i = 0; i < 5; i++) begin
-                sum_sy = sum_sy + shape[i] * 40'(unwrapped[k][i]);
-                sum_ss = sum_ss + shape[i] * shape[i];
-            end
-            inl_numerator   = inl_numerator + 3044 * sum_sy
-                            - (1857 * sum_s * sum_y - 79 * sum_s * sum_xy - 79 * sum_xs * sum_y + 5 * sum_xs * sum_xy);
-            inl_denominator = inl_denominator + 3044 * sum_ss
-                            - (1857 * sum_s * sum_s - 158 * sum_s * sum_xs + 5 * sum_xs * sum_xs);
-            inl_weight[k]   = 5 * sum_xs - 79 * sum_s;
-            numerator       = 5 * sum_xy - 79 * sum_y - ((40'(inl_gain) * inl_weight[k]) >>> 16);
-            fit_slope[k]    = (numerator * FIT_SCALE) >>> 16;
-        end
-    end
-
-    // INL GAIN DIVIDER
-    function automatic logic [39:0] magnitude_wide(input logic signed [39:0] value);
-        return (value < 0) ? 40'(-value) : 40'(value);
-    endfunction
-
-    logic        inl_start;
-    logic        inl_busy;
-    logic [55:0] inl_quotient;
-
-    divider #(.DIVIDEND_BITS(56), .DIVISOR_BITS(40)) u_inl_divider (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (inl_start),
-        .dividend ({magnitude_wide(inl_numerator), 16'd0}),
-        .divisor  (inl_denominator),
-        .busy     (inl_busy),
-        .quotient (inl_quotient)
-    );
-
-    // BYTE CENTRE
-    logic signed [7:0]  offset_from_first [0:7];
-    logic signed [7:0]  offset_min, offset_max, offset_mid;
-    logic [5:0]         byte_centre;
-    logic [5:0]         byte_gap;
-    logic signed [7:0]  byte_shift;      // half codes from the strobe edge, -32..31
-    logic [6:0]         edge_at_16;      // strobe edge at line code 16, half codes from the lock code
-    logic signed [6:0]  edge_offset;     // the same in whole codes
-    logic signed [6:0]  pi_shift;        // whole codes
-    logic [5:0]         centre_at_16 [0:7];
-
-    always_comb begin
-        offset_min = 8'sd127;
-        offset_max = -8'sd128;
-        for (int k = 0; k < 8; k++) begin : first_offsets
-            logic [5:0] difference;
-            difference           = centre_at_16[k] - centre_at_16[0];
-            offset_from_first[k] = 8'(signed'({difference[5], difference}));
-            if (offset_from_first[k] < offset_min) offset_min = offset_from_first[k];
-            if (offset_from_first[k] > offset_max) offset_max = offset_from_first[k];
-        end
-        offset_mid  = (offset_min + offset_max) >>> 1;
-        byte_centre = centre_at_16[0] + 6'(offset_mid);
-        byte_gap    = byte_centre - edge_at_16[5:0];
-        byte_shift  = 8'(signed'({byte_gap[5], byte_gap}));
-    end
-
-    // DIVIDER
-    logic        divide_start;
-    logic [19:0] divide_dividend;
-    logic [11:0] divide_divisor;
-    logic        divide_busy;
-    logic [19:0] divide_quotient;
-    logic        divide_negative;
-    logic [3:0]  divide_index;
-
-    divider u_divider (
-        .clk      (clk),
-        .rst_n    (rst_n),
-        .start    (divide_start),
-        .dividend (divide_dividend),
-        .divisor  (divide_divisor),
-        .busy     (divide_busy),
-        .quotient (divide_quotient)
-    );
-
-    // Rounded signed division: |a| + b/2 over b, sign put back.
-    function automatic logic [19:0] magnitude(input logic signed [20:0] value);
-        return (value < 0) ? 20'(-value) : 20'(value);
-    endfunction
-
-    // DESKEW RESULTS
+    // DESKEW CODES
     logic [4:0]         line_code_of [0:7];
     logic [4:0]         edge_code;
-    logic signed [6:0]  pi_final_shift;
-    logic [11:0]        dq_slope [0:7];
-    logic [11:0]        edge_slope;
-
-    // STORE, FIT AND DIVISION TERMS
     logic signed [8:0]  track_offset;    // where track mode holds the clocks, 1/256 code from final_code
-    logic signed [10:0] unwrapped_next [0:8];
-    logic               fit_bad;
-    logic signed [20:0] line_numerator;
-    logic signed [21:0] signed_quotient;
-    logic signed [21:0] edge_target;
-    logic signed [21:0] line_target;
-    logic signed [21:0] fixed_target;
-    logic signed [20:0] fix_numerator;   // line's centre less the track position, 1/256 code
 
-    always_comb begin
-        for (int k = 0; k < 8; k++) begin
-            if (line_index == 3'd0)
-                unwrapped_next[k] = 11'(scan_centre[k][5:0]);
-            else
-                unwrapped_next[k] = unwrapped[k][line_index - 3'd1]
-                                  + 11'(signed'(6'(scan_centre[k][5:0] - unwrapped[k][line_index - 3'd1][5:0])));
-        end
-        if (line_index == 3'd0)
-            unwrapped_next[8] = 11'(scan_start[8]);
-        else
-            unwrapped_next[8] = unwrapped[8][line_index - 3'd1]
-                              + 11'(signed'(7'(scan_start[8] - unwrapped[8][line_index - 3'd1][6:0])));
+    // DATAPATH
+    logic              fit_start, fix_start, range_start;
+    logic              arithmetic_busy, scan_busy;
+    logic              code_write;
+    logic [3:0]        code_line;
+    logic [4:0]        code_value;
+    logic              fit_bad;
+    logic signed [6:0] edge_offset;
+    logic signed [6:0] pi_final_shift;
+    logic [7:0]        range_bad;
 
-        fit_bad = (-fit_slope[8] < 40'sd16) || (-fit_slope[8] > 40'sd2047);
-        for (int k = 0; k < 8; k++)
-            if (-fit_slope[k] < 40'sd16 || -fit_slope[k] > 40'sd2047 || window_width[6*k +: 6] == '0)
-                fit_bad = 1'b1;
-
-        line_numerator  = 21'sd128 * (21'(byte_shift) + 21'(offset_from_first[divide_index[2:0]])
-                        - 21'(offset_mid) - 21'sd2 * 21'(pi_final_shift));
-        signed_quotient = divide_negative ? -22'(divide_quotient) : 22'(divide_quotient);
-        edge_target     = 22'sd16 - signed_quotient;
-        line_target     = 22'sd16 + signed_quotient;
-        fixed_target    = 22'(line_code_of[divide_index[2:0]]) + signed_quotient;
-        fix_numerator   = 21'sd128 * 21'(signed'(centre_error[8*divide_index[2:0] +: 8])) - 21'(track_offset);
-    end
+    train_datapath u_datapath (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .scan_clear     (state == SWEEP_LOAD && index == '0),
+        .point_valid    (state == SWEEP_RECORD),
+        .point_index    (index),
+        .point_last     (index == sweep_count),
+        .point_pass     (~sweep_fail),
+        .rise_high      (edge_ones > 7'd32),
+        .fall_low       (low_ones < 7'd32),
+        .final_pass     (final_pass),
+        .sweep_slot     (line_index),
+        .scan_busy      (scan_busy),
+        .lock_code      (lock_code),
+        .line_codes     (dq_deskew),
+        .track_offset   (track_offset),
+        .slips          (slip),
+        .fit_start      (fit_start),
+        .fix_start      (fix_start),
+        .range_start    (range_start),
+        .busy           (arithmetic_busy),
+        .code_write     (code_write),
+        .code_line      (code_line),
+        .code_value     (code_value),
+        .fit_bad        (fit_bad),
+        .edge_offset    (edge_offset),
+        .pi_final_shift (pi_final_shift),
+        .range_bad      (range_bad),
+        .dq_step        (dq_step),
+        .edge_step      (edge_step),
+        .centre_error   (centre_error),
+        .window_width   (window_width)
+    );
 
     // VREF SEARCH
     logic [5:0]  vref_code [0:15];
@@ -410,24 +234,18 @@ module train_seq #(
     logic [DWELL_BITS-1:0] dwell;
     logic [5:0]  vref_drive [0:15];
     logic [5:0]  final_code;
-    logic        corrected;              // step 8 has moved the lines to the centres it measured
     logic [5:0]  settle_updates;
 
     // SAMPLE COUNTS AND SEARCH CHOICES
     logic [3:0] rise_ones_now;
     logic [3:0] fall_ones_now;
     logic [3:0] sampler_ones [0:15];
-    logic [6:0] run_next [0:9];
     logic [5:0] vref_kept [0:15];
     logic [5:0] vref_chosen [0:15];
     logic       vref_outside [0:15];
 
     assign rise_ones_now = 4'($countones(rd_dqs & 16'h5555));
     assign fall_ones_now = 4'($countones(rd_dqs & 16'haaaa));
-
-    for (genvar k = 0; k < 10; k++) begin : runs
-        assign run_next[k] = scan_bit[k] ? ((run_length[k] == 7'd64) ? 7'd64 : run_length[k] + 7'd1) : 7'd0;
-    end
 
     for (genvar sampler = 0; sampler < 16; sampler++) begin : samplers
         assign sampler_ones[sampler] = 4'($countones(rd_dq[16*(sampler/2) +: 16] & ((sampler % 2 == 1) ? 16'haaaa : 16'h5555)));
@@ -484,32 +302,6 @@ module train_seq #(
         return result;
     endfunction
 
-    // RANGE CHECK
-    // A line passes when its code plus its whole skew, slip difference included, stays inside 0..31:
-    // 0 <= code * slope + 128 * skew <= 31 * slope, with the skew in half codes and the slope in 1/256 codes.
-    logic [3:0]          byte_slip;
-    logic signed [10:0]  line_skew [0:7];
-    logic [7:0]          range_bad;
-
-    always_comb begin : range_terms
-        logic [3:0] rank;
-        byte_slip = '0;
-        for (int k = 7; k >= 0; k--) begin
-            rank = '0;
-            for (int j = 0; j < 8; j++)
-                rank = rank + {3'd0, slip_of[j] <= slip_of[k]};
-            if (rank >= 4'd4 && (byte_slip == '0 || slip_of[k] < byte_slip))
-                byte_slip = slip_of[k];
-        end
-        for (int k = 0; k < 8; k++) begin : range_lines
-            logic signed [31:0] reach;
-            line_skew[k] = 11'(signed'(centre_error[8*k +: 8]))
-                         + 11'sd64 * (11'(signed'({1'b0, slip_of[k]})) - 11'(signed'({1'b0, byte_slip})));
-            reach        = 32'(line_code_of[k]) * 32'(dq_slope[k]) + 32'sd128 * 32'(line_skew[k]);
-            range_bad[k] = (reach < 0) || (reach > 32'sd31 * 32'(dq_slope[k])) || (window_width[6*k +: 6] == '0);
-        end
-    end
-
     // OUTPUT CODES
     always_comb begin
         for (int k = 0; k < 8; k++) begin
@@ -552,44 +344,22 @@ module train_seq #(
             lock_count     <= '0;
             lock_updates   <= '0;
             lock_code      <= '0;
-            for (int k = 0; k < 8; k++) pass_map[k] <= '0;
-            edge_map       <= '0;
             sweep_fail     <= '0;
             edge_ones      <= '0;
             sweep_start    <= '0;
             sweep_count    <= '0;
             line_index     <= '0;
-            scan_position  <= '0;
-            for (int k = 0; k < 10; k++) begin
-                run_length[k]  <= '0;
-                best_length[k] <= '0;
-                best_end[k]    <= '0;
-            end
-            for (int k = 0; k < 9; k++)
-                for (int n = 0; n < 5; n++) unwrapped[k][n] <= '0;
-            edge_at_16     <= '0;
-            edge_offset    <= '0;
-            fall_map       <= '0;
             low_ones       <= '0;
-            fold           <= 1'b0;
+            final_pass     <= 1'b0;
             for (int k = 0; k < 8; k++) begin
-                centre_at_16[k] <= '0;
                 line_code_of[k] <= 5'd16;
-                dq_slope[k]     <= '0;
                 slip_of[k]      <= '0;
             end
             edge_code       <= 5'd16;
             align_mask      <= '0;
-            edge_slope      <= '0;
-            pi_final_shift  <= '0;
-            pi_shift        <= '0;
-            divide_start    <= 1'b0;
-            inl_start       <= 1'b0;
-            inl_gain        <= '0;
-            divide_dividend <= '0;
-            divide_divisor  <= 12'd1;
-            divide_negative <= 1'b0;
-            divide_index    <= '0;
+            fit_start       <= 1'b0;
+            fix_start       <= 1'b0;
+            range_start     <= 1'b0;
             for (int s = 0; s < 16; s++) begin
                 vref_code[s]     <= 6'd32;
                 vref_trial[s]    <= 6'd32;
@@ -619,7 +389,6 @@ module train_seq #(
             reference_step  <= 1'b0;
             reference_running <= 1'b0;
             final_code      <= '0;
-            corrected       <= 1'b0;
             track_offset    <= '0;
             settle_updates  <= '0;
             for (int s = 0; s < 16; s++) vref_drive[s] <= 6'd32;
@@ -634,10 +403,6 @@ module train_seq #(
             vref_fail       <= '0;
             align_fail      <= '0;
             range_fail      <= '0;
-            dq_step         <= '0;
-            edge_step       <= '0;
-            centre_error    <= '0;
-            window_width    <= '0;
         end else begin
             phase_load      <= 1'b0;
             burst_issue     <= 1'b0;
@@ -645,13 +410,21 @@ module train_seq #(
             check_clear     <= 1'b0;
             reference_load  <= 1'b0;
             reference_step  <= 1'b0;
-            divide_start    <= 1'b0;
-            inl_start       <= 1'b0;
+            fit_start       <= 1'b0;
+            fix_start       <= 1'b0;
+            range_start     <= 1'b0;
             timer           <= (timer == 14'h3fff) ? timer : timer + 14'd1;
 
             if (rd_valid) begin
                 dqs_tail    <= rd_dqs[15:6];
                 previous_dq <= rd_dq;
+            end
+
+            if (code_write) begin
+                if (code_line[3])
+                    edge_code <= code_value;
+                else
+                    line_code_of[code_line[2:0]] <= code_value;
             end
 
             // STEP TIME-OUT
@@ -937,7 +710,7 @@ module train_seq #(
                     if (waited >= 9'd31 && dwell >= DWELL_BITS'(DAC_DWELL)) begin
                         sweep_start  <= lock_code;
                         sweep_count  <= 6'd63;
-                        fold         <= 1'b1;
+                        final_pass   <= 1'b0;
                         index        <= '0;
                         return_state <= CENTRE_STORE;
                         state        <= SWEEP_LOAD;
@@ -945,114 +718,34 @@ module train_seq #(
                 end
 
                 CENTRE_STORE: begin
-                    for (int k = 0; k < 9; k++)
-                        unwrapped[k][line_index] <= unwrapped_next[k];
-                    if (line_index == 3'd2) begin
-                        edge_at_16 <= edge_crossing;
-                        for (int k = 0; k < 8; k++) begin
-                            centre_at_16[k]        <= scan_centre[k][5:0];
-                            window_width[6*k +: 6] <= (best_length[k] >= 7'd32) ? 6'd0 : best_length[k][5:0];
-                        end
-                    end
                     waited <= '0;
-                    if (line_index == 3'd4) begin
-                        inl_gain <= '0;
-                        state    <= CENTRE_INL;
-                    end else begin
-                        line_index <= line_index + 3'd1;
-                        state      <= CENTRE_LINE;
+                    if (!scan_busy) begin
+                        if (line_index == 3'd4) begin
+                            fit_start <= 1'b1;
+                            state     <= CENTRE_FIT;
+                        end else begin
+                            line_index <= line_index + 3'd1;
+                            state      <= CENTRE_LINE;
+                        end
                     end
                 end
 
-                CENTRE_INL: begin
-                    if (inl_denominator > 0) begin
-                        inl_start <= 1'b1;
-                        state     <= CENTRE_INL_WAIT;
-                    end else begin
-                        state     <= CENTRE_FIT;
-                    end
-                end
-
-                CENTRE_INL_WAIT: begin
-                    if (!inl_start && !inl_busy) begin
-                        inl_gain <= (inl_numerator < 0) ? -24'(inl_quotient) : 24'(inl_quotient);
-                        state    <= CENTRE_FIT;
-                    end
-                end
-
+                // The datapath fits the five sweeps and sets the deskew codes. The PI then moves a quarter
+                // period late of the edge it will sit on, to find the read gate where the strobe samples are
+                // clean.
                 CENTRE_FIT: begin
-                    for (int k = 0; k < 8; k++) begin
-                        dq_slope[k]         <= 12'(-fit_slope[k]);
-                        dq_step[16*k +: 16] <= 16'(-fit_slope[k]);
-                    end
-                    edge_slope <= 12'(-fit_slope[8]);
-                    edge_step  <= 16'(-fit_slope[8]);
-                    pi_shift    <= 7'((byte_shift + 8'sd1) >>> 1);
-                    edge_offset <= 7'((8'(signed'(edge_at_16)) + 8'sd1) >>> 1);
-                    if (fit_bad) begin
-                        deskew_fail  <= 1'b1;
-                        timeout_step <= step;
-                        state        <= FAILED;
-                    end else begin
-                        state <= CENTRE_EDGE;
-                    end
-                end
-
-                // edge line takes the byte-wide shift the other way: 16 - round(shift * 256 / slope)
-                CENTRE_EDGE: begin
-                    divide_start    <= 1'b1;
-                    divide_dividend <= magnitude(21'(pi_shift) * 21'sd256) + 20'(edge_slope >> 1);
-                    divide_divisor  <= edge_slope;
-                    divide_negative <= pi_shift < 0;
-                    state           <= CENTRE_EDGE_WAIT;
-                end
-
-                CENTRE_EDGE_WAIT: begin
-                    if (!divide_start && !divide_busy) begin
-                        if (edge_target < 0) begin
-                            edge_code      <= 5'd0;
-                            pi_final_shift <= 7'((16 * 32'(edge_slope) + 128) >>> 8);
-                        end else if (edge_target > 31) begin
-                            edge_code      <= 5'd31;
-                            pi_final_shift <= 7'((-15 * 32'(signed'({1'b0, edge_slope})) - 128) >>> 8);
+                    if (!fit_start && !arithmetic_busy) begin
+                        if (fit_bad) begin
+                            deskew_fail  <= 1'b1;
+                            timeout_step <= step;
+                            state        <= FAILED;
                         end else begin
-                            edge_code      <= 5'(edge_target);
-                            pi_final_shift <= pi_shift;
-                        end
-                        divide_index <= '0;
-                        state        <= CENTRE_BITS;
-                    end
-                end
-
-                // each line: 16 + round((shift + offset - 2 * pi move) * 128 / slope)
-                CENTRE_BITS: begin
-                    divide_start    <= 1'b1;
-                    divide_dividend <= magnitude(line_numerator) + 20'(dq_slope[divide_index[2:0]] >> 1);
-                    divide_divisor  <= dq_slope[divide_index[2:0]];
-                    divide_negative <= line_numerator < 0;
-                    state           <= CENTRE_BITS_WAIT;
-                end
-
-                CENTRE_BITS_WAIT: begin
-                    if (!divide_start && !divide_busy) begin
-                        if (line_target < 0) begin
-                            line_code_of[divide_index[2:0]] <= 5'd0;
-                        end else if (line_target > 31) begin
-                            line_code_of[divide_index[2:0]] <= 5'd31;
-                        end else begin
-                            line_code_of[divide_index[2:0]] <= 5'(line_target);
-                        end
-                        if (divide_index == 4'd7) begin
-                            // regate a quarter period late, where the strobe samples are clean
                             for (int s = 0; s < 16; s++) vref_drive[s] <= vref_code[s];
-                            stream_on    <= 1'b0;
-                            phase_load   <= 1'b1;
-                            phase_value  <= lock_code + 6'(edge_offset) + 6'd16;
-                            waited       <= '0;
-                            state        <= CENTRE_REGATE;
-                        end else begin
-                            divide_index <= divide_index + 4'd1;
-                            state        <= CENTRE_BITS;
+                            stream_on   <= 1'b0;
+                            phase_load  <= 1'b1;
+                            phase_value <= lock_code + 6'(edge_offset) + 6'd16;
+                            waited      <= '0;
+                            state       <= CENTRE_REGATE;
                         end
                     end
                 end
@@ -1080,9 +773,60 @@ module train_seq #(
                     state      <= VREF_SETTLE;
                 end
 
+                // LAST CENTRING PASS
+                // After the Vref search the lines are measured once more, 20 codes either side of the code
+                // where track mode holds the clocks, and moved by what was found. This takes out the PI's own
+                // nonlinearity and the raised references of the sweeps. It runs ahead of word alignment,
+                // because a line moved after alignment can move its bit into the next UI and undo its slip.
+                // The status shows step 5 again.
+                FINAL_START: begin
+                    step           <= 4'd5;
+                    timer          <= '0;
+                    stream_on      <= 1'b1;
+                    loop_mode      <= TRACK;
+                    settle_updates <= '0;
+                    state          <= FINAL_TRACK;
+                end
+
+                // The lines are centred on where track mode holds the clocks, which lies between two codes.
+                FINAL_TRACK: begin
+                    if (update)
+                        settle_updates <= settle_updates + 6'd1;
+                    if (settle_updates == 6'd32) begin
+                        loop_mode    <= FROZEN;
+                        final_code   <= code;
+                        track_offset <= 9'(signed'(phase - {code, 8'd0}));
+                        sweep_start  <= code - 6'd20;
+                        sweep_count  <= 6'd40;
+                        final_pass   <= 1'b1;
+                        index        <= '0;
+                        return_state <= FINAL_RETURN;
+                        state        <= SWEEP_LOAD;
+                    end
+                end
+
+                FINAL_RETURN: begin
+                    if (!scan_busy) begin
+                        phase_load  <= 1'b1;
+                        phase_value <= final_code;
+                        fix_start   <= 1'b1;
+                        state       <= FINAL_FIX;
+                    end
+                end
+
+                FINAL_FIX: begin
+                    if (!fix_start && !arithmetic_busy && !phase_load && !moving) begin
+                        step  <= 4'd7;
+                        timer <= '0;
+                        state <= ALIGN_START;
+                    end
+                end
+
                 // SWEEP
                 // Points sweep_start .. sweep_start + sweep_count, each after a settling time, self-synchronising
-                // checkers on every line and the rising DQS sampler's majority for the edge map.
+                // checkers on every line and the strobe samplers' majorities. Past an eye edge the
+                // self-synchronising checker passes again, so in the last centring pass the errors count from the
+                // code load: the bit dropped or repeated as a sampler crosses into the next UI fails the point.
                 SWEEP_LOAD: begin
                     phase_load  <= 1'b1;
                     phase_value <= sweep_start + index;
@@ -1094,6 +838,8 @@ module train_seq #(
                 end
 
                 SWEEP_WAIT: begin
+                    if (final_pass && rd_valid)
+                        sweep_fail <= sweep_fail | check_error;
                     if (!phase_load && !moving && rd_valid) begin
                         entries <= entries + 5'd1;
                         if (entries == SETTLE - 5'd1) begin
@@ -1115,34 +861,12 @@ module train_seq #(
                 end
 
                 SWEEP_RECORD: begin
-                    for (int k = 0; k < 8; k++) pass_map[k][index] <= !sweep_fail[k];
-                    edge_map[index] <= edge_ones > 7'd32;
-                    fall_map[index] <= low_ones < 7'd32;
                     if (index == sweep_count) begin
-                        scan_position <= '0;
-                        for (int k = 0; k < 10; k++) begin
-                            run_length[k]  <= '0;
-                            best_length[k] <= '0;
-                            best_end[k]    <= '0;
-                        end
-                        state <= SCAN;
+                        state <= return_state;
                     end else begin
                         index <= index + 6'd1;
                         state <= SWEEP_LOAD;
                     end
-                end
-
-                SCAN: begin
-                    for (int k = 0; k < 10; k++) begin
-                        run_length[k] <= run_next[k];
-                        if (run_next[k] > best_length[k]) begin
-                            best_length[k] <= run_next[k];
-                            best_end[k]    <= scan_position;
-                        end
-                    end
-                    scan_position <= scan_position + 7'd1;
-                    if (scan_position == 7'd127)
-                        state <= return_state;
                 end
 
                 // STEP 6, VREF SEARCH
@@ -1216,13 +940,10 @@ module train_seq #(
                                 vref_drive[s] <= vref_chosen[s];
                             end
                             dram_off <= 1'b0;
-                            if (partial) begin
+                            if (partial)
                                 state <= TRACK_RUN;
-                            end else begin
-                                step  <= 4'd7;
-                                timer <= '0;
-                                state <= ALIGN_START;
-                            end
+                            else
+                                state <= FINAL_START;
                         end
                     endcase
                 end
@@ -1282,15 +1003,10 @@ module train_seq #(
                                 if (partial) begin
                                     state <= TRACK_RUN;
                                 end else begin
-                                    step         <= 4'd8;
-                                    timer        <= '0;
-                                    corrected      <= 1'b0;
-                                    settle_updates <= '0;
-                                    loop_mode      <= TRACK;
-                                    sweep_count    <= 6'd40;
-                                    index          <= '0;
-                                    return_state   <= RANGE_CHECK;
-                                    state          <= RANGE_SETTLE;
+                                    step        <= 4'd8;
+                                    timer       <= '0;
+                                    range_start <= 1'b1;
+                                    state       <= RANGE_CHECK;
                                 end
                             end
                         end
@@ -1298,89 +1014,18 @@ module train_seq #(
                 end
 
                 // STEP 8, RANGE CHECK
-                // A sweep of 20 codes either side of the final code measures each line's centre error with the
-                // checkers against the sender's sequence, so the eye's edges show wherever they fall: past an
-                // edge a sampler reads its neighbour's UI. The first sweep's errors move the lines once more,
-                // because the PI's own nonlinearity and the raised references of step 5 enter the offsets it
-                // measured. The second sweep's error, with the slip, gives each line's whole skew. A byte out of
-                // range keeps sweeping until the step times out.
-                // The loop tracks for 32 updates first: the lines are centred on where track mode will hold
-                // the clocks, which lies between two codes.
-                RANGE_SETTLE: begin
-                    if (update)
-                        settle_updates <= settle_updates + 6'd1;
-                    if (settle_updates == 6'd32) begin
-                        loop_mode    <= FROZEN;
-                        final_code   <= code;
-                        track_offset <= 9'(signed'(phase - {code, 8'd0}));
-                        sweep_start  <= code - 6'd20;
-                        state        <= RANGE_SWEEP;
-                    end
-                end
-
-                RANGE_SWEEP: begin
-                    check_aligned <= 1'b1;
-                    fold          <= 1'b0;
-                    for (int k = 0; k < 8; k++) pass_map[k] <= '0;
-                    edge_map      <= '0;
-                    fall_map      <= '0;
-                    state         <= SWEEP_LOAD;
-                end
-
+                // Arithmetic only: each bit's skew from centring, unwrapped by its slip, against the reach of the
+                // lines. The lines stay where centring put them.
                 RANGE_CHECK: begin
-                    for (int k = 0; k < 8; k++) begin
-                        centre_error[8*k +: 8] <= 8'(scan_centre[k]) - 8'd40;
-                        window_width[6*k +: 6] <= (best_length[k] == 7'd0) ? 6'd0 : best_length[k][5:0];
-                    end
-                    phase_load  <= 1'b1;
-                    phase_value <= final_code;
-                    state       <= RANGE_RETURN;
-                end
-
-                RANGE_FIX: begin
-                    divide_start    <= 1'b1;
-                    divide_dividend <= magnitude(fix_numerator) + 20'(dq_slope[divide_index[2:0]] >> 1);
-                    divide_divisor  <= dq_slope[divide_index[2:0]];
-                    divide_negative <= fix_numerator < 0;
-                    state           <= RANGE_FIX_WAIT;
-                end
-
-                RANGE_FIX_WAIT: begin
-                    if (!divide_start && !divide_busy) begin
-                        if (fixed_target < 0)
-                            line_code_of[divide_index[2:0]] <= 5'd0;
-                        else if (fixed_target > 31)
-                            line_code_of[divide_index[2:0]] <= 5'd31;
-                        else
-                            line_code_of[divide_index[2:0]] <= 5'(fixed_target);
-                        if (divide_index == 4'd7) begin
-                            corrected   <= 1'b1;
-                            sweep_start <= final_code - 6'd20;
-                            index       <= '0;
-                            state       <= RANGE_SWEEP;
-                        end else begin
-                            divide_index <= divide_index + 4'd1;
-                            state        <= RANGE_FIX;
-                        end
-                    end
-                end
-
-                RANGE_RETURN: begin
-                    if (!phase_load && !moving && rd_valid && !corrected) begin
-                        divide_index <= '0;
-                        state        <= RANGE_FIX;
-                    end else if (!phase_load && !moving && rd_valid) begin
+                    if (!range_start && !arithmetic_busy) begin
                         if (range_bad == '0) begin
-                            check_load    <= 1'b1;
-                            check_clear   <= 1'b1;
-                            check_aligned <= 1'b1;
-                            loop_mode     <= TRACK;
-                            state         <= TRACK_RUN;
+                            loop_mode <= TRACK;
+                            state     <= TRACK_RUN;
                         end else begin
-                            range_fail  <= range_bad;
-                            sweep_start <= final_code - 6'd20;
-                            index       <= '0;
-                            state       <= RANGE_SWEEP;
+                            range_fail   <= range_bad;
+                            over_range   <= 1'b1;
+                            timeout_step <= step;
+                            state        <= FAILED;
                         end
                     end
                 end
