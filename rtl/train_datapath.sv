@@ -1,4 +1,4 @@
-// Training arithmetic: sweep windows, line fits, byte centre, deskew codes and the over-range check on one engine.
+// Training arithmetic: line fits, byte centre, deskew codes and the over-range check on one shared adder.
 module train_datapath (
     input  logic                clk,
     input  logic                rst_n,
@@ -42,12 +42,55 @@ module train_datapath (
 );
 
     // CONSTANTS
-    localparam int ACCUMULATOR_BITS = 35;
-    localparam int SLOPE_MAX        = 2047;
-    localparam int SLOPE_MIN        = 16;
-    localparam logic signed [20:0] UI_FIVE = 21'sd40960;  // one UI in 1/256 code, times five
+    localparam int WIDE = 35;
 
-    typedef logic signed [ACCUMULATOR_BITS-1:0] wide_t;
+    typedef logic signed [WIDE-1:0] wide_t;
+
+    // SWEEP WINDOWS
+    logic        centre_write;
+    logic [3:0]  centre_line;
+    logic [5:0]  centre_value;
+    logic [6:0]  edge_at_16;            // strobe edge at line code 16, half codes from the lock code
+    logic        window_missing;
+    logic        measured;
+    logic [55:0] final_error;
+
+    sweep_windows u_windows (
+        .clk            (clk),
+        .rst_n          (rst_n),
+        .clear          (scan_clear),
+        .point_valid    (point_valid),
+        .point_index    (point_index),
+        .point_last     (point_last),
+        .point_pass     (point_pass),
+        .rise_high      (rise_high),
+        .fall_low       (fall_low),
+        .final_pass     (final_pass),
+        .sweep_slot     (sweep_slot),
+        .busy           (scan_busy),
+        .centre_write   (centre_write),
+        .centre_line    (centre_line),
+        .centre_value   (centre_value),
+        .edge_at_16     (edge_at_16),
+        .window_missing (window_missing),
+        .measured       (measured),
+        .centre_error   (final_error),
+        .window_width   (window_width)
+    );
+
+    // CENTRES
+    // Half codes modulo 64 (one UI for a data line); the fits unwrap them, because a move between line codes
+    // stays under 16 PI codes.
+    logic [5:0] centre [0:8][0:4];      // line 8 is the edge line's rising crossing
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            for (int k = 0; k < 9; k++)
+                for (int n = 0; n < 5; n++) centre[k][n] <= '0;
+        end else if (centre_write) begin
+            centre[centre_line][sweep_slot] <= centre_value;
+        end
+    end
 
     // INL SHAPE
     // round(64 sin(2 pi h / 32)) for half code h, with the products the fit needs
@@ -135,211 +178,60 @@ module train_datapath (
         endcase
     endfunction
 
-    // X = 5 x - 79 for the line codes x = 0, 8, 16, 24, 31, so that the X sum to zero
-    function automatic logic signed [15:0] times_x(input logic [2:0] point, input logic signed [7:0] value);
-        case (point)
-            3'd0:    return 16'(-16'sd79 * 16'(value));
-            3'd1:    return 16'(-16'sd39 * 16'(value));
-            3'd2:    return 16'(value);
-            3'd3:    return 16'(16'sd41 * 16'(value));
-            default: return 16'(16'sd76 * 16'(value));
-        endcase
-    endfunction
-
-    // SWEEP WINDOWS
-    // A centring sweep runs two UIs. Each line's window in the first UI is kept, and the second UI's points
-    // count only inside it, so the window found is the overlap of the two and an eye edge missed in one UI is
-    // taken from the other. The strobe samplers see the whole period.
-    logic [5:0] dq_length [0:7];
-    logic [5:0] dq_end [0:7];
-    logic [6:0] rise_length, fall_length;
-    logic [5:0] rise_end, fall_end;
-    logic [4:0] first_end [0:7];        // first UI's window
-    logic [5:0] first_length [0:7];
-    logic       second_ui;
-    logic       closing_first, saving_first, closing, storing;
-    logic       measured;               // the scanners hold the last centring pass
-    logic [5:0] last_position;
-    logic       window_missing;         // a line without an eye at line code 16
-    logic [7:0] scan_pass;
-
-    assign scan_busy = closing || storing;
-
-    always_comb begin
-        for (int k = 0; k < 8; k++) begin : masks
-            logic [4:0] back;
-            back         = first_end[k] - point_index[4:0];
-            scan_pass[k] = point_pass[k] && (!second_ui || final_pass || {1'b0, back} < first_length[k]);
-        end
-    end
-
-    for (genvar k = 0; k < 8; k++) begin : dq_scans
-        window_scan #(.POSITION_BITS(6), .LENGTH_BITS(6)) u_scan (
-            .clk         (clk),
-            .rst_n       (rst_n),
-            .clear       (scan_clear || saving_first),
-            .sample      (point_valid),
-            .pass        (scan_pass[k]),
-            .position    (final_pass ? point_index : {1'b0, point_index[4:0]}),
-            .close       (closing_first || closing),
-            .circular    (!final_pass),
-            .last        (final_pass ? last_position : 6'd31),
-            .best_length (dq_length[k]),
-            .best_end    (dq_end[k])
-        );
-    end
-
-    window_scan #(.POSITION_BITS(6), .LENGTH_BITS(7)) u_rise_scan (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .clear       (scan_clear),
-        .sample      (point_valid && !final_pass),
-        .pass        (rise_high),
-        .position    (point_index),
-        .close       (closing && !final_pass),
-        .circular    (1'b1),
-        .last        (6'd63),
-        .best_length (rise_length),
-        .best_end    (rise_end)
-    );
-
-    window_scan #(.POSITION_BITS(6), .LENGTH_BITS(7)) u_fall_scan (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .clear       (scan_clear),
-        .sample      (point_valid && !final_pass),
-        .pass        (fall_low),
-        .position    (point_index),
-        .close       (closing && !final_pass),
-        .circular    (1'b1),
-        .last        (6'd63),
-        .best_length (fall_length),
-        .best_end    (fall_end)
-    );
-
-    // CENTRES
-    // Half codes. A line's centre is kept modulo one UI (64 half codes) and the strobe edge modulo 64 half codes
-    // as well; the fit unwraps them, because a move between line codes stays under 16 PI codes.
-    logic [5:0] centre [0:8][0:4];      // line 8 is the edge line's rising crossing
-    logic [6:0] edge_at_16;             // strobe edge at line code 16, half codes from the lock code
-    logic [6:0] rise_start, fall_start, crossing_gap;
-
-    assign rise_start   = 7'(2 * (7'(rise_end) - rise_length + 7'd1) - 7'd1);
-    assign fall_start   = 7'(2 * (7'(fall_end) - fall_length + 7'd1) - 7'd1);
-    assign crossing_gap = fall_start - rise_start;
-
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
-            second_ui      <= 1'b0;
-            closing_first  <= 1'b0;
-            saving_first   <= 1'b0;
-            closing        <= 1'b0;
-            storing        <= 1'b0;
-            measured       <= 1'b0;
-            last_position  <= '0;
-            window_missing <= 1'b0;
-            edge_at_16     <= '0;
-            for (int k = 0; k < 8; k++) begin
-                first_end[k]    <= '0;
-                first_length[k] <= '0;
-            end
-            for (int k = 0; k < 9; k++)
-                for (int n = 0; n < 5; n++) centre[k][n] <= '0;
-        end else begin
-            closing_first <= point_valid && !final_pass && point_index == 6'd31;
-            saving_first  <= closing_first;
-            closing       <= point_valid && point_last;
-            storing       <= closing;
-            if (point_valid && point_last)
-                last_position <= point_index;
-
-            if (scan_clear) begin
-                second_ui <= 1'b0;
-                measured  <= 1'b0;
-            end
-            if (saving_first) begin
-                second_ui <= 1'b1;
-                for (int k = 0; k < 8; k++) begin
-                    first_end[k]    <= dq_end[k][4:0];
-                    first_length[k] <= dq_length[k];
-                end
-            end
-
-            if (storing && final_pass) begin
-                measured <= 1'b1;
-            end else if (storing) begin
-                for (int k = 0; k < 8; k++)
-                    centre[k][sweep_slot] <= 6'({dq_end[k][4:0], 1'b0} - dq_length[k] + 6'd1);
-                centre[8][sweep_slot] <= rise_start[5:0];
-                if (sweep_slot == 3'd2) begin
-                    edge_at_16     <= rise_start + 7'(signed'(crossing_gap) >>> 1);
-                    window_missing <= 1'b0;
-                    for (int k = 0; k < 8; k++)
-                        if (dq_length[k] == '0 || dq_length[k] >= 6'd32) window_missing <= 1'b1;
-                end
-            end
-        end
-    end
-
-    // ENGINE
-    // One adder serves every sum. Products are radix-4 Booth, one digit a clk cycle, with the multiplicand
-    // shifted into place; quotients come one bit a cycle. Each line's fit is rebuilt from its five centres
-    // whenever a step needs it, which costs cycles and saves registers.
+    // SEQUENCE STATE
     typedef enum logic [5:0] {
         IDLE,
-        FIT_LINE, FIT_POINT, FIT_SUMS, FIT_LINE_END,
-        GAIN_START, GAIN_CHECK, GAIN_DIVIDE, GAIN_SIGN,
-        SLOPE_LINE, SLOPE_POINT, SLOPE_SUMS, SLOPE_NUMERATOR, SLOPE_STORE,
-        BYTE_CENTRE, EDGE_DIVIDE, EDGE_STORE, LINE_DIVIDE, LINE_STORE,
+        FIT_LINE, FIT_POINT, FIT_S3044, FIT_DEN, FIT_XY, FIT_XS, FIT_NUM,
+        FIT_END_Y, FIT_END_XY, FIT_END_S, FIT_END_XS,
+        GAIN_ABS, GAIN_CHECK, GAIN_STEP,
+        SLOPE_LINE, SLOPE_POINT, SLOPE_XY, SLOPE_XS, SLOPE_GAIN, SLOPE_SHIFT, SLOPE_ADD, SLOPE_SCALE,
+        SLOPE_NEGATE, SLOPE_STORE,
+        BYTE_CENTRE, DIVIDE_LOAD, DIVIDE_ROUND, DIVIDE_CHECK, DIVIDE_STEP, EDGE_STORE, LINE_STORE,
         FIX_LINE, FIX_STORE,
-        SLIP_RANK, RANGE_LINE, RANGE_POINT, RANGE_SUMS, RANGE_SKEW, RANGE_PLACE, RANGE_LIMIT,
-        MULTIPLY, DIVIDE_CHECK, DIVIDE_STEP,
+        SLIP_RANK, RANGE_LINE, RANGE_POINT, RANGE_GAIN, RANGE_SHIFT, RANGE_Y128, RANGE_SLOPE, RANGE_OFFSET,
+        RANGE_SLIP, RANGE_LIMIT, RANGE_LOW, RANGE_COMPARE, RANGE_TAKE,
         FINISH
     } phase_t;
 
-    typedef enum logic [2:0] {
-        POINT_PRODUCT,   // W += 15220 s y
-        SHAPE_BY_Y,      // W -= 3044 sum(s) sum(y)
-        XS_BY_XY,        // W -= sum(X s) sum(X y)
-        SHAPE_BY_S,      // D -= 3044 sum(s) sum(s)
-        XS_BY_XS,        // D -= sum(X s) sum(X s)
-        GAIN_BY_XS,      // W += gain sum(X s)
-        SCALE,           // D += W 2756, 2756 = 2^16 128 / 3044 turns half codes into 1/256 code
-        GAIN_BY_S        // W += gain sum(s)
-    } product_t;
-
-    phase_t   phase, after;
-    product_t product;
-    logic [2:0] digit;
-
-    wide_t accumulator;                 // W
-    wide_t denominator;                 // D
-    logic        negative;
+    phase_t      phase, after;
+    logic [3:0]  digit;
+    logic        loaded;                // a product's operands are in the shift registers
+    logic [4:0]  count;
     logic [3:0]  line;
     logic [2:0]  step;                  // point order 2, 3, 4, 1, 0 keeps every unwrap move between neighbours
-    logic [1:0]  pass_number;
-    logic signed [7:0]  unwrapped;      // centre less the line's centre at line code 16
-    logic [4:0]  shape_index;
-    logic signed [9:0]  sum_y;
-    logic signed [9:0]  sum_s;
+    logic [1:0]  round_number;
+
+    // REGISTERS OF THE ENGINE
+    wide_t              accumulator;    // W
+    wide_t              denominator;    // D
+    wide_t              multiplicand;   // shifted two places a Booth digit
+    logic signed [17:0] multiplier;     // shifted the other way
+    logic               multiplier_low; // the bit below the current digit
     logic signed [20:0] sum_s_3044;
     logic signed [15:0] sum_xy;
     logic signed [15:0] sum_xs;
-    logic signed [17:0] gain;           // half codes a sine unit, 16 fractional bits
-    logic [10:0] slope [0:8];           // PI codes per line code in 1/256, line 8 the edge line
+    logic signed [9:0]  sum_y;
+    logic signed [9:0]  sum_s;
+    logic signed [7:0]  unwrapped;      // centre less the line's centre at line code 16
+    logic [4:0]         shape_index;
+    logic [16:0]        gain;           // half codes a sine unit, 16 fractional bits, magnitude
+    logic               gain_negative;
+    logic               negative;
+    logic [6:0]         quotient;
+    logic [10:0]        slope [0:8];    // PI codes per line code in 1/256, line 8 the edge line
     logic signed [6:0]  offset_low, offset_high;
     logic signed [6:0]  byte_shift;     // half codes from the strobe edge
     logic signed [6:0]  pi_shift;
-    logic [6:0]  quotient;
-    logic [3:0]  byte_slip;
-    logic        slip_found;
+    logic [3:0]         byte_slip;
+    logic               slip_found;
 
     // POINT VALUES
     logic [5:0]         row [0:4];      // the current line's centres
     logic [2:0]         point;
     logic [5:0]         here, neighbour, centre_move;
-    logic signed [7:0]  shape;
     logic signed [7:0]  unwrapped_next;
+    logic [4:0]         shape_index_next;
+    logic signed [7:0]  shape, shape_next;
 
     always_comb begin
         for (int n = 0; n < 5; n++) begin
@@ -349,10 +241,11 @@ module train_datapath (
         end
     end
 
-    assign point       = (step < 3'd3) ? step + 3'd2 : 3'd4 - step;
-    assign here        = row[(point >= 3'd3) ? point : point + 3'd1];
-    assign neighbour   = row[(point >= 3'd3) ? point - 3'd1 : point];
-    assign centre_move = here - neighbour;
+    assign point            = (step < 3'd3) ? step + 3'd2 : 3'd4 - step;
+    assign here             = row[(point >= 3'd3) ? point : point + 3'd1];
+    assign neighbour        = row[(point >= 3'd3) ? point - 3'd1 : point];
+    assign centre_move      = here - neighbour;
+    assign shape_index_next = 5'(row[point] + {lock_code[3:0], 1'b0});
 
     always_comb begin
         case (point)
@@ -362,7 +255,10 @@ module train_datapath (
             3'd1:    unwrapped_next = -8'(signed'(centre_move));
             default: unwrapped_next = unwrapped - 8'(signed'(centre_move));
         endcase
-        shape = shape_index[4] ? -8'(shape_magnitude(shape_index[3:0])) : 8'(shape_magnitude(shape_index[3:0]));
+        shape      = shape_index[4] ? -8'(shape_magnitude(shape_index[3:0]))
+                                    : 8'(shape_magnitude(shape_index[3:0]));
+        shape_next = shape_index_next[4] ? -8'(shape_magnitude(shape_index_next[3:0]))
+                                         : 8'(shape_magnitude(shape_index_next[3:0]));
     end
 
     // LINE VALUES
@@ -370,163 +266,254 @@ module train_datapath (
     logic signed [6:0]  offset;         // line's centre at line code 16 from line 0's, within 16 codes (V3)
     logic signed [6:0]  offset_mid;
     logic [5:0]         centre_gap;
+    logic [5:0]         byte_gap;
     logic signed [4:0]  slip_gap;
+    logic [3:0]         rank;
+    logic signed [13:0] five_times;     // five times the offset, the slip gap or the slope
 
     assign line_slope = slope[line];
     assign centre_gap = row[2] - centre[0][2];
     assign offset     = 7'(signed'(centre_gap));
     assign offset_mid = (offset_low + offset_high) >>> 1;
+    assign byte_gap   = centre[0][2] + 6'(offset_mid) - edge_at_16[5:0];
     assign slip_gap   = 5'(slips[4*line[2:0] +: 4]) - 5'(byte_slip);
-
-    // BYTE AND SLOPE VALUES
-    logic [5:0] byte_gap;
-    wide_t      measured_slope;
-
-    assign byte_gap       = centre[0][2] + 6'(offset_mid) - edge_at_16[5:0];
-    assign measured_slope = -(denominator >>> 16);
-
-    // BOOTH PRODUCT
-    logic signed [ACCUMULATOR_BITS-1:0] multiplicand;
-    logic signed [15:0] multiplier;
-    logic [2:0]         last_digit;
-    logic               into_denominator, subtract;
-    logic [2:0]         booth_bits;
-    logic signed [ACCUMULATOR_BITS-1:0] partial;
-
-    always_comb begin
-        multiplicand     = '0;
-        multiplier       = '0;
-        last_digit       = 3'd7;
-        into_denominator = 1'b0;
-        subtract         = 1'b0;
-        case (product)
-            POINT_PRODUCT: begin
-                multiplicand = shape_index[4] ? -wide_t'(shape_times_15220(shape_index[3:0]))
-                                              : wide_t'(shape_times_15220(shape_index[3:0]));
-                multiplier   = 16'(unwrapped);
-                last_digit   = 3'd3;
-            end
-            SHAPE_BY_Y: begin
-                multiplicand = wide_t'(sum_s_3044);
-                multiplier   = 16'(sum_y);
-                last_digit   = 3'd4;
-                subtract     = 1'b1;
-            end
-            XS_BY_XY: begin
-                multiplicand = wide_t'(sum_xs);
-                multiplier   = sum_xy;
-                subtract     = 1'b1;
-            end
-            SHAPE_BY_S: begin
-                multiplicand     = wide_t'(sum_s_3044);
-                multiplier       = 16'(sum_s);
-                last_digit       = 3'd4;
-                into_denominator = 1'b1;
-                subtract         = 1'b1;
-            end
-            XS_BY_XS: begin
-                multiplicand     = wide_t'(sum_xs);
-                multiplier       = sum_xs;
-                into_denominator = 1'b1;
-                subtract         = 1'b1;
-            end
-            GAIN_BY_XS: begin
-                multiplicand = wide_t'(gain);
-                multiplier   = sum_xs;
-            end
-            SCALE: begin
-                multiplicand     = wide_t'(signed'(accumulator[16:0]));
-                multiplier       = 16'sd2756;
-                last_digit       = 3'd6;
-                into_denominator = 1'b1;
-            end
-            default: begin
-                multiplicand = wide_t'(gain);
-                multiplier   = 16'(sum_s);
-                last_digit   = 3'd4;
-            end
-        endcase
-
-        booth_bits = ({multiplier, 1'b0} >> (2 * digit)) & 17'd7;
-        case (booth_bits)
-            3'b001, 3'b010: partial = multiplicand;
-            3'b011:         partial = multiplicand <<< 1;
-            3'b100:         partial = -(multiplicand <<< 1);
-            3'b101, 3'b110: partial = -multiplicand;
-            default:        partial = '0;
-        endcase
-        partial = partial <<< (2 * digit);
-    end
-
-    // SHARED ADDER
-    logic signed [ACCUMULATOR_BITS:0] adder_a, adder_b, adder_sum;
-    logic signed [ACCUMULATOR_BITS:0] doubled;
-    logic [10:0] divisor;
-
-    assign divisor   = (phase == DIVIDE_CHECK || phase == DIVIDE_STEP) ? slope[line] : '0;
-    assign doubled   = {accumulator, 1'b0};
-    assign adder_sum = adder_a + adder_b;
-
-    always_comb begin
-        adder_a = '0;
-        adder_b = '0;
-        case (phase)
-            MULTIPLY: begin
-                adder_a = into_denominator ? 36'(denominator) : 36'(accumulator);
-                adder_b = subtract ? -36'(partial) : 36'(partial);
-            end
-            FIT_SUMS: begin
-                adder_a = 36'(denominator);
-                adder_b = 36'(square_times_15220(shape_index[3:0]));
-            end
-            GAIN_CHECK, GAIN_DIVIDE: begin
-                adder_a = (phase == GAIN_CHECK) ? 36'(accumulator) : doubled;
-                adder_b = -{denominator, 1'b0};
-            end
-            DIVIDE_CHECK, DIVIDE_STEP: begin
-                adder_a = (phase == DIVIDE_CHECK) ? 36'(accumulator) : doubled;
-                adder_b = -36'({divisor, 7'd0});
-            end
-            default: ;
-        endcase
-    end
-
-    // DIVISION OPERANDS
-    // round(numerator / slope): |numerator| + slope/2 over the slope, seven quotient bits, saturating
-    logic signed [21:0] numerator;
-    logic signed [4:0]  signed_quotient;
-    logic signed [8:0]  target;
-    logic [4:0]         target_base;
-    logic signed [8:0]  centre_error_now;
-
-    assign centre_error_now = 9'({dq_end[line[2:0]], 1'b0}) - 9'(dq_length[line[2:0]]) - 9'd40;
-
-    always_comb begin
-        case (phase)
-            EDGE_DIVIDE: numerator = 22'(pi_shift) * 22'sd256;
-            FIX_LINE:    numerator = 22'sd128 * 22'(centre_error_now) - 22'(track_offset);
-            default:     numerator = 22'sd128 * (22'(byte_shift) + 22'(offset) - 22'(offset_mid)
-                                     - 22'sd2 * 22'(pi_final_shift));
-        endcase
-        target_base = (after == FIX_STORE) ? line_codes[5*line[2:0] +: 5] : 5'd16;
-        target      = negative ? 9'(target_base) - 9'(quotient) : 9'(target_base) + 9'(quotient);
-    end
-
-    // RANGE TERMS
-    // Each bit's skew is its fitted centre at line code 16, folded to within 16 codes of line 0's and then
-    // moved one UI for every slip position by which it differs from the byte's. All in 1/256 code times five:
-    // 5 F = 640 y16 + 128 sum(y) - 128 gain sum(s) - slope, the line fit's value at code 16.
-    logic signed [23:0] limit;
-    logic [3:0]         rank;
-    logic signed [23:0] skew_now;
 
     always_comb begin
         rank = '0;
         for (int j = 0; j < 8; j++)
             rank = rank + {3'd0, slips[4*j +: 4] <= slips[4*line[2:0] +: 4]};
-        skew_now = 24'(accumulator);
-        limit    = (pass_number[0] ^ pass_number[1]) ? skew_now - 24'sd75 * 24'(line_slope)
-                                                      : skew_now + 24'sd80 * 24'(line_slope);
+        case (phase)
+            RANGE_OFFSET: five_times = 14'(offset) + 14'(offset <<< 2);
+            RANGE_SLIP:   five_times = 14'(slip_gap) + 14'(slip_gap <<< 2);
+            default:      five_times = 14'({1'b0, line_slope}) + 14'({1'b0, line_slope, 2'b0});
+        endcase
+    end
+
+    // DIVISION NUMERATORS
+    // round(n / slope) = floor((2|n| + slope) / (2 slope)), seven quotient bits, saturating
+    logic signed [21:0] numerator;
+    logic signed [6:0]  centre_error_now;
+
+    assign centre_error_now = final_error[7*line[2:0] +: 7];
+
+    always_comb begin
+        case (after)
+            EDGE_STORE: numerator = 22'(pi_shift) * 22'sd256;
+            FIX_STORE:  numerator = 22'sd128 * 22'(centre_error_now) - 22'(track_offset);
+            default:    numerator = 22'sd128 * (22'(byte_shift) + 22'(offset) - 22'(offset_mid)
+                                    - 22'sd2 * 22'(pi_final_shift));
+        endcase
+    end
+
+    // CODES FROM QUOTIENTS
+    logic [4:0]        base_code;
+    logic signed [8:0] moved;
+
+    assign base_code = (phase == FIX_STORE) ? line_codes[5*line[2:0] +: 5] : 5'd16;
+    assign moved     = negative ? 9'(base_code) - 9'(quotient) : 9'(base_code) + 9'(quotient);
+
+    // OPERATION OF EACH PHASE
+    // A product first loads its operands into the shift registers, then adds one radix-4 Booth digit a cycle
+    // into its target, last_digit + 1 digits. Other phases add or subtract one operand directly.
+    typedef enum logic [2:0] {TO_W, TO_D, TO_S3044, TO_XY, TO_XS, TO_NONE} target_t;
+    typedef enum logic [4:0] {
+        O_SHAPE_3044, O_SQUARE_15220, O_W, O_W9, O_W16, O_D, O_D16, O_TWICE_D, O_XY, O_NUMERATOR, O_SLOPE,
+        O_SLOPE_256, O_Y128, O_FIVE_128, O_FIVE_8192, O_FIVE_16, O_FIVE
+    } operand_t;
+    typedef enum logic [2:0] {P_Y, P_SHAPE, P_SHAPE_15220, P_S3044, P_XS, P_GAIN, P_W} product_t;
+
+    target_t            target;
+    operand_t           operand;
+    product_t           product;
+    logic signed [17:0] factor;
+    logic               is_product;
+    logic [3:0]         last_digit;
+    logic               subtract, from_zero, doubled, compare_only;
+    logic signed [17:0] x_weight;
+
+    always_comb begin
+        // X = 5 x - 79 for the line codes x = 0, 8, 16, 24, 31, so that the X sum to zero
+        case (point)
+            3'd0:    x_weight = -18'sd79;
+            3'd1:    x_weight = -18'sd39;
+            3'd2:    x_weight = 18'sd1;
+            3'd3:    x_weight = 18'sd41;
+            default: x_weight = 18'sd76;
+        endcase
+
+        target       = TO_NONE;
+        operand      = O_W;
+        product      = P_Y;
+        factor       = 18'sd1;
+        is_product   = 1'b0;
+        last_digit   = '0;
+        subtract     = 1'b0;
+        from_zero    = 1'b0;
+        doubled      = 1'b0;
+        compare_only = 1'b0;
+        case (phase)
+            FIT_S3044: begin target = TO_S3044; operand = O_SHAPE_3044; subtract = shape_index[4]; end
+            FIT_DEN:   begin target = TO_D; operand = O_SQUARE_15220; end
+            FIT_XY, SLOPE_XY: begin
+                target = TO_XY; product = P_Y; factor = x_weight; is_product = 1'b1; last_digit = 4'd3;
+            end
+            FIT_XS, SLOPE_XS: begin
+                target = TO_XS; product = P_SHAPE; factor = x_weight; is_product = 1'b1; last_digit = 4'd3;
+            end
+            FIT_NUM: begin
+                target = TO_W; product = P_SHAPE_15220; factor = 18'(unwrapped); is_product = 1'b1;
+                last_digit = 4'd3;
+            end
+            // num = sum 15220 s y - 3044 sum(s) sum(y) - sum(X s) sum(X y), den the same with s for y
+            FIT_END_Y: begin
+                target = TO_W; product = P_S3044; factor = 18'(sum_y); is_product = 1'b1; last_digit = 4'd4;
+                subtract = 1'b1;
+            end
+            FIT_END_XY: begin
+                target = TO_W; product = P_XS; factor = 18'(sum_xy); is_product = 1'b1; last_digit = 4'd7;
+                subtract = 1'b1;
+            end
+            FIT_END_S: begin
+                target = TO_D; product = P_S3044; factor = 18'(sum_s); is_product = 1'b1; last_digit = 4'd4;
+                subtract = 1'b1;
+            end
+            FIT_END_XS: begin
+                target = TO_D; product = P_XS; factor = 18'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
+                subtract = 1'b1;
+            end
+            GAIN_ABS: begin target = TO_W; operand = O_W; subtract = accumulator[WIDE-1]; from_zero = 1'b1; end
+            // quotient bits: W against twice the denominator, W doubled after each
+            GAIN_CHECK, GAIN_STEP: begin
+                target = TO_W; operand = O_TWICE_D; subtract = 1'b1; doubled = phase == GAIN_STEP;
+                compare_only = 1'b1;
+            end
+            // slope = (sum(X y) - gain sum(X s)) 2756 / 2^16, 2756 = 2^16 x 128 / 3044
+            SLOPE_GAIN: begin
+                target = TO_W; product = P_GAIN; factor = 18'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
+                subtract = gain_negative; from_zero = 1'b1;
+            end
+            SLOPE_SHIFT: begin target = TO_W; operand = O_W16; subtract = 1'b1; from_zero = 1'b1; end
+            SLOPE_ADD:   begin target = TO_W; operand = O_XY; end
+            SLOPE_SCALE: begin
+                target = TO_D; product = P_W; factor = 18'sd2756; is_product = 1'b1; last_digit = 4'd6;
+                from_zero = 1'b1;
+            end
+            SLOPE_NEGATE: begin target = TO_D; operand = O_D16; subtract = 1'b1; from_zero = 1'b1; end
+            DIVIDE_LOAD:  begin target = TO_W; operand = O_NUMERATOR; subtract = numerator[21]; from_zero = 1'b1; end
+            DIVIDE_ROUND: begin target = TO_W; operand = O_SLOPE; end
+            DIVIDE_CHECK, DIVIDE_STEP: begin
+                target = TO_W; operand = O_SLOPE_256; subtract = 1'b1; doubled = phase == DIVIDE_STEP;
+                compare_only = 1'b1;
+            end
+            // 5 F = 640 y16 + 128 sum(y) - 128 gain sum(s) - slope, the line fit at code 16 in 1/256 code,
+            // times five, and one UI (8192) for each slip position from the byte's
+            RANGE_GAIN: begin
+                target = TO_W; product = P_GAIN; factor = 18'(sum_s); is_product = 1'b1; last_digit = 4'd4;
+                subtract = gain_negative; from_zero = 1'b1;
+            end
+            RANGE_SHIFT:  begin target = TO_W; operand = O_W9; subtract = 1'b1; from_zero = 1'b1; end
+            RANGE_Y128:   begin target = TO_W; operand = O_Y128; end
+            RANGE_SLOPE:  begin target = TO_W; operand = O_SLOPE; subtract = 1'b1; end
+            RANGE_OFFSET: begin target = TO_W; operand = O_FIVE_128; end
+            RANGE_SLIP:   begin target = TO_W; operand = O_FIVE_8192; end
+            // a line reaches from 16 of its slopes before its centre to 15 after: 80 and 75 slopes times five
+            RANGE_LIMIT: begin
+                target = TO_W; operand = O_FIVE_16; subtract = round_number == 2'd1 || round_number == 2'd2;
+            end
+            RANGE_LOW: begin target = TO_W; operand = O_FIVE; end
+            // W - D in the rounds that keep or test against the earliest latest place, D - W in the others,
+            // so that only the sign is needed
+            RANGE_COMPARE: begin
+                if (round_number == 2'd1 || round_number == 2'd2) begin
+                    target  = TO_D;
+                    operand = O_W;
+                end else begin
+                    target  = TO_W;
+                    operand = O_D;
+                end
+                subtract     = 1'b1;
+                compare_only = 1'b1;
+            end
+            RANGE_TAKE: begin target = TO_D; operand = O_W; from_zero = 1'b1; end
+            default: ;
+        endcase
+    end
+
+    // OPERANDS
+    wide_t operand_value;
+    wide_t product_value;
+
+    always_comb begin
+        case (operand)
+            O_SHAPE_3044:   operand_value = wide_t'(shape_times_3044(shape_index[3:0]));
+            O_SQUARE_15220: operand_value = wide_t'(square_times_15220(shape_index[3:0]));
+            O_W9:           operand_value = accumulator >>> 9;
+            O_W16:          operand_value = accumulator >>> 16;
+            O_D:            operand_value = denominator;
+            O_D16:          operand_value = denominator >>> 16;
+            O_TWICE_D:      operand_value = denominator <<< 1;
+            O_XY:           operand_value = wide_t'(sum_xy);
+            O_NUMERATOR:    operand_value = wide_t'(numerator) <<< 1;
+            O_SLOPE:        operand_value = wide_t'({1'b0, line_slope});
+            O_SLOPE_256:    operand_value = wide_t'({1'b0, line_slope, 8'd0});
+            O_Y128:         operand_value = wide_t'(sum_y) <<< 7;
+            O_FIVE_128:     operand_value = wide_t'(five_times) <<< 7;
+            O_FIVE_8192:    operand_value = wide_t'(five_times) <<< 13;
+            O_FIVE_16:      operand_value = wide_t'(five_times) <<< 4;
+            O_FIVE:         operand_value = wide_t'(five_times);
+            default:        operand_value = accumulator;
+        endcase
+        case (product)
+            P_Y:           product_value = wide_t'(unwrapped);
+            P_SHAPE:       product_value = wide_t'(shape);
+            P_SHAPE_15220: product_value = shape_index[4] ? -wide_t'(shape_times_15220(shape_index[3:0]))
+                                                          : wide_t'(shape_times_15220(shape_index[3:0]));
+            P_S3044:       product_value = wide_t'(sum_s_3044);
+            P_XS:          product_value = wide_t'(sum_xs);
+            P_GAIN:        product_value = wide_t'({1'b0, gain});
+            default:       product_value = accumulator;
+        endcase
+    end
+
+    // ADDER
+    logic [2:0]            booth_bits;
+    wide_t                 addend;
+    logic                  take_negative;
+    wide_t                 base;
+    logic signed [WIDE:0]  sum;
+    logic                  sum_negative;
+    logic                  last_of_op;
+
+    always_comb begin
+        booth_bits = {multiplier[1:0], multiplier_low};
+        if (is_product) begin
+            case (booth_bits)
+                3'b001, 3'b010, 3'b101, 3'b110: addend = multiplicand;
+                3'b011, 3'b100:                 addend = multiplicand <<< 1;
+                default:                        addend = '0;
+            endcase
+            take_negative = (booth_bits[2] && booth_bits != 3'b111) ^ subtract;
+        end else begin
+            addend        = operand_value;
+            take_negative = subtract;
+        end
+
+        case (target)
+            TO_D:     base = denominator;
+            TO_S3044: base = wide_t'(sum_s_3044);
+            TO_XY:    base = wide_t'(sum_xy);
+            TO_XS:    base = wide_t'(sum_xs);
+            default:  base = accumulator;
+        endcase
+        if (from_zero && digit == '0)
+            base = '0;
+        if (doubled)
+            base = accumulator <<< 1;
+
+        sum          = (WIDE + 1)'(base) + (take_negative ? ~(WIDE + 1)'(addend) : (WIDE + 1)'(addend))
+                     + (WIDE + 1)'(take_negative);
+        sum_negative = sum[WIDE];
+        last_of_op   = !is_product || (loaded && digit == last_digit);
     end
 
     // SEQUENCE
@@ -534,23 +521,29 @@ module train_datapath (
         if (!rst_n) begin
             phase          <= IDLE;
             after          <= IDLE;
-            product        <= POINT_PRODUCT;
             digit          <= '0;
+            loaded         <= 1'b0;
+            count          <= '0;
+            line           <= '0;
+            step           <= '0;
+            round_number   <= '0;
             busy           <= 1'b0;
             accumulator    <= '0;
             denominator    <= '0;
-            negative       <= 1'b0;
-            line           <= '0;
-            step           <= '0;
-            pass_number    <= '0;
-            unwrapped      <= '0;
-            shape_index    <= '0;
-            sum_y          <= '0;
-            sum_s          <= '0;
+            multiplicand   <= '0;
+            multiplier     <= '0;
+            multiplier_low <= 1'b0;
             sum_s_3044     <= '0;
             sum_xy         <= '0;
             sum_xs         <= '0;
+            sum_y          <= '0;
+            sum_s          <= '0;
+            unwrapped      <= '0;
+            shape_index    <= '0;
             gain           <= '0;
+            gain_negative  <= 1'b0;
+            negative       <= 1'b0;
+            quotient       <= '0;
             for (int k = 0; k < 9; k++) slope[k] <= '0;
             offset_low     <= '0;
             offset_high    <= '0;
@@ -558,7 +551,6 @@ module train_datapath (
             pi_shift       <= '0;
             edge_offset    <= '0;
             pi_final_shift <= '0;
-            quotient       <= '0;
             byte_slip      <= '0;
             slip_found     <= 1'b0;
             fit_bad        <= 1'b0;
@@ -568,6 +560,32 @@ module train_datapath (
             code_value     <= '0;
         end else begin
             code_write <= 1'b0;
+
+            // a product loads, then takes one digit a cycle; other phases write in their one cycle
+            if (is_product && !loaded) begin
+                multiplicand   <= product_value;
+                multiplier     <= factor;
+                multiplier_low <= 1'b0;
+                digit          <= '0;
+                loaded         <= 1'b1;
+            end else begin
+                if (!compare_only) case (target)
+                    TO_W:     accumulator <= wide_t'(sum);
+                    TO_D:     denominator <= wide_t'(sum);
+                    TO_S3044: sum_s_3044  <= 21'(sum);
+                    TO_XY:    sum_xy      <= 16'(sum);
+                    TO_XS:    sum_xs      <= 16'(sum);
+                    default: ;
+                endcase
+                multiplicand   <= multiplicand <<< 2;
+                multiplier     <= multiplier >>> 2;
+                multiplier_low <= multiplier[1];
+                digit          <= digit + 4'd1;
+                if (last_of_op) begin
+                    digit  <= '0;
+                    loaded <= 1'b0;
+                end
+            end
 
             case (phase)
                 IDLE: begin
@@ -593,202 +611,159 @@ module train_datapath (
 
                 // INL GAIN
                 // The PI's INL repeats every 16 codes and is zero where a quadrant starts. Its sine term s is
-                // fitted with one gain shared by the nine lines: gain = sum s'Q y / sum s'Q s, where
+                // fitted with one gain shared by the nine lines, gain = sum s'Q y / sum s'Q s, where
                 // Q = 15220 I - 3044 J - X X' takes each line's straight fit out (15220 = 5 x 3044).
-                FIT_LINE: begin
+                FIT_LINE, SLOPE_LINE, RANGE_LINE: begin
                     step       <= '0;
                     sum_y      <= '0;
                     sum_s      <= '0;
                     sum_s_3044 <= '0;
                     sum_xy     <= '0;
                     sum_xs     <= '0;
-                    if (line < 4'd8) begin
+                    if (phase == FIT_LINE && line < 4'd8) begin
                         if (offset < offset_low)  offset_low  <= offset;
                         if (offset > offset_high) offset_high <= offset;
                     end
-                    phase <= FIT_POINT;
+                    case (phase)
+                        FIT_LINE:   phase <= FIT_POINT;
+                        SLOPE_LINE: phase <= SLOPE_POINT;
+                        default:    phase <= RANGE_POINT;
+                    endcase
                 end
 
                 FIT_POINT, SLOPE_POINT, RANGE_POINT: begin
                     unwrapped   <= unwrapped_next;
-                    shape_index <= 5'(row[point] + {lock_code[3:0], 1'b0});
-                    if (phase == FIT_POINT)
-                        phase <= FIT_SUMS;
-                    else if (phase == SLOPE_POINT)
-                        phase <= SLOPE_SUMS;
-                    else
-                        phase <= RANGE_SUMS;
-                end
-
-                FIT_SUMS, SLOPE_SUMS, RANGE_SUMS: begin
-                    sum_y      <= sum_y + 10'(unwrapped);
-                    sum_s      <= sum_s + 10'(shape);
-                    sum_s_3044 <= sum_s_3044 + (shape_index[4] ? -21'(shape_times_3044(shape_index[3:0]))
-                                                               : 21'(shape_times_3044(shape_index[3:0])));
-                    sum_xy     <= sum_xy + times_x(point, unwrapped);
-                    sum_xs     <= sum_xs + times_x(point, shape);
-                    step       <= step + 3'd1;
-                    if (phase == FIT_SUMS) begin
-                        denominator <= ACCUMULATOR_BITS'(adder_sum);
-                        product     <= POINT_PRODUCT;
-                        digit       <= '0;
-                        after       <= FIT_POINT;
-                        phase       <= MULTIPLY;
-                        if (step == 3'd4) after <= FIT_LINE_END;
-                    end else if (phase == SLOPE_SUMS) begin
-                        phase <= SLOPE_POINT;
-                        if (step == 3'd4) begin
-                            accumulator <= '0;
-                            product     <= GAIN_BY_XS;
-                            digit       <= '0;
-                            after       <= SLOPE_NUMERATOR;
-                            phase       <= MULTIPLY;
-                        end
-                    end else begin
-                        phase <= RANGE_POINT;
-                        if (step == 3'd4) begin
-                            accumulator <= '0;
-                            product     <= GAIN_BY_S;
-                            digit       <= '0;
-                            after       <= RANGE_SKEW;
-                            phase       <= MULTIPLY;
-                        end
-                    end
-                end
-
-                // the four products of sums, one after another, then the next line
-                FIT_LINE_END: begin
-                    digit <= '0;
-                    phase <= MULTIPLY;
-                    case (product)
-                        POINT_PRODUCT: begin product <= SHAPE_BY_Y; after <= FIT_LINE_END; end
-                        SHAPE_BY_Y:    begin product <= XS_BY_XY;   after <= FIT_LINE_END; end
-                        XS_BY_XY:      begin product <= SHAPE_BY_S; after <= FIT_LINE_END; end
+                    shape_index <= shape_index_next;
+                    sum_y       <= sum_y + 10'(unwrapped_next);
+                    sum_s       <= sum_s + 10'(shape_next);
+                    case (phase)
+                        FIT_POINT:   phase <= FIT_S3044;
+                        SLOPE_POINT: phase <= SLOPE_XY;
                         default: begin
-                            product <= XS_BY_XS;
-                            if (line == 4'd8) begin
-                                after <= GAIN_START;
-                            end else begin
-                                line  <= line + 4'd1;
-                                after <= FIT_LINE;
-                            end
+                            step <= step + 3'd1;
+                            if (step == 3'd4)
+                                phase <= RANGE_GAIN;
                         end
                     endcase
                 end
 
-                GAIN_START: begin
-                    gain     <= '0;
-                    line     <= '0;
-                    negative <= accumulator < 0;
-                    if (accumulator < 0)
-                        accumulator <= -accumulator;
-                    if (denominator > 0)
-                        phase <= GAIN_CHECK;
-                    else
-                        phase <= SLOPE_LINE;
+                FIT_S3044: phase <= FIT_DEN;
+                FIT_DEN:   phase <= FIT_XY;
+                FIT_XY:    if (last_of_op) phase <= FIT_XS;
+                FIT_XS:    if (last_of_op) phase <= FIT_NUM;
+                FIT_NUM: begin
+                    if (last_of_op) begin
+                        step <= step + 3'd1;
+                        if (step == 3'd4)
+                            phase <= FIT_END_Y;
+                        else
+                            phase <= FIT_POINT;
+                    end
                 end
-
-                // gain = |W| 2^16 / D, seventeen bits, saturating
-                GAIN_CHECK: begin
-                    digit <= '0;
-                    if (!adder_sum[ACCUMULATOR_BITS]) begin
-                        gain  <= 18'sd131071;
-                        phase <= GAIN_SIGN;
-                    end else begin
-                        quotient <= '0;
-                        pass_number <= '0;
-                        phase <= GAIN_DIVIDE;
+                FIT_END_Y:  if (last_of_op) phase <= FIT_END_XY;
+                FIT_END_XY: if (last_of_op) phase <= FIT_END_S;
+                FIT_END_S:  if (last_of_op) phase <= FIT_END_XS;
+                FIT_END_XS: begin
+                    if (last_of_op) begin
+                        line <= line + 4'd1;
+                        if (line == 4'd8)
+                            phase <= GAIN_ABS;
+                        else
+                            phase <= FIT_LINE;
                     end
                 end
 
-                GAIN_DIVIDE: begin
-                    gain <= {gain[16:0], !adder_sum[ACCUMULATOR_BITS]};
-                    accumulator <= adder_sum[ACCUMULATOR_BITS] ? ACCUMULATOR_BITS'(doubled)
-                                                               : ACCUMULATOR_BITS'(adder_sum);
-                    {pass_number, digit} <= {pass_number, digit} + 5'd1;
-                    if ({pass_number, digit} == 5'd16)
-                        phase <= GAIN_SIGN;
+                GAIN_ABS: begin
+                    gain          <= '0;
+                    gain_negative <= accumulator[WIDE-1];
+                    line          <= '0;
+                    count         <= '0;
+                    if (denominator[WIDE-1] || denominator == '0)
+                        phase <= SLOPE_LINE;
+                    else
+                        phase <= GAIN_CHECK;
                 end
 
-                GAIN_SIGN: begin
-                    if (negative) gain <= -gain;
-                    phase <= SLOPE_LINE;
+                GAIN_CHECK: begin
+                    if (!sum_negative) begin
+                        gain  <= '1;
+                        phase <= SLOPE_LINE;
+                    end else begin
+                        phase <= GAIN_STEP;
+                    end
+                end
+
+                GAIN_STEP: begin
+                    gain        <= {gain[15:0], !sum_negative};
+                    count       <= count + 5'd1;
+                    accumulator <= sum_negative ? accumulator <<< 1 : wide_t'(sum);
+                    if (count == 5'd16)
+                        phase <= SLOPE_LINE;
                 end
 
                 // SLOPES
-                // slope = (sum(X y) - gain sum(X s)) 128 / 3044, PI codes per line code in 1/256, positive
-                // because a longer line delays the sampling clock
-                SLOPE_LINE, RANGE_LINE: begin
-                    step       <= '0;
-                    sum_y      <= '0;
-                    sum_s      <= '0;
-                    sum_s_3044 <= '0;
-                    sum_xy     <= '0;
-                    sum_xs     <= '0;
-                    if (phase == SLOPE_LINE)
-                        phase <= SLOPE_POINT;
-                    else
-                        phase <= RANGE_POINT;
+                // PI codes per line code in 1/256, positive because a longer line delays the sampling clock
+                SLOPE_XY: if (last_of_op) phase <= SLOPE_XS;
+                SLOPE_XS: begin
+                    if (last_of_op) begin
+                        step <= step + 3'd1;
+                        if (step == 3'd4)
+                            phase <= SLOPE_GAIN;
+                        else
+                            phase <= SLOPE_POINT;
+                    end
                 end
-
-                SLOPE_NUMERATOR: begin
-                    accumulator <= wide_t'(sum_xy) - (accumulator >>> 16);
-                    denominator <= '0;
-                    product     <= SCALE;
-                    digit       <= '0;
-                    after       <= SLOPE_STORE;
-                    phase       <= MULTIPLY;
-                end
+                SLOPE_GAIN:   if (last_of_op) phase <= SLOPE_SHIFT;
+                SLOPE_SHIFT:  phase <= SLOPE_ADD;
+                SLOPE_ADD:    phase <= SLOPE_SCALE;
+                SLOPE_SCALE:  if (last_of_op) phase <= SLOPE_NEGATE;
+                SLOPE_NEGATE: phase <= SLOPE_STORE;
 
                 SLOPE_STORE: begin
-                    if (measured_slope < SLOPE_MIN || measured_slope > SLOPE_MAX)
+                    if (denominator[WIDE-1] || denominator[WIDE-2:11] != '0 || denominator[10:4] == '0)
                         fit_bad <= 1'b1;
-                    if (measured_slope < 0)
+                    if (denominator[WIDE-1])
                         slope[line] <= '0;
-                    else if (measured_slope > SLOPE_MAX)
-                        slope[line] <= 11'(SLOPE_MAX);
+                    else if (denominator[WIDE-2:11] != '0)
+                        slope[line] <= '1;
                     else
-                        slope[line] <= 11'(measured_slope);
-                    if (line == 4'd8) begin
+                        slope[line] <= denominator[10:0];
+                    line <= line + 4'd1;
+                    if (line == 4'd8)
                         phase <= BYTE_CENTRE;
-                    end else begin
-                        line  <= line + 4'd1;
+                    else
                         phase <= SLOPE_LINE;
-                    end
                 end
 
                 // BYTE CENTRE
                 // The byte's centre is the middle of the lines' centres at line code 16, taken from the strobe
                 // edge measured in the same sweep.
                 BYTE_CENTRE: begin
-                    byte_shift <= 7'(signed'(byte_gap));
-                    pi_shift   <= 7'((8'(signed'(byte_gap)) + 8'sd1) >>> 1);
+                    byte_shift  <= 7'(signed'(byte_gap));
+                    pi_shift    <= 7'((8'(signed'(byte_gap)) + 8'sd1) >>> 1);
                     edge_offset <= 7'((8'(signed'(edge_at_16)) + 8'sd1) >>> 1);
-                    line       <= 4'd8;
-                    if (fit_bad) begin
+                    line        <= 4'd8;
+                    after       <= EDGE_STORE;
+                    if (fit_bad)
                         phase <= FINISH;
-                    end else begin
-                        after <= EDGE_STORE;
-                        phase <= EDGE_DIVIDE;
-                    end
+                    else
+                        phase <= DIVIDE_LOAD;
                 end
 
-                // the edge line takes the byte-wide shift the other way: 16 - round(shift 256 / slope)
-                EDGE_DIVIDE, LINE_DIVIDE, FIX_LINE: begin
-                    negative    <= numerator < 0;
-                    accumulator <= wide_t'((numerator < 0) ? -numerator : numerator) + wide_t'(line_slope >> 1);
-                    quotient    <= '0;
-                    digit       <= '0;
-                    if (phase == FIX_LINE) after <= FIX_STORE;
-                    if (phase == LINE_DIVIDE) after <= LINE_STORE;
-                    phase <= DIVIDE_CHECK;
-                    if (phase == FIX_LINE && dq_length[line[2:0]] == '0)
-                        phase <= FIX_STORE;
+                DIVIDE_LOAD: begin
+                    negative <= numerator[21];
+                    phase    <= DIVIDE_ROUND;
+                end
+
+                DIVIDE_ROUND: begin
+                    quotient <= '0;
+                    count    <= '0;
+                    phase    <= DIVIDE_CHECK;
                 end
 
                 DIVIDE_CHECK: begin
-                    if (!adder_sum[ACCUMULATOR_BITS]) begin
-                        quotient <= 7'd127;
+                    if (!sum_negative) begin
+                        quotient <= '1;
                         phase    <= after;
                     end else begin
                         phase <= DIVIDE_STEP;
@@ -796,52 +771,63 @@ module train_datapath (
                 end
 
                 DIVIDE_STEP: begin
-                    quotient    <= {quotient[5:0], !adder_sum[ACCUMULATOR_BITS]};
-                    accumulator <= adder_sum[ACCUMULATOR_BITS] ? ACCUMULATOR_BITS'(doubled)
-                                                               : ACCUMULATOR_BITS'(adder_sum);
-                    digit <= digit + 3'd1;
-                    if (digit == 3'd6)
+                    quotient    <= {quotient[5:0], !sum_negative};
+                    count       <= count + 5'd1;
+                    accumulator <= sum_negative ? accumulator <<< 1 : wide_t'(sum);
+                    if (count == 5'd6)
                         phase <= after;
                 end
 
+                // the edge line takes the byte-wide shift the other way: 16 - round(shift 256 / slope)
                 EDGE_STORE: begin
                     code_write <= 1'b1;
                     code_line  <= 4'd8;
-                    // the edge line moves against the PI, so its target is 16 less the quotient
                     if (!negative && quotient > 7'd16) begin
                         code_value     <= 5'd0;
-                        pi_final_shift <= 7'((32'sd16 * 32'(signed'({1'b0, line_slope})) + 32'sd128) >>> 8);
+                        pi_final_shift <= 7'((12'(line_slope) + 12'd8) >> 4);
                     end else if (negative && quotient > 7'd15) begin
                         code_value     <= 5'd31;
-                        pi_final_shift <= 7'((-32'sd15 * 32'(signed'({1'b0, line_slope})) - 32'sd128) >>> 8);
+                        pi_final_shift <= -7'((15'(line_slope) * 15'd15 + 15'd383) >> 8);
                     end else begin
                         code_value     <= negative ? 5'd16 + 5'(quotient) : 5'd16 - 5'(quotient);
                         pi_final_shift <= pi_shift;
                     end
                     line  <= '0;
-                    phase <= LINE_DIVIDE;
+                    after <= LINE_STORE;
+                    phase <= DIVIDE_LOAD;
                 end
 
-                // each line: 16 + round((shift + offset - 2 pi move) 128 / slope)
+                // each line: 16 + round((shift + offset - 2 pi move) 128 / slope), and in the last pass its
+                // code + round((128 centre error - track offset) / slope)
                 LINE_STORE, FIX_STORE: begin
-                    if (phase == LINE_STORE || dq_length[line[2:0]] != '0) begin
+                    if (phase == LINE_STORE || window_width[6*line[2:0] +: 6] != '0) begin
                         code_write <= 1'b1;
                         code_line  <= line;
-                        code_value <= (target < 0) ? 5'd0 : (target > 9'sd31) ? 5'd31 : 5'(target);
+                        code_value <= (moved < 0) ? 5'd0 : (moved > 9'sd31) ? 5'd31 : 5'(moved);
                     end
-                    if (line == 4'd7) begin
+                    line <= line + 4'd1;
+                    if (line == 4'd7)
                         phase <= FINISH;
-                    end else begin
-                        line  <= line + 4'd1;
-                        if (phase == LINE_STORE)
-                            phase <= LINE_DIVIDE;
-                        else
-                            phase <= FIX_LINE;
-                    end
+                    else if (phase == LINE_STORE)
+                        phase <= DIVIDE_LOAD;
+                    else
+                        phase <= FIX_LINE;
+                end
+
+                FIX_LINE: begin
+                    after <= FIX_STORE;
+                    if (window_width[6*line[2:0] +: 6] == '0)
+                        phase <= FIX_STORE;
+                    else
+                        phase <= DIVIDE_LOAD;
                 end
 
                 // STEP 8
-                // The byte's slip is the lowest slip that at least four lines reach or pass.
+                // The byte's slip is the lowest slip that at least four lines reach or pass. Each bit's skew is
+                // its fitted centre at line code 16, folded to within 16 codes of line 0's and moved one UI for
+                // every slip position by which it differs from the byte's. Four rounds over the lines: the
+                // earliest latest place, lines that cannot reach it, the latest earliest place, lines that
+                // cannot reach that.
                 SLIP_RANK: begin
                     if (rank >= 4'd4 && (!slip_found || slips[4*line[2:0] +: 4] < byte_slip)) begin
                         byte_slip  <= slips[4*line[2:0] +: 4];
@@ -849,55 +835,50 @@ module train_datapath (
                     end
                     line <= line + 4'd1;
                     if (line == 4'd7) begin
-                        line        <= '0;
-                        pass_number <= '0;
-                        denominator <= wide_t'(24'sh7fffff);
-                        phase       <= RANGE_LINE;
+                        line         <= '0;
+                        round_number <= '0;
+                        phase        <= RANGE_LINE;
                     end
                 end
 
-                // Four rounds over the lines: the earliest latest place, lines that cannot reach it, the latest
-                // earliest place, lines that cannot reach that. A line reaches from 16 codes before its centre
-                // at line code 16 to 15 codes after, each code one slope.
-                RANGE_SKEW: begin
-                    accumulator <= wide_t'(24'sd128 * 24'(sum_y) - 24'(accumulator >>> 9) - 24'(line_slope));
-                    phase       <= RANGE_PLACE;
-                end
-
-                RANGE_PLACE: begin
-                    accumulator <= accumulator + wide_t'(24'sd640 * 24'(offset) + 24'(UI_FIVE) * 24'(slip_gap));
-                    phase       <= RANGE_LIMIT;
-                end
-
+                RANGE_GAIN:   if (last_of_op) phase <= RANGE_SHIFT;
+                RANGE_SHIFT:  phase <= RANGE_Y128;
+                RANGE_Y128:   phase <= RANGE_SLOPE;
+                RANGE_SLOPE:  phase <= RANGE_OFFSET;
+                RANGE_OFFSET: phase <= RANGE_SLIP;
+                RANGE_SLIP:   phase <= RANGE_LIMIT;
                 RANGE_LIMIT: begin
-                    case (pass_number)
-                        2'd0: if (limit < 24'(denominator)) denominator <= wide_t'(limit);
-                        2'd1: if (limit > 24'(denominator)) range_bad[line[2:0]] <= 1'b1;
-                        2'd2: if (limit > 24'(denominator)) denominator <= wide_t'(limit);
-                        default: if (limit < 24'(denominator) || dq_length[line[2:0]] == '0)
-                                     range_bad[line[2:0]] <= 1'b1;
-                    endcase
+                    if (round_number == 2'd1 || round_number == 2'd2)
+                        phase <= RANGE_LOW;
+                    else
+                        phase <= RANGE_COMPARE;
+                end
+                RANGE_LOW: phase <= RANGE_COMPARE;
+
+                RANGE_COMPARE: begin
+                    if (round_number[0] && (sum_negative || window_width[6*line[2:0] +: 6] == '0))
+                        range_bad[line[2:0]] <= 1'b1;
+                    if (!round_number[0] && (line == '0 || sum_negative)) begin
+                        phase <= RANGE_TAKE;
+                    end else begin
+                        phase <= RANGE_LINE;
+                        line  <= line + 4'd1;
+                        if (line == 4'd7) begin
+                            line         <= '0;
+                            round_number <= round_number + 2'd1;
+                            if (round_number == 2'd3)
+                                phase <= FINISH;
+                        end
+                    end
+                end
+
+                RANGE_TAKE: begin
                     phase <= RANGE_LINE;
                     line  <= line + 4'd1;
                     if (line == 4'd7) begin
-                        line        <= '0;
-                        pass_number <= pass_number + 2'd1;
-                        if (pass_number == 2'd1)
-                            denominator <= wide_t'(-24'sh7fffff);
-                        if (pass_number == 2'd3)
-                            phase <= FINISH;
+                        line         <= '0;
+                        round_number <= round_number + 2'd1;
                     end
-                end
-
-                // SHARED STEPS
-                MULTIPLY: begin
-                    if (into_denominator)
-                        denominator <= ACCUMULATOR_BITS'(adder_sum);
-                    else
-                        accumulator <= ACCUMULATOR_BITS'(adder_sum);
-                    digit <= digit + 3'd1;
-                    if (digit == last_digit)
-                        phase <= after;
                 end
 
                 FINISH: begin
@@ -911,21 +892,10 @@ module train_datapath (
     end
 
     // OUTPUT FIGURES
-    // The measured figures are the scanners' own registers after the last centring pass, whose left edge is
-    // the first point past an error: the window starts one point earlier.
     always_comb begin
         for (int k = 0; k < 8; k++) begin
-            dq_step[16*k +: 16] = 16'(slope[k]);
-            if (!measured) begin
-                window_width[6*k +: 6] = (dq_length[k] >= 6'd32) ? 6'd0 : dq_length[k];
-                centre_error[8*k +: 8] = '0;
-            end else if (dq_length[k] == '0) begin
-                window_width[6*k +: 6] = '0;
-                centre_error[8*k +: 8] = '0;
-            end else begin
-                window_width[6*k +: 6] = dq_length[k] + 6'd1;
-                centre_error[8*k +: 8] = 8'({dq_end[k], 1'b0}) - 8'(dq_length[k]) - 8'd40;
-            end
+            dq_step[16*k +: 16]    = 16'(slope[k]);
+            centre_error[8*k +: 8] = 8'(signed'(final_error[7*k +: 7]));
         end
         edge_step = 16'(slope[8]);
     end

@@ -193,7 +193,7 @@ module train_seq #(
         .clk            (clk),
         .rst_n          (rst_n),
         .scan_clear     (state == SWEEP_LOAD && index == '0),
-        .point_valid    (state == SWEEP_RECORD),
+        .point_valid    (state == SWEEP_RECORD && !scan_busy),
         .point_index    (index),
         .point_last     (index == sweep_count),
         .point_pass     (~sweep_fail),
@@ -860,12 +860,15 @@ module train_seq #(
                     end
                 end
 
+                // the windows take a point only once they have walked the last one
                 SWEEP_RECORD: begin
-                    if (index == sweep_count) begin
-                        state <= return_state;
-                    end else begin
-                        index <= index + 6'd1;
-                        state <= SWEEP_LOAD;
+                    if (!scan_busy) begin
+                        if (index == sweep_count) begin
+                            state <= return_state;
+                        end else begin
+                            index <= index + 6'd1;
+                            state <= SWEEP_LOAD;
+                        end
                     end
                 end
 

@@ -166,6 +166,10 @@ def sweep_maps(rng, centres, edge_start, fall_start):
         widths.append(length)
     rise = window_bits((edge_start + 31) % 64, 32, 64)
     fall = window_bits((fall_start + 31) % 64, 32, 64)
+    # a sampler near its threshold reads the other way now and then, next to an edge
+    for bits in (rise, fall):
+        if rng.random() < 0.5:
+            bits[(edge_start + rng.choice((-2, -1, 1, 32, 33))) % 64] ^= 1
     return maps, rise, fall, widths
 
 
@@ -230,8 +234,8 @@ class Driver:
             dut.point_pass.value = sum(maps[line][index] << line for line in range(8))
             dut.rise_high.value = rise[index] if rise else 0
             dut.fall_low.value = fall[index] if fall else 0
-            await self.pulse("point_valid")
-        await self.until_idle("scan_busy")
+            await self.pulse("point_valid", cycles_after=0)
+            await self.until_idle("scan_busy")
 
     async def until_idle(self, name, limit=20000):
         for _ in range(limit):

@@ -75,7 +75,7 @@ def test_reference_range_flags_one_step_either_side():
 def test_datapath_gives_the_reference_answers(tmp_path, monkeypatch):
     from cocotb_tools.runner import get_runner
     runner = get_runner("icarus")
-    sources = [ROOT / "rtl" / "window_scan.sv", ROOT / "rtl" / "train_datapath.sv"]
+    sources = [ROOT / "rtl" / "sweep_windows.sv", ROOT / "rtl" / "train_datapath.sv"]
     for source in sources:
         if not source.exists():
             raise FileNotFoundError(source)

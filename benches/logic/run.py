@@ -12,7 +12,7 @@ from altstrobe.train import build, simulate  # noqa: E402
 
 CASES = ("corner_typ", "word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold",
          "corner_slow", "corner_fast", "stressed_byte", "over_range_typ", "over_range_fast", "over_range_slow",
-         "strobe_high", "strobe_low", "strobe_midpoint", "strobe_half_period", "vref_offsets", "fifo_phase_sweep")
+         "range_edge_slow", "range_edge_fast", "strobe_high", "strobe_low", "strobe_midpoint", "strobe_half_period", "vref_offsets", "fifo_phase_sweep")
 
 
 CHAINED = ("word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold")

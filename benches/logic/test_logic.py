@@ -515,3 +515,53 @@ async def fifo_phase_sweep(dut):
                                 ("no FIFO error", not (status >> 10 & 1)),
                                 ("at least 4000 entries", len(pairs) >= 4000)],
            {"entries": len(pairs), "sweep_ps": sweep_rate * total / 2})
+
+
+# RANGE EDGE
+async def range_edge(dut, name, corner):
+    """One bit late by the line's range less one step, then by the range and one step more. The first must
+    train unflagged and run without errors, the second be flagged. At slow the range is about one UI, so the
+    late bit also differs from the byte by a slip."""
+    params = Parameters.nominal(corner)
+    step = params.deskew_step_s
+    checks = []
+    figures = {"model_range_ps": round(params.deskew_s[-1] * 1e12, 1), "model_step_ps": round(step * 1e12, 2)}
+    for label, lateness in (("inside", params.deskew_s[-1] - step), ("outside", params.deskew_s[-1] + step)):
+        skew = [0.0] * LINES
+        skew[4] = lateness
+        harness = await start(dut, ByteLane(params, scenario_with(skew_s=skew), seed=SEED))
+        cycles = await harness.wait_done()
+        result = await harness.results()
+        flags = result["flags"]
+        figures[label] = {"skew_ps": round(lateness * 1e12, 1), "training_cycles": cycles,
+                          "codes": result["codes"], "slips": result["slips"], "timeout": flags["timeout"],
+                          "range_fail": flags["range_fail"], "dq_step_ps": result["figures"]["dq_step_ps"]}
+        if label == "inside":
+            clean = (flags["timeout"] == "" and not flags["over_range"] and not flags["deskew_fail"]
+                     and not any(flags["align_fail"]))
+            errors = None
+            if clean:
+                await control(harness, mode=2)
+                await harness.cycles(500)
+                await control(harness, clear=True, mode=2)
+                await harness.cycles(2000)
+                errors = await error_counts(harness)
+                figures[label]["errors"] = errors
+                figures[label]["bits_line0"] = await harness.read(0x06)
+            checks.append(("a bit one line step inside the range trains unflagged", clean))
+            checks.append(("and runs without errors", clean and sum(errors) == 0 and figures[label]["bits_line0"] > 0))
+        else:
+            checks.append(("a bit one line step outside the range is flagged",
+                           flags["over_range"] and flags["range_fail"][4]))
+        harness.running = False
+    record(name, checks, figures)
+
+
+@cocotb.test()
+async def range_edge_slow(dut):
+    await range_edge(dut, "range_edge_slow", "slow")
+
+
+@cocotb.test()
+async def range_edge_fast(dut):
+    await range_edge(dut, "range_edge_fast", "fast")
