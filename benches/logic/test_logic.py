@@ -518,42 +518,63 @@ async def fifo_phase_sweep(dut):
 
 
 # RANGE EDGE
+def measured_reach_ps(figures, late_line):
+    """How late one line's bit can be against the others with the steps the logic measured: its line can add 15
+    steps above the middle code and every other line take 16 away."""
+    steps = figures["dq_step_ps"]
+    others = [step for line, step in enumerate(steps) if line != late_line]
+    return 15 * steps[late_line] + 16 * min(others), steps[late_line]
+
+
+async def train_late_bit(dut, params, lateness, late_line=4):
+    skew = [0.0] * LINES
+    skew[late_line] = lateness
+    harness = await start(dut, ByteLane(params, scenario_with(skew_s=skew), seed=SEED))
+    cycles = await harness.wait_done()
+    result = await harness.results()
+    reach, step = measured_reach_ps(result["figures"], late_line)
+    entry = {"skew_ps": round(lateness * 1e12, 1), "measured_reach_ps": round(reach, 1),
+             "measured_step_ps": round(step, 2), "training_cycles": cycles, "codes": result["codes"],
+             "slips": result["slips"], "timeout": result["flags"]["timeout"],
+             "range_fail": result["flags"]["range_fail"]}
+    return harness, result, entry
+
+
 async def range_edge(dut, name, corner):
-    """One bit late by the line's range less one step, then by the range and one step more. The first must
-    train unflagged and run without errors, the second be flagged. At slow the range is about one UI, so the
-    late bit also differs from the byte by a slip."""
+    """One bit late by the line range that the logic measures, less one measured step and then one step more.
+    The first must train unflagged and run without errors, the second be flagged. The range is read from a
+    first training with the bit late by the model's range. At slow the range is about one UI, so the late bit
+    also differs from the byte by a slip."""
     params = Parameters.nominal(corner)
-    step = params.deskew_step_s
+    harness, _, calibration = await train_late_bit(dut, params, params.deskew_s[-1])
+    harness.running = False
+    reach = calibration["measured_reach_ps"] * 1e-12
+    step = calibration["measured_step_ps"] * 1e-12
+    figures = {"calibration": calibration}
     checks = []
-    figures = {"model_range_ps": round(params.deskew_s[-1] * 1e12, 1), "model_step_ps": round(step * 1e12, 2)}
-    for label, lateness in (("inside", params.deskew_s[-1] - step), ("outside", params.deskew_s[-1] + step)):
-        skew = [0.0] * LINES
-        skew[4] = lateness
-        harness = await start(dut, ByteLane(params, scenario_with(skew_s=skew), seed=SEED))
-        cycles = await harness.wait_done()
-        result = await harness.results()
-        flags = result["flags"]
-        figures[label] = {"skew_ps": round(lateness * 1e12, 1), "training_cycles": cycles,
-                          "codes": result["codes"], "slips": result["slips"], "timeout": flags["timeout"],
-                          "range_fail": flags["range_fail"], "dq_step_ps": result["figures"]["dq_step_ps"]}
-        if label == "inside":
-            clean = (flags["timeout"] == "" and not flags["over_range"] and not flags["deskew_fail"]
-                     and not any(flags["align_fail"]))
-            errors = None
-            if clean:
-                await control(harness, mode=2)
-                await harness.cycles(500)
-                await control(harness, clear=True, mode=2)
-                await harness.cycles(2000)
-                errors = await error_counts(harness)
-                figures[label]["errors"] = errors
-                figures[label]["bits_line0"] = await harness.read(0x06)
-            checks.append(("a bit one line step inside the range trains unflagged", clean))
-            checks.append(("and runs without errors", clean and sum(errors) == 0 and figures[label]["bits_line0"] > 0))
-        else:
-            checks.append(("a bit one line step outside the range is flagged",
-                           flags["over_range"] and flags["range_fail"][4]))
-        harness.running = False
+
+    harness, result, inside = await train_late_bit(dut, params, reach - step)
+    flags = result["flags"]
+    clean = (flags["timeout"] == "" and not flags["over_range"] and not flags["deskew_fail"]
+             and not any(flags["align_fail"]))
+    errors, bits = None, 0
+    if clean:
+        await control(harness, mode=2)
+        await harness.cycles(500)
+        await control(harness, clear=True, mode=2)
+        await harness.cycles(2000)
+        errors = await error_counts(harness)
+        bits = await harness.read(0x06)
+    inside.update({"errors": errors, "bits_line0": bits})
+    harness.running = False
+    checks.append(("a bit one measured line step inside the range trains unflagged", clean))
+    checks.append(("and runs without errors", clean and sum(errors) == 0 and bits > 0))
+
+    harness, result, outside = await train_late_bit(dut, params, reach + step)
+    harness.running = False
+    checks.append(("a bit one measured line step outside the range is flagged",
+                   result["flags"]["over_range"] and result["flags"]["range_fail"][4]))
+    figures.update({"inside": inside, "outside": outside})
     record(name, checks, figures)
 
 
