@@ -358,7 +358,7 @@ fault                   patched file                  slip                      
 ======================  ============================  ================================================  ==============================
 model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              model_eye_width (model bench, fast)
 deskew_select_polarity  cells/deskew.spice            one unit's select on the wrong code polarity      deskew_step (deskew bench, slow)
-logic_fit_scale         rtl/train_seq.sv              line-step fit scaled as whole codes               logic bench, stressed_byte case
+logic_fit_scale         rtl/train_datapath.sv         line-step fit scaled as whole codes               logic bench, stressed_byte case
 pi_layout_nbias_via     layout/pi.py                  one via of the nbias drop left out                LVS of signoff/pi.toml
 ======================  ============================  ================================================  ==============================
 

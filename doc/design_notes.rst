@@ -410,10 +410,23 @@ Byte centre against the lock code
    the same sweeps.
 
 Raised-reference bias and PI INL
-   The raised reference and the PI's INL bias each window's centre. Step 8
-   now tracks first, measures 20 codes either side of the final code with
-   checkers aligned to the sender's sequence, corrects the lines once and
-   runs the range check on a second measurement.
+   The raised reference and the PI's INL bias each window's centre. After the
+   Vref search the loop tracks for 32 updates, the lines are measured once
+   more 20 codes either side of the code where it holds the clocks, and each
+   line moves by what it found. This last pass runs ahead of word alignment,
+   because a line moved after alignment can carry its bit into the next UI
+   and undo its slip.
+
+Self-synchronising checker past an eye edge
+   The last pass has no sender's sequence to compare with, and past an eye
+   edge a self-synchronising checker passes again on the neighbouring UI. At
+   the trained references the crossing can fall between two codes, so some
+   windows ran to the ends of the sweep. The pass now counts errors from
+   each code load, and the bit dropped or repeated as a sampler crosses into
+   the next UI fails that point. The window's left edge is then the first
+   point past the crossing, so its centre is taken one point earlier. Raised
+   references for this pass were tried and left the lines 5 to 25 ps early
+   (logic bench on the model, corner_typ and corner_fast, a trial build).
 
 Last Vref choice
    64 samples could not choose between two neighbouring codes near the
@@ -422,6 +435,37 @@ Last Vref choice
 Centring time-out
    Five sweeps take about 9000 cycles, past the 4096 of the other steps, so
    timing centring has its own time-out of 12288 cycles.
+
+Line fits in one clk cycle
+   The first sequencer evaluated the nine INL-corrected line fits as parallel
+   40-bit products in one cycle, and the stock flow's synthesis never
+   finished on it. The fits, the INL gain, the byte centre, the deskew
+   divisions and the over-range check now run in train_datapath on one
+   35-bit adder. A product loads its operands into shift registers and then
+   adds one radix-4 Booth digit a cycle, which keeps every cycle short at the
+   slow corner. Each line's fit is rebuilt from its five stored centres
+   whenever a step needs it. Centring now takes about 11,200 of its 12,288
+   cycles (logic bench on the model, corner_typ).
+
+Pass maps
+   The pass map of each line and the two strobe maps are gone. One scanner
+   walks the eight lines and two strobe samplers after each sweep point and
+   keeps each one's longest run; the run from the first point is held apart
+   until the circle closes. For the fold, each line's window in the first UI
+   is kept and the second UI's points count only inside it. A point that
+   arrived while the scanner was still closing the first UI was lost, and
+   the edge line's step read 6% high (logic bench on the model, corner_typ,
+   a trial build), so each point now waits for the scanner.
+
+Over-range check with the skew folded into one UI
+   Step 8 first checked each line's code plus its skew against codes 0 to
+   31, with the skew folded into one UI, so at slow a bit one step inside
+   the range was flagged. Each bit's skew is now its fitted centre at line
+   code 16, folded to within 16 codes of line 0's and moved one UI for every
+   slip position by which it differs from the byte's. A line can move its bit
+   15 of its own steps later and 16 earlier, and the byte is flagged when the
+   latest bit less its reach lies beyond the earliest bit plus its reach. The
+   check is arithmetic only, and the lines stay where centring put them.
 
 Deskew step read through the PI's INL
    At fast a line's five centres move only about 13 PI codes, less than one

@@ -9,7 +9,7 @@ module sweep_windows (
     input  logic [7:0]        point_pass,
     input  logic              rise_high,        // rising strobe sampler reads high
     input  logic              fall_low,         // falling strobe sampler reads low
-    input  logic              final_pass,       // the last centring pass: 41 points, no fold, no strobe
+    input  logic              final_pass,       // the last centring pass: no fold, no strobe
     input  logic [2:0]        sweep_slot,
     output logic              busy,
 
@@ -21,7 +21,6 @@ module sweep_windows (
     output logic              window_missing,   // a line without an eye at line code 16
 
     // last centring pass
-    output logic              measured,
     output logic [55:0]       centre_error,     // 7 bits a line, half codes from the middle point, signed
     output logic [47:0]       window_width      // 6 bits a line, PI codes
 );
@@ -37,12 +36,15 @@ module sweep_windows (
 
     // LINE STATE
     logic       seen_fail [0:9];
-    logic [6:0] lead [0:9];
-    logic [6:0] run [0:9];
-    logic [6:0] best_length [0:9];
+    logic [5:0] dq_lead [0:7];
+    logic [5:0] dq_run [0:7];
+    logic [5:0] dq_length [0:7];
+    logic [6:0] edge_lead [0:1];
+    logic [6:0] edge_run [0:1];
+    logic [6:0] edge_length [0:1];
     logic [5:0] best_end [0:9];
-    logic [6:0] mark [0:7];            // first UI's window end, then the last pass's centre error
-    logic [5:0] span [0:7];            // first UI's window length, then the last pass's width
+    logic [4:0] first_end [0:7];       // first UI's window
+    logic [5:0] first_length [0:7];
 
     // WALK
     walk_t      walk;
@@ -51,7 +53,7 @@ module sweep_windows (
     logic [5:0] position;
     logic       half_due, end_due;     // close at the end of the first UI, or of the sweep
     logic       second_ui;
-    logic [5:0] last_position;
+    logic       measured;              // the scanners hold the last centring pass
     logic [3:0] last_line;
     logic       missing;
 
@@ -59,62 +61,54 @@ module sweep_windows (
     assign last_line = (final_pass || walk == SAVE || (walk == CLOSE && !end_due)) ? 4'd7 : 4'd9;
 
     // CURRENT LINE
+    logic       is_edge;
     logic       now_seen;
     logic [6:0] now_lead, now_run, now_length;
     logic [5:0] now_end;
-    logic [6:0] now_mark;
-    logic [5:0] now_span;
-    logic       is_edge;
-    logic       now_pass;
     logic [4:0] back;
+    logic       now_pass;
     logic [6:0] run_next, joined;
-    logic       circular;
     logic [5:0] circle_last;
 
     always_comb begin
+        is_edge    = line[3];
         now_seen   = seen_fail[0];
-        now_lead   = lead[0];
-        now_run    = run[0];
-        now_length = best_length[0];
         now_end    = best_end[0];
-        now_mark   = mark[0];
-        now_span   = span[0];
         for (int k = 1; k < 10; k++)
             if (line == 4'(k)) begin
-                now_seen   = seen_fail[k];
-                now_lead   = lead[k];
-                now_run    = run[k];
-                now_length = best_length[k];
-                now_end    = best_end[k];
+                now_seen = seen_fail[k];
+                now_end  = best_end[k];
             end
-        for (int k = 1; k < 8; k++)
-            if (line == 4'(k)) begin
-                now_mark = mark[k];
-                now_span = span[k];
-            end
+        if (is_edge) begin
+            now_lead   = edge_lead[line[0]];
+            now_run    = edge_run[line[0]];
+            now_length = edge_length[line[0]];
+        end else begin
+            now_lead   = {1'b0, dq_lead[line[2:0]]};
+            now_run    = {1'b0, dq_run[line[2:0]]};
+            now_length = {1'b0, dq_length[line[2:0]]};
+        end
     end
 
-    assign is_edge     = line[3];
-    assign back        = now_mark[4:0] - position[4:0];
-    assign now_pass    = pending[0] && (is_edge || final_pass || !second_ui || {1'b0, back} < now_span);
+    assign back        = first_end[line[2:0]] - position[4:0];
+    assign now_pass    = pending[0] && (is_edge || final_pass || !second_ui || {1'b0, back} < first_length[line[2:0]]);
     assign run_next    = now_run + 7'd1;
-    assign circular    = !final_pass;
-    assign joined      = circular ? now_lead + now_run : now_lead;
-    assign circle_last = final_pass ? last_position : is_edge ? 6'd63 : 6'd31;
+    assign joined      = final_pass ? now_lead : now_lead + now_run;
+    assign circle_last = final_pass ? position : is_edge ? 6'd63 : 6'd31;
 
     // RESULTS OF THE CURRENT LINE
     logic [6:0] start_half;            // half code of the first passing point's leading edge
     logic [5:0] centre_half;
-    logic [6:0] fall_start, rise_start, crossing_gap;
-    logic [6:0] error_half;
+    logic [6:0] rise_start, crossing_gap;
 
     assign start_half   = 7'(2 * (7'(now_end) - now_length + 7'd1) - 7'd1);
     assign centre_half  = 6'({now_end[4:0], 1'b0} - now_length[5:0] + 6'd1);
-    assign rise_start   = 7'(2 * (7'(best_end[8]) - best_length[8] + 7'd1) - 7'd1);
-    assign fall_start   = start_half;
-    assign crossing_gap = fall_start - rise_start;
-    // The last pass's left edge is the first point past an error, so its window starts one point earlier.
-    assign error_half   = 7'({now_end, 1'b0}) - now_length - 7'd40;
+    assign rise_start   = 7'(2 * (7'(best_end[8]) - edge_length[0] + 7'd1) - 7'd1);
+    assign crossing_gap = start_half - rise_start;
+
+    assign centre_write = walk == STORE && !final_pass && line != 4'd9;
+    assign centre_line  = line;
+    assign centre_value = is_edge ? start_half[5:0] : centre_half;
 
     // STATE UPDATE
     logic       next_seen;
@@ -138,7 +132,7 @@ module sweep_windows (
                     next_run = run_next;
                     if (run_next > now_length) begin
                         next_length = run_next;
-                        next_end    = is_edge ? position : (final_pass ? position : {1'b0, position[4:0]});
+                        next_end    = (is_edge || final_pass) ? position : {1'b0, position[4:0]};
                     end
                 end else begin
                     next_run = '0;
@@ -174,37 +168,43 @@ module sweep_windows (
             half_due       <= 1'b0;
             end_due        <= 1'b0;
             second_ui      <= 1'b0;
-            last_position  <= '0;
-            missing        <= 1'b0;
             measured       <= 1'b0;
+            missing        <= 1'b0;
             edge_at_16     <= '0;
             window_missing <= 1'b0;
-            centre_write   <= 1'b0;
-            centre_line    <= '0;
-            centre_value   <= '0;
             for (int k = 0; k < 10; k++) begin
-                seen_fail[k]   <= 1'b0;
-                lead[k]        <= '0;
-                run[k]         <= '0;
-                best_length[k] <= '0;
-                best_end[k]    <= '0;
+                seen_fail[k] <= 1'b0;
+                best_end[k]  <= '0;
             end
             for (int k = 0; k < 8; k++) begin
-                mark[k] <= '0;
-                span[k] <= '0;
+                dq_lead[k]      <= '0;
+                dq_run[k]       <= '0;
+                dq_length[k]    <= '0;
+                first_end[k]    <= '0;
+                first_length[k] <= '0;
+            end
+            for (int k = 0; k < 2; k++) begin
+                edge_lead[k]   <= '0;
+                edge_run[k]    <= '0;
+                edge_length[k] <= '0;
             end
         end else begin
-            centre_write <= 1'b0;
-
             if (clear) begin
                 second_ui <= 1'b0;
                 measured  <= 1'b0;
                 for (int k = 0; k < 10; k++) begin
-                    seen_fail[k]   <= 1'b0;
-                    lead[k]        <= '0;
-                    run[k]         <= '0;
-                    best_length[k] <= '0;
-                    best_end[k]    <= '0;
+                    seen_fail[k] <= 1'b0;
+                    best_end[k]  <= '0;
+                end
+                for (int k = 0; k < 8; k++) begin
+                    dq_lead[k]   <= '0;
+                    dq_run[k]    <= '0;
+                    dq_length[k] <= '0;
+                end
+                for (int k = 0; k < 2; k++) begin
+                    edge_lead[k]   <= '0;
+                    edge_run[k]    <= '0;
+                    edge_length[k] <= '0;
                 end
             end
 
@@ -216,38 +216,35 @@ module sweep_windows (
                         position <= point_index;
                         half_due <= !final_pass && point_index == 6'd31;
                         end_due  <= point_last;
-                        if (point_last)
-                            last_position <= point_index;
-                        walk <= SAMPLE;
+                        walk     <= SAMPLE;
                     end
                 end
 
                 default: begin
-                    seen_fail[line]   <= next_seen;
-                    lead[line]        <= next_lead;
-                    run[line]         <= next_run;
-                    best_length[line] <= next_length;
-                    best_end[line]    <= next_end;
-                    pending           <= pending >> 1;
-                    line              <= line + 4'd1;
+                    seen_fail[line] <= next_seen;
+                    best_end[line]  <= next_end;
+                    if (is_edge) begin
+                        edge_lead[line[0]]   <= next_lead;
+                        edge_run[line[0]]    <= next_run;
+                        edge_length[line[0]] <= next_length;
+                    end else begin
+                        dq_lead[line[2:0]]   <= next_lead[5:0];
+                        dq_run[line[2:0]]    <= next_run[5:0];
+                        dq_length[line[2:0]] <= next_length[5:0];
+                    end
+                    pending <= pending >> 1;
+                    line    <= line + 4'd1;
 
                     if (walk == SAVE) begin
-                        mark[line[2:0]] <= {1'b0, now_end};
-                        span[line[2:0]] <= now_length[5:0];
+                        first_end[line[2:0]]    <= now_end[4:0];
+                        first_length[line[2:0]] <= now_length[5:0];
                     end
 
-                    if (walk == STORE && final_pass) begin
-                        mark[line[2:0]] <= (now_length == '0) ? 7'd0 : error_half;
-                        span[line[2:0]] <= (now_length == '0) ? 6'd0 : now_length[5:0] + 6'd1;
-                    end else if (walk == STORE && line != 4'd9) begin
-                        centre_write <= 1'b1;
-                        centre_line  <= line;
-                        centre_value <= is_edge ? start_half[5:0] : centre_half;
-                        if (line == '0)
-                            missing <= 1'b0;
-                        if (!is_edge && (now_length == '0 || now_length >= 7'd32))
-                            missing <= 1'b1;
-                    end else if (walk == STORE && sweep_slot == 3'd2) begin
+                    if (walk == STORE && !final_pass && line == '0)
+                        missing <= 1'b0;
+                    if (walk == STORE && !final_pass && !is_edge && (now_length == '0 || now_length >= 7'd32))
+                        missing <= 1'b1;
+                    if (walk == STORE && !final_pass && line == 4'd9 && sweep_slot == 3'd2) begin
                         edge_at_16     <= rise_start + 7'(signed'(crossing_gap) >>> 1);
                         window_missing <= missing;
                     end
@@ -283,10 +280,16 @@ module sweep_windows (
     end
 
     // OUTPUT FIGURES
+    // The last pass's left edge is the first point past an error, so its window starts one point earlier.
     always_comb begin
         for (int k = 0; k < 8; k++) begin
-            centre_error[7*k +: 7] = measured ? mark[k] : 7'd0;
-            window_width[6*k +: 6] = measured ? span[k] : 6'd0;
+            if (!measured || dq_length[k] == '0) begin
+                centre_error[7*k +: 7] = '0;
+                window_width[6*k +: 6] = '0;
+            end else begin
+                centre_error[7*k +: 7] = 7'({best_end[k], 1'b0}) - 7'(dq_length[k]) - 7'd40;
+                window_width[6*k +: 6] = dq_length[k] + 6'd1;
+            end
         end
     end
 

@@ -52,7 +52,6 @@ module train_datapath (
     logic [5:0]  centre_value;
     logic [6:0]  edge_at_16;            // strobe edge at line code 16, half codes from the lock code
     logic        window_missing;
-    logic        measured;
     logic [55:0] final_error;
 
     sweep_windows u_windows (
@@ -73,7 +72,6 @@ module train_datapath (
         .centre_value   (centre_value),
         .edge_at_16     (edge_at_16),
         .window_missing (window_missing),
-        .measured       (measured),
         .centre_error   (final_error),
         .window_width   (window_width)
     );
@@ -186,14 +184,18 @@ module train_datapath (
         GAIN_ABS, GAIN_CHECK, GAIN_STEP,
         SLOPE_LINE, SLOPE_POINT, SLOPE_XY, SLOPE_XS, SLOPE_GAIN, SLOPE_SHIFT, SLOPE_ADD, SLOPE_SCALE,
         SLOPE_NEGATE, SLOPE_STORE,
-        BYTE_CENTRE, DIVIDE_LOAD, DIVIDE_ROUND, DIVIDE_CHECK, DIVIDE_STEP, EDGE_STORE, LINE_STORE,
+        BYTE_CENTRE, DIVIDE_FIRST, DIVIDE_SECOND, DIVIDE_ABS, DIVIDE_ROUND, DIVIDE_CHECK, DIVIDE_STEP,
+        EDGE_STORE, LINE_STORE,
         FIX_LINE, FIX_STORE,
         SLIP_RANK, RANGE_LINE, RANGE_POINT, RANGE_GAIN, RANGE_SHIFT, RANGE_Y128, RANGE_SLOPE, RANGE_OFFSET,
         RANGE_SLIP, RANGE_LIMIT, RANGE_LOW, RANGE_COMPARE, RANGE_TAKE,
         FINISH
     } phase_t;
 
-    phase_t      phase, after;
+    typedef enum logic [1:0] {FOR_EDGE, FOR_LINE, FOR_FIX} quotient_use_t;
+
+    phase_t        phase;
+    quotient_use_t quotient_use;
     logic [3:0]  digit;
     logic        loaded;                // a product's operands are in the shift registers
     logic [4:0]  count;
@@ -205,7 +207,7 @@ module train_datapath (
     wide_t              accumulator;    // W
     wide_t              denominator;    // D
     wide_t              multiplicand;   // shifted two places a Booth digit
-    logic signed [17:0] multiplier;     // shifted the other way
+    logic signed [15:0] multiplier;     // shifted the other way
     logic               multiplier_low; // the bit below the current digit
     logic signed [20:0] sum_s_3044;
     logic signed [15:0] sum_xy;
@@ -221,7 +223,6 @@ module train_datapath (
     logic [10:0]        slope [0:8];    // PI codes per line code in 1/256, line 8 the edge line
     logic signed [6:0]  offset_low, offset_high;
     logic signed [6:0]  byte_shift;     // half codes from the strobe edge
-    logic signed [6:0]  pi_shift;
     logic [3:0]         byte_slip;
     logic               slip_found;
 
@@ -267,6 +268,7 @@ module train_datapath (
     logic signed [6:0]  offset_mid;
     logic [5:0]         centre_gap;
     logic [5:0]         byte_gap;
+    logic signed [6:0]  pi_shift;
     logic signed [4:0]  slip_gap;
     logic [3:0]         rank;
     logic signed [13:0] five_times;     // five times the offset, the slip gap or the slope
@@ -276,6 +278,7 @@ module train_datapath (
     assign offset     = 7'(signed'(centre_gap));
     assign offset_mid = (offset_low + offset_high) >>> 1;
     assign byte_gap   = centre[0][2] + 6'(offset_mid) - edge_at_16[5:0];
+    assign pi_shift   = 7'((8'(byte_shift) + 8'sd1) >>> 1);
     assign slip_gap   = 5'(slips[4*line[2:0] +: 4]) - 5'(byte_slip);
 
     always_comb begin
@@ -290,22 +293,42 @@ module train_datapath (
     end
 
     // DIVISION NUMERATORS
-    // round(n / slope) = floor((2|n| + slope) / (2 slope)), seven quotient bits, saturating
-    logic signed [21:0] numerator;
-    logic signed [6:0]  centre_error_now;
+    // round(n / slope) = floor((2|n| + slope) / (2 slope)), seven quotient bits, saturating. n is taken in two
+    // parts: the edge line's 256 pi shift; a line's 128 offset and 128 (shift - mid - 2 pi move); a line's 128
+    // centre error in the last pass and the track offset.
+    logic signed [15:0] numerator_first, numerator_second;
+    logic signed [8:0]  line_shift;
 
-    assign centre_error_now = final_error[7*line[2:0] +: 7];
+    assign line_shift = 9'(byte_shift) - 9'(offset_mid) - 9'(pi_final_shift <<< 1);
 
     always_comb begin
-        case (after)
-            EDGE_STORE: numerator = 22'(pi_shift) * 22'sd256;
-            FIX_STORE:  numerator = 22'sd128 * 22'(centre_error_now) - 22'(track_offset);
-            default:    numerator = 22'sd128 * (22'(byte_shift) + 22'(offset) - 22'(offset_mid)
-                                    - 22'sd2 * 22'(pi_final_shift));
+        case (quotient_use)
+            FOR_EDGE: begin
+                numerator_first  = 16'(pi_shift) <<< 8;
+                numerator_second = '0;
+            end
+            FOR_FIX: begin
+                numerator_first  = 16'(signed'(final_error[7*line[2:0] +: 7])) <<< 7;
+                numerator_second = -16'(track_offset);
+            end
+            default: begin
+                numerator_first  = 16'(offset) <<< 7;
+                numerator_second = 16'(line_shift) <<< 7;
+            end
         endcase
     end
 
     // CODES FROM QUOTIENTS
+    phase_t quotient_store;
+
+    always_comb begin
+        case (quotient_use)
+            FOR_EDGE: quotient_store = EDGE_STORE;
+            FOR_FIX:  quotient_store = FIX_STORE;
+            default:  quotient_store = LINE_STORE;
+        endcase
+    end
+
     logic [4:0]        base_code;
     logic signed [8:0] moved;
 
@@ -317,7 +340,8 @@ module train_datapath (
     // into its target, last_digit + 1 digits. Other phases add or subtract one operand directly.
     typedef enum logic [2:0] {TO_W, TO_D, TO_S3044, TO_XY, TO_XS, TO_NONE} target_t;
     typedef enum logic [4:0] {
-        O_SHAPE_3044, O_SQUARE_15220, O_W, O_W9, O_W16, O_D, O_D16, O_TWICE_D, O_XY, O_NUMERATOR, O_SLOPE,
+        O_SHAPE_3044, O_SQUARE_15220, O_W, O_TWICE_W, O_W9, O_W16, O_D, O_D16, O_TWICE_D, O_XY, O_FIRST,
+        O_SECOND, O_SLOPE,
         O_SLOPE_256, O_Y128, O_FIVE_128, O_FIVE_8192, O_FIVE_16, O_FIVE
     } operand_t;
     typedef enum logic [2:0] {P_Y, P_SHAPE, P_SHAPE_15220, P_S3044, P_XS, P_GAIN, P_W} product_t;
@@ -325,26 +349,26 @@ module train_datapath (
     target_t            target;
     operand_t           operand;
     product_t           product;
-    logic signed [17:0] factor;
+    logic signed [15:0] factor;
     logic               is_product;
     logic [3:0]         last_digit;
     logic               subtract, from_zero, doubled, compare_only;
-    logic signed [17:0] x_weight;
+    logic signed [15:0] x_weight;
 
     always_comb begin
         // X = 5 x - 79 for the line codes x = 0, 8, 16, 24, 31, so that the X sum to zero
         case (point)
-            3'd0:    x_weight = -18'sd79;
-            3'd1:    x_weight = -18'sd39;
-            3'd2:    x_weight = 18'sd1;
-            3'd3:    x_weight = 18'sd41;
-            default: x_weight = 18'sd76;
+            3'd0:    x_weight = -16'sd79;
+            3'd1:    x_weight = -16'sd39;
+            3'd2:    x_weight = 16'sd1;
+            3'd3:    x_weight = 16'sd41;
+            default: x_weight = 16'sd76;
         endcase
 
         target       = TO_NONE;
         operand      = O_W;
         product      = P_Y;
-        factor       = 18'sd1;
+        factor       = 16'sd1;
         is_product   = 1'b0;
         last_digit   = '0;
         subtract     = 1'b0;
@@ -361,24 +385,24 @@ module train_datapath (
                 target = TO_XS; product = P_SHAPE; factor = x_weight; is_product = 1'b1; last_digit = 4'd3;
             end
             FIT_NUM: begin
-                target = TO_W; product = P_SHAPE_15220; factor = 18'(unwrapped); is_product = 1'b1;
+                target = TO_W; product = P_SHAPE_15220; factor = 16'(unwrapped); is_product = 1'b1;
                 last_digit = 4'd3;
             end
             // num = sum 15220 s y - 3044 sum(s) sum(y) - sum(X s) sum(X y), den the same with s for y
             FIT_END_Y: begin
-                target = TO_W; product = P_S3044; factor = 18'(sum_y); is_product = 1'b1; last_digit = 4'd4;
+                target = TO_W; product = P_S3044; factor = 16'(sum_y); is_product = 1'b1; last_digit = 4'd4;
                 subtract = 1'b1;
             end
             FIT_END_XY: begin
-                target = TO_W; product = P_XS; factor = 18'(sum_xy); is_product = 1'b1; last_digit = 4'd7;
+                target = TO_W; product = P_XS; factor = 16'(sum_xy); is_product = 1'b1; last_digit = 4'd7;
                 subtract = 1'b1;
             end
             FIT_END_S: begin
-                target = TO_D; product = P_S3044; factor = 18'(sum_s); is_product = 1'b1; last_digit = 4'd4;
+                target = TO_D; product = P_S3044; factor = 16'(sum_s); is_product = 1'b1; last_digit = 4'd4;
                 subtract = 1'b1;
             end
             FIT_END_XS: begin
-                target = TO_D; product = P_XS; factor = 18'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
+                target = TO_D; product = P_XS; factor = 16'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
                 subtract = 1'b1;
             end
             GAIN_ABS: begin target = TO_W; operand = O_W; subtract = accumulator[WIDE-1]; from_zero = 1'b1; end
@@ -389,17 +413,21 @@ module train_datapath (
             end
             // slope = (sum(X y) - gain sum(X s)) 2756 / 2^16, 2756 = 2^16 x 128 / 3044
             SLOPE_GAIN: begin
-                target = TO_W; product = P_GAIN; factor = 18'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
+                target = TO_W; product = P_GAIN; factor = 16'(sum_xs); is_product = 1'b1; last_digit = 4'd7;
                 subtract = gain_negative; from_zero = 1'b1;
             end
             SLOPE_SHIFT: begin target = TO_W; operand = O_W16; subtract = 1'b1; from_zero = 1'b1; end
             SLOPE_ADD:   begin target = TO_W; operand = O_XY; end
             SLOPE_SCALE: begin
-                target = TO_D; product = P_W; factor = 18'sd2756; is_product = 1'b1; last_digit = 4'd6;
+                target = TO_D; product = P_W; factor = 16'sd2756; is_product = 1'b1; last_digit = 4'd6;
                 from_zero = 1'b1;
             end
             SLOPE_NEGATE: begin target = TO_D; operand = O_D16; subtract = 1'b1; from_zero = 1'b1; end
-            DIVIDE_LOAD:  begin target = TO_W; operand = O_NUMERATOR; subtract = numerator[21]; from_zero = 1'b1; end
+            DIVIDE_FIRST:  begin target = TO_W; operand = O_FIRST; from_zero = 1'b1; end
+            DIVIDE_SECOND: begin target = TO_W; operand = O_SECOND; end
+            DIVIDE_ABS: begin
+                target = TO_W; operand = O_TWICE_W; subtract = accumulator[WIDE-1]; from_zero = 1'b1;
+            end
             DIVIDE_ROUND: begin target = TO_W; operand = O_SLOPE; end
             DIVIDE_CHECK, DIVIDE_STEP: begin
                 target = TO_W; operand = O_SLOPE_256; subtract = 1'b1; doubled = phase == DIVIDE_STEP;
@@ -408,7 +436,7 @@ module train_datapath (
             // 5 F = 640 y16 + 128 sum(y) - 128 gain sum(s) - slope, the line fit at code 16 in 1/256 code,
             // times five, and one UI (8192) for each slip position from the byte's
             RANGE_GAIN: begin
-                target = TO_W; product = P_GAIN; factor = 18'(sum_s); is_product = 1'b1; last_digit = 4'd4;
+                target = TO_W; product = P_GAIN; factor = 16'(sum_s); is_product = 1'b1; last_digit = 4'd4;
                 subtract = gain_negative; from_zero = 1'b1;
             end
             RANGE_SHIFT:  begin target = TO_W; operand = O_W9; subtract = 1'b1; from_zero = 1'b1; end
@@ -453,7 +481,9 @@ module train_datapath (
             O_D16:          operand_value = denominator >>> 16;
             O_TWICE_D:      operand_value = denominator <<< 1;
             O_XY:           operand_value = wide_t'(sum_xy);
-            O_NUMERATOR:    operand_value = wide_t'(numerator) <<< 1;
+            O_TWICE_W:      operand_value = accumulator <<< 1;
+            O_FIRST:        operand_value = wide_t'(numerator_first);
+            O_SECOND:       operand_value = wide_t'(numerator_second);
             O_SLOPE:        operand_value = wide_t'({1'b0, line_slope});
             O_SLOPE_256:    operand_value = wide_t'({1'b0, line_slope, 8'd0});
             O_Y128:         operand_value = wide_t'(sum_y) <<< 7;
@@ -520,7 +550,7 @@ module train_datapath (
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase          <= IDLE;
-            after          <= IDLE;
+            quotient_use   <= FOR_EDGE;
             digit          <= '0;
             loaded         <= 1'b0;
             count          <= '0;
@@ -548,7 +578,6 @@ module train_datapath (
             offset_low     <= '0;
             offset_high    <= '0;
             byte_shift     <= '0;
-            pi_shift       <= '0;
             edge_offset    <= '0;
             pi_final_shift <= '0;
             byte_slip      <= '0;
@@ -740,18 +769,19 @@ module train_datapath (
                 // edge measured in the same sweep.
                 BYTE_CENTRE: begin
                     byte_shift  <= 7'(signed'(byte_gap));
-                    pi_shift    <= 7'((8'(signed'(byte_gap)) + 8'sd1) >>> 1);
                     edge_offset <= 7'((8'(signed'(edge_at_16)) + 8'sd1) >>> 1);
-                    line        <= 4'd8;
-                    after       <= EDGE_STORE;
+                    line         <= 4'd8;
+                    quotient_use <= FOR_EDGE;
                     if (fit_bad)
                         phase <= FINISH;
                     else
-                        phase <= DIVIDE_LOAD;
+                        phase <= DIVIDE_FIRST;
                 end
 
-                DIVIDE_LOAD: begin
-                    negative <= numerator[21];
+                DIVIDE_FIRST:  phase <= DIVIDE_SECOND;
+                DIVIDE_SECOND: phase <= DIVIDE_ABS;
+                DIVIDE_ABS: begin
+                    negative <= accumulator[WIDE-1];
                     phase    <= DIVIDE_ROUND;
                 end
 
@@ -764,7 +794,7 @@ module train_datapath (
                 DIVIDE_CHECK: begin
                     if (!sum_negative) begin
                         quotient <= '1;
-                        phase    <= after;
+                        phase    <= quotient_store;
                     end else begin
                         phase <= DIVIDE_STEP;
                     end
@@ -775,7 +805,7 @@ module train_datapath (
                     count       <= count + 5'd1;
                     accumulator <= sum_negative ? accumulator <<< 1 : wide_t'(sum);
                     if (count == 5'd6)
-                        phase <= after;
+                        phase <= quotient_store;
                 end
 
                 // the edge line takes the byte-wide shift the other way: 16 - round(shift 256 / slope)
@@ -792,9 +822,9 @@ module train_datapath (
                         code_value     <= negative ? 5'd16 + 5'(quotient) : 5'd16 - 5'(quotient);
                         pi_final_shift <= pi_shift;
                     end
-                    line  <= '0;
-                    after <= LINE_STORE;
-                    phase <= DIVIDE_LOAD;
+                    line         <= '0;
+                    quotient_use <= FOR_LINE;
+                    phase        <= DIVIDE_FIRST;
                 end
 
                 // each line: 16 + round((shift + offset - 2 pi move) 128 / slope), and in the last pass its
@@ -809,17 +839,17 @@ module train_datapath (
                     if (line == 4'd7)
                         phase <= FINISH;
                     else if (phase == LINE_STORE)
-                        phase <= DIVIDE_LOAD;
+                        phase <= DIVIDE_FIRST;
                     else
                         phase <= FIX_LINE;
                 end
 
                 FIX_LINE: begin
-                    after <= FIX_STORE;
+                    quotient_use <= FOR_FIX;
                     if (window_width[6*line[2:0] +: 6] == '0)
                         phase <= FIX_STORE;
                     else
-                        phase <= DIVIDE_LOAD;
+                        phase <= DIVIDE_FIRST;
                 end
 
                 // STEP 8

@@ -69,7 +69,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 |---|---|
 | cells/ | one transistor subcircuit a leaf block (the PI as `pi`, the drawn interpolator, and `pi_dec`, its code path), and the lane top `lane.spice` |
 | layout/ | the PI's layout script and the script that draws its picture |
-| rtl/ | the byte's logic: gearbox_tx, gearbox_rx, prbs7, cdr_loop, train_seq, regs and altstrobe_top |
+| rtl/ | the byte's logic: gearbox_tx, gearbox_rx, prbs7, cdr_loop, train_seq with train_datapath and sweep_windows, regs and altstrobe_top |
 | model/ | the statistical eye of the byte and the behavioural lane that the logic trains on |
 | benches/ | the lane's read, strobe and write decks, block testbenches, the PI sweep, the offset and logic benches, and bench-only parts (channel, DRAM model, phase chains, behavioural stand-ins) |
 | altstrobe/ | channel fit, sources, measurements, block runs for the model, training, and the lane, model and offset benches |
