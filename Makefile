@@ -7,6 +7,7 @@ DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 
 STAND_INS ?= all
 SETUP := build/requirements.stamp
+PI_GDS := build/gds/pi.gds
 
 .PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout
 
@@ -17,7 +18,8 @@ $(SETUP): requirements.txt
 	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
 	mkdir -p $(dir $@) && touch $@
 
-lane: $(SETUP)
+# every target that simulates the PI simulates its extracted layout, so each needs the GDS
+lane: $(SETUP) $(PI_GDS)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
 # bench bring-up with the stand-ins of benches/parts/behavioural, outside the sign-off
@@ -26,7 +28,7 @@ lane-behavioural: $(SETUP)
 
 blocks: $(SIGNOFF_BENCHES) $(DESIGN_BENCHES)
 
-$(SIGNOFF_BENCHES): $(SETUP)
+$(SIGNOFF_BENCHES): $(SETUP) $(PI_GDS)
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 $(DESIGN_BENCHES):
@@ -41,8 +43,11 @@ channel:
 
 # drawn PI: GDS for signoff/pi.toml and the picture in doc/
 layout:
-	python3 layout/pi.py build/gds/pi.gds
-	python3 layout/png.py build/gds/pi.gds doc/pi_layout.png
+	python3 layout/pi.py $(PI_GDS)
+	python3 layout/png.py $(PI_GDS) doc/pi_layout.png
+
+$(PI_GDS): layout/pi.py
+	python3 layout/pi.py $@
 
 pytest: $(SETUP)
 	python3 -m pytest -q tests
