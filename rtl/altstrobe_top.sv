@@ -131,9 +131,10 @@ module altstrobe_top #(
         if (!rst_clk_n) started <= 1'b0; else if (train_en) started <= 1'b1;
 
     // CODES IN EFFECT
+    // The sequencer owns the loop mode while it is busy; the override holds only when it is idle.
     logic [1:0] loop_mode;
 
-    assign loop_mode   = mode_override ? mode_value : sequence_mode;
+    assign loop_mode   = (mode_override && !train_busy) ? mode_value : sequence_mode;
     assign dq_deskew   = override ? dq_deskew_set : trained_deskew;
     assign edge_deskew = override ? edge_deskew_set : trained_edge;
     assign vref_a      = override ? vref_a_set : trained_vref_a;
@@ -141,24 +142,31 @@ module altstrobe_top #(
     assign slip        = override ? slip_set : trained_slip;
 
     // DRAM COMMANDS
-    // One command a cycle: stream edges first, then a write, then a read burst.
-    logic stream_level, stream_before, burst_now, write_now;
+    // One command a cycle: stream edges and the sequencer's stop first, then a write, then a read burst. The
+    // kind resets to a stream stop, so a toggle that reset takes back reads as a stop and never as a burst.
+    logic stream_level, stream_before, burst_now, write_now, stop_now;
+    logic sequence_stop;
 
     assign stream_level = sequence_stream || (user_stream && !train_busy);
-    assign write_now    = user_write && !train_busy && (stream_level == stream_before);
-    assign burst_now    = (sequence_burst || (user_read && !train_busy)) && (stream_level == stream_before) && !write_now;
+    assign stop_now     = sequence_stop && (stream_level == stream_before);
+    assign write_now    = user_write && !train_busy && (stream_level == stream_before) && !stop_now;
+    assign burst_now    = (sequence_burst || (user_read && !train_busy)) && (stream_level == stream_before) && !write_now
+                          && !stop_now;
 
     always_ff @(posedge clk or negedge rst_clk_n) begin
         if (!rst_clk_n) begin
             stream_before   <= 1'b0;
             dram_cmd_toggle <= 1'b0;
-            dram_cmd_kind   <= '0;
+            dram_cmd_kind   <= 2'd2;
             dq_oe           <= 1'b0;
         end else begin
             stream_before <= stream_level;
             if (stream_level != stream_before) begin
                 dram_cmd_toggle <= ~dram_cmd_toggle;
                 dram_cmd_kind   <= stream_level ? 2'd1 : 2'd2;
+            end else if (stop_now) begin
+                dram_cmd_toggle <= ~dram_cmd_toggle;
+                dram_cmd_kind   <= 2'd2;
             end else if (write_now) begin
                 dram_cmd_toggle <= ~dram_cmd_toggle;
                 dram_cmd_kind   <= 2'd3;
@@ -262,6 +270,7 @@ module altstrobe_top #(
         .start           (start_train || (train_en && !started)),
         .start_vref      (start_vref),
         .start_align     (start_align),
+        .mode_in         (loop_mode),
         .user_active     (user_read || user_write || user_stream),
         .pi_start        (pi_start),
         .rd_dq           (entry_dq),
@@ -276,6 +285,7 @@ module altstrobe_top #(
         .reference_bits  (reference_bits),
         .reference_next  (reference_next),
         .loop_mode       (sequence_mode),
+        .stream_stop     (sequence_stop),
         .phase_load      (sequence_load),
         .phase_value     (sequence_value),
         .gate            (gate),

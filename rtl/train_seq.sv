@@ -9,6 +9,7 @@ module train_seq #(
     input  logic         start,          // whole sequence
     input  logic         start_vref,     // step 6 alone
     input  logic         start_align,    // read gate and step 7 alone
+    input  logic [1:0]   mode_in,        // loop mode in effect, restored after a step asked for alone
     input  logic         user_active,    // a user command ends the training stream
     input  logic [5:0]   pi_start,
     input  logic [127:0] rd_dq,
@@ -23,6 +24,7 @@ module train_seq #(
     input  logic [15:0]  reference_bits,
     input  logic [6:0]   reference_next,
     output logic [1:0]   loop_mode,
+    output logic         stream_stop,    // stream stop command, sent again after reset
     output logic         phase_load,
     output logic [5:0]   phase_value,
     output logic [7:0]   gate,
@@ -76,8 +78,8 @@ module train_seq #(
 
     typedef enum logic [5:0] {
         IDLE, INIT,
-        GATE_BURST, GATE_CAPTURE, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
-        LOCK,
+        GATE_BURST, GATE_CAPTURE, GATE_TALLY, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
+        LOCK, LOCK_DECIDE,
         CHECK_UP, CHECK_COUNT, CHECK_DOWN, CHECK_EVALUATE, CHECK_RETURN,
         CENTRE_LINE, CENTRE_STORE, CENTRE_INL, CENTRE_INL_WAIT, CENTRE_FIT, CENTRE_EDGE, CENTRE_EDGE_WAIT, CENTRE_BITS, CENTRE_BITS_WAIT,
         CENTRE_REGATE, CENTRE_MOVE,
@@ -106,53 +108,58 @@ module train_seq #(
     logic         partial;           // a single step was asked for, not the whole sequence
 
     // READ GATE
-    logic [255:0] gate_mask;
-    logic [255:0] gate_seen;
-    logic [1:0]   gate_bursts;
+    // The gate is the first data sample of a burst that four bursts in a row show at the same place.
+    logic [2:0]   gate_bursts;       // bursts of this search; callers clear it to start one
     logic [4:0]   gate_entry;
     logic [9:0]   dqs_tail;
     logic         gate_escape;
     logic [5:0]   gate_home;
+    logic [7:0]   gate_candidate;
+    logic [2:0]   gate_agree;        // bursts in a row that showed the candidate
+    logic         burst_found;       // this burst showed the pattern somewhere
+    logic [7:0]   burst_first;       // where this burst first showed it
+    logic         burst_confirms;    // this burst showed it at the candidate
 
-    // Positions where eleven samples read the whole burst; position = first data sample. An idle strobe with
+    // Eleven samples that read the whole burst, by first data sample within the entry. An idle strobe with
     // sampler offsets of opposite sign reads 1, 0, 1, 0 as well, so the postamble must be seen too.
-    function automatic logic [255:0] gate_positions(input logic [15:0] dqs, input logic [9:0] tail,
-                                                    input logic [4:0] entry_index);
-        logic [25:0]  recent;
-        logic [255:0] found;
-        int           position;
-        recent = {dqs, tail};
-        found  = '0;
-        for (int j = 0; j < 16; j++) begin
-            position = 16 * entry_index + j - 8;
-            if (position >= 0 && position < 256)
-                found[position] = recent[j +: 11] == PATTERN;
-        end
-        return found;
-    endfunction
+    logic [25:0] recent_dqs;
+    logic [15:0] gate_hits;
+    logic [3:0]  hit_first;
+    logic [8:0]  hit_base;           // position of hit 0, that is 16 * entry - 8
+    logic [8:0]  candidate_offset;
+    logic        candidate_here;
+    logic [15:0] hits_in_range;
 
-    function automatic logic [7:0] lowest_set(input logic [255:0] mask);
-        logic [7:0] first;
-        first = '0;
-        for (int position = 255; position >= 0; position--)
-            if (mask[position]) first = 8'(position);
-        return first;
-    endfunction
+    always_comb begin
+        recent_dqs = {rd_dqs, dqs_tail};
+        for (int j = 0; j < 16; j++)
+            gate_hits[j] = recent_dqs[j +: 11] == PATTERN;
+        hit_base         = {gate_entry, 4'd0} - 9'd8;
+        hits_in_range    = (gate_entry == '0) ? (gate_hits & 16'hff00) : gate_hits;
+        hit_first        = '0;
+        for (int j = 15; j >= 0; j--)
+            if (hits_in_range[j]) hit_first = 4'(j);
+        candidate_offset = {1'b0, gate_candidate} - hit_base;
+        candidate_here   = candidate_offset < 9'd16 && hits_in_range[candidate_offset[3:0]];
+    end
 
     // STROBE CHECK COUNTS
     logic [6:0]  rise_ones, fall_ones, rise_total, fall_total;
     logic [6:0]  up_rise, up_fall;
     logic [4:0]  window_rise_ones, window_fall_ones, window_rise, window_fall;
     logic [5:0]  lock_reference;
-    logic [4:0]  lock_count;
-    logic [5:0]  lock_distance;
+    logic [3:0]  lock_count;
+    logic signed [5:0] lock_low, lock_high, lock_offset, lock_low_next, lock_high_next;
 
     assign window_rise_ones = 5'($countones(window & rd_dqs & 16'h5555));
     assign window_fall_ones = 5'($countones(window & rd_dqs & 16'haaaa));
     assign window_rise      = 5'($countones(window & 16'h5555));
     assign window_fall      = 5'($countones(window & 16'haaaa));
 
-    assign lock_distance = code - lock_reference;
+    // Lock spread on signed differences modulo 64, so a limit cycle through 63, 0 and 1 reads three codes.
+    assign lock_offset    = signed'(code - lock_reference);
+    assign lock_low_next  = (lock_offset < lock_low) ? lock_offset : lock_low;
+    assign lock_high_next = (lock_offset > lock_high) ? lock_offset : lock_high;
 
     // SWEEP RECORDS
     logic [63:0] pass_map [0:7];
@@ -400,15 +407,17 @@ module train_seq #(
     end
 
     // VREF SEARCH
+    // One count a sampler: ones of the trial in the search, then ones at the code and at the code above added
+    // up over 1024 samples each, which is above 1024 when the code above lies nearer the trip point.
     logic [5:0]  vref_code [0:15];
-    logic [5:0]  vref_trial [0:15];
-    logic [10:0] vref_ones [0:15];
-    logic [10:0] vref_low_ones [0:15];
+    logic [11:0] vref_count [0:15];
+    logic [15:0] vref_low;               // at most half ones at the code
     logic [6:0]  vref_entries;           // 8 entries (64 samples) a search step, 128 for the last choice
     logic [2:0]  vref_bit;
     logic [1:0]  vref_phase;             // 0 search, 1 at the code, 2 one above
     logic [DWELL_BITS-1:0] dwell;
-    logic [5:0]  vref_drive [0:15];
+    logic        sweep_reference;        // every DQ reference raised for the centring sweeps
+    logic        searching;
     logic [5:0]  final_code;
     logic        corrected;              // step 8 has moved the lines to the centres it measured
     logic [5:0]  settle_updates;
@@ -418,7 +427,7 @@ module train_seq #(
     logic [3:0] fall_ones_now;
     logic [3:0] sampler_ones [0:15];
     logic [6:0] run_next [0:9];
-    logic [5:0] vref_kept [0:15];
+    logic [5:0] vref_trial [0:15];
     logic [5:0] vref_chosen [0:15];
     logic       vref_outside [0:15];
 
@@ -431,16 +440,25 @@ module train_seq #(
 
     for (genvar sampler = 0; sampler < 16; sampler++) begin : samplers
         assign sampler_ones[sampler] = 4'($countones(rd_dq[16*(sampler/2) +: 16] & ((sampler % 2 == 1) ? 16'haaaa : 16'h5555)));
-        assign vref_kept[sampler]    = (vref_ones[sampler] > 11'd32) ? vref_trial[sampler] : vref_code[sampler];
-        assign vref_outside[sampler] = vref_code[sampler] == 6'd63 || (vref_code[sampler] == 6'd0 && vref_low_ones[sampler] <= 11'd512);
-        assign vref_chosen[sampler]  = (!vref_outside[sampler] && vref_ones[sampler] <= 11'd512 && vref_low_ones[sampler] > 11'd512
-                                        && 11'd512 - vref_ones[sampler] < vref_low_ones[sampler] - 11'd512)
+        assign vref_trial[sampler]   = (vref_phase == 2'd0) ? vref_code[sampler] | (6'd1 << vref_bit)
+                                     : (vref_phase == 2'd1 || vref_code[sampler] == 6'd63) ? vref_code[sampler]
+                                     : vref_code[sampler] + 6'd1;
+        assign vref_outside[sampler] = vref_code[sampler] == 6'd63 || (vref_code[sampler] == 6'd0 && vref_low[sampler]);
+        assign vref_chosen[sampler]  = (!vref_outside[sampler] && vref_count[sampler] > 12'd1024)
                                        ? vref_code[sampler] + 6'd1 : vref_code[sampler];
     end
 
+    assign searching = state == VREF_TRIAL || state == VREF_COUNT || state == VREF_DECIDE;
+
     // WORD ALIGNMENT
-    logic [127:0] previous_dq;
-    logic [127:0] align_mask;           // 16 bits a line
+    // One line at a time over four entries: the lowest slip that matches the reference in the first entry
+    // must match in the next three. A 16-bit window of PRBS7 matches at one slip at most.
+    logic [15:0]  previous_line;        // the line under test in the entry before
+    logic [2:0]   align_line;
+    logic [2:0]   align_next;
+    logic [3:0]   align_candidate;
+    logic         align_holds;
+    logic [15:0]  align_hits;
     logic [7:0]   align_found;
     logic [3:0]   slip_of [0:7];
     logic [5:0]   preload_left;
@@ -469,20 +487,14 @@ module train_seq #(
         return first;
     endfunction
 
-    // Called in the alignment states only, which keeps the simulation fast.
-    function automatic logic [15:0] line_matches(input logic [127:0] dq, input logic [127:0] earlier, input int line,
-                                                 input logic [15:0] reference);
-        return slip_matches({dq[16*line +: 16], earlier[16*line +: 16]}, reference);
-    endfunction
-
-    function automatic logic [7:0] lines_found(input logic [7:0] found, input logic [127:0] mask,
-                                               input logic [127:0] dq, input logic [127:0] earlier,
-                                               input logic [15:0] reference);
-        logic [7:0] result;
-        for (int line = 0; line < 8; line++)
-            result[line] = found[line] || (mask[16*line +: 16] & line_matches(dq, earlier, line, reference)) != '0;
-        return result;
-    endfunction
+    // next line still to align after this one, round robin
+    always_comb begin
+        align_hits = slip_matches({rd_dq[16*align_line +: 16], previous_line}, reference_bits);
+        align_next = align_line;
+        for (int step = 7; step >= 1; step--)
+            if (!align_found[3'(align_line + 3'(step))])
+                align_next = 3'(align_line + 3'(step));
+    end
 
     // RANGE CHECK
     // A line passes when its code plus its whole skew, slip difference included, stays inside 0..31:
@@ -510,12 +522,22 @@ module train_seq #(
         end
     end
 
+    // CODES FOUND BEFORE
+    // A training that fails puts back the codes and the loop mode that were in effect when it started.
+    logic [4:0] kept_line [0:7];
+    logic [4:0] kept_edge;
+    logic [5:0] kept_vref [0:15];
+    logic [3:0] kept_slip [0:7];
+    logic [7:0] kept_gate;
+    logic [5:0] kept_code;
+    logic [1:0] kept_mode;
+
     // OUTPUT CODES
     always_comb begin
         for (int k = 0; k < 8; k++) begin
             dq_deskew[5*k +: 5] = line_code_of[k];
-            vref_a[6*k +: 6]    = vref_drive[2*k];
-            vref_b[6*k +: 6]    = vref_drive[2*k + 1];
+            vref_a[6*k +: 6]    = sweep_reference ? SWEEP_VREF : searching ? vref_trial[2*k] : vref_code[2*k];
+            vref_b[6*k +: 6]    = sweep_reference ? SWEEP_VREF : searching ? vref_trial[2*k + 1] : vref_code[2*k + 1];
             slip[4*k +: 4]      = slip_of[k];
         end
         edge_deskew = edge_code;
@@ -534,9 +556,12 @@ module train_seq #(
             attempt        <= 1'b0;
             retried        <= 1'b0;
             partial        <= 1'b0;
-            gate_mask      <= '0;
-            gate_seen      <= '0;
             gate_bursts    <= '0;
+            gate_candidate <= '0;
+            gate_agree     <= '0;
+            burst_found    <= 1'b0;
+            burst_first    <= '0;
+            burst_confirms <= 1'b0;
             gate_entry     <= '0;
             dqs_tail       <= '0;
             gate_escape    <= 1'b0;
@@ -550,6 +575,8 @@ module train_seq #(
             up_fall        <= '0;
             lock_reference <= '0;
             lock_count     <= '0;
+            lock_low       <= '0;
+            lock_high      <= '0;
             lock_updates   <= '0;
             lock_code      <= '0;
             for (int k = 0; k < 8; k++) pass_map[k] <= '0;
@@ -579,7 +606,6 @@ module train_seq #(
                 slip_of[k]      <= '0;
             end
             edge_code       <= 5'd16;
-            align_mask      <= '0;
             edge_slope      <= '0;
             pi_final_shift  <= '0;
             pi_shift        <= '0;
@@ -591,16 +617,29 @@ module train_seq #(
             divide_negative <= 1'b0;
             divide_index    <= '0;
             for (int s = 0; s < 16; s++) begin
-                vref_code[s]     <= 6'd32;
-                vref_trial[s]    <= 6'd32;
-                vref_ones[s]     <= '0;
-                vref_low_ones[s] <= '0;
+                vref_code[s]  <= 6'd32;
+                vref_count[s] <= '0;
+                kept_vref[s]  <= 6'd32;
             end
+            vref_low        <= '0;
+            sweep_reference <= 1'b0;
+            for (int k = 0; k < 8; k++) begin
+                kept_line[k] <= 5'd16;
+                kept_slip[k] <= '0;
+            end
+            kept_edge       <= 5'd16;
+            kept_gate       <= '0;
+            kept_code       <= '0;
+            kept_mode       <= FROZEN;
+            stream_stop     <= 1'b0;
             vref_entries    <= '0;
             vref_bit        <= '0;
             vref_phase      <= '0;
             dwell           <= '0;
-            previous_dq     <= '0;
+            previous_line   <= '0;
+            align_line      <= '0;
+            align_candidate <= '0;
+            align_holds     <= 1'b0;
             align_found     <= '0;
             preload_left    <= '0;
             stream_entry    <= '0;
@@ -622,7 +661,6 @@ module train_seq #(
             corrected       <= 1'b0;
             track_offset    <= '0;
             settle_updates  <= '0;
-            for (int s = 0; s < 16; s++) vref_drive[s] <= 6'd32;
             busy            <= 1'b0;
             done            <= 1'b0;
             step            <= '0;
@@ -641,6 +679,7 @@ module train_seq #(
         end else begin
             phase_load      <= 1'b0;
             burst_issue     <= 1'b0;
+            stream_stop     <= 1'b0;
             check_load      <= 1'b0;
             check_clear     <= 1'b0;
             reference_load  <= 1'b0;
@@ -650,8 +689,8 @@ module train_seq #(
             timer           <= (timer == 14'h3fff) ? timer : timer + 14'd1;
 
             if (rd_valid) begin
-                dqs_tail    <= rd_dqs[15:6];
-                previous_dq <= rd_dq;
+                dqs_tail      <= rd_dqs[15:6];
+                previous_line <= rd_dq[16*align_line +: 16];
             end
 
             // STEP TIME-OUT
@@ -675,6 +714,15 @@ module train_seq #(
                         limit        <= STEP_LIMIT;
                         timeout_step <= '0;
                         partial      <= !start;
+                        for (int k = 0; k < 8; k++) begin
+                            kept_line[k] <= line_code_of[k];
+                            kept_slip[k] <= slip_of[k];
+                        end
+                        for (int s = 0; s < 16; s++) kept_vref[s] <= vref_code[s];
+                        kept_edge    <= edge_code;
+                        kept_gate    <= gate;
+                        kept_code    <= code;
+                        kept_mode    <= mode_in;
                         if (start) begin
                             step        <= 4'd1;
                             no_strobe   <= 1'b0;
@@ -692,11 +740,9 @@ module train_seq #(
                             dram_off    <= 1'b0;
                             for (int k = 0; k < 8; k++) line_code_of[k] <= 5'd16;
                             edge_code   <= 5'd16;
-                            for (int s = 0; s < 16; s++) begin
-                                vref_code[s]  <= 6'd32;
-                                vref_drive[s] <= 6'd32;
-                            end
+                            for (int s = 0; s < 16; s++) vref_code[s] <= 6'd32;
                             for (int k = 0; k < 8; k++) slip_of[k] <= '0;
+                            stream_stop <= 1'b1;
                             waited      <= '0;
                             state       <= INIT;
                         end else if (start_vref) begin
@@ -722,6 +768,8 @@ module train_seq #(
                     end
                 end
 
+                // A reset during training leaves the DRAM streaming, so INIT sends a stop and waits out the read
+                // latency before the read gate looks for a burst.
                 INIT: begin
                     waited <= waited + 9'd1;
                     if (waited == 9'd63 && !moving) begin
@@ -737,40 +785,55 @@ module train_seq #(
                 end
 
                 // READ GATE
-                // Four bursts must all show the whole burst (preamble, eight data UIs, postamble) at the same
-                // sample; the first data sample is the gate. If no sample passes, the clock may sit on the
-                // strobe's crossings, so the code moves a quarter period and the search runs once more.
+                // Four bursts in a row must show the whole burst (preamble, eight data UIs, postamble) at the
+                // same sample, within eight bursts; the first data sample is the gate. If none does, the clock
+                // may sit on the strobe's crossings, so the code moves a quarter period and the search runs
+                // once more.
                 GATE_BURST: begin
-                    burst_issue <= 1'b1;
-                    gate_entry  <= '0;
-                    gate_seen   <= '0;
-                    state       <= GATE_CAPTURE;
+                    burst_issue    <= 1'b1;
+                    gate_entry     <= '0;
+                    burst_found    <= 1'b0;
+                    burst_confirms <= 1'b0;
+                    if (gate_bursts == '0)
+                        gate_agree <= '0;
+                    state          <= GATE_CAPTURE;
                 end
 
                 GATE_CAPTURE: begin
                     if (rd_valid) begin
-                        gate_seen  <= gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry);
                         gate_entry <= gate_entry + 5'd1;
-                        if (gate_entry == 5'd15) begin
-                            if (gate_bursts == 2'd0)
-                                gate_mask <= gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry);
-                            else
-                                gate_mask <= gate_mask & (gate_seen | gate_positions(rd_dqs, dqs_tail, gate_entry));
-                            gate_bursts <= gate_bursts + 2'd1;
-                            if (gate_bursts == 2'd3)
-                                state <= GATE_EVALUATE;
-                            else
-                                state <= GATE_BURST;
+                        if (hits_in_range != '0 && !burst_found) begin
+                            burst_found <= 1'b1;
+                            burst_first <= 8'(hit_base + 9'(hit_first));
                         end
+                        if (candidate_here)
+                            burst_confirms <= 1'b1;
+                        if (gate_entry == 5'd15)
+                            state <= GATE_TALLY;
                     end
                 end
 
+                GATE_TALLY: begin
+                    gate_bursts <= gate_bursts + 3'd1;
+                    if (gate_agree != '0 && burst_confirms) begin
+                        gate_agree <= gate_agree + 3'd1;
+                    end else if (burst_found) begin
+                        gate_candidate <= burst_first;
+                        gate_agree     <= 3'd1;
+                    end else begin
+                        gate_agree     <= '0;
+                    end
+                    state <= GATE_EVALUATE;
+                end
+
                 GATE_EVALUATE: begin
-                    if (gate_mask != '0) begin
-                        gate        <= lowest_set(gate_mask);
+                    if (gate_agree == 3'd4) begin
+                        gate        <= gate_candidate;
                         phase_load  <= 1'b1;
                         phase_value <= gate_home;
                         state       <= GATE_HOME;
+                    end else if (gate_bursts != '0 && gate_bursts != 3'd7) begin
+                        state       <= GATE_BURST;
                     end else if (gate_escape && !attempt) begin
                         attempt     <= 1'b1;
                         phase_load  <= 1'b1;
@@ -795,7 +858,6 @@ module train_seq #(
                             step           <= 4'd3;
                             timer          <= '0;
                             loop_mode      <= TRAIN;
-                            lock_reference <= code;
                             lock_count     <= '0;
                             lock_updates   <= '0;
                         end
@@ -804,28 +866,38 @@ module train_seq #(
                 end
 
                 // STEP 3, STROBE LOCK
-                // A burst leaves every cycle and the loop updates on 128 valid votes. Lock is 16 updates in a row
-                // within two codes of a reference code.
+                // A burst leaves every cycle and the loop updates on 128 valid votes. Lock is a spread of at most
+                // four codes over 16 updates, taken in blocks of 16 from a reference code.
                 LOCK: begin
                     burst_issue <= 1'b1;
                     if (update) begin
                         lock_updates <= lock_updates + 16'd1;
-                        if (lock_distance <= 6'd2 || lock_distance >= 6'd62) begin
-                            lock_count <= lock_count + 5'd1;
-                            if (lock_count == 5'd15) begin
-                                locked      <= 1'b1;
-                                lock_code   <= code;
-                                loop_mode   <= FROZEN;
-                                phase_load  <= 1'b1;
-                                phase_value <= code + 6'd16;
-                                step        <= 4'd4;
-                                timer       <= '0;
-                                state       <= CHECK_UP;
-                            end
-                        end else begin
+                        lock_count   <= lock_count + 4'd1;
+                        lock_low     <= lock_low_next;
+                        lock_high    <= lock_high_next;
+                        if (lock_count == 4'd0) begin
                             lock_reference <= code;
-                            lock_count     <= '0;
+                            lock_low       <= '0;
+                            lock_high      <= '0;
+                        end else if (lock_count == 4'd15) begin
+                            state <= LOCK_DECIDE;
                         end
+                    end
+                end
+
+                LOCK_DECIDE: begin
+                    burst_issue <= 1'b1;
+                    if (lock_high - lock_low <= 6'sd4) begin
+                        locked      <= 1'b1;
+                        lock_code   <= code;
+                        loop_mode   <= FROZEN;
+                        phase_load  <= 1'b1;
+                        phase_value <= code + 6'd16;
+                        step        <= 4'd4;
+                        timer       <= '0;
+                        state       <= CHECK_UP;
+                    end else begin
+                        state <= LOCK;
                     end
                 end
 
@@ -918,7 +990,7 @@ module train_seq #(
                         line_index <= '0;
                         waited     <= '0;
                         dwell      <= '0;
-                        for (int s = 0; s < 16; s++) vref_drive[s] <= SWEEP_VREF;
+                        sweep_reference <= 1'b1;
                         state      <= CENTRE_LINE;
                     end
                 end
@@ -1044,7 +1116,7 @@ module train_seq #(
                         end
                         if (divide_index == 4'd7) begin
                             // regate a quarter period late, where the strobe samples are clean
-                            for (int s = 0; s < 16; s++) vref_drive[s] <= vref_code[s];
+                            sweep_reference <= 1'b0;
                             stream_on    <= 1'b0;
                             phase_load   <= 1'b1;
                             phase_value  <= lock_code + 6'(edge_offset) + 6'd16;
@@ -1155,10 +1227,7 @@ module train_seq #(
                     if (waited == 9'd31) begin
                         vref_bit   <= 3'd5;
                         vref_phase <= 2'd0;
-                        for (int s = 0; s < 16; s++) begin
-                            vref_code[s]  <= 6'd0;
-                            vref_trial[s] <= 6'd32;
-                        end
+                        for (int s = 0; s < 16; s++) vref_code[s] <= 6'd0;
                         state <= VREF_TRIAL;
                     end
                 end
@@ -1166,10 +1235,8 @@ module train_seq #(
                 VREF_TRIAL: begin
                     dwell        <= '0;
                     vref_entries <= '0;
-                    for (int s = 0; s < 16; s++) begin
-                        vref_ones[s]  <= '0;
-                        vref_drive[s] <= vref_trial[s];
-                    end
+                    if (vref_phase != 2'd2)
+                        for (int s = 0; s < 16; s++) vref_count[s] <= '0;
                     state <= VREF_COUNT;
                 end
 
@@ -1178,7 +1245,7 @@ module train_seq #(
                         dwell <= dwell + 1'b1;
                     end else if (rd_valid) begin
                         for (int s = 0; s < 16; s++)
-                            vref_ones[s] <= vref_ones[s] + {7'd0, sampler_ones[s]};
+                            vref_count[s] <= vref_count[s] + {8'd0, sampler_ones[s]};
                         vref_entries <= vref_entries + 7'd1;
                         if (vref_entries == ((vref_phase == 2'd0) ? 7'd7 : 7'd127))
                             state <= VREF_DECIDE;
@@ -1189,33 +1256,27 @@ module train_seq #(
                     state <= VREF_TRIAL;
                     case (vref_phase)
                         2'd0: begin
-                            for (int s = 0; s < 16; s++) begin
-                                vref_code[s] <= vref_kept[s];
-                                if (vref_bit == 3'd0)
-                                    vref_trial[s] <= vref_kept[s];
-                                else
-                                    vref_trial[s] <= vref_kept[s] | (6'd1 << (vref_bit - 3'd1));
-                            end
+                            for (int s = 0; s < 16; s++)
+                                if (vref_count[s] > 12'd32)
+                                    vref_code[s] <= vref_trial[s];
                             if (vref_bit == 3'd0)
                                 vref_phase <= 2'd1;
                             else
                                 vref_bit <= vref_bit - 3'd1;
                         end
                         2'd1: begin
-                            for (int s = 0; s < 16; s++) begin
-                                vref_low_ones[s] <= vref_ones[s];
-                                vref_trial[s]    <= (vref_code[s] == 6'd63) ? 6'd63 : vref_code[s] + 6'd1;
-                            end
+                            for (int s = 0; s < 16; s++)
+                                vref_low[s] <= vref_count[s] <= 12'd512;
                             vref_phase <= 2'd2;
                         end
                         default: begin
                             for (int s = 0; s < 16; s++) begin
                                 if (vref_outside[s])
                                     vref_fail[s] <= 1'b1;
-                                vref_code[s]  <= vref_chosen[s];
-                                vref_drive[s] <= vref_chosen[s];
+                                vref_code[s] <= vref_chosen[s];
                             end
-                            dram_off <= 1'b0;
+                            dram_off   <= 1'b0;
+                            vref_phase <= 2'd0;
                             if (partial) begin
                                 state <= TRACK_RUN;
                             end else begin
@@ -1247,6 +1308,7 @@ module train_seq #(
                         stream_marked <= 1'b0;
                         stream_entry  <= '0;
                         align_round   <= '0;
+                        align_line    <= '0;
                         align_found   <= '0;
                         check_aligned <= 1'b0;
                         state         <= ALIGN_RUN;
@@ -1262,37 +1324,39 @@ module train_seq #(
                             stream_entry <= stream_entry + 5'd1;
                         end
                     end
-                    if (rd_valid && compare_now) begin
+                    if (align_found == 8'hff) begin
+                        check_load    <= 1'b1;
+                        check_clear   <= 1'b1;
+                        check_aligned <= 1'b1;
+                        if (partial) begin
+                            state <= TRACK_RUN;
+                        end else begin
+                            step           <= 4'd8;
+                            timer          <= '0;
+                            corrected      <= 1'b0;
+                            settle_updates <= '0;
+                            loop_mode      <= TRACK;
+                            sweep_count    <= 6'd40;
+                            index          <= '0;
+                            return_state   <= RANGE_CHECK;
+                            state          <= RANGE_SETTLE;
+                        end
+                    end else if (rd_valid && compare_now) begin
                         reference_running <= 1'b1;
-                        for (int k = 0; k < 8; k++)
-                            if (align_round == 2'd0)
-                                align_mask[16*k +: 16] <= line_matches(rd_dq, previous_dq, k, reference_bits);
-                            else
-                                align_mask[16*k +: 16] <= align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits);
-                        align_round <= align_round + 2'd1;
+                        align_round       <= align_round + 2'd1;
+                        if (align_round == 2'd0) begin
+                            align_candidate <= lowest_slip(align_hits);
+                            align_holds     <= align_hits != '0;
+                        end else begin
+                            align_holds     <= align_holds && align_hits[align_candidate];
+                        end
                         if (align_round == 2'd3) begin
-                            for (int k = 0; k < 8; k++)
-                                if (!align_found[k] && (align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits)) != '0)
-                                    slip_of[k] <= lowest_slip(align_mask[16*k +: 16] & line_matches(rd_dq, previous_dq, k, reference_bits));
-                            align_found <= lines_found(align_found, align_mask, rd_dq, previous_dq, reference_bits);
-                            if (lines_found(align_found, align_mask, rd_dq, previous_dq, reference_bits) == 8'hff) begin
-                                check_load    <= 1'b1;
-                                check_clear   <= 1'b1;
-                                check_aligned <= 1'b1;
-                                if (partial) begin
-                                    state <= TRACK_RUN;
-                                end else begin
-                                    step         <= 4'd8;
-                                    timer        <= '0;
-                                    corrected      <= 1'b0;
-                                    settle_updates <= '0;
-                                    loop_mode      <= TRACK;
-                                    sweep_count    <= 6'd40;
-                                    index          <= '0;
-                                    return_state   <= RANGE_CHECK;
-                                    state          <= RANGE_SETTLE;
-                                end
+                            if (align_holds && align_hits[align_candidate]) begin
+                                slip_of[align_line]     <= align_candidate;
+                                align_found[align_line] <= 1'b1;
                             end
+                            align_line    <= align_next;
+                            previous_line <= rd_dq[16*align_next +: 16];
                         end
                     end
                 end
@@ -1390,6 +1454,8 @@ module train_seq #(
                     if (!partial) begin
                         step      <= 4'd9;
                         loop_mode <= TRACK;
+                    end else begin
+                        loop_mode <= kept_mode;
                     end
                     busy  <= 1'b0;
                     done  <= 1'b1;
@@ -1397,12 +1463,23 @@ module train_seq #(
                 end
 
                 FAILED: begin
-                    busy      <= 1'b0;
-                    done      <= 1'b1;
-                    stream_on <= 1'b0;
-                    dram_off  <= 1'b0;
-                    loop_mode <= FROZEN;
-                    state     <= IDLE;
+                    busy        <= 1'b0;
+                    done        <= 1'b1;
+                    stream_on   <= 1'b0;
+                    dram_off    <= 1'b0;
+                    for (int k = 0; k < 8; k++) begin
+                        line_code_of[k] <= kept_line[k];
+                        slip_of[k]      <= kept_slip[k];
+                    end
+                    for (int s = 0; s < 16; s++) vref_code[s] <= kept_vref[s];
+                    edge_code       <= kept_edge;
+                    gate            <= kept_gate;
+                    sweep_reference <= 1'b0;
+                    vref_phase      <= 2'd0;
+                    phase_load      <= 1'b1;
+                    phase_value     <= kept_code;
+                    loop_mode       <= kept_mode;
+                    state           <= IDLE;
                 end
 
                 default: state <= IDLE;
