@@ -88,9 +88,11 @@ class ByteLane:
     over whole turns, so a forward turn moves every clock a period later; a
     caller that models the dividers may take 64 off it and drop a period itself.
     The decisions a call returns are those of the periods latency_periods
-    before its own, so that no instant needs a UI that is not launched yet."""
+    before its own, so that no instant needs a UI that is not launched yet.
+    A caller that compares lanes built with different skews can hold
+    latency_periods at the largest of theirs, so that their decisions line up."""
 
-    def __init__(self, params, scenario, seed=1):
+    def __init__(self, params, scenario, seed=1, latency_periods=None):
         scenario.check()
         self.params = params
         self.scenario = scenario
@@ -155,6 +157,13 @@ class ByteLane:
         earliest = min(0.0, float(np.min(self.line_skew)), float(np.min(self.line_skew + self.odd_shift)))
         excess = latest - (first_response + params.launch_s + earliest + PERIOD_S)
         self.latency_periods = 0 if excess < 0 else int(excess // PERIOD_S) + 1
+        if latency_periods is not None:
+            if latency_periods < self.latency_periods:
+                raise ValueError(f"latency of {latency_periods} periods is below the {self.latency_periods} "
+                                 "that this scenario needs")
+            # every extra period of latency reaches two UIs further back
+            self.history += 2 * (int(latency_periods) - self.latency_periods)
+            self.latency_periods = int(latency_periods)
 
         self.unwrapped_pi = 0
         self.pending = Codes()

@@ -6,8 +6,8 @@ import numpy as np
 import pytest
 
 from altstrobe.prbs import prbs7
-from altstrobe.train import Dram, gray_to_binary, pack_pair, prbs7_at, signed
-from model.lane import Codes, Scenario
+from altstrobe.train import CODE_PS, Dram, gray_to_binary, pack_pair, prbs7_at, signed
+from model.lane import ByteLane, Codes, Scenario
 from model.params import Parameters
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
@@ -72,6 +72,89 @@ def test_window_errors_sees_a_shifted_eye():
     assert all(abs(after - before - 8) <= 0.5 for before, after in zip(centred, moved))
     assert all(abs(value) <= 0.5 for value in centred)
 
+
+
+# REFERENCE CENTRE AT SLOW
+SLOW_CODES = Codes(pi=20, dq_deskew=[14, 18, 10, 17, 13, 19, 11, 15], edge_deskew=14)   # corner_slow as trained
+SLOW_SCENARIO = test_logic.scenario_with(skew_s=test_logic.spread_skew(0.3))
+CENTRE_TOLERANCE_PS = 5.5   # half the reference's 10 ps step, and the scan's own 0.5 ps
+
+
+def noiseless_stream(params, scenario, codes, latency=None, clock_shift=0.0):
+    """Decisions of UIs 64..319 of the PRBS7 on every line, with the sampling clocks moved clock_shift later."""
+    sent = prbs7_at(0, 320)
+    dqs = (np.arange(64) % 2 == 0).astype(int)
+    lane = ByteLane(params, replace(scenario, noise=False), seed=test_logic.SEED, latency_periods=latency)
+    lane.set_codes(codes)
+    lane.apply_codes()
+    lane.clock = lane.clock + clock_shift
+    chunks = [lane.step(np.tile(sent[64 * chunk:64 * chunk + 64], (8, 1)), dqs)[0] for chunk in range(5)]
+    return np.concatenate(chunks[1:], axis=1)
+
+
+def clock_scan_centres_ps(params, scenario, codes):
+    """Eye centre less sampling instant of every line, found by moving the clocks and leaving the data alone.
+
+    Edges are bracketed in 20 ps steps and bisected to 0.5 ps. One period more latency than the lane's own
+    covers a clock moved up to a period later."""
+    latency = ByteLane(params, replace(scenario, noise=False), seed=test_logic.SEED).latency_periods + 1
+    centred = noiseless_stream(params, scenario, codes, latency)
+
+    def wrong(shift):
+        return (noiseless_stream(params, scenario, codes, latency, shift) != centred).any(axis=1)
+
+    edges = []
+    for side in (-1, 1):
+        inside = [0.0] * 8
+        outside = [None] * 8
+        for step in range(1, 32):
+            shift = side * step * 20e-12
+            for line, bad in enumerate(wrong(shift)):
+                if outside[line] is None:
+                    if bad:
+                        outside[line] = shift
+                    else:
+                        inside[line] = shift
+            if None not in outside:
+                break
+        assert None not in outside
+        for line in range(8):
+            while abs(outside[line] - inside[line]) > 0.5e-12:
+                middle = (outside[line] + inside[line]) / 2
+                if wrong(middle)[line]:
+                    outside[line] = middle
+                else:
+                    inside[line] = middle
+        edges.append([(low + high) / 2 for low, high in zip(inside, outside)])
+    return [(early + late) / 2 * 1e12 for early, late in zip(*edges)]
+
+
+def own_latency_lane(params, scenario, seed=1, latency_periods=None):
+    return ByteLane(params, scenario, seed=seed)
+
+
+def test_window_errors_finds_the_eye_centre_at_slow(monkeypatch):
+    params = Parameters.nominal("slow")
+    known = clock_scan_centres_ps(params, SLOW_SCENARIO, SLOW_CODES)
+
+    found = [value * CODE_PS for value in test_logic.window_errors(params, SLOW_SCENARIO, SLOW_CODES)]
+    assert all(abs(value - truth) <= CENTRE_TOLERANCE_PS for value, truth in zip(found, known)), (found, known)
+
+    # lanes that work out their own latency at every shift gain a period near -265 ps and read an early edge there
+    monkeypatch.setattr(test_logic, "ByteLane", own_latency_lane)
+    rebuilt = [value * CODE_PS for value in test_logic.window_errors(params, SLOW_SCENARIO, SLOW_CODES)]
+    assert not all(abs(value - truth) <= CENTRE_TOLERANCE_PS for value, truth in zip(rebuilt, known)), rebuilt
+
+
+def test_held_latency_delays_the_same_decisions():
+    params = Parameters.nominal("slow")
+    scenario = replace(SLOW_SCENARIO, common_offset_s=-690e-12)
+    own = ByteLane(params, replace(scenario, noise=False)).latency_periods
+    first = noiseless_stream(params, scenario, SLOW_CODES)
+    later = noiseless_stream(params, scenario, SLOW_CODES, own + 1)
+    assert np.array_equal(later[:, 2:], first[:, :-2])
+    with pytest.raises(ValueError, match="below"):
+        ByteLane(params, scenario, latency_periods=own - 1)
 
 def test_residual_offset_signs():
     params = Parameters.nominal("typ")

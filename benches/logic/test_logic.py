@@ -16,6 +16,8 @@ UI_S = 625e-12
 SEED = 1
 DQS_OFFSETS_V = (0.015, -0.015)    # opposite signs, so an idle strobe votes one way
 CENTRE_LIMIT_CODES = 1.0
+SHIFT_STEP_S = 10e-12
+SHIFT_STEPS = 69
 STEP_TOLERANCE = 0.10
 RECORDS = Path(os.environ.get(FOLDER_VARIABLE, ".")) / "cases"
 
@@ -52,9 +54,14 @@ def window_errors(params, scenario, codes):
     sent = prbs7_at(0, 320)
     dqs = (np.arange(64) % 2 == 0).astype(int)
 
+    # Every lane is held at the latency of the earliest shift. A lane left to work out its own gains a
+    # period part way out (near -265 ps at slow), and that jump reads as an eye edge.
+    earliest = replace(scenario, noise=False, common_offset_s=scenario.common_offset_s - SHIFT_STEPS * SHIFT_STEP_S)
+    latency = ByteLane(params, earliest, seed=SEED).latency_periods
+
     def decisions(shift):
         lane = ByteLane(params, replace(scenario, noise=False, common_offset_s=scenario.common_offset_s + shift),
-                        seed=SEED)
+                        seed=SEED, latency_periods=latency)
         lane.set_codes(codes)
         chunks = [lane.step(np.tile(sent[64 * chunk:64 * chunk + 64], (LINES, 1)), dqs)[0] for chunk in range(5)]
         return np.concatenate(chunks[1:], axis=1)   # decisions of UIs 64..319, less the lane's latency
@@ -73,11 +80,11 @@ def window_errors(params, scenario, codes):
     edges = {}
     for side in (-1, 1):
         found = [None] * LINES
-        for step in range(1, 70):
-            shift = side * step * 10e-12
+        for step in range(1, SHIFT_STEPS + 1):
+            shift = side * step * SHIFT_STEP_S
             for line, bad in enumerate(wrong(shift)):
                 if bad and found[line] is None:
-                    found[line] = shift - side * 5e-12
+                    found[line] = shift - side * SHIFT_STEP_S / 2
             if all(value is not None for value in found):
                 break
         edges[side] = found
