@@ -432,14 +432,39 @@ Deskew step read through the PI's INL
    is 3.2% (logic bench, ``corner_fast``).
 
 Centre error at slow
-   At slow every line trains about one PI code early: the bit centres sit
-   15.5 to 25.5 ps from the eye centre against 19.5 ps (logic bench,
-   ``corner_slow``, a listed miss). About 10 ps is rounding, because a line
-   step of about 20 ps cannot reach a track position half a code from the
-   final code. The rest is a one-sided widening of the sweep window at slow
-   whose cause was not found. Tried: the INL fit above (no change), 24
-   settling entries in every sweep (centring ran out of its time-out) and in
-   the step-8 sweeps only (step 8 timed out).
+   ``corner_slow`` was a listed miss with every bit 15.5 to 25.5 ps late of
+   its eye centre, against one PI code (19.53 ps). The fault was in the
+   bench's reference, not in the training. The reference finds each eye by
+   moving the DQ data against the clocks in 10 ps steps, with a new
+   behavioural lane for every step. Each lane worked out its own output
+   latency from its earliest line, and at slow that grew from one period to
+   two at a shift of about -265 ps. The decisions then moved by a period and
+   read as an early eye edge, where the true edges lie at -280 to -295 ps.
+   Every lane of one reference is now held at the latency of its earliest
+   shift. A pytest checks the reference against a scan that moves the clocks
+   in 0.5 ps steps and leaves the data alone, and the old reference fails it.
+
+   At the codes that training reaches the bits now sit 0.5 to 15.5 ps late,
+   so ``corner_slow`` passes. Bits 3 and 4 are the latest, 4 ps inside the
+   limit. The figures below are each bit's eye centre less its sampling
+   instant, from the logic bench (RTL in Icarus on the model's behavioural
+   lane). Before is the whole bench on the logic and model of commit 1a2ba92.
+   After is each case run alone with ``--only`` at commit e44e373.
+
+   =============  ===========================  ===========================
+   case           before (ps)                  after (ps)
+   =============  ===========================  ===========================
+   corner_slow    -25.5 to -15.5, miss         -15.5 to -0.5, pass
+   corner_typ     -5.5 to 4.5, pass            -5.5 to 4.5, pass
+   corner_fast    -15.5 to 4.5, pass           -15.5 to 4.5, pass
+   stressed_byte  -4.4 to 10.6, pass           -4.5 to 10.5, pass
+   =============  ===========================  ===========================
+
+   Run alone, the typ, fast and stressed cases place one to three lines one
+   line step away from the whole bench's codes (``corner_fast`` alone at
+   1a2ba92 gives the same codes as at e44e373). At those three corners the
+   old and new references give the same figures on either set of codes, and
+   ``corner_slow`` trains to the same codes in both runs.
 
 Reference DAC and offset search
 -------------------------------
