@@ -73,11 +73,10 @@ def test_window_errors_sees_a_shifted_eye():
     assert all(abs(value) <= 0.5 for value in centred)
 
 
-
 # REFERENCE CENTRE AT SLOW
-SLOW_CODES = Codes(pi=20, dq_deskew=[14, 18, 10, 17, 13, 19, 11, 15], edge_deskew=14)   # corner_slow as trained
+SLOW_CODES = Codes(pi=20, dq_deskew=[14, 18, 10, 17, 13, 19, 11, 15], edge_deskew=14)   # corner_slow's, nearest its track mean
 SLOW_SCENARIO = test_logic.scenario_with(skew_s=test_logic.spread_skew(0.3))
-CENTRE_TOLERANCE_PS = 5.5   # half the reference's 10 ps step, and the scan's own 0.5 ps
+CENTRE_TOLERANCE_PS = 5.5   # half the reference's 10 ps step plus the scan's 0.5 ps
 
 
 def noiseless_stream(params, scenario, codes, latency=None, clock_shift=0.0):
