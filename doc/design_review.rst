@@ -7,7 +7,9 @@ with a worked case, and the plan was changed. No limit was eased. A second
 reading of the plan added cases C1 to C6, which were worked by hand. The first
 schematic lane was then reviewed by reading its netlists, benches and
 measurement code and by running its shortest benches (S1 to S14), and the
-changed plan once more (T1 to T5).
+changed plan once more (T1 to T5). The drawn PI and the lane trained by the
+logic were reviewed next (U1 to U13), and the plan changed after that review
+was read again (V1 to V5).
 
 A case whose part is not built yet, or whose test still misses, is kept in
 ``signoff/pending`` under its own key. "Logic bench" below means the command
@@ -331,3 +333,257 @@ Changed plan
      - Rebuilt on measured rates.
      - ``.ci/run`` prints CPU and wall time; CPU by bench and corner in the
        datasheet. Within the ceiling since the run of 24a94d9 (136.3 of 170).
+
+Drawn PI and trained lane
+-------------------------
+
+The lane as landed (extracted PI, codes from the logic on the model, 17 of
+21 locked items met) was reviewed by two reviewers, one for the circuits and
+one for the logic. They read its netlists, layout script, RTL and benches,
+and ran the PI core deck with and without its extracted wiring, the sampler
+at slow and -40 C, logic bench cases of their own, a trial synthesis of the
+RTL in the stock flow, and the lane on a fresh clone as a new user would.
+The figures below come from those runs. Circuit figures are from the
+schematic with the extracted PI unless a row says otherwise, and logic
+figures are from the behavioural lane of the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - U1
+     - high
+     - The extracted PI stretches its 800 MHz CMOS lines across the block
+       (eight phase buses of 34 to 36 fF, and eight steering-gate lines of
+       28 fF drawn to the full span to match them) and drives them with
+       schematic-sized gates (1/2 um inverters behind two transmission gates
+       in series). At slow and code 0 the steering-gate edge is 140 ps
+       against 50 ps with the wiring removed, the phase-line edge 110 against
+       40 ps, and the tail node's minimum 0.126 against 0.179 V. The wiring
+       costs 0.70 mW at typ (3.21 mW extracted, 2.51 without wiring), and the
+       smallest step at slow falls from 3.72 degrees on the schematic to
+       0.52.
+     - Compact floorplan with the phase buffers between the two mixers and
+       each phase mux beside its steering pair. Lines are matched by symmetry
+       rather than by length, and the mux output gates are sized for the
+       drawn load.
+     - The PI repair, which is not built yet. Pending under
+       ``pi_crossed_corners``.
+   * - U2
+     - high
+     - The PI schematic does not describe the drawn devices. It gives the
+       unit sources and the converter tails as one finger each (24 um and
+       64 um), where the layout draws 4 um fingers, so the drawn unit's
+       threshold at slow is 0.254 V against 0.202 V, and a converter tail at
+       typ carries 174 uA drawn against 256 uA in the schematic. LVS passes
+       because it compares total width. The ``pi`` bench builds its knee copy
+       from the schematic, so unit_margin_v (-0.009 V at slow) is about
+       52 mV optimistic, and the bias node 24 mV higher (S6) is not the
+       cause.
+     - The schematic carries the drawn fingers (ng), the knee copy takes
+       the drawn geometry, and the datasheet gives the corrected cause.
+     - The PI repair, which is not built yet. Pending under
+       ``pi_crossed_corners``.
+   * - U3
+     - medium
+     - Of the extracted PI's 3.21 mW at typ, 2.11 mW is bias (16 unit
+       sources at 64 uA and four converter tails at 167 uA). The PI takes
+       2.0 of the lane's 2.99 pJ/bit, and energy per bit is the design
+       concern.
+     - Unit current halved, with the load resistor doubled and its capacitor
+       halved to keep the swing and RC. Converter tails sized from a duty
+       run at slow and -40 C. With U1 the PI budget is 2.2 mW and the read
+       about 2.35 pJ/bit (V5).
+     - The PI repair, which is not built yet. Pending under
+       ``pi_crossed_corners``.
+   * - U4
+     - medium
+     - At slow and -40 C the sampler resolves 5 mV in 727 ps at mid-rail and
+       715 ps at 0.40 V, against 625 ps. Near threshold at mid-rail the
+       1/0.5 um latch regenerates with a time constant of 74 to 99 ps, qb
+       follows q 80 ps later through the stacked pmos of the SR latch, and
+       the reset devices kick the pmos preamplifier to -0.11 V, where it
+       still sits 200 ps later.
+     - NAND-type SR latch without stacked pmos, wider clocked tail and latch
+       devices, smaller reset devices on the preamplifier.
+     - The sampler repair, which is not built yet. Pending under
+       ``sampler_low_reference``.
+   * - U5
+     - medium
+     - Case ``corner_slow`` (a listed miss, centre error -15.5 to -25.5 ps)
+       fails on its own reference. The behavioural lane's output latency
+       jumps from one period to two when the reference shifts the data by
+       -265.6 ps, so every line's early edge reads -265 ps against a true
+       -280 to -295 ps. With the latency held, the same codes sit 2.5 to
+       15.5 ps late of centre, inside one PI code.
+     - The case's reference holds the latency (or moves the clock rather
+       than the data), and has a known-answer test of its own.
+     - Logic bench case ``corner_slow``, and a pytest of the case's
+       reference on a lane with a known eye centre.
+   * - U6
+     - high
+     - Strobe lock swept over one period at typ in 40 ps launch steps times
+       out at 4 of 32 phases (-500, -300, +20 and +460 ps). At +20 ps the
+       code cycles 34, 37, 34 without end, because the lock reference is
+       reset to the code that left the window, which is an extreme of a
+       limit cycle 4 codes peak to peak.
+     - Lock declared on the spread of the last 16 updates, taken modulo 64
+       (V2). The reason the limit cycle exceeds one code either way with
+       burst-fed votes is to be found.
+     - Logic bench case ``lock_every_phase``.
+   * - U7
+     - high
+     - The sequencer does not own the loop mode. A re-alignment requested
+       without the mode override leaves the loop frozen (0 codes moved
+       against 9.9 of drift, and errors follow). A retrain with the track
+       override written back to the register centres with the loop
+       tracking and ends in deskew_fail, and FAILED then leaves every line
+       at 31 and every reference at 52 (+115 mV).
+     - The mode override is ignored while busy, the mode in force before a
+       partial step is restored after it, and FAILED restores the lines and
+       references.
+     - Logic bench cases ``mode_partial_steps`` and
+       ``retrain_with_override``.
+   * - U8
+     - medium
+     - At slow a bit skewed by 603.6 ps, one step inside the line's range of
+       623.7 ps, is flagged over range. Step 5 folds each offset into one
+       UI, and the range check then adds the skew to a mid-range code, so
+       any bit between about 0.65 and 1.0 of the range is flagged. The same
+       case trains at fast.
+     - After word alignment the spread of the unwrapped skews (slips
+       included) is checked against the measured range by arithmetic alone,
+       and the lines stay where centring put them (V4).
+     - Logic bench cases ``range_edge_slow`` and ``range_edge_fast``.
+   * - U9
+     - medium
+     - A reset pulsed during centring with train_en held makes the
+       retraining flag no_strobe at the read gate after 192 cycles. Reset
+       clears the stream state without sending a stream stop, and the
+       command toggle falling from 1 to 0 looks like a stray burst.
+     - INIT sends a stream stop and waits the read latency, and the command
+       toggle is safe across reset.
+     - Logic bench case ``reset_every_step``.
+   * - U10
+     - high
+     - On a fresh clone with an empty HOME, ``make lane`` (the README's main
+       command) stops at once on the missing PI layout, because only
+       ``make test`` builds it. After ``make layout`` the same command ran at
+       typ in 14.7 minutes (19.5 CPU minutes) and gave the CI run's figures.
+     - Every make target that simulates the PI depends on the layout.
+     - ``make lane`` on a fresh clone with an empty HOME. Its CPU and wall
+       time are in the README.
+   * - U11
+     - high
+     - The training arithmetic is wide and combinational. The INL-corrected
+       fits of nine lines are 40-bit multiply chains evaluated in parallel in
+       one always_comb block of the sequencer. In the trial synthesis ABC
+       ran for more than an hour of CPU without finishing, against a flow
+       budget of 25 CPU minutes, and a 40-bit product chain in one 10 ns
+       cycle is unlikely to close at slow.
+     - One shared multiply-accumulate stepped over lines and points across
+       cycles (training has thousands of cycles to spare), with widths sized
+       to the values.
+     - ``make synth`` (cells, flops, area in mm2 and CPU seconds, in the
+       datasheet). The flow bench, which is later work.
+   * - U12
+     - high
+     - The lane cannot be simulated at slow, 1.14 V and -40 C, a point
+       inside the specification's ranges. The model and the logic train and
+       the write passes (0 of 128 bits wrong), but the DQS run's operating
+       point fails ("timestep too small" at the initial timepoint in a pad
+       diode, node voltages NaN). The decks go straight to source stepping,
+       with gmin stepping and the direct attempt turned off for speed. At
+       fast, 1.14 V and 125 C the whole lane passes (0 errors, read eye
+       0.900 UI and 388 mV, 3.09 pJ/bit).
+     - Lane decks that start at every corner of the specification's ranges,
+       for example with the supplies ramped inside the transient in place of
+       an operating point.
+     - The lane decks of the fix, which are not built yet. Pending under
+       ``lane_cold_start``.
+   * - U13
+     - low
+     - The datasheet's energy table labels deskew, clk_buf, sampler and
+       demux4 as the data path, but each of these rows already holds the DQS
+       path's share, and the DQS path is then listed again. The column sums
+       to 5.36 mW against the 4.78 mW (2.99 pJ/bit) that the lane measures.
+       Integrating the ammeters of the CI run of 24a94d9 over the compared
+       windows gives 4.779 mW, so the lane's figure is right and the table
+       is not.
+     - Rows split into data path and DQS path, summing to the total.
+     - Not repaired yet. The datasheet's energy table carries a note that
+       its rows count the DQS path twice. Held under ``pi_crossed_corners``
+       with the PI's energy.
+
+The sampler clocks' 52.02% duty at slow (S5) comes from the deskew line and
+clk_buf and not from the layout. With the schematic PI it is 51.96%.
+
+Plan after the drawn PI
+-----------------------
+
+A further reviewer, given the specification, the changed plan and U1 to
+U13, worked the changes by hand. Each fault was fixed in the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - V1
+     - high
+     - Searching the sixteen samplers one at a time to save registers takes
+       16 x 6 x 184 = 17,664 cycles of DAC dwell, 4.3 times the time-out of
+       step 6, so every byte is flagged at every corner.
+     - The sixteen Vref searches stay side by side.
+     - The logic bench's training time in cycles for each step, against its
+       time-out, in the datasheet.
+   * - V2
+     - high
+     - A lock spread taken as the largest less the smallest code fails at
+       the wrap. A limit cycle of 63, 0, 1, 0 reads as a spread of 63, so a
+       healthy byte times out at the 2 or 3 launch phases whose lock code
+       sits at the wrap.
+     - Spread on signed differences modulo 64.
+     - Logic bench case ``lock_every_phase``.
+   * - V3
+     - high
+     - A running sum of centres over a 64-code sweep can mix the two passing
+       windows, which lie 32 codes (one UI) apart. Four bits at 10 and four
+       at 42 average to 26, which puts every bit 16 codes (312 ps) from its
+       centre against about 120 ps of line.
+     - Each centre is folded to within 16 codes of the first bit's before
+       the sum.
+     - Logic bench cases ``corner_typ``, ``corner_slow``, ``corner_fast``
+       and ``stressed_byte``.
+   * - V4
+     - high
+     - Placing the lines on the unwrapped skews after word alignment moves a
+       bit at 603.6 ps (slow) by 30 codes. It then samples one UI later, its
+       slip is wrong and 64 of 127 bits fail, while the other seven bits sit
+       0.48 UI from centre.
+     - The over-range check is arithmetic only, and the lines stay where
+       centring put them.
+     - Logic bench cases ``range_edge_slow`` and ``range_edge_fast``.
+   * - V5
+     - medium
+     - A 1.6 mW PI does not add up. Halving the units saves 0.61 mW, but the
+       converter tails (0.80 mW) hold the duty repair of S5 and 250 fF of
+       800 MHz wiring adds 0.29 mW, so the PI comes to about 2.2 mW and the
+       read to about 2.35 pJ/bit.
+     - PI budget of 2.2 mW at typ, with the tails sized from a duty run at
+       slow and -40 C.
+     - The PI repair, which is not built yet. Pending under
+       ``pi_crossed_corners``.
+
+The area bound was also worked and is tight but met, by the reviewer's
+estimate of at least about 2,800 flops (1,152 of them in the receive FIFO)
+and about 0.17 mm2 with the FIFO's multiplexers.
