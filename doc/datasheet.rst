@@ -95,6 +95,14 @@ samplers and demux4s)
 read energy (pJ/bit)                        2.99    2.52    3.58
 ==========================================  ======  ======  ======
 
+The rows do not add up to the total. The deskew, clk_buf, sampler and demux4
+rows each hold the DQS path's share as well as the data path's, and the DQS
+path row lists that share again, so the column sums to 5.36 mW at typ against
+the 4.78 mW (2.99 pJ/bit) that the lane measures. An integration of the same
+run's ammeters over the compared windows gave 4.779 mW, so the total stands.
+The rows are not yet split into data and DQS paths; that waits for the PI's
+power repair (``signoff/pending``, pi_crossed_corners).
+
 The pi group includes pi_dec (0.26 mW at typ in the pi bench). The drawn PI
 takes about twice the power of the first schematic PI (1.64 mW at typ),
 because its unit sources, steering devices and converters were widened for
