@@ -68,6 +68,7 @@ module altstrobe_top #(
 
     // RECEIVE PATH
     logic [127:0] entry_dq;
+    logic [127:0] entry_dq_before;
     logic [15:0]  entry_dqs;
     logic [127:0] slipped;
     logic         entry_valid;
@@ -75,19 +76,20 @@ module altstrobe_top #(
     logic [31:0]  slip;
 
     gearbox_rx u_gearbox_rx (
-        .ck200_rx   (ck200_rx),
-        .ck100_rx   (ck100_rx),
-        .rx_rst_n   (rst_rx_n),
-        .rx_dq      (rx_dq),
-        .rx_dqs     (rx_dqs),
-        .clk        (clk),
-        .rst_n      (rst_clk_n),
-        .slip       (slip),
-        .rd_dq      (entry_dq),
-        .rd_dqs     (entry_dqs),
-        .slip_dq    (slipped),
-        .rd_valid   (entry_valid),
-        .fifo_error (fifo_error)
+        .ck200_rx     (ck200_rx),
+        .ck100_rx     (ck100_rx),
+        .rx_rst_n     (rst_rx_n),
+        .rx_dq        (rx_dq),
+        .rx_dqs       (rx_dqs),
+        .clk          (clk),
+        .rst_n        (rst_clk_n),
+        .slip         (slip),
+        .rd_dq        (entry_dq),
+        .rd_dqs       (entry_dqs),
+        .rd_dq_before (entry_dq_before),
+        .slip_dq      (slipped),
+        .rd_valid     (entry_valid),
+        .fifo_error   (fifo_error)
     );
 
     // SEQUENCER AND REGISTER WIRES

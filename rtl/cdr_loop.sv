@@ -31,16 +31,22 @@ module cdr_loop (
     // READ WINDOW
     // Each entry slot gets a level word (burst or stream) that is delayed by the gate in samples, so the
     // mask follows the votes through the same pipeline and a burst across two entries keeps all its samples.
-    logic         burst_pending;
-    logic [15:0]  level;
-    logic [271:0] history;
-    logic [271:0] history_next;
-    logic [8:0]   window_shift;
+    // A level word is zero, 16'h00ff or 16'hffff, so the history keeps one bit for each byte.
+    logic        burst_pending;
+    logic [1:0]  level;          // high and low byte of the newest slot
+    logic [31:0] history;        // bytes of the sixteen slots before it, oldest first
+    logic [34:0] slot_bytes;
+    logic [8:0]  window_shift;
+    logic [5:0]  first_byte;
+    logic [23:0] window_bytes;
 
-    assign level        = (stream_active ? 16'hffff : 16'h0000) | ((burst_pending || burst_issued) ? 16'h00ff : 16'h0000);
-    assign history_next = {level, history[271:16]};
+    assign level        = {stream_active, stream_active || burst_pending || burst_issued};
+    assign slot_bytes   = {1'b0, level, history};
     assign window_shift = 9'd256 - {1'b0, gate};
-    assign window       = rd_valid ? 16'((history_next >> window_shift)) : 16'h0000;
+    assign first_byte   = window_shift[8:3];
+    assign window_bytes = {{8{slot_bytes[first_byte + 6'd2]}}, {8{slot_bytes[first_byte + 6'd1]}},
+                           {8{slot_bytes[first_byte]}}};
+    assign window       = rd_valid ? 16'(window_bytes >> window_shift[2:0]) : 16'h0000;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -48,7 +54,7 @@ module cdr_loop (
             history       <= '0;
         end else if (rd_valid) begin
             burst_pending <= 1'b0;
-            history       <= history_next;
+            history       <= slot_bytes[33:2];
         end else if (burst_issued) begin
             burst_pending <= 1'b1;
         end
@@ -96,7 +102,7 @@ module cdr_loop (
 
     // PHASE AND INTEGRATOR
     // phase holds six integer and eight fractional bits and wraps with the PI period.
-    logic signed [11:0] integral;
+    logic signed [7:0]  integral;       // held within INTEGRAL_LIMIT
     logic signed [1:0]  direction;
     logic [13:0]        proportional;
     logic signed [11:0] integral_next;
@@ -105,7 +111,7 @@ module cdr_loop (
     // leaves one sampler's vote over even where the strobe gives no net vote.
     assign direction     = (sum > 1) ? -2'sd1 : (sum < -1) ? 2'sd1 : 2'sd0;
     assign proportional  = (mode == TRACK) ? STEP_TRACK : STEP_TRAIN;
-    assign integral_next = integral + ((mode == TRACK) ? direction * INTEGRAL_STEP : 12'sd0);
+    assign integral_next = 12'(integral) + ((mode == TRACK) ? direction * INTEGRAL_STEP : 12'sd0);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -116,11 +122,11 @@ module cdr_loop (
             integral <= '0;
         end else if (update) begin
             if (integral_next > INTEGRAL_LIMIT)
-                integral <= INTEGRAL_LIMIT;
+                integral <= 8'(INTEGRAL_LIMIT);
             else if (integral_next < -INTEGRAL_LIMIT)
-                integral <= -INTEGRAL_LIMIT;
+                integral <= 8'(-INTEGRAL_LIMIT);
             else
-                integral <= integral_next;
+                integral <= 8'(integral_next);
             if (direction > 0)
                 phase <= phase + proportional + 14'(integral);
             else if (direction < 0)
@@ -134,7 +140,7 @@ module cdr_loop (
     // The PI code moves one step at most every eight cycles toward the rounded phase, the short way round.
     logic [5:0] target;
     logic [5:0] difference;
-    logic [3:0] since_step;
+    logic [2:0] since_step;     // saturates at seven
 
     assign target     = 6'((phase + 14'd128) >> 8);
     assign difference = target - code;
@@ -146,11 +152,11 @@ module cdr_loop (
             pi_gray    <= '0;
             since_step <= '0;
         end else begin
-            if (moving && since_step >= 4'd7) begin
+            if (moving && since_step == 3'd7) begin
                 code       <= difference[5] ? code - 6'd1 : code + 6'd1;
                 since_step <= '0;
-            end else if (since_step != 4'd15) begin
-                since_step <= since_step + 4'd1;
+            end else if (since_step != 3'd7) begin
+                since_step <= since_step + 3'd1;
             end
             pi_gray <= code ^ (code >> 1);
         end

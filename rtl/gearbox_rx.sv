@@ -3,60 +3,68 @@ module gearbox_rx (
     input  logic         ck200_rx,
     input  logic         ck100_rx,
     input  logic         rx_rst_n,
-    input  logic [63:0]  rx_dq,       // line b in [8b+7:8b], decision 0 first
+    input  logic [63:0]  rx_dq,          // line b in [8b+7:8b], decision 0 first
     input  logic [7:0]   rx_dqs,
     input  logic         clk,
     input  logic         rst_n,
-    input  logic [31:0]  slip,        // 4 bits a line
-    output logic [127:0] rd_dq,       // line b in [16b+15:16b], oldest first
+    input  logic [31:0]  slip,           // 4 bits a line
+    output logic [127:0] rd_dq,          // line b in [16b+15:16b], oldest first
     output logic [15:0]  rd_dqs,
+    output logic [127:0] rd_dq_before,   // rd_dq of the previous entry
     output logic [127:0] slip_dq,
     output logic         rd_valid,
     output logic         fifo_error
 );
 
-    localparam int ENTRY = 144;
+    localparam int WORD = 72;
 
-    // WORD PAIRING
-    logic [71:0] word_now;
-    logic [71:0] word_before;
+    // WRITE POINTER
+    logic [3:0] write_gray;
+    logic [3:0] write_binary;
+    logic [3:0] write_next;
 
-    always_ff @(posedge ck200_rx or negedge rx_rst_n) begin
-        if (!rx_rst_n) begin
-            word_now    <= '0;
-            word_before <= '0;
-        end else begin
-            word_before <= word_now;
-            word_now    <= {rx_dqs, rx_dq};
-        end
+    always_comb begin
+        write_binary[3] = write_gray[3];
+        for (int i = 2; i >= 0; i--)
+            write_binary[i] = write_binary[i + 1] ^ write_gray[i];
     end
 
+    assign write_next = write_binary + 4'd1;
+
+    always_ff @(posedge ck100_rx or negedge rx_rst_n)
+        if (!rx_rst_n) write_gray <= '0;
+        else write_gray <= write_next ^ (write_next >> 1);
+
     // FIFO WRITE
-    logic [ENTRY-1:0] memory [0:7];
-    logic [3:0]       write_binary;
-    logic [3:0]       write_gray;
+    // ck100_rx is ck200_rx divided by two, so rx_dq and the second word reach the memory on ordinary timed paths.
+    // The first word of a pair goes straight into the next slot at the ck100_rx edge before that slot's pointer
+    // moves, so the FIFO holds seven whole entries beside the one being filled. In reset slot 0 takes zero words,
+    // which makes the first entry after reset carry zeros for the words sampled in reset.
+    logic [WORD-1:0] second_word;
+    logic [WORD-1:0] first_words [0:7];
+    logic [WORD-1:0] second_words [0:7];
+    logic [2:0]      fill_slot;
 
-    always_ff @(posedge ck100_rx) memory[write_binary[2:0]] <= {word_now, word_before};
+    always_ff @(posedge ck200_rx or negedge rx_rst_n)
+        if (!rx_rst_n) second_word <= '0;
+        else second_word <= {rx_dqs, rx_dq};
 
-    always_ff @(posedge ck100_rx or negedge rx_rst_n) begin
-        if (!rx_rst_n) begin
-            write_binary <= '0;
-            write_gray   <= '0;
-        end else begin
-            write_binary <= write_binary + 4'd1;
-            write_gray   <= (write_binary + 4'd1) ^ ((write_binary + 4'd1) >> 1);
-        end
+    assign fill_slot = rx_rst_n ? write_next[2:0] : 3'd0;
+
+    always_ff @(posedge ck100_rx) begin
+        second_words[write_binary[2:0]] <= second_word;
+        first_words[fill_slot]          <= rx_rst_n ? {rx_dqs, rx_dq} : '0;
     end
 
     // FIFO READ
-    // The write pointer moves by one a write, so its Gray code changes one bit and two flops suffice.
-    logic [3:0] gray_meta;
-    logic [3:0] gray_sync;
-    logic [3:0] write_seen;
-    logic [3:0] read_binary;
-    logic [3:0] occupancy;
-    logic [ENTRY-1:0] entry;
-    logic [ENTRY-1:0] entry_before;
+    // The write pointer moves by one a write, so its Gray code changes one bit and two flops suffice. A slot is
+    // read only once its pointer has passed both flops, by which time both of its words have settled.
+    logic [3:0]        gray_meta;
+    logic [3:0]        gray_sync;
+    logic [3:0]        write_seen;
+    logic [3:0]        read_binary;
+    logic [3:0]        occupancy;
+    logic [2*WORD-1:0] entry;
 
     always_comb begin
         write_seen[3] = gray_sync[3];
@@ -72,7 +80,7 @@ module gearbox_rx (
             gray_sync    <= '0;
             read_binary  <= '0;
             entry        <= '0;
-            entry_before <= '0;
+            rd_dq_before <= '0;
             rd_valid     <= 1'b0;
             fifo_error   <= 1'b0;
         end else begin
@@ -80,8 +88,8 @@ module gearbox_rx (
             gray_sync <= gray_meta;
             rd_valid  <= occupancy != 4'd0;
             if (occupancy != 4'd0) begin
-                entry_before <= entry;
-                entry        <= memory[read_binary[2:0]];
+                rd_dq_before <= rd_dq;
+                entry        <= {second_words[read_binary[2:0]], first_words[read_binary[2:0]]};
                 read_binary  <= read_binary + 4'd1;
             end
             if (occupancy > 4'd6)
@@ -95,11 +103,11 @@ module gearbox_rx (
     for (genvar line = 0; line < 8; line++) begin : lines
         logic [31:0] joined;
 
-        assign rd_dq[16*line +: 16]   = {entry[72 + 8*line +: 8], entry[8*line +: 8]};
-        assign joined                 = {rd_dq[16*line +: 16], entry_before[72 + 8*line +: 8], entry_before[8*line +: 8]};
+        assign rd_dq[16*line +: 16]   = {entry[WORD + 8*line +: 8], entry[8*line +: 8]};
+        assign joined                 = {rd_dq[16*line +: 16], rd_dq_before[16*line +: 16]};
         assign slip_dq[16*line +: 16] = 16'(joined >> slip[4*line +: 4]);
     end
 
-    assign rd_dqs = {entry[143:136], entry[71:64]};
+    assign rd_dqs = {entry[2*WORD-1 -: 8], entry[WORD-1 -: 8]};
 
 endmodule
