@@ -7,8 +7,10 @@ DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 
 STAND_INS ?= all
 SETUP := build/requirements.stamp
+FLOW_WORK := build/flow
+FLOW_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
 
-.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout
+.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout synth
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -43,6 +45,13 @@ channel:
 layout:
 	python3 layout/pi.py build/gds/pi.gds
 	python3 layout/png.py build/gds/pi.gds doc/pi_layout.png
+
+# the stock flow's synthesis of the logic, from the RTL that the logic bench simulates
+synth:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	$(FLOW_MAKE) clean_synth
+	$(FLOW_MAKE) synth
+	python3 -m altstrobe.flow synth $(FLOW_WORK)
 
 pytest: $(SETUP)
 	python3 -m pytest -q tests

@@ -60,6 +60,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 | `make crossed` | each block's shortest bench at four crossed corners, tabulated in `build/crossed.md` |
 | `make lane-behavioural` | the lane with the bench-only stand-ins of every leaf block, for bench bring-up, outside the sign-off |
 | `make channel` | refits the channel and rewrites `benches/parts/chan3.spice` and `doc/channel_loss.png` |
+| `make synth` | the stock OpenROAD flow's synthesis of the logic from `rtl/` (`$FLOW_HOME`, work folder `build/flow`), then its cells, flops, area and CPU seconds |
 
 `.ci/run` installs what the tests use, runs `make test` under `/usr/bin/time` and prints its CPU and wall minutes.
 
@@ -70,6 +71,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 | cells/ | one transistor subcircuit a leaf block (the PI as `pi`, the drawn interpolator, and `pi_dec`, its code path), and the lane top `lane.spice` |
 | layout/ | the PI's layout script and the script that draws its picture |
 | rtl/ | the byte's logic: gearbox_tx, gearbox_rx, prbs7, cdr_loop, train_seq, regs and altstrobe_top |
+| flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
 | model/ | the statistical eye of the byte and the behavioural lane that the logic trains on |
 | benches/ | the lane's read, strobe and write decks, block testbenches, the PI sweep, the offset and logic benches, and bench-only parts (channel, DRAM model, phase chains, behavioural stand-ins) |
 | altstrobe/ | channel fit, sources, measurements, block runs for the model, training, and the lane, model and offset benches |
