@@ -16,16 +16,17 @@ set_timing_derate -early 0.95
 set_timing_derate -late 1.05
 
 # RECEIVE CROSSING
-# The receive clocks follow the PI, so their phase to clk is unknown. Each bit of the FIFO's Gray write pointer
-# and every entry bit behind it must reach clk within one clk period, which keeps the pointer's bits together and
-# the entry ahead of the pointer.
+# The receive clocks follow the PI, so their phase to clk is unknown. Every path from them into clk (the FIFO's
+# Gray write pointer and the entries behind it) must take less than one clk period. The pointer's bits then move
+# together, and an entry has settled before the reader, two flops behind the pointer, takes it.
 set rx_clocks [get_clocks {ck200_rx ck100_rx}]
 set_max_delay $clk_period -ignore_clock_latency -from $rx_clocks -to [get_clocks clk]
 set_min_delay 0.0 -ignore_clock_latency -from $rx_clocks -to [get_clocks clk]
 
 # INPUTS AND OUTPUTS
 # The controller, the demux and the serialisers sit beside the block and take a fifth of each period.
-set clk_inputs [get_ports {train_en user_read user_stream user_write tx_word[*] reg_addr[*] reg_write reg_wdata[*]}]
+set clk_inputs [get_ports {rst_n train_en user_read user_stream user_write tx_word[*] reg_addr[*] reg_write
+    reg_wdata[*]}]
 set clk_outputs [get_ports {pi_gray[*] pi_code[*] dq_deskew[*] edge_deskew[*] vref_a[*] vref_b[*]
     dram_cmd_toggle dram_cmd_kind[*] dram_off odt_on dq_oe rd_data[*] rd_valid rd_window[*] reg_rdata[*]
     train_busy train_done train_step[*] flags[*]}]

@@ -13,8 +13,9 @@ export CORNERS           = slow fast
 export HOLD_SLACK_MARGIN = 0.1
 
 # FLOORPLAN
-export DIE_AREA   = 0 0 560 560
-export CORE_AREA  = 20 20 540 540
+# Sized for the 0.25 mm2 limit at under 60% use, with room for the rings.
+export DIE_AREA    = 0 0 700 700
+export CORE_AREA   = 20 20 680 680
 export MAKE_TRACKS = $(ALTSTROBE_FLOW)make_tracks.tcl
 
 # CLOCK TREE

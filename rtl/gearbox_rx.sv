@@ -36,7 +36,7 @@ module gearbox_rx (
         else write_gray <= write_next ^ (write_next >> 1);
 
     // FIFO WRITE
-    // ck100_rx is ck200_rx divided by two, so rx_dq and the second word reach the memory on ordinary timed paths.
+    // ck100_rx is ck200_rx divided by two, so rx_dq, rx_rst_n and the second word reach the memory on timed paths.
     // The first word of a pair goes straight into the next slot at the ck100_rx edge before that slot's pointer
     // moves, so the FIFO holds seven whole entries beside the one being filled. In reset slot 0 takes zero words,
     // which makes the first entry after reset carry zeros for the words sampled in reset.
