@@ -8,8 +8,10 @@ DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 STAND_INS ?= all
 SETUP := build/requirements.stamp
 PI_GDS := build/gds/pi.gds
+FLOW_WORK := build/flow
+FLOW_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
 
-.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout
+.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed channel test pytest signoff layout synth
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -48,6 +50,13 @@ layout:
 
 $(PI_GDS): layout/pi.py
 	python3 layout/pi.py $@
+
+# the stock flow's synthesis of the logic, from the RTL that the logic bench simulates
+synth:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	$(FLOW_MAKE) clean_synth
+	$(FLOW_MAKE) synth
+	python3 -m altstrobe.flow synth $(FLOW_WORK)
 
 pytest: $(SETUP)
 	python3 -m pytest -q tests

@@ -75,19 +75,19 @@ module altstrobe_top #(
     logic [31:0]  slip;
 
     gearbox_rx u_gearbox_rx (
-        .ck200_rx   (ck200_rx),
-        .ck100_rx   (ck100_rx),
-        .rx_rst_n   (rst_rx_n),
-        .rx_dq      (rx_dq),
-        .rx_dqs     (rx_dqs),
-        .clk        (clk),
-        .rst_n      (rst_clk_n),
-        .slip       (slip),
-        .rd_dq      (entry_dq),
-        .rd_dqs     (entry_dqs),
-        .slip_dq    (slipped),
-        .rd_valid   (entry_valid),
-        .fifo_error (fifo_error)
+        .ck200_rx     (ck200_rx),
+        .ck100_rx     (ck100_rx),
+        .rx_rst_n     (rst_rx_n),
+        .rx_dq        (rx_dq),
+        .rx_dqs       (rx_dqs),
+        .clk          (clk),
+        .rst_n        (rst_clk_n),
+        .slip         (slip),
+        .rd_dq        (entry_dq),
+        .rd_dqs       (entry_dqs),
+        .slip_dq      (slipped),
+        .rd_valid     (entry_valid),
+        .fifo_error   (fifo_error)
     );
 
     // SEQUENCER AND REGISTER WIRES

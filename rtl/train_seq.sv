@@ -531,6 +531,7 @@ module train_seq #(
     logic [7:0] kept_gate;
     logic [5:0] kept_code;
     logic [1:0] kept_mode;
+    logic       kept_stream;
 
     // OUTPUT CODES
     always_comb begin
@@ -631,6 +632,7 @@ module train_seq #(
             kept_gate       <= '0;
             kept_code       <= '0;
             kept_mode       <= FROZEN;
+            kept_stream     <= 1'b0;
             stream_stop     <= 1'b0;
             vref_entries    <= '0;
             vref_bit        <= '0;
@@ -723,6 +725,7 @@ module train_seq #(
                         kept_gate    <= gate;
                         kept_code    <= code;
                         kept_mode    <= mode_in;
+                        kept_stream  <= stream_on && !user_active;
                         if (start) begin
                             step        <= 4'd1;
                             no_strobe   <= 1'b0;
@@ -738,6 +741,8 @@ module train_seq #(
                             phase_value <= pi_start;
                             stream_on   <= 1'b0;
                             dram_off    <= 1'b0;
+                            // the centring sweeps need the self-synchronising checkers back
+                            check_aligned <= 1'b0;
                             for (int k = 0; k < 8; k++) line_code_of[k] <= 5'd16;
                             edge_code   <= 5'd16;
                             for (int s = 0; s < 16; s++) vref_code[s] <= 6'd32;
@@ -1455,7 +1460,9 @@ module train_seq #(
                         step      <= 4'd9;
                         loop_mode <= TRACK;
                     end else begin
+                        // a step asked for alone leaves the loop and the read stream as it found them
                         loop_mode <= kept_mode;
+                        stream_on <= kept_stream;
                     end
                     busy  <= 1'b0;
                     done  <= 1'b1;
