@@ -46,6 +46,7 @@ class Scenario:
     dqs_mode: str = "toggle"
     sampler_offset_v: list = field(default_factory=lambda: [0.0] * SAMPLERS)
     drift_s_per_period: float = 0.0
+    dqs_offset_s: float = 0.0  # DQS after its nominal launch
     noise: bool = True
 
     def check(self):
@@ -60,7 +61,7 @@ class Scenario:
         if any(abs(value) >= 0.5 for value in self.duty_error):
             raise ValueError("a duty error reaches half a UI")
         values = list(self.skew_s) + list(self.duty_error) + list(self.sampler_offset_v)
-        values += [self.common_offset_s, self.drift_s_per_period, self.dqs_duty]
+        values += [self.common_offset_s, self.drift_s_per_period, self.dqs_duty, self.dqs_offset_s]
         if not all(math.isfinite(value) for value in values):
             raise ValueError("a scenario value is not finite")
 
@@ -131,6 +132,7 @@ class ByteLane:
         # launch offsets of each line's UI boundaries
         self.line_skew = np.zeros(self.lines)
         self.line_skew[1:DQ_LINES + 1] = np.asarray(scenario.skew_s) + scenario.common_offset_s
+        self.line_skew[strobe] = scenario.dqs_offset_s
         self.odd_shift = np.zeros(self.lines)
         self.odd_shift[1:DQ_LINES + 1] = np.asarray(scenario.duty_error) * self.ui
         self.odd_shift[strobe] = (2 * scenario.dqs_duty - 1) * self.ui
