@@ -431,8 +431,9 @@ def build(folder, dac_dwell=DAC_DWELL_CYCLES):
     return runner
 
 
-def simulate(runner, folder, module, extra_env=None, module_folder=None, testcase=None):
-    """Run one cocotb test module; raises on a simulator or test failure."""
+def simulate(runner, folder, module, extra_env=None, module_folder=None, testcase=None, name=None):
+    """Run one cocotb test module; raises on a simulator or test failure. name, when given, names the
+    results and log files in place of the module, so that two runs of one module can share a folder."""
     import xml.etree.ElementTree as ElementTree
     # the runner hands its own sys.path to the simulator's Python
     for path in (module_folder, ROOT):
@@ -440,7 +441,8 @@ def simulate(runner, folder, module, extra_env=None, module_folder=None, testcas
             sys.path.insert(0, str(path))
     env = {FOLDER_VARIABLE: str(folder)}
     env.update(extra_env or {})
-    results = Path(folder) / f"{module.rsplit('.', 1)[-1]}.xml"
+    name = name or module.rsplit('.', 1)[-1]
+    results = Path(folder) / f"{name}.xml"
     runner.test(
         test_module=module,
         hdl_toplevel="tb_top",
@@ -449,7 +451,7 @@ def simulate(runner, folder, module, extra_env=None, module_folder=None, testcas
         extra_env=env,
         results_xml=str(results),
         testcase=testcase,
-        log_file=str(Path(folder) / f"{module.rsplit('.', 1)[-1]}.log"),
+        log_file=str(Path(folder) / f"{name}.log"),
         seed=1,
     )
     tree = ElementTree.parse(results)

@@ -1,4 +1,6 @@
 import json
+import multiprocessing
+import multiprocessing.connection
 import os
 import resource
 import sys
@@ -12,10 +14,16 @@ from altstrobe.train import build, simulate  # noqa: E402
 
 CASES = ("corner_typ", "word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold",
          "corner_slow", "corner_fast", "stressed_byte", "over_range_typ", "over_range_fast", "over_range_slow",
-         "strobe_high", "strobe_low", "strobe_midpoint", "strobe_half_period", "vref_offsets", "fifo_phase_sweep")
+         "strobe_high", "strobe_low", "strobe_midpoint", "strobe_half_period", "vref_offsets", "fifo_phase_sweep",
+         "lock_every_phase", "mode_partial_steps", "retrain_with_override", "reset_every_step", "range_edge_slow",
+         "range_edge_fast")
 
 
-CHAINED = ("word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold")
+# cocotb tests that record more cases than their own
+CHAINED = {"corner_typ": ("word_offsets", "bursts_every_alignment", "write_idle_read", "track_drift", "frozen_hold"),
+           "mode_partial_steps": ("retrain_with_override", "reset_every_step")}
+SEQUENCE = ("lock_every_phase", "mode_partial_steps", "range_edge_slow", "range_edge_fast")  # longest first
+PARALLEL = 3
 
 
 def netlist_cells():
@@ -41,14 +49,44 @@ def main(arguments):
         if old.exists():
             old.unlink()
 
+    # TESTS TO RUN
+    recorded_by = {name: test for test, names in CHAINED.items() for name in names}
+    unknown = [name for name in only or () if name not in CASES]
+    if unknown:
+        print(f"no case named {', '.join(unknown)}")
+        return 2
+    tests = {recorded_by.get(name, name) for name in (only or CASES)}
+    expected = [name for name in CASES if recorded_by.get(name, name) in tests]
+
+    # SIMULATIONS
+    # test_logic runs as one simulation and each test of test_sequence as its own, longest first, at most
+    # PARALLEL at a time. A simulation whose filter matches no test would end with no test run, so none is
+    # started for a module with nothing selected.
+    logic = None if only is None else sorted(test for test in tests if test not in SEQUENCE)
+    jobs = [("test_sequence", [test], test) for test in SEQUENCE if test in tests]
+    if logic is None or logic:
+        jobs.insert(1, ("test_logic", logic, "test_logic"))
     runner = build(folder)
     simulate(runner, folder, "test_reset", module_folder=HERE)
-    simulate(runner, folder, "test_logic", module_folder=HERE, testcase=only)
+    context = multiprocessing.get_context("fork")
+    running, crashed = [], []
+    while jobs or running:
+        while jobs and len(running) < PARALLEL:
+            module, names, name = jobs.pop(0)
+            process = context.Process(target=simulate, args=(runner, folder, module),
+                                      kwargs={"module_folder": HERE, "testcase": names, "name": name})
+            process.start()
+            running.append((name, process))
+        multiprocessing.connection.wait([process.sentinel for _, process in running])
+        for name, process in [job for job in running if not job[1].is_alive()]:
+            process.join()
+            running.remove((name, process))
+            if process.exitcode != 0:
+                crashed.append(name)
+    if crashed:
+        raise RuntimeError(f"logic bench simulation failed: {', '.join(crashed)}")
 
     # RESULTS
-    # corner_typ records the cases that run after its training
-    expected = [name for name in CASES if only is None or name in only
-                or (name in CHAINED and "corner_typ" in only)]
     failures = 0
     for name in expected:
         path = folder / "cases" / f"{name}.json"
