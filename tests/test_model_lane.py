@@ -157,6 +157,23 @@ def test_skew_of_one_ui_delays_the_line_by_one_ui():
     assert lag_of(dq[2], got[2]) == 2
 
 
+def test_dqs_offset_moves_the_strobe_alone():
+    dq, dqs = random_byte(10)
+    code = centre_code() + 1   # edge clock just after the strobe's edge
+    shifted = ByteLane(ideal_parameters(), quiet_scenario(dqs_offset_s=3 * PERIOD_S / 64))
+    shifted.set_codes(Codes(pi=code, edge_deskew=0, dq_deskew=[0] * 8))
+    plain = ByteLane(ideal_parameters(), quiet_scenario())
+    plain.set_codes(Codes(pi=code, edge_deskew=0, dq_deskew=[0] * 8))
+    early = ByteLane(ideal_parameters(), quiet_scenario())
+    early.set_codes(Codes(pi=code - 3, edge_deskew=0, dq_deskew=[0] * 8))
+    data_shifted, strobe_shifted = run(shifted, dq, dqs, 10)
+    data_plain, strobe_plain = run(plain, dq, dqs, 10)
+    _, strobe_early = run(early, dq, dqs, 10)
+    assert np.array_equal(data_shifted, data_plain)
+    assert np.array_equal(strobe_shifted, strobe_early)
+    assert not np.array_equal(strobe_shifted, strobe_plain)
+
+
 def test_deskew_code_moves_the_sampling_instant():
     # at 15 ps a code, code 31 moves the data clock 465 ps from the centre, into the next UI
     lines = ideal_parameters(deskew_s=(np.arange(32) * 15e-12).tolist())

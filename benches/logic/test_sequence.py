@@ -212,11 +212,11 @@ async def mode_partial_steps(dut):
     mode_read = (await harness.read(STATUS) >> 22) & 3
 
     # PARTIAL STEPS
-    # Drift changes sign from one step to the next, so the lane ends near where it started.
+    # The testbench re-bases its lane where the PI code passes between 31 and 32, and a code toggling there
+    # costs a few bit errors that are none of the logic's. Drift is therefore turned towards code 0.
     checks = [("first training clean", clean(first["flags"]))]
     figures = {"first_flags": flag_names(first["flags"]), "mode_after_training": mode_read}
     offset_s = 0.0
-    drift_s = DRIFT_S
     for name, vref, align in (("vref", True, False), ("align", False, True)):
         for mode in (None, 2):
             label = f"{name}_{'track_override' if mode is not None else 'no_override'}"
@@ -225,8 +225,8 @@ async def mode_partial_steps(dut):
             result = await harness.results()
             flags = result["flags"]
             ended = not flags["timeout"] and not any(flags["vref_fail"]) and not any(flags["align_fail"])
+            drift_s = DRIFT_S if harness.lane.unwrapped_pi < 0 else -DRIFT_S
             followed, drift, offset_s = await follow_drift(harness, params, scenario, offset_s, drift_s, mode)
-            drift_s = -drift_s
             checks.append((f"{label}: step ended with no flag", ended))
             checks.append((f"{label}: loop tracked the drift after it with no bit error", followed))
             figures[label] = {"cycles": cycles, "flags": flag_names(flags), **drift}
@@ -359,6 +359,7 @@ async def range_edge(dut, name, corner, line=4):
         slips = result["slips"]
         measured = result["figures"]["dq_step_ps"]
         row = {"skew_ps": round(skew_s * 1e12, 1), "flags": flag_names(flags), "cycles": result["cycles"],
+               "range_fail_lines": [index for index, bad in enumerate(flags["range_fail"]) if bad],
                "logic_range_ps": round(31 * measured[line], 1),
                "logic_range_mean_ps": round(31 * sum(measured) / LINES, 1),
                "centred_codes": centred[-1] if centred else None, "dq_deskew": codes["dq_deskew"], "slips": slips}
