@@ -102,7 +102,6 @@ async def lock_run(dut, params, offset_s):
         if int(dut.train_step.value) > 3 or int(dut.train_done.value):
             break
     watcher.cancel()
-    await Timer(1, unit="ps")
     flags = port_flags(dut)
     locked = bool(flags >> FLAG_LOCKED & 1)
     result = {"offset_ps": round(offset_s * 1e12, 1), "locked": locked,
@@ -223,13 +222,14 @@ async def mode_partial_steps(dut):
             await command(harness, vref=vref, align=align, mode=mode)
             cycles = await harness.wait_done(8000)
             result = await harness.results()
+            mode_after = (await harness.read(STATUS) >> 22) & 3
             flags = result["flags"]
             ended = not flags["timeout"] and not any(flags["vref_fail"]) and not any(flags["align_fail"])
             drift_s = DRIFT_S if harness.lane.unwrapped_pi < 0 else -DRIFT_S
             followed, drift, offset_s = await follow_drift(harness, params, scenario, offset_s, drift_s, mode)
             checks.append((f"{label}: step ended with no flag", ended))
             checks.append((f"{label}: loop tracked the drift after it with no bit error", followed))
-            figures[label] = {"cycles": cycles, "flags": flag_names(flags), **drift}
+            figures[label] = {"cycles": cycles, "flags": flag_names(flags), "mode_after_step": mode_after, **drift}
     record("mode_partial_steps", checks, figures)
 
     # FAILED TRAINING
@@ -292,6 +292,7 @@ async def reset_every_step(dut, params, scenario, reference, timeline):
                 strobe_flags.append(harness.cycle)
 
     watcher = cocotb.start_soon(watch())
+    # A training that ended early is started again by the next reset, so the chain goes on.
     resets = []
     for step in range(1, 9):
         length = timeline.get(step + 1, timeline.get(9, 0)) - timeline.get(step, 0)
@@ -318,7 +319,7 @@ async def reset_every_step(dut, params, scenario, reference, timeline):
     checks.insert(0, ("first training reached step 1", resets[0]["reached"]))
     checks += [("training after the reset in step 8 ended with no flag", clean(last["flags"])),
                ("its codes within one code of the reference training", difference <= 1),
-               ("no strobe never flagged", not strobe_flags)]
+               ("no_strobe flag never set", not strobe_flags)]
     record("reset_every_step", checks,
            {"resets": resets, "final_flags": flag_names(last["flags"]), "final_codes": last["codes"],
             "largest_code_difference": difference, "final_cycles": last["cycles"],
