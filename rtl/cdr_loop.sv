@@ -27,6 +27,9 @@ module cdr_loop (
     localparam logic [13:0] STEP_TRACK = 14'd32;   // an eighth of a code
     localparam logic signed [11:0] INTEGRAL_STEP  = 12'sd1;
     localparam logic signed [11:0] INTEGRAL_LIMIT = 12'sd64;
+    // clk cycles from a code step to the first vote sampled at the new code: Gray retiming in the PI's code
+    // path, samplers, demux, word pairing, the FIFO's synchronisers and the entry register (7 on the logic bench)
+    localparam logic [3:0] VOTE_LATENCY = 4'd8;
 
     // READ WINDOW
     // Each entry slot gets a level word (burst or stream) that is delayed by the gate in samples, so the
@@ -73,10 +76,16 @@ module cdr_loop (
 
     // UPDATE PERIOD
     // An update needs 128 valid votes (eight cycles of a stream) and at least eight cycles since the last.
+    // Votes still in flight from the code before a step are dropped, because a window that mixes the two
+    // codes takes the loop one step past the edge and widens its limit cycle to four codes.
     logic signed [9:0] sum;
     logic [8:0]        count;
     logic [3:0]        cycles;
     logic              ready;
+    logic [3:0]        blank;
+    logic              settling;
+
+    assign settling = blank != '0;
 
     assign ready  = (count >= 9'd128) && (cycles >= 4'd8);
     assign update = ready && (mode != FROZEN);
@@ -87,10 +96,10 @@ module cdr_loop (
             count    <= '0;
             cycles   <= '0;
             vote_sum <= '0;
-        end else if (mode == FROZEN || ready) begin
-            sum      <= entry_sum;
-            count    <= {4'd0, entry_count};
-            cycles   <= 4'd1;
+        end else if (mode == FROZEN || ready || settling) begin
+            sum      <= settling ? 10'sd0 : 10'(entry_sum);
+            count    <= settling ? 9'd0 : {4'd0, entry_count};
+            cycles   <= settling ? 4'd0 : 4'd1;
             if (ready)
                 vote_sum <= sum;
         end else begin
@@ -151,12 +160,17 @@ module cdr_loop (
             code       <= '0;
             pi_gray    <= '0;
             since_step <= '0;
+            blank      <= '0;
         end else begin
             if (moving && since_step == 3'd7) begin
                 code       <= difference[5] ? code - 6'd1 : code + 6'd1;
                 since_step <= '0;
-            end else if (since_step != 3'd7) begin
-                since_step <= since_step + 3'd1;
+                blank      <= VOTE_LATENCY;
+            end else begin
+                if (since_step != 3'd7)
+                    since_step <= since_step + 3'd1;
+                if (blank != '0)
+                    blank <= blank - 4'd1;
             end
             pi_gray <= code ^ (code >> 1);
         end

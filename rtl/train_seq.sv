@@ -1460,9 +1460,11 @@ module train_seq #(
                         step      <= 4'd9;
                         loop_mode <= TRACK;
                     end else begin
-                        // a step asked for alone leaves the loop and the read stream as it found them
+                        // a step asked for alone leaves the loop as it found it, and a read stream that
+                        // was running runs again
                         loop_mode <= kept_mode;
-                        stream_on <= kept_stream;
+                        if (kept_stream)
+                            stream_on <= 1'b1;
                     end
                     busy  <= 1'b0;
                     done  <= 1'b1;
