@@ -163,7 +163,7 @@ class Harness:
         self.running = True
         self.handles = {name: getattr(dut, name) for name in (
             "pi_gray", "dq_deskew", "vref_a", "vref_b", "edge_deskew", "train_step", "dram_cmd_toggle",
-            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase")}
+            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase", "rx_reset")}
 
     def set_lane(self, lane, keep_phase=True):
         """Swap the lane model, keeping the PI's unwrapped position."""
@@ -248,6 +248,12 @@ class Harness:
                     self.toggle = toggle
                     self.dram.command(int(handles["dram_cmd_kind"].value),
                                       self.ui - self.queue_dq.shape[1] - self.rebased_ui + self.rotation_ui)
+                # Reset receive dividers start again from the PI's present phase, so the periods gained or
+                # lost over whole turns of the PI are gone from the words.
+                if int(handles["rx_reset"].value):
+                    self.rebased_ui = 0
+                    self.repeated = 0
+                    self.unwrapped = self.lane.unwrapped_pi
                 if self.queue_dq.shape[1] < 16:
                     slip = self.read_codes()
                     self.rebased_ui += 2 * slip

@@ -25,6 +25,7 @@ module altstrobe_top #(
     output logic         dram_cmd_toggle,
     output logic [1:0]   dram_cmd_kind,
     output logic         dram_off,
+    output logic         rx_reset,       // receive dividers
     output logic         odt_on,
     output logic         dq_oe,
     output logic [63:0]  tx_dq,
@@ -57,8 +58,14 @@ module altstrobe_top #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_clk <= '0; else reset_clk <= {reset_clk[0], 1'b1};
-    always_ff @(posedge ck200_rx or negedge rst_n)
-        if (!rst_n) reset_rx <= '0; else reset_rx <= {reset_rx[0], 1'b1};
+    // The sequencer's receive reset is a clk flop, so it can assert the receive domain's reset at once; the
+    // release passes the synchroniser like rst_n's.
+    logic rx_reset_n;
+
+    assign rx_reset_n = rst_n && !rx_reset;
+
+    always_ff @(posedge ck200_rx or negedge rx_reset_n)
+        if (!rx_reset_n) reset_rx <= '0; else reset_rx <= {reset_rx[0], 1'b1};
     always_ff @(posedge ck200_tx or negedge rst_n)
         if (!rst_n) reset_tx <= '0; else reset_tx <= {reset_tx[0], 1'b1};
 
@@ -81,7 +88,7 @@ module altstrobe_top #(
         .rx_dq        (rx_dq),
         .rx_dqs       (rx_dqs),
         .clk          (clk),
-        .rst_n        (rst_clk_n),
+        .rst_n        (rst_clk_n && !rx_reset),
         .slip         (slip),
         .rd_dq        (entry_dq),
         .rd_dqs       (entry_dqs),
@@ -286,6 +293,7 @@ module altstrobe_top #(
         .reference_next  (reference_next),
         .loop_mode       (sequence_mode),
         .stream_stop     (sequence_stop),
+        .rx_reset        (rx_reset),
         .phase_load      (sequence_load),
         .phase_value     (sequence_value),
         .gate            (gate),

@@ -25,6 +25,7 @@ module train_seq #(
     input  logic [6:0]   reference_next,
     output logic [1:0]   loop_mode,
     output logic         stream_stop,    // stream stop command, sent again after reset
+    output logic         rx_reset,       // receive dividers and FIFO, at the start of a training
     output logic         phase_load,
     output logic [5:0]   phase_value,
     output logic [7:0]   gate,
@@ -77,7 +78,7 @@ module train_seq #(
     localparam logic [5:0]  SWEEP_VREF   = 6'd52;  // mid scale plus 20 codes, about 115 mV
 
     typedef enum logic [5:0] {
-        IDLE, INIT,
+        IDLE, INIT, INIT_RESET,
         GATE_BURST, GATE_CAPTURE, GATE_TALLY, GATE_EVALUATE, GATE_ESCAPE, GATE_HOME,
         LOCK, LOCK_DECIDE,
         CHECK_UP, CHECK_COUNT, CHECK_DOWN, CHECK_EVALUATE, CHECK_RETURN,
@@ -634,6 +635,7 @@ module train_seq #(
             kept_mode       <= FROZEN;
             kept_stream     <= 1'b0;
             stream_stop     <= 1'b0;
+            rx_reset        <= 1'b0;
             vref_entries    <= '0;
             vref_bit        <= '0;
             vref_phase      <= '0;
@@ -776,8 +778,23 @@ module train_seq #(
                 // A reset during training leaves the DRAM streaming, so INIT sends a stop and waits out the read
                 // latency before the read gate looks for a burst.
                 INIT: begin
+                    if (waited != 9'd511)
+                        waited <= waited + 9'd1;
+                    if (waited >= 9'd63 && !moving) begin
+                        rx_reset <= 1'b1;
+                        waited   <= '0;
+                        state    <= INIT_RESET;
+                    end
+                end
+
+                // Every centring sweep turns the PI once, and each turn slips the receive words by one period
+                // against the DRAM. The receive dividers and the FIFO restart with the PI at its start code, so
+                // the words' framing is the same at every training and retrainings do not add up.
+                INIT_RESET: begin
                     waited <= waited + 9'd1;
-                    if (waited == 9'd63 && !moving) begin
+                    if (waited == 9'd7)
+                        rx_reset <= 1'b0;
+                    if (waited == 9'd47) begin
                         step         <= 4'd2;
                         timer        <= '0;
                         attempt      <= 1'b0;
@@ -1282,7 +1299,13 @@ module train_seq #(
                             end
                             dram_off   <= 1'b0;
                             vref_phase <= 2'd0;
-                            if (partial) begin
+                            // A stream stopped for the search restarts from its seed, so the checkers are
+                            // aligned to it again.
+                            if (partial && kept_stream) begin
+                                step  <= 4'd7;
+                                timer <= '0;
+                                state <= ALIGN_START;
+                            end else if (partial) begin
                                 state <= TRACK_RUN;
                             end else begin
                                 step  <= 4'd7;
@@ -1472,6 +1495,7 @@ module train_seq #(
                 end
 
                 FAILED: begin
+                    rx_reset    <= 1'b0;
                     busy        <= 1'b0;
                     done        <= 1'b1;
                     stream_on   <= 1'b0;

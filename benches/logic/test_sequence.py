@@ -7,7 +7,7 @@ from altstrobe.train import (BITS, CODE_PS, CONTROL, EDGE, LINE, LINES, LOCK, PE
                              TRAINING_CYCLES, start)
 from model.lane import ByteLane
 from model.params import Parameters
-from test_logic import SEED, UI_S, error_counts, record, scenario_with
+from test_logic import SEED, UI_S, error_counts, over_range_skew, record, scenario_with
 
 LOCK_PHASES = 64                  # DQS launch steps over one period, 19.5 ps apart
 LOCK_WINDOW = 16                  # loop updates that declare lock
@@ -233,14 +233,13 @@ async def mode_partial_steps(dut):
     record("mode_partial_steps", checks, figures)
 
     # FAILED TRAINING
-    # A stuck DQ line fails centring after every line and reference has been moved.
+    # An over-range byte fails in step 8, after centring and the Vref search have moved every line and
+    # reference.
     harness.set_lane(lane_at(params, scenario, 0.0, seed=SEED + 3))
     await command(harness)
     await harness.cycles(SETTLE_CYCLES)
     before = await codes_in_effect(harness)
-    offsets = list(scenario.sampler_offset_v)
-    offsets[6] = offsets[7] = -0.25
-    harness.set_lane(ByteLane(params, replace(scenario, sampler_offset_v=offsets), seed=SEED + 4))
+    harness.set_lane(ByteLane(params, replace(scenario, skew_s=over_range_skew(params, 1.25)), seed=SEED + 4))
     await command(harness, train=True)
     failed = await train(harness)
     after = await codes_in_effect(harness)
@@ -257,7 +256,7 @@ async def mode_partial_steps(dut):
     record("retrain_with_override", [
         ("retraining with the track override trained with no flag", clean(second["flags"])),
         ("retrained codes within one code of the first training", difference <= 1),
-        ("training with a stuck line failed", not clean(failed["flags"])),
+        ("training of an over-range byte failed", not clean(failed["flags"])),
         ("failed training left the lines and references it found",
          before == after)],
         {"mode_written_back": mode_read, "retrain_flags": flag_names(second["flags"]),
