@@ -466,6 +466,60 @@ Centre error at slow
    old and new references give the same figures on either set of codes, and
    ``corner_slow`` trains to the same codes in both runs.
 
+Lock limit cycle of four codes
+   With burst-fed votes an update comes every 16 cycles, and the first vote
+   sampled at a new code reaches the loop 9 cycles after the update, so 9 of
+   the 16 entries of every window were sampled at the code before. At the
+   strobe edge such a window sums to about 16 votes, past the loop's dead
+   zone, and the loop took one step beyond the edge each time (35, 34, 35,
+   36, 37, 36 at typ, logic bench ``lock_every_phase`` on the RTL before the
+   fix). Lock was also taken against a reference reset to the code that
+   left a two-code window, which could land on an extreme of that cycle, and
+   11 to 15 of 64 strobe phases never locked. The loop now drops votes for 8
+   cycles after every code step, and lock is a spread of at most four codes
+   over a block of 16 updates, taken on differences modulo 64. Every phase
+   then locks at every corner, and the code toggles between two neighbours
+   once it has arrived.
+
+Override acting on a busy sequencer
+   The register's mode override acted at every cycle, so a retraining with
+   the track override written back ran its sweeps with the loop tracking. The
+   override now holds only while the sequencer is idle. A step asked for
+   alone puts back the loop mode it found and restarts a read stream that was
+   running. A stream restarts from its seed, so after a Vref search alone the
+   checkers are aligned to it again.
+
+Retraining with aligned checkers
+   With the override held off, a second training still failed in centring
+   with every window width zero. The checkers were still aligned to the
+   sender's sequence from the first training, so no sweep point passed. A
+   whole training now starts with the self-synchronising checkers.
+
+Codes lost when a training failed
+   A training that failed left every line at 31 and every reference at
+   52 mV above mid scale, where its last sweep had put them. The codes, the
+   slips, the read gate, the PI code and the loop mode in effect at the start
+   are now kept and put back when a training fails. A sampler whose trip
+   lies outside the DAC span is flagged, and the training goes on, so a
+   stuck line is no failed training. The logic bench fails a training on an
+   over-range byte to check the restore.
+
+Stream left running across reset
+   Reset cleared the sequencer's stream flag without a stop, so the DRAM kept
+   streaming and the read gate after reset found no burst. The command toggle
+   going back to 0 also read as a stray burst. A training now starts with a
+   stream stop and waits out the read latency, and the command kind resets
+   to a stream stop, so a toggle that reset takes back reads as a stop.
+
+Word framing drifting over retrainings
+   Every centring sweep turns the PI once, and each turn slips the receive
+   words by one period against the DRAM, so a training moved the read
+   latency by 10 UIs. After two retrainings the regate in centring timed out
+   with "no strobe" (logic bench, four trainings in a row on one behavioural
+   lane). The receive dividers and the FIFO now restart at the start of every
+   training, with the PI at its start code, as the plan's first step has it.
+   The bench restarts its word framing on the same signal.
+
 Reference DAC and offset search
 -------------------------------
 
