@@ -496,8 +496,8 @@ Retraining with aligned checkers
    whole training now starts with the self-synchronising checkers.
 
 Codes lost when a training failed
-   A training that failed left every line at 31 and every reference at
-   52 mV above mid scale, where its last sweep had put them. The codes, the
+   A training that failed left every line at code 31 and every reference at
+   code 52 (115 mV above mid scale), where its last sweep had put them. The codes, the
    slips, the read gate, the PI code and the loop mode in effect at the start
    are now kept and put back when a training fails. A sampler whose trip
    lies outside the DAC span is flagged, and the training goes on, so a
