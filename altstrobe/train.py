@@ -163,7 +163,7 @@ class Harness:
         self.running = True
         self.handles = {name: getattr(dut, name) for name in (
             "pi_gray", "dq_deskew", "vref_a", "vref_b", "edge_deskew", "train_step", "dram_cmd_toggle",
-            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase")}
+            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase", "rx_reset")}
 
     def set_lane(self, lane, keep_phase=True):
         """Swap the lane model, keeping the PI's unwrapped position."""
@@ -248,6 +248,12 @@ class Harness:
                     self.toggle = toggle
                     self.dram.command(int(handles["dram_cmd_kind"].value),
                                       self.ui - self.queue_dq.shape[1] - self.rebased_ui + self.rotation_ui)
+                # Reset receive dividers start again from the PI's present phase, so the periods gained or
+                # lost over whole turns of the PI are gone from the words.
+                if int(handles["rx_reset"].value):
+                    self.rebased_ui = 0
+                    self.repeated = 0
+                    self.unwrapped = self.lane.unwrapped_pi
                 if self.queue_dq.shape[1] < 16:
                     slip = self.read_codes()
                     self.rebased_ui += 2 * slip
@@ -431,8 +437,9 @@ def build(folder, dac_dwell=DAC_DWELL_CYCLES):
     return runner
 
 
-def simulate(runner, folder, module, extra_env=None, module_folder=None, testcase=None):
-    """Run one cocotb test module; raises on a simulator or test failure."""
+def simulate(runner, folder, module, extra_env=None, module_folder=None, testcase=None, name=None):
+    """Run one cocotb test module; raises on a simulator or test failure. name, when given, names the
+    results and log files in place of the module, so that two runs of one module can share a folder."""
     import xml.etree.ElementTree as ElementTree
     # the runner hands its own sys.path to the simulator's Python
     for path in (module_folder, ROOT):
@@ -440,7 +447,8 @@ def simulate(runner, folder, module, extra_env=None, module_folder=None, testcas
             sys.path.insert(0, str(path))
     env = {FOLDER_VARIABLE: str(folder)}
     env.update(extra_env or {})
-    results = Path(folder) / f"{module.rsplit('.', 1)[-1]}.xml"
+    name = name or module.rsplit('.', 1)[-1]
+    results = Path(folder) / f"{name}.xml"
     runner.test(
         test_module=module,
         hdl_toplevel="tb_top",
@@ -449,7 +457,7 @@ def simulate(runner, folder, module, extra_env=None, module_folder=None, testcas
         extra_env=env,
         results_xml=str(results),
         testcase=testcase,
-        log_file=str(Path(folder) / f"{module.rsplit('.', 1)[-1]}.log"),
+        log_file=str(Path(folder) / f"{name}.log"),
         seed=1,
     )
     tree = ElementTree.parse(results)

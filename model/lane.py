@@ -46,6 +46,7 @@ class Scenario:
     dqs_mode: str = "toggle"
     sampler_offset_v: list = field(default_factory=lambda: [0.0] * SAMPLERS)
     drift_s_per_period: float = 0.0
+    dqs_offset_s: float = 0.0  # DQS after its nominal launch
     noise: bool = True
 
     def check(self):
@@ -60,7 +61,7 @@ class Scenario:
         if any(abs(value) >= 0.5 for value in self.duty_error):
             raise ValueError("a duty error reaches half a UI")
         values = list(self.skew_s) + list(self.duty_error) + list(self.sampler_offset_v)
-        values += [self.common_offset_s, self.drift_s_per_period, self.dqs_duty]
+        values += [self.common_offset_s, self.drift_s_per_period, self.dqs_duty, self.dqs_offset_s]
         if not all(math.isfinite(value) for value in values):
             raise ValueError("a scenario value is not finite")
 
@@ -88,9 +89,11 @@ class ByteLane:
     over whole turns, so a forward turn moves every clock a period later; a
     caller that models the dividers may take 64 off it and drop a period itself.
     The decisions a call returns are those of the periods latency_periods
-    before its own, so that no instant needs a UI that is not launched yet."""
+    before its own, so that no instant needs a UI that is not launched yet.
+    A caller that compares lanes built with different skews can hold
+    latency_periods at the largest of theirs, so that their decisions line up."""
 
-    def __init__(self, params, scenario, seed=1):
+    def __init__(self, params, scenario, seed=1, latency_periods=None):
         scenario.check()
         self.params = params
         self.scenario = scenario
@@ -131,6 +134,7 @@ class ByteLane:
         # launch offsets of each line's UI boundaries
         self.line_skew = np.zeros(self.lines)
         self.line_skew[1:DQ_LINES + 1] = np.asarray(scenario.skew_s) + scenario.common_offset_s
+        self.line_skew[strobe] = scenario.dqs_offset_s
         self.odd_shift = np.zeros(self.lines)
         self.odd_shift[1:DQ_LINES + 1] = np.asarray(scenario.duty_error) * self.ui
         self.odd_shift[strobe] = (2 * scenario.dqs_duty - 1) * self.ui
@@ -155,6 +159,13 @@ class ByteLane:
         earliest = min(0.0, float(np.min(self.line_skew)), float(np.min(self.line_skew + self.odd_shift)))
         excess = latest - (first_response + params.launch_s + earliest + PERIOD_S)
         self.latency_periods = 0 if excess < 0 else int(excess // PERIOD_S) + 1
+        if latency_periods is not None:
+            if latency_periods < self.latency_periods:
+                raise ValueError(f"latency of {latency_periods} periods is below the {self.latency_periods} "
+                                 "that this scenario needs")
+            # every extra period of latency reaches two UIs further back
+            self.history += 2 * (int(latency_periods) - self.latency_periods)
+            self.latency_periods = int(latency_periods)
 
         self.unwrapped_pi = 0
         self.pending = Codes()

@@ -25,6 +25,7 @@ module train_datapath (
     input  logic                fit_start,      // after the fifth centring sweep
     input  logic                fix_start,      // after the last centring pass
     input  logic                range_start,    // after word alignment
+    input  logic                abort,          // the training stopped
     output logic                busy,
 
     // results
@@ -918,6 +919,14 @@ module train_datapath (
 
                 default: phase <= IDLE;
             endcase
+
+            if (abort) begin
+                busy       <= 1'b0;
+                loaded     <= 1'b0;
+                digit      <= '0;
+                code_write <= 1'b0;
+                phase      <= IDLE;
+            end
         end
     end
 

@@ -204,7 +204,7 @@ class Driver:
         self.writes = []
         self.inputs = ("scan_clear", "point_valid", "point_index", "point_last", "point_pass", "rise_high",
                        "fall_low", "final_pass", "sweep_slot", "lock_code", "line_codes", "track_offset", "slips",
-                       "fit_start", "fix_start", "range_start")
+                       "fit_start", "fix_start", "range_start", "abort")
 
     async def reset(self):
         dut = self.dut

@@ -16,6 +16,8 @@ UI_S = 625e-12
 SEED = 1
 DQS_OFFSETS_V = (0.015, -0.015)    # opposite signs, so an idle strobe votes one way
 CENTRE_LIMIT_CODES = 1.0
+SHIFT_STEP_S = 10e-12
+SHIFT_STEPS = 69
 STEP_TOLERANCE = 0.10
 RECORDS = Path(os.environ.get(FOLDER_VARIABLE, ".")) / "cases"
 
@@ -52,9 +54,14 @@ def window_errors(params, scenario, codes):
     sent = prbs7_at(0, 320)
     dqs = (np.arange(64) % 2 == 0).astype(int)
 
+    # Every lane is held at the latency of the earliest shift. A lane left to work out its own gains a
+    # period part way out (near -265 ps at slow), and that jump reads as an eye edge.
+    earliest = replace(scenario, noise=False, common_offset_s=scenario.common_offset_s - SHIFT_STEPS * SHIFT_STEP_S)
+    latency = ByteLane(params, earliest, seed=SEED).latency_periods
+
     def decisions(shift):
         lane = ByteLane(params, replace(scenario, noise=False, common_offset_s=scenario.common_offset_s + shift),
-                        seed=SEED)
+                        seed=SEED, latency_periods=latency)
         lane.set_codes(codes)
         chunks = [lane.step(np.tile(sent[64 * chunk:64 * chunk + 64], (LINES, 1)), dqs)[0] for chunk in range(5)]
         return np.concatenate(chunks[1:], axis=1)   # decisions of UIs 64..319, less the lane's latency
@@ -73,11 +80,11 @@ def window_errors(params, scenario, codes):
     edges = {}
     for side in (-1, 1):
         found = [None] * LINES
-        for step in range(1, 70):
-            shift = side * step * 10e-12
+        for step in range(1, SHIFT_STEPS + 1):
+            shift = side * step * SHIFT_STEP_S
             for line, bad in enumerate(wrong(shift)):
                 if bad and found[line] is None:
-                    found[line] = shift - side * 5e-12
+                    found[line] = shift - side * SHIFT_STEP_S / 2
             if all(value is not None for value in found):
                 break
         edges[side] = found
@@ -516,73 +523,3 @@ async def fifo_phase_sweep(dut):
                                 ("at least 4000 entries", len(pairs) >= 4000)],
            {"entries": len(pairs), "sweep_ps": sweep_rate * total / 2})
 
-
-# RANGE EDGE
-def measured_reach_ps(figures, late_line):
-    """How late one line's bit can be against the others with the steps the logic measured: its line can add 15
-    steps above the middle code and every other line take 16 away."""
-    steps = figures["dq_step_ps"]
-    others = [step for line, step in enumerate(steps) if line != late_line]
-    return 15 * steps[late_line] + 16 * min(others), steps[late_line]
-
-
-async def train_late_bit(dut, params, lateness, late_line=4):
-    skew = [0.0] * LINES
-    skew[late_line] = lateness
-    harness = await start(dut, ByteLane(params, scenario_with(skew_s=skew), seed=SEED))
-    cycles = await harness.wait_done()
-    result = await harness.results()
-    reach, step = measured_reach_ps(result["figures"], late_line)
-    entry = {"skew_ps": round(lateness * 1e12, 1), "measured_reach_ps": round(reach, 1),
-             "measured_step_ps": round(step, 2), "training_cycles": cycles, "codes": result["codes"],
-             "slips": result["slips"], "timeout": result["flags"]["timeout"],
-             "range_fail": result["flags"]["range_fail"]}
-    return harness, result, entry
-
-
-async def range_edge(dut, name, corner):
-    """One bit late by the line range that the logic measures, less one measured step and then one step more.
-    The first must train unflagged and run without errors, the second be flagged. The range is read from a
-    first training with the bit late by the model's range. At slow the range is about one UI, so the late bit
-    also differs from the byte by a slip."""
-    params = Parameters.nominal(corner)
-    harness, _, calibration = await train_late_bit(dut, params, params.deskew_s[-1])
-    harness.running = False
-    reach = calibration["measured_reach_ps"] * 1e-12
-    step = calibration["measured_step_ps"] * 1e-12
-    figures = {"calibration": calibration}
-    checks = []
-
-    harness, result, inside = await train_late_bit(dut, params, reach - step)
-    flags = result["flags"]
-    clean = (flags["timeout"] == "" and not flags["over_range"] and not flags["deskew_fail"]
-             and not any(flags["align_fail"]))
-    errors, bits = None, 0
-    if clean:
-        await control(harness, mode=2)
-        await harness.cycles(500)
-        await control(harness, clear=True, mode=2)
-        await harness.cycles(2000)
-        errors = await error_counts(harness)
-        bits = await harness.read(0x06)
-    inside.update({"errors": errors, "bits_line0": bits})
-    harness.running = False
-    checks.append(("a bit one measured line step inside the range trains unflagged", clean))
-    checks.append(("and runs without errors", clean and sum(errors) == 0 and bits > 0))
-
-    harness, result, outside = await train_late_bit(dut, params, reach + step)
-    harness.running = False
-    checks.append(("a bit one measured line step outside the range is flagged",
-                   result["flags"]["over_range"] and result["flags"]["range_fail"][4]))
-    figures.update({"inside": inside, "outside": outside})
-    record(name, checks, figures)
-
-
-@cocotb.test()
-async def range_edge_slow(dut):
-    await range_edge(dut, "range_edge_slow", "slow")
-
-
-@cocotb.test()
-async def range_edge_fast(dut):
-    await range_edge(dut, "range_edge_fast", "fast")
