@@ -265,7 +265,7 @@ module train_datapath (
 
     // LINE VALUES
     logic [10:0]        line_slope;
-    logic signed [6:0]  offset;         // line's centre at line code 16 from line 0's, within 16 codes (V3)
+    logic signed [6:0]  offset;         // line's centre at line code 16 from line 0's, within 16 codes
     logic signed [6:0]  offset_mid;
     logic [5:0]         centre_gap;
     logic [5:0]         byte_gap;
