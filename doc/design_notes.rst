@@ -510,6 +510,26 @@ Centre error at slow
    old and new references give the same figures on either set of codes, and
    ``corner_slow`` trains to the same codes in both runs.
 
+   With the sequencer of the shared datapath the PI settles one code earlier
+   at slow and every line one step later, and the bits sit -21.1 to -1.1 ps
+   from their centres (line 4 at -21.1), so ``corner_slow`` is a listed miss
+   again. The last centring pass places each line to one line step, which
+   is about one PI code at slow. Three attempts moved the centre that the
+   last pass measures (logic bench, cases run together with ``--only``):
+
+   ===============================  =================  ================  ================
+   last pass centre offset          corner_slow (ps)   corner_fast (ps)  corner_typ (ps)
+   ===============================  =================  ================  ================
+   as built                         -21.1 to -1.1      -8.5 to 16.5      -8.5 to 11.5
+   one half code later              -21.1 to -1.1      -13.5 to -3.5     -18.5 to -3.5
+   two half codes later             -36.1 to -21.1     -23.5 to -13.5    -28.5 to -18.5
+   one half code earlier            -6.1 to 18.9       -3.5 to 21.5      -3.5 to 11.5
+   ===============================  =================  ================  ================
+
+   No single offset in half codes holds slow and fast within one PI code, so
+   the pass is kept as built and ``corner_slow`` stays in
+   ``signoff/pending``. A centre measured in quarter codes is the next step.
+
 Lock limit cycle of four codes
    With burst-fed votes an update comes every 16 cycles, and the first vote
    sampled at a new code reaches the loop 9 cycles after the update, so 9 of
