@@ -515,7 +515,9 @@ Centre error at slow
    from their centres (line 4 at -21.1), so ``corner_slow`` is a listed miss
    again. The last centring pass places each line to one line step, which
    is about one PI code at slow. Three attempts moved the centre that the
-   last pass measures (logic bench, cases run together with ``--only``):
+   last pass measures (logic bench on the model, the first row from the
+   whole bench and the others from the four corner cases run together with
+   ``--only``):
 
    ===============================  =================  ================  ================
    last pass centre offset          corner_slow (ps)   corner_fast (ps)  corner_typ (ps)
