@@ -162,43 +162,111 @@ Training logic
 --------------
 
 The logic (``rtl/``) is written for the byte and runs on clk at 100 MHz.
-After reset it runs the read gate, strobe lock, strobe check, timing
-centring over a whole period with each line's step measured on chip, the
-Vref offset search at the idle pad, word alignment over 16 slip positions
-and the over-range check, and then tracks in eighth-code steps inside the
-read window. A training takes about 17,600 to 17,900 clk cycles (178 us),
-300 cycles of which follow each reference code change for the DAC to
-settle.
+After reset it restarts the receive dividers and FIFO (``rx_reset``, which
+also drives the receive clk_div resets), then runs the read gate, strobe
+lock, strobe check, timing centring over a whole period with each line's
+step measured on chip, the Vref offset search at the idle pad, a last
+centring pass around the tracked code, word alignment over 16 slip
+positions and the over-range check, and then tracks in eighth-code steps
+inside the read window. The sequencer (``train_seq``) is a step machine
+driving one shared datapath (``train_datapath``, one 35-bit adder with
+Booth-stepped products and the sequential divisions) and one shared window
+scanner (``sweep_windows``). While it is busy it owns the loop mode; a step
+asked for alone puts back the mode it found, and a training that fails puts
+back the codes, slips, read gate, PI code and mode it found.
+
+Training time by step, in clk cycles, from the logic bench's code trace at
+each corner's nominal parameters (RTL in Icarus on the model):
+
+==============================  =======  =======  =======  ========
+step                            typ      slow     fast     time-out
+==============================  =======  =======  =======  ========
+1, reset and receive restart    112      112      112      4096
+2, read gate                    78       78       78       4096
+3, strobe lock                  1250     834      834      4096
+4, strobe check                 646      626      646      4096
+5, centring (five sweeps)       11184    11192    11184    12288
+6, Vref search                  2752     2754     2752     4096
+5, last centring pass           1922     1920     1922     4096
+7, word alignment               86       72       86       4096
+8, over-range check             640      642      642      4096
+whole training                  18688    18240    18304
+==============================  =======  =======  =======  ========
+
+Before the shared datapath a training took 17,856, 17,600 and 17,664
+cycles at typ, slow and fast (logic bench of commit 1a2ba92), so it grew by
+2.3 to 4.7%. A training takes 187 us at typ.
 
 The logic bench (``benches/logic``) runs the RTL in Icarus under cocotb
 around the behavioural lane at the nominal parameters of each corner. In the
-CI run it printed ``failures = 1`` and ``reset_unknowns = 0``.
+run below (commit 6259c5e, whole bench) it printed ``failures = 1`` and
+``reset_unknowns = 0``, in 1117 CPU s and 413 s of wall time.
 
 =========================  ======  ==========================================================
 case                       result  figures
 =========================  ======  ==========================================================
-corner_typ                 pass    centre error -5.5 to 4.5 ps, steps 12.6 to 13.1 ps (12.73)
-corner_slow                miss    centre error -15.5 to -25.5 ps against one PI code (19.5)
-corner_fast                pass    centre error -15.5 to 4.5 ps, steps 7.8 to 8.2 ps (8.04)
-stressed_byte              pass    0.3 UI skew, 163 ps common offset, centre error -4.4 to 10.6
+corner_typ                 pass    centre error -8.5 to 11.5 ps, steps 12.8 to 13.1 ps (12.73)
+corner_slow                miss    centre error -21.1 to -1.1 ps against one PI code (19.5)
+corner_fast                pass    centre error -8.5 to 16.5 ps, steps 7.8 to 8.4 ps (8.04)
+stressed_byte              pass    0.3 UI skew, 163 ps common offset, centre error -3.9 to 6.1
 word_offsets               pass    all 16 offsets aligned, 0 errors
 bursts_every_alignment     pass    1000 bursts, largest code move 1
 write_idle_read            pass    code moved 0 while idle
-track_drift                pass    0 errors on every line through the drift
+track_drift                pass    0 errors on every line, 7 codes moved against 6.61 of drift
 frozen_hold                pass    code moved 0
-over_range_typ, _fast      pass    flagged, step 8 timed out
+over_range_typ, _fast      pass    flagged, training stopped in step 8, codes put back
 over_range_slow            pass    one bit 1.1 UI late, flagged
 strobe_high, _low,         pass    no strobe flagged
 _midpoint
 strobe_half_period         pass    inverse pattern seen, moved 32 and relocked
 vref_offsets               pass    30 mV trained to 2.17 mV, 250 mV flagged
 fifo_phase_sweep           pass    4182 entries, none lost or repeated
+lock_every_phase           pass    64 strobe phases 19.5 ps apart at typ, slow and fast all
+                                   lock, 4 or 5 of them at the 63-to-0 wrap; the code toggles
+                                   between two neighbours once arrived, and up to 4 codes are
+                                   spanned where lock is declared on the approach
+mode_partial_steps         pass    Vref search and word alignment alone, with and without the
+                                   track override, then drift: 4.1 to 7.1 codes moved against
+                                   5.33, 0 errors
+retrain_with_override      pass    retrained clean within one code; a failed training of an
+                                   over-range byte left every line and reference unchanged
+reset_every_step           pass    reset in each of steps 1 to 8 in turn, every retraining
+                                   clean, the last within one code, no strobe never flagged
+range_edge_slow            pass    bit one step inside the measured range (607.6 ps) trains
+                                   clean with its slip taking the UI; 648.2 ps flagged
+range_edge_fast            pass    244.1 ps trains clean, 260.0 ps flagged
 reset test                 pass    no output x or z after reset
 =========================  ======  ==========================================================
 
 The steps in brackets are the model's. The centre error is measured on the
 model at the trained codes, against the mean code in track mode. The slow
-case is a listed miss (``signoff/pending``).
+case is a listed miss (``signoff/pending``), with the attempts in the design
+notes. The range-edge bits are placed one line step either side of the range
+that the logic measured in a first training at the same corner.
+
+Synthesis
+~~~~~~~~~
+
+``make synth`` runs the stock OpenROAD flow's synthesis (Yosys with ABC's
+speed script and the kit's typical liberty) on ``altstrobe_top`` from the
+same ``rtl/`` files. The run below is of commit 6259c5e.
+
+=====================  ==========  ==========================  ========
+figure                 this logic  before (line fits stubbed)  target
+=====================  ==========  ==========================  ========
+cells                  38,441      98,418
+flops                  4,315       6,020                       3,000
+area (mm2)             0.586       1.155                       0.25
+synthesis CPU (s)      175         362                         300
+=====================  ==========  ==========================  ========
+
+The logic as it stood before did not finish synthesis: ABC ran more than 85
+CPU minutes on its parallel line fits. The "before" column is that logic with
+its line-fit block replaced by a stub, synthesised the same way. The
+flops take 0.211 mm2 and ABC's fanout buffers 0.106 mm2 of this logic's
+area. The receive FIFO and its entries hold 1,424 flops and the sequencer
+with its datapath about 2,100, so the targets of 3,000 flops and 0.25 mm2
+are not met (``signoff/pending``, logic_size).
 
 Sampler offset after Vref training
 ----------------------------------
