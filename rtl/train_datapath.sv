@@ -114,67 +114,17 @@ module train_datapath (
         endcase
     endfunction
 
+    // the fit's constant products of the shape, each a function of the 4-bit index
     function automatic logic [19:0] shape_times_15220(input logic [3:0] index);
-        case (index)
-            4'd0:    return 20'd0;
-            4'd1:    return 20'(15220 * 12);
-            4'd2:    return 20'(15220 * 24);
-            4'd3:    return 20'(15220 * 36);
-            4'd4:    return 20'(15220 * 45);
-            4'd5:    return 20'(15220 * 53);
-            4'd6:    return 20'(15220 * 59);
-            4'd7:    return 20'(15220 * 63);
-            4'd8:    return 20'(15220 * 64);
-            4'd9:    return 20'(15220 * 63);
-            4'd10:   return 20'(15220 * 59);
-            4'd11:   return 20'(15220 * 53);
-            4'd12:   return 20'(15220 * 45);
-            4'd13:   return 20'(15220 * 36);
-            4'd14:   return 20'(15220 * 24);
-            default: return 20'(15220 * 12);
-        endcase
+        return 20'(15220 * 32'(shape_magnitude(index)));
     endfunction
 
     function automatic logic [25:0] square_times_15220(input logic [3:0] index);
-        case (index)
-            4'd0:    return 26'd0;
-            4'd1:    return 26'(15220 * 12 * 12);
-            4'd2:    return 26'(15220 * 24 * 24);
-            4'd3:    return 26'(15220 * 36 * 36);
-            4'd4:    return 26'(15220 * 45 * 45);
-            4'd5:    return 26'(15220 * 53 * 53);
-            4'd6:    return 26'(15220 * 59 * 59);
-            4'd7:    return 26'(15220 * 63 * 63);
-            4'd8:    return 26'(15220 * 64 * 64);
-            4'd9:    return 26'(15220 * 63 * 63);
-            4'd10:   return 26'(15220 * 59 * 59);
-            4'd11:   return 26'(15220 * 53 * 53);
-            4'd12:   return 26'(15220 * 45 * 45);
-            4'd13:   return 26'(15220 * 36 * 36);
-            4'd14:   return 26'(15220 * 24 * 24);
-            default: return 26'(15220 * 12 * 12);
-        endcase
+        return 26'(15220 * 32'(shape_magnitude(index)) * 32'(shape_magnitude(index)));
     endfunction
 
     function automatic logic [17:0] shape_times_3044(input logic [3:0] index);
-        case (index)
-            4'd0:    return 18'd0;
-            4'd1:    return 18'(3044 * 12);
-            4'd2:    return 18'(3044 * 24);
-            4'd3:    return 18'(3044 * 36);
-            4'd4:    return 18'(3044 * 45);
-            4'd5:    return 18'(3044 * 53);
-            4'd6:    return 18'(3044 * 59);
-            4'd7:    return 18'(3044 * 63);
-            4'd8:    return 18'(3044 * 64);
-            4'd9:    return 18'(3044 * 63);
-            4'd10:   return 18'(3044 * 59);
-            4'd11:   return 18'(3044 * 53);
-            4'd12:   return 18'(3044 * 45);
-            4'd13:   return 18'(3044 * 36);
-            4'd14:   return 18'(3044 * 24);
-            default: return 18'(3044 * 12);
-        endcase
+        return 18'(3044 * 32'(shape_magnitude(index)));
     endfunction
 
     // SEQUENCE STATE
