@@ -53,7 +53,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 
 | command | what it does |
 |---|---|
-| `make lane` | block runs and the model at the typical corner, the logic trained on the model, then the transistor lane's PRBS7 write and read with those codes |
+| `make lane` | draws the PI if its GDS is missing, then block runs and the model at the typical corner, the logic trained on the model, and the transistor lane's PRBS7 write and read with those codes |
 | `make test` | pytest, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml` at every corner |
 | `make layout` | draws the PI (`layout/pi.py`) into `build/gds/pi.gds` and redraws `doc/pi_layout.png` |
 | `make blocks` | each block's own testbench at the typical corner (`CORNER=slow` or `fast` for the others) |
@@ -63,6 +63,8 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 | `make synth` | the stock OpenROAD flow's synthesis of the logic from `rtl/` (`$FLOW_HOME`, work folder `build/flow`), then its cells, flops, area and CPU seconds |
 
 `.ci/run` installs what the tests use, runs `make test` under `/usr/bin/time` and prints its CPU and wall minutes.
+
+On a fresh clone of commit 651618d with an empty HOME, `make lane` ran to its end at typ in 10.7 minutes of wall time and 16.8 CPU minutes on 8 cores (0 errors in 128 write and 128 read bits, read eye 0.920 UI and 414.5 mV, 2.985 pJ/bit, model against transistor eye 2.26%).
 
 ## Layout of the project
 
