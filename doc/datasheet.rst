@@ -432,7 +432,8 @@ the project. It must turn a passing row or check into a failing one.
 ======================  ============================  ================================================  ==============================
 fault                   patched file                  slip                                              caught by
 ======================  ============================  ================================================  ==============================
-model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              model_eye_width (model bench, fast)
+model_deskew_odd_loads  cells/deskew.spice            odd-node load switches' gates tied to vss         model_eye_width (model bench, fast)
+model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              not caught, listed miss
 deskew_select_polarity  cells/deskew.spice            one unit's select on the wrong code polarity      deskew_step (deskew bench, slow)
 logic_fit_scale         rtl/train_datapath.sv         line-step fit scaled as whole codes               logic bench, stressed_byte case
 pi_layout_nbias_via     layout/pi.py                  one via of the nbias drop left out                LVS of signoff/pi.toml
@@ -448,6 +449,19 @@ middle tap (typ). A slip that moves the clock duty to 56% (the driver above)
 leaves the over-range byte unflagged at slow. Two grosser slips (yb in phase
 with y, and the ladder's top section a tenth long) stop the model bench on
 its range checks, which signoff does not count as a catch.
+
+With the shared datapath the clock buffer fault is no longer caught. Its 53.5
+to 56.0% clock duty leaves the stressed eye at 0.534, 0.492 and 0.524 UI at
+typ, slow and fast against the row's 0.3, because the last centring pass now
+measures each line at the trained references around the tracked code. It
+stays in as a listed miss (``signoff/pending``). Four more slips were run
+on the model bench at fast and left the row met: that driver at the kit's
+minimum width (0.532 UI), the clock buffer's lock inverters ten times wide
+(0.527 UI), one termination leg wired as a drive-only leg (0.549 UI), and
+the pad metal estimate ten times too large (0.511 UI). With the odd-node
+loads of every deskew unit never switched in, the line's range at fast falls
+to 114 ps, the stressed byte no longer fits it, and the stressed eye reads
+0 UI, so that slip is the model's circuit fault now.
 
 Blocks
 ------

@@ -577,6 +577,17 @@ Stream left running across reset
    stream stop and waits out the read latency, and the command kind resets
    to a stream stop, so a toggle that reset takes back reads as a stop.
 
+Clock buffer fault absorbed by training
+   The planted slip on the data clock buffer (yb driver a tenth wide) closed
+   the stressed eye at fast with the earlier sequencer. With the last
+   centring pass at the trained references its 53.5 to 56.0% clock duty
+   leaves the eye at 0.49 to 0.53 UI, and the fault run found no row moved.
+   Four other slips on the clock buffer, driver and pad left the row met as
+   well (datasheet, Planted faults). The slip kept as the model's circuit
+   fault ties the odd-node deskew load switches to vss, which halves the
+   line's range so that the stressed byte no longer fits it at fast. The
+   clock buffer fault stays in as a listed miss.
+
 Word framing drifting over retrainings
    Every centring sweep turns the PI once, and each turn slips the receive
    words by one period against the DRAM, so a training moved the read
