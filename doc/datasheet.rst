@@ -414,7 +414,17 @@ runs side by side and 4 for its fault. The
 faults rerun the model bench at every corner, the deskew bench at slow and
 one case of the logic bench, and the layout fault reruns LVS. The whole
 ``.ci/run`` took 136.3 CPU minutes and 26.3 minutes of wall time on 8 cores,
-against a ceiling of 170 with the drawn PI. The cuts that brought it there
+against a ceiling of 170 with the drawn PI.
+
+The CI run of a7bbcfe, with the shared datapath and the new logic cases,
+took 193.0 CPU minutes and 33.1 minutes of wall time. Its logic bench took
+1164 CPU s (about 7 minutes of wall time, three simulations side by side),
+of which lock_every_phase, 192 locks from reset, takes about a third. Its
+faults rerun the model bench at every corner twice, for the deskew fault
+that is caught and the clock buffer fault that is a listed miss. An earlier
+run of the same logic (df3f5df, one model fault) took 156.6 CPU minutes, so
+the ceiling of 200 with the flow leaves little room for the flow's own
+25. The cuts that brought the earlier runs down
 from 281.4 (the run of a05d12f) are in the design notes (CI cost): the lane
 decks' operating point by source stepping, phase sources without
 breakpoints, 20 ps step caps in the lane and the model's clock and pad runs,

@@ -21,18 +21,18 @@ The codes that the transistor lane runs with are found by the real training logi
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit 24a94d9 with an empty HOME (`make test`: pytest, 310 passed, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml`). `signoff/pi.toml` ended `SIGNOFF PASS` and `signoff/altstrobe.toml` `SIGNOFF OPEN`, with every failing item listed in `signoff/pending`. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
+Figures from the run of `.ci/run` on a clean clone of commit a7bbcfe with an empty HOME (`make test`: pytest, 325 passed, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml`). `signoff/pi.toml` ended `SIGNOFF PASS` and `signoff/altstrobe.toml` `SIGNOFF OPEN`, with every failing item listed in `signoff/pending`. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
 
 | figure | typ | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
 | PRBS7 read errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
 | read eye width at the sampler input (UI) | 0.920 | 0.921 | 0.903 | at least 0.5 at slow | lane, schematic with extracted PI |
-| read eye height at the sampler input (mV) | 414 | 432 | 412 | at least 150 at slow | lane, schematic with extracted PI |
-| read energy (pJ/bit) | 2.99 | 2.52 | 3.58 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
-| trained codes: PI, DQ deskew, edge deskew, Vref | 2, 15, 13, 33 | 34, 15, 14, 34 | 21, 16, 14, 35 | none | lane, logic on the model |
+| read eye height at the sampler input (mV) | 414 | 432 | 410 | at least 150 at slow | lane, schematic with extracted PI |
+| read energy (pJ/bit) | 2.99 | 2.52 | 3.57 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
+| trained codes: PI, DQ deskew, edge deskew, Vref | 1, 15, 13, 33 | 34, 15, 14, 34 | 22, 16, 14, 35 | none | lane, logic on the model |
 | model's matched eye against the transistor eye (%) | 2.26 | 1.90 | 2.49 | at most 20 | lane, model and schematic |
-| trained eye width of the stressed byte at 1e-12 (UI) | 0.553 | 0.566 | 0.539 | at least 0.3 | model, model estimate |
+| trained eye width of the stressed byte at 1e-12 (UI) | 0.550 | 0.566 | 0.539 | at least 0.3 | model, model estimate |
 | over-range byte flagged | 1 | 1 | 1 | at least 1 | model, logic on the model |
 | residual sampler offset after Vref training (mV) | 5.75 (20 samples) | | | at most 12 | offset, schematic with mismatch |
 | deskew smallest / largest step (ps) | 12.2 / 13.5 | 19.1 / 21.1 | 7.3 / 8.6 | at least 0; at most 25 at slow | deskew, schematic |
@@ -42,10 +42,11 @@ Figures from the run of `.ci/run` on a clean clone of commit 24a94d9 with an emp
 | PI duty on held codes, worst (%) | 50.55 | 49.26 | 50.47 | 48 to 52, own row (also 51.31 slow_cold, 49.50 fast_hot) | pi.toml core, extracted PI |
 | PI area (um2), DRC errors, LVS | 27848, 0, match | | | none | pi.toml, layout |
 | logic bench failures / outputs unknown after reset | 1 / 0 | | | 0 / 0 | logic, RTL in Icarus on the model |
+| logic synthesis: flops, area (mm2), CPU (s) | 4,315, 0.586, 175 | | | 3,000, 0.25, 300 (targets) | `make synth` on commit 6259c5e, stock flow's Yosys and ABC |
 
-That run took 136.3 CPU minutes and 26.3 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 170 with the drawn PI. All four planted faults were caught. The items listed as open in `signoff/pending` are the logic bench's slow-corner case, the flow rows, the PI's unit-source margin and sampler-clock duty at slow, and the sampler at slow and -40 C.
+That run took 193.0 CPU minutes and 33.1 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 200 with the flow (the flow itself is not in CI yet). The logic bench took 1164 CPU s of it. Four of the five planted faults were caught; the clock buffer fault, which the trained stressed eye now tolerates, is a listed miss. The items listed as open in `signoff/pending` are the logic bench's slow-corner case, the flow rows, the logic's size, the PI's unit-source margin and sampler-clock duty at slow, the sampler at slow and -40 C, the lane at ss, 1.14 V, -40 C, and that fault.
 
-The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (corner_typ case of the logic bench, drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_slow.png` and `doc/read_eye_typ.png` the read eye at the DQ sampler input at slow and typ on transistors with the extracted PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`); all four are drawn from the run folders of the CI run of 24a94d9. `doc/datasheet.rst` has the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
+The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (corner_typ case of the logic bench, drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_slow.png` and `doc/read_eye_typ.png` the read eye at the DQ sampler input at slow and typ on transistors with the extracted PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`). The training trace is drawn from the logic bench of the CI run of a7bbcfe, the other three from the run folders of the CI run of 24a94d9. `doc/datasheet.rst` has the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
 
 ## Use
 
