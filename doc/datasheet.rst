@@ -424,7 +424,8 @@ faults rerun the model bench at every corner twice, for the deskew fault
 that is caught and the clock buffer fault that is a listed miss. An earlier
 run of the same logic (df3f5df, one model fault) took 156.6 CPU minutes, so
 the ceiling of 200 with the flow leaves little room for the 25 CPU minutes
-planned for the flow. The cuts that brought the earlier runs down from 281.4 (the run of a05d12f) are in the design notes (CI cost): the lane
+planned for the flow. The cuts that brought the earlier runs down from 281.4
+(the run of a05d12f) are in the design notes (CI cost): the lane
 decks' operating point by source stepping, phase sources without
 breakpoints, 20 ps step caps in the lane and the model's clock and pad runs,
 and KLU in the PI sweep and decoder check. The read and DQS decks stay on
