@@ -176,7 +176,8 @@ asked for alone puts back the mode it found, and a training that fails puts
 back the codes, slips, read gate, PI code and mode it found.
 
 Training time by step, in clk cycles, from the logic bench's code trace at
-each corner's nominal parameters (RTL in Icarus on the model):
+each corner's nominal parameters (RTL in Icarus on the model, whole bench on
+commit 6259c5e; the CI run of a7bbcfe gave the same cycles):
 
 ==============================  =======  =======  =======  ========
 step                            typ      slow     fast     time-out
@@ -462,10 +463,12 @@ its range checks, which signoff does not count as a catch.
 
 With the shared datapath the clock buffer fault is no longer caught. Its 53.5
 to 56.0% clock duty leaves the stressed eye at 0.534, 0.492 and 0.524 UI at
-typ, slow and fast against the row's 0.3, because the last centring pass now
+typ, slow and fast against the row's 0.3 (model estimate, fault run of the CI
+run of df3f5df), because the last centring pass now
 measures each line at the trained references around the tracked code. It
 stays in as a listed miss (``signoff/pending``). Four more slips were run
-on the model bench at fast and left the row met: that driver at the kit's
+on the model bench at fast, each applied to commit b354117 (blocks on the
+schematic, PI extracted, eye widths model estimates), and left the row met: that driver at the kit's
 minimum width (0.532 UI), the clock buffer's lock inverters ten times wide
 (0.527 UI), one termination leg wired as a drive-only leg (0.549 UI), and
 the pad metal estimate ten times too large (0.511 UI). With the odd-node

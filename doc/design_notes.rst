@@ -581,7 +581,8 @@ Clock buffer fault absorbed by training
    The planted slip on the data clock buffer (yb driver a tenth wide) closed
    the stressed eye at fast with the earlier sequencer. With the last
    centring pass at the trained references its 53.5 to 56.0% clock duty
-   leaves the eye at 0.49 to 0.53 UI, and the fault run found no row moved.
+   leaves the eye at 0.49 to 0.53 UI (model estimate, fault run of the CI
+   run of df3f5df), and the fault run found no row moved.
    Four other slips on the clock buffer, driver and pad left the row met as
    well (datasheet, Planted faults). The slip kept as the model's circuit
    fault ties the odd-node deskew load switches to vss, which halves the

@@ -65,7 +65,7 @@ The project needs ngspice 45, Icarus Verilog, Yosys, KLayout with its Python mod
 
 `.ci/run` installs what the tests use, runs `make test` under `/usr/bin/time` and prints its CPU and wall minutes.
 
-On a fresh clone of commit 651618d with an empty HOME, `make lane` ran to its end at typ in 10.7 minutes of wall time and 16.8 CPU minutes on 8 cores (0 errors in 128 write and 128 read bits, read eye 0.920 UI and 414.5 mV, 2.985 pJ/bit, model against transistor eye 2.26%).
+On a fresh clone of commit 651618d with an empty HOME, `make lane` ran to its end at typ in 10.7 minutes of wall time and 16.8 CPU minutes on 8 cores (lane, schematic with the extracted PI: 0 errors in 128 write and 128 read bits, read eye 0.920 UI and 414.5 mV, 2.985 pJ/bit, model against transistor eye 2.26%).
 
 ## Layout of the project
 
