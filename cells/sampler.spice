@@ -5,20 +5,23 @@ xmckp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmckn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CLOCKED TAIL
-xmtail tail ck vss vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; sets the integration current
+* Sized to keep tail within 20 mV of vss at slow and -40 C, so the integration nodes
+* collapse early and the latch regenerates while its nmos still has overdrive.
+xmtail tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
 
 * NMOS INPUT PAIR
-* Carries the decision from mid-rail up. At slow and -40 C it gives under 2 uA at a 0.40 V reference.
-xminp dp inp tail vss sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; 0.72 um2, 6.5 mV sigma
-xminn dn inn tail vss sg13_lv_nmos w=2.4u l=0.3u ng=1 as=0.816p ad=0.816p ps=5.48u pd=5.48u ; matches xminp
+* Carries the decision from mid-rail up. At slow and -40 C a 0.40 V reference leaves it off.
+* The 0.2 um length gives twice the current of 0.3 um for the same gate area and sigma.
+xminp dp inp tail vss sg13_lv_nmos w=3.6u l=0.2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 0.72 um2, 6.5 mV sigma
+xminn dn inn tail vss sg13_lv_nmos w=3.6u l=0.2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u ; matches xminp
 
 * PMOS PREAMP
 * Carries the decision from mid-rail down. During evaluation ap and an charge from vss at a rate
 * set by the pmos pair, and the slower of them pulls its side's integration node down less,
 * so inp above inn still makes dp fall first. Once both reach vdd the pair draws no current.
 xmptail ptail ckb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-xmpinp ap inp ptail ptail sg13_lv_pmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; 0.54 um2, 4.2 mV sigma, own well
-xmpinn an inn ptail ptail sg13_lv_pmos w=1.8u l=0.3u ng=1 as=0.612p ad=0.612p ps=4.28u pd=4.28u ; matches xmpinp
+xmpinp ap inp ptail ptail sg13_lv_pmos w=2.7u l=0.2u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u ; 0.54 um2, 4.2 mV sigma, own well
+xmpinn an inn ptail ptail sg13_lv_pmos w=2.7u l=0.2u ng=1 as=0.918p ad=0.918p ps=6.08u pd=6.08u ; matches xmpinp
 xmrap ap ckb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmran an ckb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
 xmcp dn ap tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; inp side of the preamp drives the dn side
@@ -26,16 +29,17 @@ xmcn dp an tail vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd
 
 * REGENERATIVE LATCH
 * xp falls when inp is above inn. At 1.14 V and -40 C the latch regenerates near 0.6 V, where
-* Vtn + |Vtp| leaves both pairs close to threshold, so its nodes are kept light.
-xmnp xp xn dp vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration gm
-xmnn xn xp dn vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u ; regeneration gm
+* Vtn + |Vtp| leaves both pairs close to threshold. Its own devices are most of the load on
+* xp and xn there, so the nmos pair is kept narrow: 0.7 um resolves 15 to 30 ps sooner than 1 um.
+xmnp xp xn dp vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; regeneration gm
+xmnn xn xp dn vss sg13_lv_nmos w=0.7u l=0.13u ng=1 as=0.238p ad=0.238p ps=2.08u pd=2.08u ; regeneration gm
 xmpp xp xn vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; restores the losing side
 xmpn xn xp vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u ; restores the losing side
 
 * KICKBACK CANCELLATION
 * Each dummy gives back about the channel charge that its input device draws when the tail
 * switches on. The rest flows through the pad's secondary clamp resistor and moves the trip
-* point by up to 12 mV with the reference, which the Vref training takes out.
+* point with the reference, which the Vref training takes out.
 xmkp ck inp ck vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmkn ck inn ck vss sg13_lv_nmos w=0.6u l=0.3u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u ; matches xmkp
 
@@ -52,16 +56,22 @@ xmbp1 sp xp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48
 xmbn1 sp xp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xp
 xmbp2 sn xn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xn
 xmbn2 sn xn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xn
+xmip spb sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmin spb sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmjp snb sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmjn snb sn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SR LATCH
-* Both set inputs idle low during precharge, so q and qb hold the last decision.
-xmsp1 pq sn vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; stacked pull-up, drives a demux input and wire
-xmsp2 q qb pq vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; stacked pull-up, drives a demux input and wire
-xmsn1 q sn vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmsn2 q qb vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmsp3 pqb sp vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; mirrors the q side
-xmsp4 qb q pqb vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; mirrors the q side
-xmsn3 qb sp vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
-xmsn4 qb q vss vss sg13_lv_nmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u
+* Each output has its own pull-up and pull-down, so q and qb switch together rather than one
+* after the other. All four drivers are off during precharge and the weak keeper holds the
+* last decision. A NOR latch with stacked pmos put qb 80 ps behind q at slow and -40 C.
+xmsp1 q spb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; drives a demux input and wire
+xmsn1 q sn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmsp2 qb snb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; mirrors the q side
+xmsn2 qb sp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
+xmkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
+xmkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
+xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
 
 .ends sampler
