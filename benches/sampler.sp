@@ -39,12 +39,15 @@ xother inp inn_other ckb q_other qb_other vdd 0 sampler
 cq_other q_other 0 6f ; demux4 input
 cqb_other qb_other 0 6f ; demux4 input
 
-* DEMUX LOAD
-vrstsrc rstsrc 0 pulse({vdd} 0 0.5n 40p 40p 100n 200n)
-rrst rstsrc rst 1k
-xdiv400 ck rst ck400 ck400b vddd 0 clk_div
-xdiv200 ck400 rst ck200 ck200b vddd 0 clk_div
-xdmx q ckb ck400 ck200 w0 w1 w2 w3 vddd 0 demux4
+* FIRST DEMUX FLOP
+* q drives only the demux's first shift flop, so that flop and its clock chain from demux4 stand
+* in for the whole demux and its dividers. They took three quarters of the run time and moved
+* the resolve time by under 3 ps at typical.
+xc8d1 ckb c8d1 vddd 0 demux4_slowinv
+xc8d2 c8d1 c8d2 vddd 0 demux4_slowinv
+xc8b c8d2 c8b vddd 0 demux4_inv wn=0.5u wp=1u
+xc8 c8b c8 vddd 0 demux4_inv wn=0.6u wp=1.2u
+xs0 q c8 c8b s0 vddd 0 demux4_dff
 
 .control
 set num_threads=1
@@ -58,7 +61,7 @@ set names = ( low mid high )
 
 * CASES
 * Each reference first has its trip point found by bisection on the second decision of a
-* run, and the 5 mV steps are then applied about it. The trip point moves by up to 14 mV
+* run, and the 5 mV steps are then applied about it. The trip point moves by up to 18 mV
 * with the reference because the samplers' kickback flows through the secondary clamp's
 * resistor, and the Vref training removes it in the lane. Every transient starts from its
 * own operating point.
