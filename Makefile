@@ -1,6 +1,7 @@
 CONFIG := signoff/altstrobe.toml
 LONGER_CONFIG := benches/longer.toml
 PI_CONFIG := signoff/pi.toml
+SAMPLER_CONFIG := signoff/sampler.toml
 CORNER ?= typ
 BLOCKS_CONFIG := benches/blocks.toml
 SIGNOFF_BENCHES := deskew pi
@@ -83,6 +84,6 @@ pytest: $(SETUP)
 
 signoff: layout
 	@echo "signoff/pending:"; sed 's/^/  /' signoff/pending
-	status=0; signoff run $(PI_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
+	status=0; signoff run $(PI_CONFIG) || status=1; signoff run $(SAMPLER_CONFIG) || status=1; signoff run $(CONFIG) || status=1; exit $$status
 
 test: $(SETUP) pytest signoff
