@@ -41,8 +41,8 @@ cqb_other qb_other 0 6f ; demux4 input
 
 * FIRST DEMUX FLOP
 * q drives only the demux's first shift flop, so that flop and its clock chain from demux4 stand
-* in for the whole demux and its dividers. They took three quarters of the run time and moved
-* the resolve time by under 3 ps at typical.
+* in for the whole demux and its dividers, which took three quarters of the run time. Single
+* resolve times moved by up to 5 ps at typical.
 xc8d1 ckb c8d1 vddd 0 demux4_slowinv
 xc8d2 c8d1 c8d2 vddd 0 demux4_slowinv
 xc8b c8d2 c8b vddd 0 demux4_inv wn=0.5u wp=1u
