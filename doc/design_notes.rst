@@ -1010,3 +1010,43 @@ DAC bench power
 Control-language vectors
    In an ngspice control block, ``vector(n)`` holds 0 to n-1, not zeros, and
    an index with spaces inside the brackets is misread.
+
+Input stage starved at 1.14 V and -40 C
+   With the 2.4/0.3 um input pair and a 2 um tail, dp and dn took about
+   250 ps to fall at a mid-rail reference, and xp and xn followed them down
+   to about 0.6 V with only 40 mV between them. There both latch pairs sit
+   near threshold and the split grew with a time constant near 100 ps, so a
+   5 mV step took 727 ps. The input pairs are now 3.6/0.2 um (nmos) and
+   2.7/0.2 um (pmos), which keeps their gate areas and sigmas and about
+   doubles their current, and the tail is 6 um. The latch now splits further
+   before it reaches its slow region, and ``signoff run signoff/sampler.toml``
+   (schematic) gives 549 ps at slow and -40 C. The wider pairs raise the kick
+   at the secondary clamp from 14.9 to 21.5 mV at typical, and the trip point
+   at a 0.80 V reference moves from 11.5 to 17.5 mV, which the Vref training
+   takes out.
+
+Wider latch devices
+   Latch nmos of 1.5 and 2 um resolved later than 1 um, and at 2 um a step at
+   mid-rail was read wrong, because the latch's own capacitance is most of
+   the load on xp and xn. A 1 um latch pmos was slower too. The latch nmos is
+   0.7 um, which resolved 15 to 30 ps sooner than 1 um at slow and -40 C.
+
+Smaller preamplifier reset devices
+   Reset devices of 0.15 um in place of 0.4 um gained nothing at slow and
+   -40 C. Most of the kick that takes ap and an to -0.16 V comes through the
+   gate-drain capacitance of xmcp and xmcn as dn and dp fall by 1.1 V, so the
+   reset devices stay at 0.4 um.
+
+NAND SR latch
+   A NAND SR latch behind a second inverter on each side removed the stacked
+   pmos, but its stacked nmos put q 82 ps behind qb at slow and -40 C. Each
+   output now has its own pull-up from the second inverter and pull-down from
+   the first, with a 0.15/0.3 um keeper, and q and qb cross within 30 to
+   60 ps of each other.
+
+Sampler bench run time
+   With the new sampler the bench took 222 CPU s at typical, most of it in
+   the demux and its two dividers. q drives only the demux's first shift
+   flop, so that flop and its clock chain now stand in for the demux. At
+   typical the worst resolve time moved by under 1 ps and single cases by up
+   to 5 ps, and the four corners of signoff/sampler.toml take 304 CPU s.
