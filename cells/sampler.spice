@@ -5,13 +5,12 @@ xmckp ckb ck vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u p
 xmckn ckb ck vss vss sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * CLOCKED TAIL
-* Sized to keep tail within 20 mV of vss at slow and -40 C, so the integration nodes
-* collapse early and the latch regenerates while its nmos still has overdrive.
-xmtail tail ck vss vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.68u pd=12.68u
+* At slow and -40 C 4 um resolves 45 ps sooner than 2 um, and 6 um gains nothing more.
+xmtail tail ck vss vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
 
 * NMOS INPUT PAIR
 * Carries the decision from mid-rail up. At slow and -40 C a 0.40 V reference leaves it off.
-* The 0.2 um length gives twice the current of 0.3 um for the same gate area and sigma.
+* The 0.2 um length gives about twice the current of 0.3 um for the same gate area and sigma.
 xminp dp inp tail vss sg13_lv_nmos w=3.6u l=0.2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u ; 0.72 um2, 6.5 mV sigma
 xminn dn inn tail vss sg13_lv_nmos w=3.6u l=0.2u ng=1 as=1.224p ad=1.224p ps=7.88u pd=7.88u ; matches xminp
 
@@ -56,10 +55,11 @@ xmbp1 sp xp vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48
 xmbn1 sp xp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xp
 xmbp2 sn xn vdd vdd sg13_lv_pmos w=0.4u l=0.13u ng=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u ; light, equal load on xn
 xmbn2 sn xn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u ; light, equal load on xn
-xmip spb sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmin spb sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmjp snb sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmjn snb sn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* second stage for the pull-ups
+xmbp3 spb sp vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbn3 spb sp vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmbp4 snb sn vdd vdd sg13_lv_pmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
+xmbn4 snb sn vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * SR LATCH
 * Each output has its own pull-up and pull-down, so q and qb switch together rather than one
@@ -69,9 +69,9 @@ xmsp1 q spb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08
 xmsn1 q sn vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
 xmsp2 qb snb vdd vdd sg13_lv_pmos w=1.2u l=0.13u ng=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u ; mirrors the q side
 xmsn2 qb sp vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u
-xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
-xmkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
-xmkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
-xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; keeper, overdriven by the drivers
+xmkqp q qb vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xmkqn q qb vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xmkbp qb q vdd vdd sg13_lv_pmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
+xmkbn qb q vss vss sg13_lv_nmos w=0.15u l=0.3u ng=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u ; weak keeper
 
 .ends sampler
