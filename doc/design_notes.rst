@@ -1014,15 +1014,16 @@ Control-language vectors
 Input stage starved at 1.14 V and -40 C
    With the 2.4/0.3 um input pair and a 2 um tail, dp and dn took about
    250 ps to fall at a mid-rail reference, and xp and xn followed them down
-   to about 0.6 V with only 40 mV between them. There both latch pairs sit
-   near threshold and the split grew with a time constant near 100 ps, so a
-   5 mV step took 727 ps. The input pairs are now 3.6/0.2 um (nmos) and
+   to about 0.6 V with only 40 to 60 mV between them. There both latch pairs
+   sit near threshold and the split grew with a time constant of 75 to
+   100 ps, so a 5 mV step took 727 ps. The input pairs are now 3.6/0.2 um (nmos) and
    2.7/0.2 um (pmos), which keeps their gate areas and sigmas and about
-   doubles their current, and the tail is 6 um. The latch now splits further
+   doubles their current, and the tail is 4 um. The latch now splits further
    before it reaches its slow region, and ``signoff run signoff/sampler.toml``
-   (schematic) gives 549 ps at slow and -40 C. The wider pairs raise the kick
-   at the secondary clamp from 14.9 to 21.5 mV at typical, and the trip point
-   at a 0.80 V reference moves from 11.5 to 17.5 mV, which the Vref training
+   (schematic) gives 549 ps at slow and -40 C. A 6 um tail was no faster and
+   added clock load and kickback. The wider pairs raise the kick at the
+   secondary clamp from 14.9 to 20.2 mV at typical, and the trip point at a
+   0.80 V reference moves from 11.5 to 16.5 mV, which the Vref training
    takes out.
 
 Wider latch devices
@@ -1033,9 +1034,9 @@ Wider latch devices
 
 Smaller preamplifier reset devices
    Reset devices of 0.15 um in place of 0.4 um gained nothing at slow and
-   -40 C. Most of the kick that takes ap and an to -0.16 V comes through the
-   gate-drain capacitance of xmcp and xmcn as dn and dp fall by 1.1 V, so the
-   reset devices stay at 0.4 um.
+   -40 C (3 ps later at mid-rail), so they stay at 0.4 um. At a mid-rail
+   reference the pmos pair charges ap and an too slowly to help within the
+   first 300 ps, whatever their starting level.
 
 NAND SR latch
    A NAND SR latch behind a second inverter on each side removed the stacked
@@ -1045,8 +1046,9 @@ NAND SR latch
    60 ps of each other.
 
 Sampler bench run time
-   With the new sampler the bench took 222 CPU s at typical, most of it in
-   the demux and its two dividers. q drives only the demux's first shift
-   flop, so that flop and its clock chain now stand in for the demux. At
+   With the new sampler's first sizes the bench took 222 CPU s at typical,
+   most of it in the demux and its two dividers. q drives only the demux's
+   first shift flop, so that flop and its clock chain now stand in for the
+   demux. At
    typical the worst resolve time moved by under 1 ps and single cases by up
-   to 5 ps, and the four corners of signoff/sampler.toml take 304 CPU s.
+   to 5 ps, and the four corners of signoff/sampler.toml take 243 CPU s.
