@@ -1049,6 +1049,6 @@ Sampler bench run time
    With the new sampler's first sizes the bench took 222 CPU s at typical,
    most of it in the demux and its two dividers. q drives only the demux's
    first shift flop, so that flop and its clock chain now stand in for the
-   demux. At
-   typical the worst resolve time moved by under 1 ps and single cases by up
-   to 5 ps, and the four corners of signoff/sampler.toml take 243 CPU s.
+   demux. At typical the worst resolve time moved by under 1 ps and single
+   cases by up to 5 ps, and the four corners of signoff/sampler.toml take
+   243 CPU s.
