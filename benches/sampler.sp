@@ -61,7 +61,7 @@ set names = ( low mid high )
 
 * CASES
 * Each reference first has its trip point found by bisection on the second decision of a
-* run, and the 5 mV steps are then applied about it. The trip point moves by up to 20 mV
+* run, and the 5 mV steps are then applied about it. The trip point moves by up to 22 mV
 * with the reference because the samplers' kickback flows through the secondary clamp's
 * resistor, and the Vref training removes it in the lane. Every transient starts from its
 * own operating point.
