@@ -1051,4 +1051,4 @@ Sampler bench run time
    first shift flop, so that flop and its clock chain now stand in for the
    demux. At typical the worst resolve time moved by under 1 ps and single
    cases by up to 5 ps, and the four corners of signoff/sampler.toml take
-   243 CPU s.
+   about 250 CPU s.
