@@ -95,10 +95,12 @@ end
 let rise_ps = y_rise*1e12
 let fall_ps = y_fall*1e12
 let duty = 100*(t_y_fall - t_y_rise)/(t_y_next - t_y_rise)
+let spacing = 100*(t_y_next - t_yb_rise)/(t_y_next - t_y_rise)
 echo "y_yb_skew_ps = $&skew"
 echo "y_rise_ps = $&rise_ps"
 echo "y_fall_ps = $&fall_ps"
 echo "y_duty_pct = $&duty"
+echo "yb_to_y_pct = $&spacing"
 echo "power_uw = $&power"
 quit 0
 .endc
