@@ -2,8 +2,8 @@
 
 * PHASE SPLIT
 * The always-on TG stands in for the inverter delay of the other branch.
-xsplit a p1 vdd vss clk_buf_inv wn=0.5u wp=1u
-xpass a q1 vdd vss clk_buf_tg wn=0.5u wp=1u ; wide pmos matches rise and fall to the inverter
+xsplit a p1 vdd vss clk_buf_inv wn=0.6u wp=1u ; pmos of twice the nmos width is the stronger in this kit
+xpass a q1 vdd vss clk_buf_tg wn=0.5u wp=1.4u ; wide pmos passes a rise as fast as a fall
 
 * PREDRIVERS
 xpre_p p1 p2 vdd vss clk_buf_inv wn=1.2u wp=2.4u
