@@ -50,6 +50,7 @@ let half = vsup/2
 let delay = vector(32)
 let duty = vector(32)
 let spacing = vector(32)
+let in_duty = vector(32)
 let code = 0
 while code < 32
   let t_edge = 1900p + code*2500p
@@ -85,6 +86,7 @@ while code < 32
   * high time of y and the time from a yb rise to the next y rise.
   let duty[code] = 100 - 100*(t_y_rise - t_y_fall)/1250p
   let spacing[code] = 100*(t_y_rise - t_yb_rise)/1250p
+  let in_duty[code] = 100 - 100*(t_in_rise - t_in_fall)/1250p
   let d = delay[code]
   let c = duty[code]
   let s = spacing[code]
@@ -118,6 +120,10 @@ echo "range_ps = $&range"
 echo "duty_min_pct = $&duty_min"
 echo "duty_max_pct = $&duty_max"
 echo "duty_worst_pct = $&duty_worst"
+let input_min = vecmin(in_duty)
+let input_max = vecmax(in_duty)
+echo "input_duty_min_pct = $&input_min"
+echo "input_duty_max_pct = $&input_max"
 echo "delay0_ps = $&delay0"
 quit 0
 .endc
