@@ -6,8 +6,8 @@ vss vss 0 0
 
 * CLOCK SOURCE
 * An inverter of the kit stands in for the PI's CML-to-CMOS converter, sized as
-* its output stage. With a 1/2 um stand-in the line read 0.3 to 0.6% more duty at
-* slow than behind the PI, whose output stage is 1/1.4 um.
+* its output stage. A 1/2 um stand-in made the line and clk_buf add 0.3 to 0.6%
+* of duty at slow, against at most 0.2% from a 1/1.4 um one.
 * ckin rises near 400 ps + n*1250 ps.
 vck src 0 pulse({vdd} 0 380p 40p 40p 585p 1250p)
 rck src ckdrv 100

@@ -1020,19 +1020,20 @@ Rising input slower through clk_buf
    at PI code 0 and deskew code 16 (schematic PI, slow), ck_data at 49.35%
    left the deskew line at 49.1% and reached y_d at 48.5%, and y_d rose
    51.7% of a period after yb_d. The line moved the duty by less than 0.3%.
-   clk_buf passed a rising input about 12 ps later than a falling one, in
-   both branches, through the split inverter's 0.5u nmos and the
-   transmission gate's rising transfer. In this kit a pmos of twice the nmos
-   width is the stronger device: a 1u/2u inverter trips 14 to 26 mV above
-   mid-supply over the five corners, and a 1u/1.4u one at mid-supply. A
-   0.6u split nmos and a 1.4u gate pmos take the difference out at no cost
-   in power. The same held run then gave y_d 49.4% and a yb_d to y_d
-   spacing of 50.7%.
+   clk_buf passed a rising input 12 ps (y_d) and 17 ps (yb_d) later than a
+   falling one, through the split inverter's 0.5u nmos and the transmission
+   gate's rising transfer. In this kit a pmos of twice the nmos width is the
+   stronger device: a 1u/2u inverter trips 8 to 26 mV above mid-supply over
+   the five corners, and a 1u/1.4u one within 3 mV of it. A 0.6u split
+   nmos and a 1.4u gate pmos take the difference out at no cost in power.
+   The same held run then gave y_d 49.4% and a yb_d to y_d spacing of
+   50.7%.
 
 Stand-in source of the deskew bench
-   The deskew bench drove the line from a 1u/2u inverter, which gave the
-   line 0.3 to 0.6% more duty at slow than the PI's converter, whose output
-   stage is 1u/1.4u. A 2.4u pmos in xo1 centred the line on the 1u/2u source
+   The deskew bench drove the line from a 1u/2u inverter, from which the
+   line and buffer added 0.3 to 0.6% of duty at slow (codes 0 and 31),
+   against -0.2 to 0% from a 1u/1.4u source like the output stage of the
+   PI's converter. A 2.4u pmos in xo1 centred the line on the 1u/2u source
    and left it 0.7% low behind a 1u/1.4u one, so the line was kept and the
    bench's source now copies the converter's output stage. Its own duty
    (near 49.5% at slow) is printed beside the sampler clocks'.
@@ -1042,5 +1043,6 @@ Code 16 reads high
    five code bits move, and the sampler clock duty reads 0.3 to 0.55% above
    its neighbours at every corner. Held at code 16 from the start with the
    bench's loads, the line and buffer gave 49.6% at slow against 50.3% in
-   the stepped bench (both with the 1u/2u source), so the step reads a
+   the stepped bench (both with the 1u/2u source and the former clk_buf),
+   so the step reads a
    transient, not the held duty.
