@@ -4,19 +4,20 @@ from pathlib import Path
 
 import numpy as np
 
-from altstrobe import lane, measure, sources
+from altstrobe import bench, measure, sources
+from altstrobe.bench import Corner
 from altstrobe.spice import SimulationError, read_wrdata, run
 from model.params import DAC_CODES, DESKEW_CODES, PERIOD_S, PI_CODES, RESPONSE_LENGTH_S, RESPONSE_STEP_S, UI_S, Parameters
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# BENCH TIMING, as the lane's read deck
-PH0_DELAY_S = lane.PH0_DELAY
-READ_DATA_START_S = lane.READ_DATA_START
-CLOCK_EDGE_S = lane.CLOCK_EDGE
-CONTROL_SOURCE_OHM = lane.CONTROL_SOURCE_OHM
-DRAM_EDGE_S = lane.DRAM_EDGE
-RESET_RELEASE_S = lane.RESET_RELEASE
+# BENCH TIMING, as the lane's read deck before its supply ramp
+PH0_DELAY_S = bench.PH0_DELAY
+READ_DATA_START_S = bench.READ_DATA_START
+CLOCK_EDGE_S = bench.CLOCK_EDGE
+CONTROL_SOURCE_OHM = bench.CONTROL_SOURCE_OHM
+DRAM_EDGE_S = bench.DRAM_EDGE
+RESET_RELEASE_S = bench.RESET_RELEASE
 # Pad run step capped at 20 ps: against 5 ps at typ the victim's step response moved
 # by at most 3.5 mV (0.5 ps of its edge) and the run took 10 CPU s against 36.
 MAX_STEP_S = 20e-12
@@ -42,9 +43,6 @@ CLOCK_LOADS = {"y_d": "30f", "yb_d": "25f", "ck_edge": "6f"}
 PULSE_LAUNCH_S = (1.0e-9, 14.0e-9, 27.0e-9)  # victim, left, right
 PAD_STOP_S = 40.0e-9
 PAD_NODE = "dq"
-
-
-Corner = lane.Corner
 
 
 # DECKS
@@ -246,11 +244,11 @@ def parse_levels(log):
 # RUNS
 
 def run_transient(deck, folder, name):
-    """run() with KLU, or with Sparse where the solver fails under KLU (lane.with_klu)."""
+    """run() with KLU, or with Sparse where the solver fails under KLU (bench.with_klu)."""
     def run_once(klu):
         run(deck.replace(".options method=trap\n", ".options method=trap klu\n", 1) if klu else deck, folder, name)
 
-    lane.with_klu(run_once, folder, name)
+    bench.with_klu(run_once, folder, name)
 
 
 def run_clocks(corner):

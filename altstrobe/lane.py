@@ -1,6 +1,5 @@
 import math
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ProcessPoolExecutor
@@ -9,34 +8,30 @@ from pathlib import Path
 
 import numpy as np
 
-from altstrobe import measure, prbs, sources
+from altstrobe import bench, measure, model_bench, prbs, sources
+from altstrobe.bench import (BENCHES, BIT_RATE, CK_PERIOD, CLOCK_EDGE, CONTROL_SOURCE_OHM, DRAM_EDGE, PI_CODES, ROOT,
+                             UI, Corner, children_cpu, signoff_corner, with_klu, worker_count)
 from altstrobe.spice import SimulationError, read_wrdata, run_file
 
-ROOT = Path(__file__).resolve().parent.parent
-BENCHES = ROOT / "benches"
-UI = 625e-12
-BIT_RATE = 1 / UI
-CK_PERIOD = 2 * UI
-PHASE_STEP = CK_PERIOD / 8
-PI_CODES = 64
-DESKEW_CODES = 32
 LEAVES = ("pad_esd", "dq_drv", "ser4", "mux2", "clk_div", "sampler", "vref_dac",
           "deskew", "clk_buf", "demux4", "pi")
 BEHAVIOURAL_VARIABLE = "ALTSTROBE_BEHAVIOURAL"
-# ngspice runs at once after the codes are found; one lets corners run side by side
-WORKERS_VARIABLE = "ALTSTROBE_WORKERS"
+
+# SUPPLY RAMP
+# The lane decks start from the operating point with every supply and source at 0 V, which
+# any corner solves at once, and ramp the supplies and control levels inside the transient.
+# Every stimulus then comes START later than in the block decks.
+SUPPLY_RISE = 0.2e-9
+START = 0.5e-9
 
 # BENCH TIMING
-# RESET_RELEASE and PH0_DELAY are set in benches/read.sp and benches/strobe.sp,
-# TX_CLOCK_DELAY in benches/write.sp.
-CLOCK_EDGE = 40e-12
-CONTROL_SOURCE_OHM = 1000
-DRAM_EDGE = 80e-12
+# The decks take START and SUPPLY_RISE from lane_run.spice, and place the reset, the
+# phases and ck800tx after START as these times give.
+RESET_RELEASE = START + bench.RESET_RELEASE
+PH0_DELAY = START + bench.PH0_DELAY
+TX_CLOCK_DELAY = START + 0.3e-9
+READ_DATA_START = START + bench.READ_DATA_START
 AGGRESSOR_EDGE = 60e-12
-RESET_RELEASE = 2.0e-9
-PH0_DELAY = 0.3e-9
-TX_CLOCK_DELAY = 0.3e-9
-READ_DATA_START = 1.0e-9
 WORD_BITS = 8
 WORD_PERIOD = WORD_BITS * UI
 MINIMUM_BITS = 127
@@ -60,9 +55,9 @@ TX_OUTPUT_DELAY = 0.5e-9
 # 14.1 ns into the run with the schematic PI and 15.4 ns at slow with the extracted PI, whose
 # code move costs the receive dividers one more data clock edge. Windows open at 13 ns and
 # close 3 ns after their last word edge is due, so a first edge from 13 to 16 ns gives
-# exactly the windows' count.
+# exactly the windows' count. These times are counted from START.
 RX_WORD_SAMPLE_AFTER_CK200 = 1.0e-9
-RX_WINDOW_START = 13.0e-9
+RX_WINDOW_START = START + 13.0e-9
 RX_WINDOW_SLACK = 3.0e-9
 READ_WORDS = 16
 STROBE_WORDS = 2
@@ -86,6 +81,8 @@ STROBE_BLOCKS = {
     "sampler": "vam_smp",
     "demux4": "vam_dmx",
 }
+PATH_BLOCKS = tuple(STROBE_BLOCKS)  # one copy on each path
+SHARED_BLOCKS = ("pi", "clk_div", "vref_dac")  # one copy serves both paths
 DQ_AT_SAMPLERS = "v(xrx.xdq.dq_in)"
 DQS_AT_SAMPLERS = "v(xdqs.dqs_in)"
 READ_VECTORS = ([DQ_AT_SAMPLERS, "v(y_d)", "v(yb_d)", "v(ck200rx)", "v(xrx.vref_a)", "v(xrx.vref_b)"]
@@ -97,9 +94,8 @@ WRITE_VECTORS = ["v(dram)", "v(din)", "i(vam_tx)", "i(vam_drv)"]
 
 # SOLVER
 KLU_OPTION = ".options klu\n"
-SOLVER_FAILURES = ("operating point could not be simulated", "timestep too small")
-# The operating points of the read and strobe decks fail under KLU at typ (a singular
-# matrix in the PI mixers), so those two decks stay on Sparse.
+# The read and strobe decks stay on Sparse: at typ their operating point by source stepping
+# failed under KLU (a singular matrix in the PI mixers).
 SPARSE_DECKS = ("read.sp", "strobe.sp")
 
 
@@ -108,12 +104,9 @@ class LatencyError(SimulationError):
 
 
 @dataclass
-class Corner:
-    name: str
-    vdd: float
-    header: Path
-    netlist: Path
-    folder: Path
+class DacLevels:
+    dac_v: list  # reference DAC output by code
+    strobe_v: float  # vref_s
 
 
 @dataclass
@@ -178,8 +171,17 @@ def read_patterns(bit_count):
 
 # RUN SETUP
 
+def ramped(points):
+    """PWL corner points that rise from 0 V with the supplies to their first level."""
+    (first_time, first_level), rest = points[0], points[1:]
+    if first_time != 0.0 or (rest and rest[0][0] <= SUPPLY_RISE):
+        raise ValueError("a ramped source must start at 0 s and hold its first level past the supply rise")
+    return [(0.0, 0.0), (SUPPLY_RISE, first_level)] + rest
+
+
 def control_source(name, node, level):
-    return [f"v{name} {node}_src 0 dc {level:.4g}", f"r{name} {node}_src {node} {CONTROL_SOURCE_OHM}"]
+    return [f"v{name} {node}_src 0 {sources.pwl(ramped([(0.0, level)]))}",
+            f"r{name} {node}_src {node} {CONTROL_SOURCE_OHM}"]
 
 
 def code_sources(prefix, value, width, vdd):
@@ -199,7 +201,19 @@ def all_code_sources(codes, vdd):
 
 
 def pattern_source(name, node, bits, start, edge, vdd):
-    return [f"v{name} {node} 0 {sources.bits_pwl(bits, UI, edge, start, 0.0, vdd)}"]
+    points = sources.pwl_points(bits, UI, edge, start, 0.0, vdd)
+    return [f"v{name} {node} 0 {sources.pwl(ramped(points))}"]
+
+
+def reference_starts(levels, codes, prefix=""):
+    """.ic line that starts the reference DAC's hold capacitors at their levels.
+
+    The R-2R outputs settle with a time constant of about 190 ns and vref_s with about 9 ns,
+    too slow to start from 0 V inside a lane run. The levels come from the model's block runs
+    at the same corner (the DAC's two end codes, and codes between on a line)."""
+    starts = {f"{prefix}vref_a": levels.dac_v[codes.vref_a], f"{prefix}vref_b": levels.dac_v[codes.vref_b],
+              "vref_s": levels.strobe_v}
+    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in starts.items())]
 
 
 def run_setup(corner, stop, window, sources_lines):
@@ -208,37 +222,13 @@ def run_setup(corner, stop, window, sources_lines):
         f".include {corner.header}",
         f".include {corner.netlist}",
         "* RUN",
+        f".param start_time={START:.6g} supply_rise={SUPPLY_RISE:.6g}",
         f".csparam stop_time={stop:.6g}",
         f".csparam window_start={window[0]:.6g}",
         f".csparam window_end={window[1]:.6g}",
         "* SOURCES",
     ]
     return "\n".join(lines + sources_lines) + "\n"
-
-
-def children_cpu():
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    return usage.ru_utime + usage.ru_stime
-
-
-def with_klu(run_once, folder, name):
-    """Run once with KLU and, when the solver fails, once more with Sparse.
-
-    KLU cut the factor and solve time of the lane decks about fourfold against ngspice's
-    default Sparse 1.3, with the same time points, but some operating points fail under it. A failed
-    operating point or time step is run again with Sparse, and any other failure stands.
-    Returns the result and the CPU seconds of both attempts."""
-    before = children_cpu()
-    try:
-        return run_once(True), children_cpu() - before
-    except SimulationError:
-        log_path = Path(folder) / f"{name}.log"
-        log = log_path.read_text().lower() if log_path.is_file() else ""
-        if not any(text in log for text in SOLVER_FAILURES):
-            raise
-        log_path.replace(log_path.with_suffix(".klu.log"))
-    print(f"note: {name}: the solver failed under KLU (see {name}.klu.log), so the run was repeated with Sparse")
-    return run_once(False), children_cpu() - before
 
 
 def run_deck(corner, deck, folder, setup, name, niceness=0):
@@ -270,10 +260,10 @@ def read_timing():
     return rx_timing(READ_WORDS)
 
 
-def run_read(corner, codes, words=READ_WORDS, name="read"):
+def run_read(corner, codes, levels, words=READ_WORDS, name="read"):
     stop, window = rx_timing(words)
     patterns = read_patterns(read_bit_count(stop))
-    lines = all_code_sources(codes, corner.vdd)
+    lines = reference_starts(levels, codes, prefix="xrx.") + all_code_sources(codes, corner.vdd)
     lines += pattern_source("dq_data", "dram_dq_src", patterns["victim"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     lines += pattern_source("agl", "agl_src", patterns["left"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     lines += pattern_source("agr", "agr_src", patterns["right"], READ_DATA_START, DRAM_EDGE, corner.vdd)
@@ -405,10 +395,10 @@ def strobe_timing():
     return rx_timing(STROBE_WORDS)
 
 
-def run_strobe(corner, codes):
+def run_strobe(corner, codes, levels):
     stop, window = strobe_timing()
     patterns = read_patterns(read_bit_count(stop))
-    lines = all_code_sources(codes, corner.vdd)
+    lines = reference_starts(levels, codes) + all_code_sources(codes, corner.vdd)
     lines += pattern_source("dqs_data", "dram_dqs_src", patterns["strobe"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     folder = corner.folder / "strobe"
     cpu = run_deck(corner, "strobe.sp", folder, run_setup(corner, stop, window, lines), "strobe")
@@ -465,7 +455,7 @@ def gearbox_sources(victim, first_edge, vdd):
     for bit in range(WORD_BITS):
         stream = [word[bit] if bit < len(word) else 0 for word in words]
         shape = sources.pwl_points(stream, WORD_PERIOD, CLOCK_EDGE, change, 0.0, vdd)
-        lines.append(f"vd{bit} d{bit}_src 0 {sources.pwl(shape)}")
+        lines.append(f"vd{bit} d{bit}_src 0 {sources.pwl(ramped(shape))}")
     return lines
 
 
@@ -504,213 +494,7 @@ def analyse_write(waves, vdd, sent, launch, window):
     return WriteResult(errors=errors, bits=compared, offset_bits=shift, eye=eye, energy_pj=energy)
 
 
-# CODE SEARCH
-
-# clock loads that the clock deck stands in for: a sampler clock pin, two demux4 clock
-# pins and a clk_div on y_d, the same less the divider on yb_d, a sampler on each edge clock
-CLOCK_LOADS = {"y_d": "30f", "yb_d": "25f", "y_e": "15f", "yb_e": "15f"}
-SEARCH_CLOCK_STOP = 10e-9
-SEARCH_CLOCK_FROM = 6e-9
-SEARCH_PAD_BITS = 48
-
-
-def deck_head(corner, title):
-    return [
-        title,
-        f".include {corner.header}",
-        f".include {corner.netlist}",
-        f".include {ROOT / 'cells' / 'lane.spice'}",
-        f".include {BENCHES / 'parts' / 'chan3.spice'}",
-        f".include {BENCHES / 'parts' / 'dram_dq.spice'}",
-        f".include {BENCHES / 'parts' / 'phases.spice'}",
-        ".options method=trap reltol=1e-3",
-        "vsupply vdd 0 {vdd}",
-    ]
-
-
-def search_control(vectors, stop, output):
-    return [
-        ".control",
-        "save " + " ".join(vectors),
-        f"tran 1p {stop:.6g} 0 10p",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        f"wrdata {output} " + " ".join(vectors),
-        ".endc",
-        ".end",
-    ]
-
-
-def clock_deck(corner, codes):
-    vdd = corner.vdd
-    lines = deck_head(corner, "* altstrobe sampling clocks")
-    lines += ["vam_pi vdd vdd_pi dc 0", "vam_dsk vdd vdd_dsk dc 0", "vam_ckb vdd vdd_ckb dc 0"]
-    for phase in range(8):
-        clock = sources.smooth_clock(CK_PERIOD, CLOCK_EDGE, PH0_DELAY + phase * PHASE_STEP, 0.0, vdd)
-        lines.append(f"bph{phase} ph{phase}_src 0 {clock}")
-    lines.append("xphases " + " ".join(f"ph{phase}_src" for phase in range(8)) + " "
-                 + " ".join(f"ph{phase}" for phase in range(8)) + " vdd 0 phases")
-    ramp = sources.step_pwl(vdd, 0.0, RESET_RELEASE, CLOCK_EDGE)
-    lines += [f"vrst rst_src 0 {ramp}", f"rrst rst_src rst {CONTROL_SOURCE_OHM}"]
-    lines += all_code_sources(codes, vdd)
-    ports = [f"ph{index}" for index in range(8)] + [f"g{index}" for index in range(6)] + ["rst"]
-    ports += [f"dd{index}" for index in range(5)] + ["ck_edge", "y_d", "yb_d", "vdd_pi", "vdd_dsk", "vdd_ckb", "0"]
-    lines.append("xclk " + " ".join(ports) + " lane_clocks")
-    ports = ["ck_edge"] + [f"de{index}" for index in range(5)] + ["y_e", "yb_e", "vdd_dsk", "vdd_ckb", "0"]
-    lines.append("xedge " + " ".join(ports) + " lane_edge_clock")
-    for node, load in CLOCK_LOADS.items():
-        lines.append(f"cl_{node} {node} 0 {load} ; equivalent of the capture blocks' clock pins")
-    lines += search_control(["v(y_d)", "v(yb_d)", "v(y_e)", "v(yb_e)"], SEARCH_CLOCK_STOP, "clocks.txt")
-    return "\n".join(lines) + "\n"
-
-
-def pad_deck(corner, patterns, stop):
-    """DQ and DQS from the DRAM through their channels into the pads in termination."""
-    vdd = corner.vdd
-    lines = deck_head(corner, "* altstrobe read pads")
-    lines += ["vam_trm vdd vdd_trm dc 0", "vam_esd vdd vdd_esd dc 0"]
-    lines += pattern_source("dq_data", "dram_dq_src", patterns["victim"], READ_DATA_START, DRAM_EDGE, vdd)
-    lines += pattern_source("dqs_data", "dram_dqs_src", patterns["strobe"], READ_DATA_START, DRAM_EDGE, vdd)
-    lines += pattern_source("agl", "agl_src", patterns["left"], READ_DATA_START, DRAM_EDGE, vdd)
-    lines += pattern_source("agr", "agr_src", patterns["right"], READ_DATA_START, DRAM_EDGE, vdd)
-    lines += ["xdram_dq dram_dq_src dram_dq vdd 0 dram_dq_read", "xdram_dqs dram_dqs_src dram_dqs vdd 0 dram_dq_read",
-              "ragl agl_src agl_far 40", "ragr agr_src agr_far 40", "rqsl qsl_far 0 40", "rqsr qsr_far 0 40",
-              "xch_dq agl_near dq agr_near agl_far dram_dq agr_far 0 chan3",
-              "xch_dqs qsl_near dqs qsr_near qsl_far dram_dqs qsr_far 0 chan3"]
-    for name in ("agl_near", "agr_near", "qsl_near", "qsr_near"):
-        lines += [f"r{name}_up {name} vdd 120", f"r{name}_dn {name} 0 120", f"c{name} {name} 0 200f"]
-    lines += control_source("oe", "oe", 0.0) + control_source("odt", "odt", vdd) + control_source("din", "din_idle", 0.0)
-    lines += ["xpad_dq din_idle oe odt dq vdd_trm vdd_esd 0 lane_pad", "xpad_dqs din_idle oe odt dqs vdd_trm vdd_esd 0 lane_pad"]
-    for node in ("dq", "dqs"):
-        lines.append(f"cl_{node} {node} 0 10f ; equivalent of two sampler inputs and the route")
-    lines += search_control(["v(dq)", "v(dqs)"], stop, "pads.txt")
-    return "\n".join(lines) + "\n"
-
-
-def dac_deck(corner):
-    """Operating point of the reference DAC at its two end codes, with the samplers' gates on it."""
-    vdd = corner.vdd
-    lines = deck_head(corner, "* altstrobe reference end points")
-    lines.append("vam_ref vdd vdd_ref dc 0")
-    lines += code_sources("va", 0, 6, vdd)
-    lines += code_sources("vb", 63, 6, vdd)
-    ports = [f"va{index}" for index in range(6)] + [f"vb{index}" for index in range(6)]
-    lines.append("xref " + " ".join(ports) + " vref_a vref_b vref_s vdd_ref 0 vref_dac")
-    lines += [".control", "op", "print v(vref_a) v(vref_b) v(vref_s)", ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
-def search_deck(deck, folder, name):
-    """Run a search deck written as text; its log and CPU seconds."""
-    folder = Path(folder)
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
-    return run_file(path, folder, name)
-
-
-def search_run(corner, kind, codes=None):
-    """One block run of the search: its result and CPU seconds."""
-    folder = corner.folder / f"search_{kind}"
-    if kind.startswith("clock"):
-        _, cpu = search_deck(clock_deck(corner, codes), folder, "clocks")
-        return read_wrdata(folder / "clocks.txt"), cpu
-    if kind == "pads":
-        stop = READ_DATA_START + SEARCH_PAD_BITS * UI
-        _, cpu = search_deck(pad_deck(corner, read_patterns(SEARCH_PAD_BITS), stop), folder, "pads")
-        return read_wrdata(folder / "pads.txt"), cpu
-    log, cpu = search_deck(dac_deck(corner), folder, "dac")
-    values = {}
-    for name in ("vref_a", "vref_b", "vref_s"):
-        hit = re.search(rf"^v\({name}\)\s*=\s*([-+0-9.eE]+)", log, flags=re.MULTILINE)
-        if not hit:
-            raise SimulationError(f"dac: v({name}) missing from the log")
-        values[name] = float(hit.group(1))
-    return values, cpu
-
-
-def clock_phase(waves, node, vdd):
-    time = waves["time"]
-    edges = measure.clock_edges(time, waves[node], vdd / 2, rising=True, t_start=SEARCH_CLOCK_FROM, t_end=time[-1])
-    return phase_of(edges, 0.0, CK_PERIOD)
-
-
-def search_codes(corner, pool):
-    """Codes from block runs at the corner: two clock-path runs, the pads alone, the DAC."""
-    vdd = corner.vdd
-    first = Codes(pi=0, dq_deskew=16, edge_deskew=0)
-    second = Codes(pi=32, dq_deskew=16, edge_deskew=DESKEW_CODES - 1)
-    jobs = {
-        "clock_a": pool.submit(search_run, corner, "clock_a", first),
-        "clock_b": pool.submit(search_run, corner, "clock_b", second),
-        "pads": pool.submit(search_run, corner, "pads"),
-        "dac": pool.submit(search_run, corner, "dac"),
-    }
-    finished = {name: job.result() for name, job in jobs.items()}
-    results = {name: result for name, (result, _) in finished.items()}
-    pads, dac = results["pads"], results["dac"]
-
-    # eye and strobe at the pads
-    time = pads["time"]
-    mid = dac["vref_s"]
-    eye = measure.eye(time, pads["v(dq)"], UI, mid, read_patterns(SEARCH_PAD_BITS)["victim"], READ_DATA_START,
-                      READ_DATA_START + 0.5e-9, time[-1])
-    centre = READ_DATA_START + eye.centre_s
-    strobe = measure.crossings(time, pads["v(dqs)"], mid)
-    strobe_phase = phase_of(strobe[(strobe > READ_DATA_START + 2e-9) & (strobe < time[-1] - UI)], 0.0, UI)
-
-    # PI phase per code and the edge line's range, from the two clock runs
-    data_0 = clock_phase(results["clock_a"], "v(y_d)", vdd)
-    data_32 = clock_phase(results["clock_b"], "v(y_d)", vdd)
-    per_code = forward(data_32, data_0, CK_PERIOD) / 32
-    if not 0.5 * CK_PERIOD / PI_CODES < per_code < 1.5 * CK_PERIOD / PI_CODES:
-        raise SimulationError(f"PI moved {per_code * 1e12:.1f} ps a code between codes 0 and 32")
-    pi_code = int(round(forward(centre, data_0, UI) / per_code)) % PI_CODES
-
-    edge_0 = circular_offset(clock_phase(results["clock_a"], "v(y_e)", vdd), data_0, CK_PERIOD)
-    edge_31 = circular_offset(clock_phase(results["clock_b"], "v(y_e)", vdd), data_32, CK_PERIOD)
-    # the line spans less than a clock period, so its delay is the difference taken forward
-    edge_step = forward(edge_31, edge_0, CK_PERIOD) / (DESKEW_CODES - 1)
-    if not 0 < edge_step < UI / (DESKEW_CODES - 1):
-        raise SimulationError(f"the edge line moved {edge_step * 1e12:.1f} ps a code")
-    edge_at_zero = data_0 + pi_code * per_code + edge_0
-    shift = forward(strobe_phase, edge_at_zero, UI)
-    edge_code = int(round(shift / edge_step))
-    if edge_code > DESKEW_CODES - 1:
-        # past the line's end: the nearer of its end or code 0 one UI later
-        edge_code = DESKEW_CODES - 1 if shift - edge_step * (DESKEW_CODES - 1) < UI - shift else 0
-
-    # reference code at the eye's vertical middle
-    vref_low, vref_high = dac["vref_a"], dac["vref_b"]
-    vref_code = int(round((eye.middle_v - vref_low) / (vref_high - vref_low) * 63))
-    vref_code = min(max(vref_code, 0), 63)
-
-    found = Codes(pi=pi_code, dq_deskew=16, edge_deskew=edge_code, vref_a=vref_code, vref_b=vref_code)
-    figures = {
-        "pi_ps_per_code": per_code * 1e12,
-        "edge_deskew_step_ps": edge_step * 1e12,
-        "vref_low_mv": vref_low * 1e3,
-        "vref_high_mv": vref_high * 1e3,
-        "pad_eye_middle_mv": eye.middle_v * 1e3,
-        "pad_eye_width_ui": eye.width_ui,
-        "search_cpu_s": sum(cpu for _, cpu in finished.values()),
-    }
-    return found, figures
-
-
 # LANE
-
-def signoff_corner():
-    try:
-        header = Path(os.environ["SIGNOFF_HEADER"])
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        name = os.environ.get("SIGNOFF_CORNER", "unnamed")
-    except KeyError as error:
-        raise SimulationError(f"{error.args[0]} is not set; run the lane through signoff") from error
-    return Corner(name=name, vdd=vdd, header=header, netlist=netlist, folder=folder)
-
 
 def corner_from_environment():
     if os.environ.get(BEHAVIOURAL_VARIABLE, "").strip():
@@ -725,6 +509,26 @@ def print_figures(figures):
             print(f"{name} = {value:.4g}")
         else:
             print(f"{name} = {value}")
+
+
+def power_split(read_mw, strobe_mw):
+    """Read power by block and path (mW), from the read deck's and the strobe deck's ammeters.
+
+    The read deck charges the data path's copy of each path block and the shared blocks,
+    which serve both paths. The strobe deck charges the DQS path's copies alone."""
+    if set(read_mw) != set(PATH_BLOCKS + SHARED_BLOCKS) or set(strobe_mw) != set(PATH_BLOCKS):
+        raise SimulationError(f"ammeters read {sorted(read_mw)} and {sorted(strobe_mw)}, not the lane's blocks")
+    split = {}
+    for block in PATH_BLOCKS:
+        split[f"{block}_data_mw"] = read_mw[block]
+        split[f"{block}_dqs_mw"] = strobe_mw[block]
+    for block in SHARED_BLOCKS:
+        split[f"{block}_shared_mw"] = read_mw[block]
+    split["data_path_mw"] = sum(read_mw[block] for block in PATH_BLOCKS)
+    split["dqs_path_mw"] = sum(strobe_mw[block] for block in PATH_BLOCKS)
+    split["shared_mw"] = sum(read_mw[block] for block in SHARED_BLOCKS)
+    split["read_power_mw"] = split["data_path_mw"] + split["dqs_path_mw"] + split["shared_mw"]
+    return split
 
 
 def lane_figures(codes, write, read, strobe, cpu):
@@ -751,28 +555,17 @@ def lane_figures(codes, write, read, strobe, cpu):
         "dqs_rise_ones_pct": strobe.rise_ones_pct,
         "dqs_fall_ones_pct": strobe.fall_ones_pct,
     }
-    total_mw = 0.0
-    for block in READ_BLOCKS:
-        power = read.block_mw[block] + strobe.block_mw.get(block, 0.0)
-        figures[f"{block}_mw"] = power
-        total_mw += power
-    figures["dqs_path_mw"] = sum(strobe.block_mw.values())
-    figures["read_energy_pj"] = total_mw * 1e-3 / BIT_RATE * 1e12
+    split = power_split(read.block_mw, strobe.block_mw)
+    figures.update(split)
+    figures["read_energy_pj"] = split["read_power_mw"] * 1e-3 / BIT_RATE * 1e12
     figures["errors"] = write.errors + read.errors
     for name, seconds in cpu.items():
         figures[f"{name}_cpu_s"] = seconds
     return figures
 
 
-def trained_codes(corner):
-    """Codes that the logic trained on the model at this corner, or None before the
-    model bench exists. Once it exists, any failure in it fails the lane."""
-    if not (ROOT / "altstrobe" / "model_bench.py").is_file():
-        return None
-    from altstrobe import model_bench
-    if not hasattr(model_bench, "trained_at_corner"):
-        return None
-    return model_bench.trained_at_corner(corner)
+def dac_levels(trained):
+    return DacLevels(dac_v=list(trained.params.dac_v), strobe_v=float(trained.params.strobe_reference_v))
 
 
 def lane_codes(trained):
@@ -793,13 +586,6 @@ def cpu_used():
     return own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime
 
 
-def worker_count():
-    text = os.environ.get(WORKERS_VARIABLE, "3")
-    if not text.isdigit() or int(text) < 1:
-        raise SimulationError(f"{WORKERS_VARIABLE} must be a whole number from 1, not {text!r}")
-    return int(text)
-
-
 def run_lane(corner):
     """Codes, then the write, read and DQS runs at one corner; the corner's figures."""
     corner.folder.mkdir(parents=True, exist_ok=True)
@@ -807,25 +593,20 @@ def run_lane(corner):
     # codes first, then the read, which is the longest run, ahead of the others
     with ProcessPoolExecutor(max_workers=worker_count()) as pool:
         before = cpu_used()
-        trained = trained_codes(corner)
-        if trained is None:
-            print("note: codes from the lane's own search on block runs; the model bench has no trained codes yet")
-            codes, figures = search_codes(corner, pool)
-        else:
-            print("note: codes trained by the logic on the model at this corner")
-            codes = lane_codes(trained)
-            figures = {f"model_{name}": value for name, value in trained.figures.items()}
-            cpu["codes"] = cpu_used() - before
-        read_job = pool.submit(run_read, corner, codes)
-        strobe_job = pool.submit(run_strobe, corner, codes)
+        trained = model_bench.trained_at_corner(corner)
+        print("note: codes trained by the logic on the model at this corner")
+        codes, levels = lane_codes(trained), dac_levels(trained)
+        figures = {f"model_{name}": value for name, value in trained.figures.items()}
+        cpu["codes"] = cpu_used() - before
+        read_job = pool.submit(run_read, corner, codes, levels)
+        strobe_job = pool.submit(run_strobe, corner, codes, levels)
         write_job = pool.submit(run_write, corner)
         write, cpu["write"] = write_job.result()
         strobe, cpu["strobe"] = strobe_job.result()
         read, cpu["read"] = read_job.result()
     figures.update(lane_figures(codes, write, read, strobe, cpu))
-    if trained is not None:
-        figures["model_matched_eye_ui"] = float(trained.matched_eye_ui)
-        figures["eye_agreement_pct"] = eye_agreement_pct(float(trained.matched_eye_ui), read.eye.width_ui)
+    figures["model_matched_eye_ui"] = float(trained.matched_eye_ui)
+    figures["eye_agreement_pct"] = eye_agreement_pct(float(trained.matched_eye_ui), read.eye.width_ui)
     return figures
 
 

@@ -1,7 +1,7 @@
 import sys
 import time
 
-from altstrobe import lane
+from altstrobe import lane, model_bench
 from altstrobe.spice import SimulationError
 
 # eight PRBS7 periods
@@ -35,12 +35,10 @@ def main():
     started = time.time()
     corner = lane.corner_from_environment()
     corner.folder.mkdir(parents=True, exist_ok=True)
-    trained = lane.trained_codes(corner)
-    if trained is None:
-        raise SimulationError("long read: the model bench gives no trained codes")
+    trained = model_bench.trained_at_corner(corner)
     codes = lane.lane_codes(trained)
     print(f"note: codes trained by the logic on the model at {corner.name}")
-    read, cpu = lane.run_read(corner, codes, LONG_READ_WORDS, name="long_read")
+    read, cpu = lane.run_read(corner, codes, lane.dac_levels(trained), LONG_READ_WORDS, name="long_read")
     check_bits(read)
     lane.print_figures(long_read_figures(codes, read, cpu, time.time() - started))
     if read.errors:

@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 import time
@@ -8,10 +7,12 @@ from pathlib import Path
 import numpy as np
 
 from altstrobe import blocks, measure, prbs
+from altstrobe.bench import Corner, signoff_corner
 from altstrobe.spice import SimulationError
 from altstrobe.train import train
 from model import eye
 from model.lane import DQ_LINES, Codes, Scenario
+from model.params import Parameters
 
 # The matched eye takes the lane's read: PRBS7 on the victim and PRBS15 on both
 # neighbours from the same instant, long enough for the lane's window.
@@ -27,6 +28,7 @@ OVERRANGE_FACTOR = 1.3
 class Trained:
     codes: Codes
     matched_eye_ui: float
+    params: Parameters
     figures: dict = field(default_factory=dict)
 
 
@@ -132,7 +134,7 @@ def model_figures(params):
 
 def corner_parameters(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    own = blocks.Corner(name=corner.name, vdd=corner.vdd, header=corner.header, netlist=corner.netlist, folder=folder)
+    own = Corner(name=corner.name, vdd=corner.vdd, header=corner.header, netlist=corner.netlist, folder=folder)
     params = blocks.measure_blocks(own)
     params.to_json(folder / "parameters.json")
     return params
@@ -147,7 +149,7 @@ def trained_at_corner(corner):
     if flagged(result):
         raise SimulationError(f"the lane's own read trained on the model with flags {result.flags}")
     figures.update(model_figures(params))
-    return Trained(codes=result.codes, matched_eye_ui=matched_ui, figures=figures)
+    return Trained(codes=result.codes, matched_eye_ui=matched_ui, params=params, figures=figures)
 
 
 def cpu_seconds():
@@ -170,13 +172,7 @@ def run_bench(corner):
 
 
 def corner_from_environment():
-    try:
-        return blocks.Corner(
-            name=os.environ.get("SIGNOFF_CORNER", "unnamed"), vdd=float(os.environ["SIGNOFF_VDD"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            folder=Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as error:
-        raise SimulationError(f"{error.args[0]} is not set; run the model bench through signoff") from error
+    return signoff_corner("the model bench")
 
 
 def print_figures(figures):
