@@ -3,6 +3,8 @@ LONGER_CONFIG := benches/longer.toml
 PI_CONFIG := signoff/pi.toml
 CORNER ?= typ
 BLOCKS_CONFIG := benches/blocks.toml
+LANE_CROSSED_CONFIG := benches/lane_crossed.toml
+CROSSED_CORNERS := slow_cold fast_hot
 SIGNOFF_BENCHES := deskew pi
 DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 
@@ -12,7 +14,7 @@ PI_GDS := build/gds/pi.gds
 FLOW_WORK := build/flow
 FLOW_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
 
-.PHONY: setup lane lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth flow
+.PHONY: setup lane lane-crossed lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth flow
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -24,6 +26,12 @@ $(SETUP): requirements.txt
 # every target that simulates the PI simulates its extracted layout, so each needs the GDS
 lane: $(SETUP) $(PI_GDS)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+# the whole lane at ss 1.14 V -40 C and ff 1.14 V 125 C, one corner after the other, each in its own folder
+lane-crossed: $(SETUP) $(PI_GDS)
+	status=0; for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(LANE_CROSSED_CONFIG) lane --corner $$corner --out build/lane_crossed/$$corner || status=1; \
+	done; exit $$status
 
 # bench bring-up with the stand-ins of benches/parts/behavioural, outside the sign-off
 lane-behavioural: $(SETUP)
