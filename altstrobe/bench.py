@@ -16,9 +16,7 @@ PHASE_STEP = CK_PERIOD / 8
 PI_CODES = 64
 DESKEW_CODES = 32
 
-# BENCH TIMING
-# Times from the start of the block decks. The lane decks place every stimulus later by
-# their supply ramp (altstrobe.lane).
+# BENCH TIMING, as the lane decks and the model's block runs place their stimuli
 CLOCK_EDGE = 40e-12
 CONTROL_SOURCE_OHM = 1000
 DRAM_EDGE = 80e-12

@@ -11,7 +11,7 @@ from model.params import DAC_CODES, DESKEW_CODES, PERIOD_S, PI_CODES, RESPONSE_L
 
 ROOT = Path(__file__).resolve().parent.parent
 
-# BENCH TIMING, as the lane's read deck before its supply ramp
+# BENCH TIMING, as the lane's read deck
 PH0_DELAY_S = bench.PH0_DELAY
 READ_DATA_START_S = bench.READ_DATA_START
 CLOCK_EDGE_S = bench.CLOCK_EDGE

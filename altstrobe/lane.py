@@ -17,20 +17,13 @@ LEAVES = ("pad_esd", "dq_drv", "ser4", "mux2", "clk_div", "sampler", "vref_dac",
           "deskew", "clk_buf", "demux4", "pi")
 BEHAVIOURAL_VARIABLE = "ALTSTROBE_BEHAVIOURAL"
 
-# SUPPLY RAMP
-# The lane decks start from the operating point with every supply and source at 0 V, which
-# any corner solves at once, and ramp the supplies and control levels inside the transient.
-# Every stimulus then comes START later than in the block decks.
-SUPPLY_RISE = 0.2e-9
-START = 0.5e-9
-
 # BENCH TIMING
-# The decks take START and SUPPLY_RISE from lane_run.spice, and place the reset, the
-# phases and ck800tx after START as these times give.
-RESET_RELEASE = START + bench.RESET_RELEASE
-PH0_DELAY = START + bench.PH0_DELAY
-TX_CLOCK_DELAY = START + 0.3e-9
-READ_DATA_START = START + bench.READ_DATA_START
+# RESET_RELEASE and PH0_DELAY are set in benches/read.sp and benches/strobe.sp,
+# TX_CLOCK_DELAY in benches/write.sp.
+RESET_RELEASE = bench.RESET_RELEASE
+PH0_DELAY = bench.PH0_DELAY
+TX_CLOCK_DELAY = 0.3e-9
+READ_DATA_START = bench.READ_DATA_START
 AGGRESSOR_EDGE = 60e-12
 WORD_BITS = 8
 WORD_PERIOD = WORD_BITS * UI
@@ -55,9 +48,9 @@ TX_OUTPUT_DELAY = 0.5e-9
 # 14.1 ns into the run with the schematic PI and 15.4 ns at slow with the extracted PI, whose
 # code move costs the receive dividers one more data clock edge. Windows open at 13 ns and
 # close 3 ns after their last word edge is due, so a first edge from 13 to 16 ns gives
-# exactly the windows' count. These times are counted from START.
+# exactly the windows' count.
 RX_WORD_SAMPLE_AFTER_CK200 = 1.0e-9
-RX_WINDOW_START = START + 13.0e-9
+RX_WINDOW_START = 13.0e-9
 RX_WINDOW_SLACK = 3.0e-9
 READ_WORDS = 16
 STROBE_WORDS = 2
@@ -94,19 +87,13 @@ WRITE_VECTORS = ["v(dram)", "v(din)", "i(vam_tx)", "i(vam_drv)"]
 
 # SOLVER
 KLU_OPTION = ".options klu\n"
-# The read and strobe decks stay on Sparse: at typ their operating point by source stepping
-# failed under KLU (a singular matrix in the PI mixers).
+# The operating points of the read and strobe decks fail under KLU at typ (a singular
+# matrix in the PI mixers), so those two decks stay on Sparse.
 SPARSE_DECKS = ("read.sp", "strobe.sp")
 
 
 class LatencyError(SimulationError):
     pass
-
-
-@dataclass
-class DacLevels:
-    dac_v: list  # reference DAC output by code
-    strobe_v: float  # vref_s
 
 
 @dataclass
@@ -171,17 +158,8 @@ def read_patterns(bit_count):
 
 # RUN SETUP
 
-def ramped(points):
-    """PWL corner points that rise from 0 V with the supplies to their first level."""
-    (first_time, first_level), rest = points[0], points[1:]
-    if first_time != 0.0 or (rest and rest[0][0] <= SUPPLY_RISE):
-        raise ValueError("a ramped source must start at 0 s and hold its first level past the supply rise")
-    return [(0.0, 0.0), (SUPPLY_RISE, first_level)] + rest
-
-
 def control_source(name, node, level):
-    return [f"v{name} {node}_src 0 {sources.pwl(ramped([(0.0, level)]))}",
-            f"r{name} {node}_src {node} {CONTROL_SOURCE_OHM}"]
+    return [f"v{name} {node}_src 0 dc {level:.4g}", f"r{name} {node}_src {node} {CONTROL_SOURCE_OHM}"]
 
 
 def code_sources(prefix, value, width, vdd):
@@ -201,19 +179,7 @@ def all_code_sources(codes, vdd):
 
 
 def pattern_source(name, node, bits, start, edge, vdd):
-    points = sources.pwl_points(bits, UI, edge, start, 0.0, vdd)
-    return [f"v{name} {node} 0 {sources.pwl(ramped(points))}"]
-
-
-def reference_starts(levels, codes, prefix=""):
-    """.ic line that starts the reference DAC's hold capacitors at their levels.
-
-    The R-2R outputs settle with a time constant of about 190 ns and vref_s with about 9 ns,
-    too slow to start from 0 V inside a lane run. The levels come from the model's block runs
-    at the same corner (the DAC's two end codes, and codes between on a line)."""
-    starts = {f"{prefix}vref_a": levels.dac_v[codes.vref_a], f"{prefix}vref_b": levels.dac_v[codes.vref_b],
-              "vref_s": levels.strobe_v}
-    return [".ic " + " ".join(f"v({node})={value:.6g}" for node, value in starts.items())]
+    return [f"v{name} {node} 0 {sources.bits_pwl(bits, UI, edge, start, 0.0, vdd)}"]
 
 
 def run_setup(corner, stop, window, sources_lines):
@@ -222,7 +188,6 @@ def run_setup(corner, stop, window, sources_lines):
         f".include {corner.header}",
         f".include {corner.netlist}",
         "* RUN",
-        f".param start_time={START:.6g} supply_rise={SUPPLY_RISE:.6g}",
         f".csparam stop_time={stop:.6g}",
         f".csparam window_start={window[0]:.6g}",
         f".csparam window_end={window[1]:.6g}",
@@ -260,10 +225,10 @@ def read_timing():
     return rx_timing(READ_WORDS)
 
 
-def run_read(corner, codes, levels, words=READ_WORDS, name="read"):
+def run_read(corner, codes, words=READ_WORDS, name="read"):
     stop, window = rx_timing(words)
     patterns = read_patterns(read_bit_count(stop))
-    lines = reference_starts(levels, codes, prefix="xrx.") + all_code_sources(codes, corner.vdd)
+    lines = all_code_sources(codes, corner.vdd)
     lines += pattern_source("dq_data", "dram_dq_src", patterns["victim"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     lines += pattern_source("agl", "agl_src", patterns["left"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     lines += pattern_source("agr", "agr_src", patterns["right"], READ_DATA_START, DRAM_EDGE, corner.vdd)
@@ -395,10 +360,10 @@ def strobe_timing():
     return rx_timing(STROBE_WORDS)
 
 
-def run_strobe(corner, codes, levels):
+def run_strobe(corner, codes):
     stop, window = strobe_timing()
     patterns = read_patterns(read_bit_count(stop))
-    lines = reference_starts(levels, codes) + all_code_sources(codes, corner.vdd)
+    lines = all_code_sources(codes, corner.vdd)
     lines += pattern_source("dqs_data", "dram_dqs_src", patterns["strobe"], READ_DATA_START, DRAM_EDGE, corner.vdd)
     folder = corner.folder / "strobe"
     cpu = run_deck(corner, "strobe.sp", folder, run_setup(corner, stop, window, lines), "strobe")
@@ -455,7 +420,7 @@ def gearbox_sources(victim, first_edge, vdd):
     for bit in range(WORD_BITS):
         stream = [word[bit] if bit < len(word) else 0 for word in words]
         shape = sources.pwl_points(stream, WORD_PERIOD, CLOCK_EDGE, change, 0.0, vdd)
-        lines.append(f"vd{bit} d{bit}_src 0 {sources.pwl(ramped(shape))}")
+        lines.append(f"vd{bit} d{bit}_src 0 {sources.pwl(shape)}")
     return lines
 
 
@@ -564,10 +529,6 @@ def lane_figures(codes, write, read, strobe, cpu):
     return figures
 
 
-def dac_levels(trained):
-    return DacLevels(dac_v=list(trained.params.dac_v), strobe_v=float(trained.params.strobe_reference_v))
-
-
 def lane_codes(trained):
     return Codes(pi=int(trained.codes.pi), dq_deskew=int(trained.codes.dq_deskew[0]),
                  edge_deskew=int(trained.codes.edge_deskew), vref_a=int(trained.codes.vref_a[0]),
@@ -595,11 +556,11 @@ def run_lane(corner):
         before = cpu_used()
         trained = model_bench.trained_at_corner(corner)
         print("note: codes trained by the logic on the model at this corner")
-        codes, levels = lane_codes(trained), dac_levels(trained)
+        codes = lane_codes(trained)
         figures = {f"model_{name}": value for name, value in trained.figures.items()}
         cpu["codes"] = cpu_used() - before
-        read_job = pool.submit(run_read, corner, codes, levels)
-        strobe_job = pool.submit(run_strobe, corner, codes, levels)
+        read_job = pool.submit(run_read, corner, codes)
+        strobe_job = pool.submit(run_strobe, corner, codes)
         write_job = pool.submit(run_write, corner)
         write, cpu["write"] = write_job.result()
         strobe, cpu["strobe"] = strobe_job.result()

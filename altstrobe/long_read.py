@@ -38,7 +38,7 @@ def main():
     trained = model_bench.trained_at_corner(corner)
     codes = lane.lane_codes(trained)
     print(f"note: codes trained by the logic on the model at {corner.name}")
-    read, cpu = lane.run_read(corner, codes, lane.dac_levels(trained), LONG_READ_WORDS, name="long_read")
+    read, cpu = lane.run_read(corner, codes, LONG_READ_WORDS, name="long_read")
     check_bits(read)
     lane.print_figures(long_read_figures(codes, read, cpu, time.time() - started))
     if read.errors:

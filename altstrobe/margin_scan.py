@@ -19,12 +19,12 @@ def point_codes(codes, point):
     return replace(codes, pi=(codes.pi + point.pi_offset) % lane.PI_CODES, vref_a=vref, vref_b=vref)
 
 
-def point_read(corner, codes, levels, point):
+def point_read(corner, codes, point):
     """Errors of the lane's read at one point, or None when the bits align nowhere
     near the bench's timing, which counts as closed."""
     name = f"read_pi{point.pi_offset:+d}_vref{point.vref_code}"
     try:
-        read, cpu = lane.run_read(corner, point_codes(codes, point), levels, name=name)
+        read, cpu = lane.run_read(corner, point_codes(codes, point), name=name)
     except lane.LatencyError as error:
         print(f"note: {name}: {error}")
         return None, None, 0.0
@@ -88,9 +88,9 @@ def main():
     points = margin.check_points(found)
 
     # transistor reads at the check points
-    codes, levels = lane.lane_codes(trained), lane.dac_levels(trained)
+    codes = lane.lane_codes(trained)
     with ProcessPoolExecutor(max_workers=lane.worker_count()) as pool:
-        jobs = [pool.submit(point_read, corner, codes, levels, point) for point in points]
+        jobs = [pool.submit(point_read, corner, codes, point) for point in points]
         reads = [job.result() for job in jobs]
 
     print("check points (lane read, schematic with extracted PI):")

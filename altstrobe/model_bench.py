@@ -12,7 +12,6 @@ from altstrobe.spice import SimulationError
 from altstrobe.train import train
 from model import eye
 from model.lane import DQ_LINES, Codes, Scenario
-from model.params import Parameters
 
 # The matched eye takes the lane's read: PRBS7 on the victim and PRBS15 on both
 # neighbours from the same instant, long enough for the lane's window.
@@ -28,7 +27,6 @@ OVERRANGE_FACTOR = 1.3
 class Trained:
     codes: Codes
     matched_eye_ui: float
-    params: Parameters
     figures: dict = field(default_factory=dict)
 
 
@@ -149,7 +147,7 @@ def trained_at_corner(corner):
     if flagged(result):
         raise SimulationError(f"the lane's own read trained on the model with flags {result.flags}")
     figures.update(model_figures(params))
-    return Trained(codes=result.codes, matched_eye_ui=matched_ui, params=params, figures=figures)
+    return Trained(codes=result.codes, matched_eye_ui=matched_ui, figures=figures)
 
 
 def cpu_seconds():

@@ -2,21 +2,20 @@ altstrobe DQS path, the strobe from the DRAM model through its channel to the vo
 
 * RUN SETUP
 * python3 -m altstrobe.lane writes lane_run.spice into the run folder: the corner's
-* models and cells, the params start_time and supply_rise, the reference DAC's starting
-* levels, the codes through 1 kohm, the DQS pattern and the csparams stop_time,
-* window_start and window_end.
+* models and cells, the codes through 1 kohm, the DQS pattern and the csparams
+* stop_time, window_start and window_end.
 .include lane_run.spice
 .include ../cells/lane.spice
 .include parts/chan3.spice
 .include parts/dram_dq.spice
 .include parts/phases.spice
 
-* Same options and start as benches/read.sp, whose energy this run completes.
-.options method=trap reltol=1e-3
+* Same options as benches/read.sp, whose energy this run completes.
+.options method=trap reltol=1e-3 noopiter gminsteps=0
 
 * SUPPLIES
 * vam_base feeds the blocks that benches/read.sp already charges.
-vsupply vdd 0 pwl(0 0 {supply_rise} {vdd})
+vsupply vdd 0 {vdd}
 vam_base vdd vdd_base dc 0
 vam_dsk vdd vdd_dsk dc 0
 vam_ckb vdd vdd_ckb dc 0
@@ -27,24 +26,24 @@ vam_esd vdd vdd_esd dc 0
 vam_phs vdd vdd_phs dc 0
 
 * PHASES
-* ph0 crosses mid-level rising 320 ps after start_time, ph_k 156.25 ps after ph_(k-1). Each is tanh of
+* ph0 crosses mid-level rising at 320 ps, ph_k 156.25 ps after ph_(k-1). Each is tanh of
 * a sine with the 20-80% time of a 40 ps edge: a pulse source's breakpoints set about
 * half the time points of this deck.
-bph0 ph0_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+7.5e-12} ? -1 : sin(5026548246*(time-{start_time+3.2e-10})))))
-bph1 ph1_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+1.6375e-10} ? -1 : sin(5026548246*(time-{start_time+4.7625e-10})))))
-bph2 ph2_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+3.2e-10} ? -1 : sin(5026548246*(time-{start_time+6.325e-10})))))
-bph3 ph3_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+4.7625e-10} ? -1 : sin(5026548246*(time-{start_time+7.8875e-10})))))
-bph4 ph4_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+6.325e-10} ? -1 : sin(5026548246*(time-{start_time+9.45e-10})))))
-bph5 ph5_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+7.8875e-10} ? -1 : sin(5026548246*(time-{start_time+1.10125e-09})))))
-bph6 ph6_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+9.45e-10} ? -1 : sin(5026548246*(time-{start_time+1.2575e-09})))))
-bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < {start_time+1.10125e-09} ? -1 : sin(5026548246*(time-{start_time+1.41375e-09})))))
+bph0 ph0_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.5e-12 ? -1 : sin(5026548246*(time-3.2e-10)))))
+bph1 ph1_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.6375e-10 ? -1 : sin(5026548246*(time-4.7625e-10)))))
+bph2 ph2_src 0 v={vdd/2}*(1+tanh(11.5*(time < 3.2e-10 ? -1 : sin(5026548246*(time-6.325e-10)))))
+bph3 ph3_src 0 v={vdd/2}*(1+tanh(11.5*(time < 4.7625e-10 ? -1 : sin(5026548246*(time-7.8875e-10)))))
+bph4 ph4_src 0 v={vdd/2}*(1+tanh(11.5*(time < 6.325e-10 ? -1 : sin(5026548246*(time-9.45e-10)))))
+bph5 ph5_src 0 v={vdd/2}*(1+tanh(11.5*(time < 7.8875e-10 ? -1 : sin(5026548246*(time-1.10125e-09)))))
+bph6 ph6_src 0 v={vdd/2}*(1+tanh(11.5*(time < 9.45e-10 ? -1 : sin(5026548246*(time-1.2575e-09)))))
+bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.10125e-09 ? -1 : sin(5026548246*(time-1.41375e-09)))))
 * The phases reach the PI through the bench's inverter chains, fed from vam_phs
 * and charged to no block.
 xphases ph0_src ph1_src ph2_src ph3_src ph4_src ph5_src ph6_src ph7_src
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_phs 0 phases
 
 * RESET
-vrst rst_src 0 pwl(0 0 {supply_rise} {vdd} {start_time+2e-9} {vdd} {start_time+2.04e-9} 0)
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 rrst rst_src rst 1k
 
 * DRAM END
@@ -67,7 +66,7 @@ cqsr qsr_near 0 200f
 
 * PAD IN TERMINATION
 voe oe_src 0 dc 0
-vodt odt_src 0 pwl(0 0 {supply_rise} {vdd})
+vodt odt_src 0 dc {vdd}
 vdin din_src 0 dc 0
 roe oe_src oe 1k
 rodt odt_src odt 1k

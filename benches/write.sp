@@ -2,31 +2,31 @@ altstrobe write lane, PRBS7 words through the serialiser, driver and channel to 
 
 * RUN SETUP
 * python3 -m altstrobe.lane writes lane_run.spice into the run folder: the corner's
-* models and cells, the params start_time and supply_rise, the gearbox stand-in's word
-* bits d0_src to d7_src, the aggressor patterns and the csparams stop_time, window_start
-* and window_end. It also picks the solver: KLU, or Sparse when the run fails under KLU.
+* models and cells, the gearbox stand-in's word bits d0_src to d7_src, the aggressor
+* patterns and the csparams stop_time, window_start and window_end. It also picks
+* the solver: KLU, or Sparse when the operating point fails under KLU.
 .include lane_run.spice
 .include ../cells/lane.spice
 .include parts/chan3.spice
 .include parts/dram_dq.spice
 
-* Same tolerances and start as benches/read.sp.
+* Same tolerances as benches/read.sp; the operating point takes about 4 CPU s here.
 .options method=trap reltol=1e-3
 
 * SUPPLIES
-vsupply vdd 0 pwl(0 0 {supply_rise} {vdd})
+vsupply vdd 0 {vdd}
 vam_tx vdd vdd_tx dc 0
 vam_drv vdd vdd_drv dc 0
 vam_esd vdd vdd_esd dc 0
 
 * CLOCK AND RESET
-vck800 ck800tx_src 0 pulse(0 {vdd} {start_time+3e-10} 40p 40p 585p 1250p)
+vck800 ck800tx_src 0 pulse(0 {vdd} 300p 40p 40p 585p 1250p)
 rck800 ck800tx_src ck800tx 100
-vrst rst_src 0 pwl(0 0 {supply_rise} {vdd} {start_time+2e-9} {vdd} {start_time+2.04e-9} 0)
+vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
 rrst rst_src rst 1k
 
 * DRIVER ON
-voe oe_src 0 pwl(0 0 {supply_rise} {vdd})
+voe oe_src 0 dc {vdd}
 vodt odt_src 0 dc 0
 roe oe_src oe 1k
 rodt odt_src odt 1k

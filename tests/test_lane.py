@@ -425,13 +425,6 @@ def test_decks_save_what_the_analysis_reads():
         assert set(vectors) <= set(written), deck
 
 
-def pwl_of(setup, source):
-    """Corner points of a PWL source in lane_run.spice text."""
-    body = re.search(rf"^{source} \S+ 0 pwl\((.*?)\)", setup, flags=re.MULTILINE | re.DOTALL).group(1)
-    values = [float(value) for value in body.replace("+", " ").split()]
-    return list(zip(values[0::2], values[1::2]))
-
-
 def test_run_setup_gives_codes_and_patterns(corner):
     lines = lane.all_code_sources(lane.Codes(pi=5, vref_a=40), VDD)
     setup = lane.run_setup(corner, 90e-9, (8e-9, 88e-9), lines)
@@ -439,43 +432,9 @@ def test_run_setup_gives_codes_and_patterns(corner):
     gray_five = lane.gray(5)
     for bit in range(6):
         level = VDD * ((gray_five >> bit) & 1)
-        assert pwl_of(setup, f"vg{bit}") == [(0.0, 0.0), (lane.SUPPLY_RISE, level)]
+        assert re.search(rf"^vg{bit} g{bit}_src 0 dc {level:.4g}$", setup, flags=re.MULTILINE)
         level = VDD * ((40 >> bit) & 1)
-        assert pwl_of(setup, f"vva{bit}") == [(0.0, 0.0), (lane.SUPPLY_RISE, level)]
-
-
-def test_run_setup_gives_the_start(corner):
-    setup = lane.run_setup(corner, 90e-9, (8e-9, 88e-9), [])
-    hit = re.search(r"^\.param start_time=(\S+) supply_rise=(\S+)$", setup, flags=re.MULTILINE)
-    assert (float(hit.group(1)), float(hit.group(2))) == (lane.START, lane.SUPPLY_RISE)
-    assert lane.SUPPLY_RISE < lane.START
-
-
-def test_patterns_rise_with_the_supplies():
-    bits = [1, 1, 0, 1, 0, 0, 1]
-    setup = "\n".join(lane.pattern_source("dq_data", "dram_dq_src", bits, lane.READ_DATA_START, lane.DRAM_EDGE, VDD))
-    points = pwl_of(setup, "vdq_data")
-    assert points[:2] == [(0.0, 0.0), (lane.SUPPLY_RISE, VDD)]
-    unramped = sources.pwl_points(bits, lane.UI, lane.DRAM_EDGE, lane.READ_DATA_START, 0.0, VDD)
-    assert np.allclose(points[2:], unramped[1:], rtol=1e-5, atol=0)
-
-
-def test_ramped_refuses_a_change_during_the_rise():
-    with pytest.raises(ValueError):
-        lane.ramped([(0.0, VDD), (lane.SUPPLY_RISE / 2, 0.0)])
-    with pytest.raises(ValueError):
-        lane.ramped([(1e-12, VDD)])
-
-
-def test_reference_dac_starts_at_its_measured_levels():
-    levels = lane.DacLevels(dac_v=[0.4 + 0.005 * code for code in range(64)], strobe_v=0.6)
-    line, = lane.reference_starts(levels, lane.Codes(vref_a=30, vref_b=35), prefix="xrx.")
-    assert line == ".ic v(xrx.vref_a)=0.55 v(xrx.vref_b)=0.575 v(vref_s)=0.6"
-    for deck, prefix in (("read.sp", "xrx."), ("strobe.sp", "")):
-        text = (ROOT / "benches" / deck).read_text()
-        line, = lane.reference_starts(levels, lane.Codes(), prefix=prefix)
-        for node in re.findall(r"v\(([^)]+)\)", line):
-            assert node.split(".")[-1] in text, deck
+        assert re.search(rf"^vva{bit} va{bit}_src 0 dc {level:.4g}$", setup, flags=re.MULTILINE)
 
 
 def test_read_timing_gives_enough_bits():
@@ -489,7 +448,7 @@ def test_read_timing_gives_enough_bits():
 @pytest.mark.parametrize("first", [13.05e-9, 14.0e-9, 15.4e-9, 15.95e-9])
 def test_windows_hold_their_words_for_every_first_edge(timing, words, first):
     stop, window = timing()
-    edges = lane.START + first + lane.WORD_PERIOD * np.arange(words + 2)
+    edges = first + lane.WORD_PERIOD * np.arange(words + 2)
     inside = edges[(edges >= window[0]) & (edges <= window[1])]
     assert inside.size == words
     assert inside[-1] + lane.RX_WORD_SAMPLE_AFTER_CK200 < stop
@@ -582,37 +541,18 @@ def test_worker_count_defaults_to_three(monkeypatch):
 def test_deck_timing_matches_the_analysis():
     for deck in ("read.sp", "strobe.sp"):
         text = (ROOT / "benches" / deck).read_text()
-        hit = re.search(r"^bph0 ph0_src 0 v=\{vdd/2\}\*\(1\+tanh\(([0-9.]+)\*\(time < \{start_time\+([-0-9.e]+)\} \? -1 : "
-                        r"sin\(5026548246\*\(time-\{start_time\+([-0-9.e]+)\}\)\)\)\)\)$", text, flags=re.MULTILINE)
+        hit = re.search(r"^bph0 ph0_src 0 v=\{vdd/2\}\*\(1\+tanh\(([0-9.]+)\*\(time < ([-0-9.e]+) \? -1 : "
+                        r"sin\(5026548246\*\(time-([-0-9.e]+)\)\)\)\)\)$", text, flags=re.MULTILINE)
         assert hit
         assert float(hit.group(1)) == pytest.approx(sources.smooth_clock_sharpness(1.25e-9, lane.CLOCK_EDGE), abs=0.01)
-        assert lane.START + float(hit.group(3)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2, abs=1e-15)
-        assert lane.START + float(hit.group(2)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2 - 1.25e-9 / 4, abs=1e-15)
-        assert re.search(r"^vrst rst_src 0 pwl\(0 0 \{supply_rise\} \{vdd\} \{start_time\+2e-9\} \{vdd\} "
-                         r"\{start_time\+2\.04e-9\} 0\)$", text, flags=re.MULTILINE)
+        assert float(hit.group(3)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2, abs=1e-15)
+        assert float(hit.group(2)) == pytest.approx(lane.PH0_DELAY + lane.CLOCK_EDGE / 2 - 1.25e-9 / 4, abs=1e-15)
+        assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
     text = (ROOT / "benches" / "write.sp").read_text()
-    assert re.search(r"^vck800 ck800tx_src 0 pulse\(0 \{vdd\} \{start_time\+3e-10\} 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
-    assert re.search(r"^vrst rst_src 0 pwl\(0 0 \{supply_rise\} \{vdd\} \{start_time\+2e-9\} \{vdd\} "
-                     r"\{start_time\+2\.04e-9\} 0\)$", text, flags=re.MULTILINE)
-    after_start = (lane.PH0_DELAY - lane.START, lane.TX_CLOCK_DELAY - lane.START, lane.RESET_RELEASE - lane.START)
-    assert after_start == pytest.approx((0.3e-9, 0.3e-9, 2.0e-9), abs=1e-18)
+    assert re.search(r"^vck800 ck800tx_src 0 pulse\(0 \{vdd\} 300p 40p 40p 585p 1250p\)$", text, flags=re.MULTILINE)
+    assert re.search(r"^vrst rst_src 0 pwl\(0 \{vdd\} 2n \{vdd\} 2\.04n 0\)$", text, flags=re.MULTILINE)
+    assert (lane.PH0_DELAY, lane.TX_CLOCK_DELAY, lane.RESET_RELEASE) == (0.3e-9, 0.3e-9, 2.0e-9)
     assert lane.CLOCK_EDGE == 40e-12
-
-
-@pytest.mark.parametrize("deck", ["read.sp", "strobe.sp", "write.sp"])
-def test_every_deck_source_starts_at_zero(deck):
-    """The zero operating point needs every independent source at 0 V at time 0."""
-    text = (ROOT / "benches" / deck).read_text().split(".control")[0]
-    assert "noopiter" not in text and "gminsteps" not in text
-    for line in text.splitlines():
-        if not re.match(r"^[vi]\w* ", line, flags=re.IGNORECASE):
-            continue
-        value = line.split(None, 3)[3]
-        starts_at_zero = (re.fullmatch(r"dc 0", value) or value.startswith("pwl(0 0 ")
-                          or value.startswith("pulse(0 "))
-        assert starts_at_zero, line
-    for line in re.findall(r"^b\w+ .*$", text, flags=re.MULTILINE):
-        assert "? -1 :" in line, line
 
 
 # SOLVER
