@@ -4,7 +4,7 @@ PI_CONFIG := signoff/pi.toml
 CORNER ?= typ
 BLOCKS_CONFIG := benches/blocks.toml
 LANE_CROSSED_CONFIG := benches/lane_crossed.toml
-CROSSED_CORNERS := slow_cold fast_hot
+CROSSED_CORNERS := fast_hot slow_cold
 SIGNOFF_BENCHES := deskew pi
 DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 
@@ -27,7 +27,7 @@ $(SETUP): requirements.txt
 lane: $(SETUP) $(PI_GDS)
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-# the whole lane at ss 1.14 V -40 C and ff 1.14 V 125 C, one corner after the other, each in its own folder
+# the whole lane at ff 1.14 V 125 C and ss 1.14 V -40 C, one corner after the other, each in its own folder
 lane-crossed: $(SETUP) $(PI_GDS)
 	status=0; for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(LANE_CROSSED_CONFIG) lane --corner $$corner --out build/lane_crossed/$$corner || status=1; \

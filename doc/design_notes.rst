@@ -1010,3 +1010,40 @@ DAC bench power
 Control-language vectors
    In an ngspice control block, ``vector(n)`` holds 0 to n-1, not zeros, and
    an index with spaces inside the brackets is misread.
+
+Lane start and read power
+-------------------------
+
+Supplies ramped inside the transient
+   To start the lane decks at every corner without an operating-point
+   search, we tried an operating point with every supply and source at 0 V,
+   supplies and control levels that rise over 0.2 ns inside the transient,
+   and every stimulus moved 0.5 ns later. The reference DAC's hold
+   capacitors were started at their levels from the model's block runs with
+   ``.ic``, because the R-2R outputs settle with a time constant of about
+   190 ns. At ss, 1.14 V and -40 C the DQS deck started and ran its first
+   3 ns in 76 s. At typ the same deck stalled about 0.25 ns after the
+   supplies were up. Near 0.45 ns, while pi_dec's registers and the DQS
+   demuxes left their power-up levels, the step fell to 10 to 40 fs, and a
+   5 ns run had reached 0.47 ns after 900 CPU s. Gear, phases running from
+   time 0, a 1 Gohm shunt on every node and a 1 ns rise (stalled near
+   0.97 ns) all stalled the same way. The decks went back to their
+   operating point by source stepping, so ``lane_cold_start`` stays open.
+
+Other operating-point searches at ss, 1.14 V, -40 C
+   The DQS deck with ngspice's whole search (direct, gmin stepping, source
+   stepping) was still in dynamic gmin stepping after 200 s. ngspice's
+   transient operating point (``.optran 0 0 0 10p 1n 0``) gave the same
+   state as source stepping at typ (vref_a 605.2 mV, vref_s 600.0 mV), but
+   the DQS deck took 90 CPU s to 0.3 ns with it, and at ss, 1.14 V, -40 C
+   it had not finished after 250 s.
+
+Read power counted twice
+   The datasheet's energy table took each block's power as the sum of the
+   read and DQS decks' ammeters and then listed the DQS path again, so its
+   column came to 5.36 mW against the 4.78 mW behind read_energy_pj. The
+   lane now prints each path block (deskew, clk_buf, sampler, demux4) as a
+   data share from the read deck and a DQS share from the strobe deck. The
+   PI with pi_dec, the receive dividers and the reference DAC are printed
+   as shared, because one copy serves both paths and only the read deck
+   charges it. The shares add up to ``read_power_mw``.
