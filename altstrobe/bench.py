@@ -12,9 +12,7 @@ BENCHES = ROOT / "benches"
 UI = 625e-12
 BIT_RATE = 1 / UI
 CK_PERIOD = 2 * UI
-PHASE_STEP = CK_PERIOD / 8
 PI_CODES = 64
-DESKEW_CODES = 32
 
 # BENCH TIMING, as the lane decks and the model's block runs place their stimuli
 CLOCK_EDGE = 40e-12
