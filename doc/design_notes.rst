@@ -1036,7 +1036,12 @@ Other operating-point searches at ss, 1.14 V, -40 C
    transient operating point (``.optran 0 0 0 10p 1n 0``) gave the same
    state as source stepping at typ (vref_a 605.2 mV, vref_s 600.0 mV), but
    the DQS deck took 90 CPU s to 0.3 ns with it, and at ss, 1.14 V, -40 C
-   it had not finished after 250 s.
+   it had not finished after 250 s. In ``make lane-crossed`` on 7c3ea4a
+   both receive decks failed at slow_cold: source stepping failed, and
+   ngspice's own transient operating point then stopped with "timestep too
+   small" at the initial point in the DQS pad's diodevdd_2kv, with node
+   voltages NaN. The write passed there, and the whole lane passed at
+   fast_hot.
 
 Read power counted twice
    The datasheet's energy table took each block's power as the sum of the
