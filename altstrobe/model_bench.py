@@ -1,4 +1,3 @@
-import os
 import resource
 import sys
 import time
@@ -8,6 +7,7 @@ from pathlib import Path
 import numpy as np
 
 from altstrobe import blocks, measure, prbs
+from altstrobe.bench import Corner, signoff_corner
 from altstrobe.spice import SimulationError
 from altstrobe.train import train
 from model import eye
@@ -132,7 +132,7 @@ def model_figures(params):
 
 def corner_parameters(corner, folder):
     folder.mkdir(parents=True, exist_ok=True)
-    own = blocks.Corner(name=corner.name, vdd=corner.vdd, header=corner.header, netlist=corner.netlist, folder=folder)
+    own = Corner(name=corner.name, vdd=corner.vdd, header=corner.header, netlist=corner.netlist, folder=folder)
     params = blocks.measure_blocks(own)
     params.to_json(folder / "parameters.json")
     return params
@@ -170,13 +170,7 @@ def run_bench(corner):
 
 
 def corner_from_environment():
-    try:
-        return blocks.Corner(
-            name=os.environ.get("SIGNOFF_CORNER", "unnamed"), vdd=float(os.environ["SIGNOFF_VDD"]),
-            header=Path(os.environ["SIGNOFF_HEADER"]), netlist=Path(os.environ["SIGNOFF_NETLIST"]),
-            folder=Path(os.environ["SIGNOFF_DIR"]))
-    except KeyError as error:
-        raise SimulationError(f"{error.args[0]} is not set; run the model bench through signoff") from error
+    return signoff_corner("the model bench")
 
 
 def print_figures(figures):

@@ -329,11 +329,49 @@ def test_read_energy_adds_the_dqs_path():
     strobe = lane.analyse_strobe(strobe_waves, VDD, strobe_window)
     write = lane.WriteResult(errors=0, bits=128, offset_bits=3, eye=read.eye, energy_pj=1.0)
     figures = lane.lane_figures(lane.Codes(), write, read, strobe, {"read": 10.0})
-    # seven blocks at 1.2 mW, and 1.2 + 2.4 + 3.6 + 4.8 mW of the DQS path
+    # seven blocks at 1.2 mW in the read, and 1.2 + 2.4 + 3.6 + 4.8 mW of the DQS path
     assert figures["dqs_path_mw"] == pytest.approx(12.0)
-    assert figures["deskew_mw"] == pytest.approx(2.4)
+    assert (figures["deskew_data_mw"], figures["deskew_dqs_mw"]) == pytest.approx((1.2, 1.2))
+    assert (figures["demux4_data_mw"], figures["demux4_dqs_mw"]) == pytest.approx((1.2, 4.8))
+    assert figures["pi_shared_mw"] == pytest.approx(1.2)
+    assert figures["read_power_mw"] == pytest.approx(7 * 1.2 + 12.0)
     assert figures["read_energy_pj"] == pytest.approx((7 * 1.2 + 12.0) * 0.625)
     assert figures["errors"] == 0 and figures["read_cpu_s"] == 10.0
+
+
+READ_MW = {"pi": 2.2, "deskew": 0.31, "clk_buf": 0.52, "sampler": 0.27, "demux4": 0.18, "clk_div": 0.09, "vref_dac": 0.16}
+STROBE_MW = {"deskew": 0.29, "clk_buf": 0.48, "sampler": 0.25, "demux4": 0.17}
+
+
+def test_power_split_shares_sum_to_the_read_power():
+    split = lane.power_split(READ_MW, STROBE_MW)
+    shares = [value for name, value in split.items()
+              if name.endswith(("_data_mw", "_dqs_mw", "_shared_mw"))]
+    assert len(shares) == 2 * len(lane.PATH_BLOCKS) + len(lane.SHARED_BLOCKS)
+    assert sum(shares) == pytest.approx(split["read_power_mw"], rel=1e-12)
+    assert split["read_power_mw"] == pytest.approx(sum(READ_MW.values()) + sum(STROBE_MW.values()), rel=1e-12)
+    assert split["data_path_mw"] + split["dqs_path_mw"] + split["shared_mw"] == split["read_power_mw"]
+    assert split["dqs_path_mw"] == pytest.approx(sum(STROBE_MW.values()), rel=1e-12)
+    assert split["shared_mw"] == pytest.approx(2.2 + 0.09 + 0.16, rel=1e-12)
+
+
+def test_power_split_counts_each_ammeter_once():
+    split = lane.power_split(READ_MW, STROBE_MW)
+    for block in lane.PATH_BLOCKS:
+        assert (split[f"{block}_data_mw"], split[f"{block}_dqs_mw"]) == (READ_MW[block], STROBE_MW[block])
+        assert f"{block}_shared_mw" not in split
+    for block in lane.SHARED_BLOCKS:
+        assert split[f"{block}_shared_mw"] == READ_MW[block]
+        assert f"{block}_data_mw" not in split and f"{block}_dqs_mw" not in split
+
+
+@pytest.mark.parametrize("read_mw, strobe_mw", [
+    ({name: value for name, value in READ_MW.items() if name != "vref_dac"}, STROBE_MW),
+    (READ_MW, dict(STROBE_MW, pi=1.0)),
+])
+def test_power_split_refuses_other_ammeters(read_mw, strobe_mw):
+    with pytest.raises(SimulationError):
+        lane.power_split(read_mw, strobe_mw)
 
 
 def synthetic_write(extra_delay=0.0):
