@@ -14,8 +14,9 @@ altstrobe read lane, PRBS7 from the DRAM model through the channel to the demux 
 * 17% less, the sampling clock moved 0.2 ps and the eye 0.4 mUI, with the same bits.
 * The operating point goes straight to source stepping, where the direct and gmin
 * attempts ended after failing (same node voltages; 22 CPU s against about 100 in the
-* DQS run).
-.options method=trap reltol=1e-3 noopiter gminsteps=0
+* DQS run). At ss, 1.14 V, -40 C source stepping failed on nodes that only off devices
+* hold, so every node gets 10 Gohm to ground (rshunt), 0.1 nA a volt.
+.options method=trap reltol=1e-3 noopiter gminsteps=0 rshunt=1e10
 
 * SUPPLIES
 vsupply vdd 0 {vdd}

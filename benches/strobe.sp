@@ -11,7 +11,7 @@ altstrobe DQS path, the strobe from the DRAM model through its channel to the vo
 .include parts/phases.spice
 
 * Same options as benches/read.sp, whose energy this run completes.
-.options method=trap reltol=1e-3 noopiter gminsteps=0
+.options method=trap reltol=1e-3 noopiter gminsteps=0 rshunt=1e10
 
 * SUPPLIES
 * vam_base feeds the blocks that benches/read.sp already charges.
