@@ -424,9 +424,9 @@ def mux4_items(tag, inputs, selects, out):
 
 
 class Mixer:
-    def __init__(self, below):
-        """below: width of the converter that is centred under the loads."""
-        self.cell = LY.create_cell("pi_mixer")
+    def __init__(self, name, channel):
+        """A mixer over its loads and converter; channel: height of each phase track above the top."""
+        self.cell = LY.create_cell(name)
         c = self.cell
         self.ports = {}
         verticals = []
@@ -439,56 +439,78 @@ class Mixer:
         dummies = [leaf_nfet(*so, FINGER["source"], source="vss", drain="vss", name="dummy") for _ in range(2)]
         top_s = max(leaf.top for leaf in steering + [x for pair in switches for x in pair])
         top_c = max(leaf.top for leaf in sources)
+        lw, ll = SIZE["load_res"]
+        cw, cl = SIZE["load_cap"]
 
-        # vertical plan
-        y_cap = 1.6                         # MIM bottom
-        y_c = y_cap + SIZE["load_cap"][1] + 3.4   # source row, clear of the cap's top-plate island
+        # vertical plan: converter, loads, sources, steering, muxes, selects
+        y_cap = 1.6
+        y_c = y_cap + max(cl + 3.4, ll + 3.0)
         sc = {"srcA": 0, "srcB": 1, "nbias": 2}
         sc.update({w: 3 + k for k, w in enumerate(WEIGHTS)})
         y_s = y_c + top_c + 0.75 + PITCH * (len(sc) - 1) + 1.0
-        # vss shields keep the tails off the outputs and the gate lines off each other
-        ms = {"te": 1, "outn": 3, "outp": 5, "to": 7, "gon": 9, "gop": 11, "gen": 13, "gep": 15}
-        shields = [0, 2, 6, 8, 10, 12, 14, 16]
-        y_m = y_s + top_s + 0.75 + PITCH * max(shields) + 1.0
+        # vss shields keep the tails off the outputs; the four gate lines share one track
+        ms = {"te": 1, "outn": 3, "outp": 5, "to": 7, "gep": 9, "gen": 9, "gop": 9, "gon": 9}
+        shields = [0, 2, 6, 8]
+        y_m = y_s + top_s + 0.75 + PITCH * 9 + 1.0
         up = {s: k for k, s in enumerate(SELECTS)}
-        up.update({q: len(SELECTS) + 2 * k for k, q in enumerate(PHASES)})   # phases one track apart
         tracks = {n: y_c + top_c + 0.75 + PITCH * i for n, i in sc.items()}
         tracks.update({n: y_s + top_s + 0.75 + PITCH * i for n, i in ms.items()})
         tracks.update({n: y_m + H + 1.0 + PITCH * i for n, i in up.items()})
-        self.tracks = tracks
         y_top = y_m + H + 1.0 + PITCH * max(up.values()) + 1.0
+        tracks.update({q: y_top + channel[q] for q in PHASES})
+        self.tracks = tracks
+
+        # columns: one mux over two units and the steering device that its output drives
+        mux = mux4_items("ep", *MUXES[0][1:])
+        mux_width = sum(item[0].width for item in mux)
+        pitch = max(switches[0][0].width + switches[0][1].width, sources[0].width)
+        inverter = mux[-1][0]
+        reach = mux_width - inverter.width + inverter.pins["y"][0] - steering[0].pins["g"][0]
+        column = max(mux_width, 2 * pitch + steering[0].width + 0.3, reach + steering[0].width + 0.1)
+        gap = 2.0   # the load lines rise between the second and third column
+        x_col = [3.5 + dummies[0].width + column * i + (gap if i >= 2 else 0.0) for i in range(4)]
+        x_mid = x_col[2] - gap / 2
 
         # mux row, its inner nodes on Metal2 over the devices
         items = []
         local = {}
-        for tag, inputs, selects, out in MUXES:
-            items += mux4_items(tag, inputs, selects, out)
+        out_x = []
+        for (tag, inputs, selects, out), x in zip(MUXES, x_col):
+            leaves = mux4_items(tag, inputs, selects, out)
+            leaves[0] = leaves[0] + (x,)
+            items += leaves
             local.update({tag + ".m0": 1.8, tag + ".m1": 3.2, tag + ".m": 3.7})
-        rows = [Row("pi_mix_muxes", items, tracks, y_m, local=local)]
+            out_x.append(x + mux_width - leaves[-1][0].width + leaves[-1][0].pins["y"][0])
+        rows = [Row(name + "_muxes", items, tracks, y_m, local=local)]
 
-        # unit switches over their sources, steering pairs next to the loads
-        pitch = max(max(a.width + b.width for a, b in switches), max(leaf.width for leaf in sources))
-        x_units = 3.5 + dummies[0].width
+        # unit switches over their sources, each steering device under its mux output
         items = []
+        places = []
         for j, k in enumerate(UNIT_ORDER):
             src = ("srcA" if j % 2 else "srcB") + str(k)
             tracks[src] = tracks[src[:4]]
-            items += [(switches[j][0], dict(g=f"l{k}", s=src, d="te"), x_units + pitch * j),
+            x = x_col[j // 2] + pitch * (j % 2)
+            places.append(x)
+            items += [(switches[j][0], dict(g=f"l{k}", s=src, d="te"), x),
                       (switches[j][1], dict(g=f"k{k}", s=src, d="to"))]
-        x_end = x_units + pitch * len(UNIT_ORDER)
-        items += [(steering[0], dict(g="gop", s="to", d="outn"), x_end + dummies[1].width),
-                  (steering[1], dict(g="gep", s="te", d="outn")),
-                  (steering[2], dict(g="gen", s="te", d="outp")),
-                  (steering[3], dict(g="gon", s="to", d="outp"))]
-        rows.append(Row("pi_mix_steer", items, tracks, y_s, pmos=False))
+            if j % 2:
+                i = j // 2
+                tag, _, _, gate = MUXES[i]
+                x_steer = out_x[i] - steering[i].pins["g"][0]
+                if x_steer < x + pitch:
+                    raise SystemExit(f"steering device {gate} overlaps its units")
+                tail = "te" if tag[0] == "e" else "to"
+                drain = "outn" if tag[1] == "p" else "outp"
+                items.append((steering[i], dict(g=gate, s=tail, d=drain), x_steer))
+        rows.append(Row(name + "_steer", items, tracks, y_s, pmos=False))
 
         # unit sources with a dummy at each end
-        items = [(dummies[0], {}, x_units - dummies[0].width)]
+        items = [(dummies[0], {}, x_col[0] - dummies[0].width)]
         for j, k in enumerate(UNIT_ORDER):
             src = ("srcA" if j % 2 else "srcB") + str(k)
-            items.append((sources[j], dict(g="nbias", d=src), x_units + pitch * j))
-        items.append((dummies[1], {}, x_end))
-        rows.append(Row("pi_mix_sources", items, tracks, y_c, pmos=False))
+            items.append((sources[j], dict(g="nbias", d=src), places[j]))
+        items.append((dummies[1], {}, places[-1] + pitch))
+        rows.append(Row(name + "_sources", items, tracks, y_c, pmos=False))
 
         self.spans = {}
         for row in rows:
@@ -496,15 +518,14 @@ class Mixer:
             verticals += row.verticals
             for net, xs in row.spans.items():
                 self.spans.setdefault(net, []).extend(xs)
-
-        # loads, mirror-symmetric about x_mid
-        right = max(r.right for r in rows[1:])
-        lw, ll = SIZE["load_res"]
-        cw, cl = SIZE["load_cap"]
-        x_mid = right + 3.0 + lw + 1.0
-        width = max(rows[0].right + 3.5, x_mid + lw + 2.0 + cw + 1.0 + 3.5, x_mid + below / 2 + 3.5)
+        right = max(r.right for r in rows)
+        width = max(right + 3.5, x_mid + lw + 2.0 + cw + 1.0 + 3.5, x_mid + Converter().natural / 2 + 3.5)
         self.width = width
         self.x_mid = x_mid
+        conv = converter(round(width, 3), round(x_mid, 3))
+        self.conv = conv
+
+        # loads, mirror-symmetric about x_mid; their lines rise through the gap
         heads = {}
         for side, sign in (("outn", -1), ("outp", 1)):
             xr = x_mid + 0.75 if sign > 0 else x_mid - 0.75 - lw
@@ -520,15 +541,18 @@ class Mixer:
                 box(c, "via1", xv - 0.095, low[1] - 0.095, xv + 0.095, low[1] + 0.095)
             box(c, "m2", xo - 0.7, low[1] - 0.25, xo + 0.7, low[1] + 0.25)
             via(c, xo, low[1], 2, 3)
-            vwire(c, "m3", xo, low[1], tracks[side], width=0.4)
-            box(c, "via2", xo - 0.095, tracks[side] - 0.095, xo + 0.095, tracks[side] + 0.095)
-            verticals.append((xo, low[1], tracks[side], side))
+            xl = x_mid + 0.4 * sign
+            hwire(c, "m3", low[1], xo, xl, width=0.4)
+            vwire(c, "m3", xl, low[1], tracks[side], width=0.4)
+            box(c, "via2", xl - 0.095, tracks[side] - 0.095, xl + 0.095, tracks[side] + 0.095)
+            verticals.append((xl, low[1], tracks[side], side))
+            self.spans[side].append(xl)
             # cap beside its resistor; top plate up to an island above the plate
             xc = xr - 1.4 - cw if sign < 0 else xr + lw + 1.4
             island = (xc + cw / 2, y_cap + cl + 1.4)
             capacitor(c, cw, cl, xc, y_cap, *island)
             box(c, "via3", island[0] - 0.095, island[1] - 0.095, island[0] + 0.095, island[1] + 0.095)
-            hwire(c, "m3", island[1], island[0], xo, width=0.4)
+            hwire(c, "m3", island[1], island[0], xl, width=0.4)
             self.ports[side] = (xo, low[1])
             # bottom plate to the vss bus below
             strap_via(c, xc - 0.5, xc + cw + 0.5, y_cap - 0.35, 4, 5, height=0.4)
@@ -554,29 +578,36 @@ class Mixer:
 
         for net, xs in self.spans.items():
             hwire(c, "m2", tracks[net], min(xs), max(xs))
-        # both outputs run the same length, from the first steering drain to the far load, and so do the
-        # four steering gate lines, whose load sets the skew of the steering edges
-        out_x = self.spans["outn"] + self.spans["outp"] + [heads["outn"][0], heads["outp"][0]]
-        for side in ("outn", "outp"):
-            hwire(c, "m2", tracks[side], min(out_x), max(out_x))
-        gate_x = [x for net in ("gep", "gen", "gop", "gon") for x in self.spans[net]]
-        for net in ("gep", "gen", "gop", "gon"):
-            hwire(c, "m2", tracks[net], min(gate_x), max(gate_x))
 
-        ms_x = [x for net in ms for x in self.spans[net]] + out_x
+        ms_x = [x for net in ms for x in self.spans[net]]
         for i in shields:
             y = y_s + top_s + 0.75 + PITCH * i
             hwire(c, "m2", y, 1.6, max(ms_x))
             strap_via(c, 0.6, 2.6, y, 2, 3, height=0.26)
 
-        # ports run the whole width, so that two mixers side by side share them
+        # static lines run to the left edge, where the column joins the two mixers
         for net in SELECTS + WEIGHTS + ["nbias"]:
-            hwire(c, "m2", tracks[net], 0.2, width - 0.2)
+            hwire(c, "m2", tracks[net], 0.2, max(self.spans.get(net, [0.2])))
+
+        # converter below, its inputs straight down from the loads
+        y_conv = y_bot - conv.y_top
+        place(c, conv.cell, 0.0, y_conv)
+        xs = conv.spans["inp"] + conv.spans["inn"]
+        for side, pin in (("outp", "inp"), ("outn", "inn")):
+            xo, yo = self.ports[side]
+            ty = y_conv + conv.tracks[pin]
+            vwire(c, "m3", xo, ty, yo, width=0.4)
+            box(c, "via2", xo - 0.095, ty - 0.095, xo + 0.095, ty + 0.095)
+            hwire(c, "m2", ty, min(xs + [xo]), max(xs + [xo]))
+            verticals.append((xo, ty, yo, side))
+        verticals += [(x, y0 + y_conv, y1 + y_conv, "cv" + n) for x, y0, y1, n in conv.verticals]
+        self.output = (min(conv.spans["out"]), y_conv + conv.tracks["out"])
+        self.y_conv = y_conv
 
         check_verticals(verticals)
         self.verticals = verticals
         self.y_top = y_top
-        self.height = y_top + 2.0 - y_bot
+        self.y_bottom = y_conv - 2.6
 
 
 # CML TO CMOS CONVERTER
@@ -651,161 +682,195 @@ class Converter:
         check_verticals(self.verticals)
 
 
+
+@functools.cache
+def converter(width, centre):
+    return Converter(width, centre)
+
+
 # TOP
+CHANNEL = 10.5                                          # from the lower mixer's top to the upper one's
+LINES = {f"p{k}": 1.0 * (k // 2) for k in range(8)}     # even lines left, odd right, two to a track
+Y_BUF = 4.0
+Y_PH = Y_BUF + H + 1.0
+
+
+def conflicts(verticals):
+    v = sorted(verticals)
+    for i, (x, a0, a1, net) in enumerate(v):
+        for x2, b0, b1, net2 in v[i + 1:]:
+            if x2 - x >= 0.45:
+                break
+            if net != net2 and min(max(a0, a1), max(b0, b1)) + 0.5 > max(min(a0, a1), min(b0, b1)):
+                return True
+    return False
+
+
 def build():
     top = LY.create_cell("pi")
-    mixer = Mixer(Converter().natural)
-    width = mixer.width
-    conv = Converter(width, mixer.x_mid)
-    verticals = []
-    y_conv = -1.0 - conv.y_top
 
-    # two mixers and two converters, each converter below its mixer
-    outputs = {}
-    for k, (tag, out) in enumerate((("e", "ck_edge"), ("d", "ck_data"))):
-        x0 = k * width
-        place(top, mixer.cell, x0, 0.0)
-        place(top, conv.cell, x0, y_conv)
-        for side, pin in (("outp", "inp"), ("outn", "inn")):
-            xo, yo = mixer.ports[side]
-            ty = y_conv + conv.tracks[pin]
-            vwire(top, "m3", x0 + xo, ty, yo, width=0.4)
-            box(top, "via2", x0 + xo - 0.095, ty - 0.095, x0 + xo + 0.095, ty + 0.095)
-            xs = conv.spans["inp"] + conv.spans["inn"] + [mixer.ports["outp"][0], mixer.ports["outn"][0]]
-            hwire(top, "m2", ty, x0 + min(xs), x0 + max(xs))
-            verticals.append((x0 + xo, ty, yo, tag + side))
-        verticals += [(x0 + x, y0 + y_conv, y1 + y_conv, tag + "cv" + n) for x, y0, y1, n in conv.verticals]
-        outputs[out] = (x0 + min(conv.spans["out"]), y_conv + conv.tracks["out"])
+    # the lower mixer takes q(k) from p(k+2), the upper one from p(k) and is mirrored
+    lower = Mixer("pi_mixer_d", {f"q{k}": LINES[f"p{(k + 2) % 8}"] for k in range(8)})
+    upper = Mixer("pi_mixer_e", {f"q{k}": CHANNEL - LINES[f"p{k}"] for k in range(8)})
+    width, y_top = lower.width, lower.y_top
+    y_e = 2 * y_top + CHANNEL
 
-    # phase buffers above the mixers, their outputs on a bus that reaches both mixers
-    y_bus = mixer.y_top + 2.0 + 1.0 + BUS_PITCH
-    bus = {f"p{k}": y_bus + BUS_PITCH * k for k in range(8)}
-    y_buf = y_bus + BUS_PITCH * 7.5 + 1.0
-    ins = {f"ph{j}": y_buf + H + 1.0 + PITCH * j for j in range(8)}
+    def absolute(mixer, dx, mirror):
+        return [(x + dx, y_e - y0 if mirror else y0, y_e - y1 if mirror else y1, n + ("e" if mirror else "d"))
+                for x, y0, y1, n in mixer.verticals if n not in PHASES]
+
+    def channel_drops(mixer, dx, mirror, lines):
+        out = []
+        for x, y0, y1, n in mixer.verticals:
+            if n in lines:
+                a, b = (y_e - y0, y_e - y1) if mirror else (y0, y1)
+                out.append((x + dx, a, b, lines[n]))
+        return out
+
+    names_d = {f"q{k}": f"p{(k + 2) % 8}" for k in range(8)}
+    names_e = {f"q{k}": f"p{k}" for k in range(8)}
+    drops_d = channel_drops(lower, 0.0, False, names_d)
+    # slide the upper mixer until its phase drops clear the lower one's
+    dx = 0.5
+    while conflicts(drops_d + channel_drops(upper, dx, True, names_e)):
+        dx += 0.05
+    drops = drops_d + channel_drops(upper, dx, True, names_e)
+    place(top, lower.cell, 0.0, 0.0)
+    top.insert(db.CellInstArray(upper.cell.cell_index(), db.Trans(db.Trans.M0, um(dx), um(y_e))))
+
+    # phase buffers between the mixers, each beside the muxes that its line feeds
     items = [(leaf_inv(*SIZE["buf"]), {"a": f"ph{j}", "y": f"p{(j + 4) % 8}"}) for j in range(8)]
-    tracks = dict(bus)
-    tracks.update(ins)
-    # slide the buffers clear of the mixer taps below them
-    taps = [k * width + max(mixer.spans[f"q{q}"]) for k in range(2) for q in range(8)]
-    pins = []
-    x = 0.0
-    for leaf, _ in items:
-        pins += [x + leaf.pins["a"][0], x + leaf.pins["y"][0]]
-        x += leaf.width
-    buf_left = width - 3.5 - x
-    while any(abs(buf_left + p - t) < 0.5 for p in pins for t in taps):
-        buf_left -= 0.05
-    buffers = Row("pi_buffers", items, tracks, y_buf, left=buf_left)
+    tracks = {p: y_top + u for p, u in LINES.items()}
+    tracks.update({f"ph{j}": y_top + Y_PH for j in range(8)})
+    y_buf = y_top + Y_BUF
+    leaf = items[0][0]
+    pin_a, pin_y = leaf.pins["a"][0], leaf.pins["y"][0]
+    spans = {}
+    for x, y0, y1, net in drops:
+        spans.setdefault(net, []).append(x)
+    placed = []
+    taken = []
+    for j in (0, 2, 4, 6, 1, 3, 5, 7):
+        line = f"p{(j + 4) % 8}"
+        x = (min(spans[line]) + max(spans[line])) / 2 - pin_y
+        for step in range(400):
+            trial = x + 0.05 * (step // 2) * (1 if step % 2 else -1)
+            own = [(trial + pin_a, y_buf + YN, tracks[f"ph{j}"], f"ph{j}"), (trial + pin_y, y_buf + YG, tracks[line], line)]
+            near = any(0.001 < abs(x0 - x1) < 0.45 and min(max(a0, a1), max(b0, b1)) + 0.5 > max(min(a0, a1), min(b0, b1))
+                       for x0, a0, a1, _ in own for x1, b0, b1, _ in drops)
+            if all(trial + leaf.width + 0.1 <= x0 or trial >= x1 + 0.1 for x0, x1 in taken) and trial > 3.5 \
+                    and not near and not conflicts(drops + own):
+                break
+        else:
+            raise SystemExit(f"no place for the buffer of {line}")
+        taken.append((trial, trial + leaf.width))
+        drops += own
+        placed.append((items[j][0], items[j][1], trial))
+    placed.sort(key=lambda item: item[2])
+    buffers = Row("pi_buffers", placed, tracks, y_buf, left=min(item[2] for item in placed))
     place(top, buffers.cell, 0.0, y_buf)
-    verticals += [(x, y0, y1, n) for x, y0, y1, n in buffers.verticals]
+    for net, xs in buffers.spans.items():
+        spans.setdefault(net, []).extend(xs)
+    for line in LINES:
+        hwire(top, "m2", tracks[line], min(spans[line]), max(spans[line]))
     w0, w1, _ = buffers.rails[0]
-    box(top, "m1", 0.6, y_buf - 0.25, w0, y_buf + 0.25)
-    strap_via(top, 0.6, 2.6, y_buf, 1, 3)
+    box(top, "m1", 0.6 + dx, y_buf - 0.25, w0, y_buf + 0.25)
+    strap_via(top, 0.6 + dx, 2.6, y_buf, 1, 3)
     box(top, "m1", w1, y_buf + H - 0.25, width - 0.6, y_buf + H + 0.25)
-    strap_via(top, width - 2.6, width - 0.6, y_buf + H, 1, 3)
-    y_roof = y_buf + H + 1.0
-    box(top, "m3", 0.6, mixer.y_top + 2.0, 2.6, y_roof)
-    box(top, "m3", width - 2.6, mixer.y_top + 2.0, width - 0.6, y_roof)
+    strap_via(top, width - 2.6 + dx, width - 0.6, y_buf + H, 1, 3)
+    box(top, "m3", 0.6 + dx, y_top, 2.6, y_top + CHANNEL)
+    box(top, "m3", width - 2.6 + dx, y_top, width - 0.6, y_top + CHANNEL)
+    check_verticals(absolute(lower, 0.0, False) + absolute(upper, dx, True) + drops + buffers.verticals)
 
-    # taps from each mixer's phase track up to the bus; the data mixer takes the pair 90 degrees on
-    taps = []
-    for k, x0 in enumerate((0.0, width)):
-        for q in range(8):
-            line = f"p{(q + 2 * k) % 8}"
-            xq = x0 + max(mixer.spans[f"q{q}"])
-            yq = mixer.tracks[f"q{q}"]
-            vwire(top, "m3", xq, yq, bus[line])
-            box(top, "via2", xq - 0.095, bus[line] - 0.095, xq + 0.095, bus[line] + 0.095)
-            verticals.append((xq, yq, bus[line], line))
-            taps.append(xq)
-    bus_x0 = min(taps + [x for n, xs in buffers.spans.items() if n in bus for x in xs])
-    bus_x1 = max(taps + [x for n, xs in buffers.spans.items() if n in bus for x in xs])
-    for line, y in bus.items():
-        hwire(top, "m2", y, bus_x0, bus_x1)
-    # vss shields between the lines, so that no phase couples into its neighbours' edges
-    for k in range(9):
-        y = y_bus + BUS_PITCH * (k - 0.5)
-        hwire(top, "m2", y, 1.6, bus_x1)
-        strap_via(top, 0.6, 2.6, y, 2, 3, height=0.26)
+    # static lines and nbias: a column left of the mixers joins each pair of tracks
+    column = SELECTS + WEIGHTS
+    for k, net in enumerate(["nbias"] + column):
+        x = -0.5 - 0.45 * k
+        ys = [lower.tracks[net], y_e - upper.tracks[net]]
+        if net == "nbias":
+            ys += [lower.y_conv + lower.conv.tracks["nbias"], y_e - upper.y_conv - upper.conv.tracks["nbias"]]
+        vwire(top, "m3", x, min(ys), max(ys))
+        for y in ys:
+            hwire(top, "m2", y, x, 0.2 + (dx if y > y_top else 0.0))
+            box(top, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+        if net != "nbias":
+            label(top, "m2", PORT[net], x, max(ys))
+    x_left = -0.5 - 0.45 * len(column) - 0.5
 
-    # bias right of the data mixer
-    x_b = 2 * width
-    bias = Bias(mixer)
-    place(top, bias.cell, x_b, 0.0)
-    verticals += [(x_b + x, y0, y1, n) for x, y0, y1, n in bias.verticals]
-    yn = y_conv + conv.tracks["nbias"]
-    xn = x_b + bias.conv_x
-    vwire(top, "m3", xn, yn, mixer.tracks["nbias"])
-    for y in (yn, mixer.tracks["nbias"]):
-        box(top, "via2", xn - 0.095, y - 0.095, xn + 0.095, y + 0.095)
-    hwire(top, "m2", yn, 2 * width - 0.2, xn)
-    verticals.append((xn, yn, mixer.tracks["nbias"], "nbias"))
-    right = x_b + bias.width
-
-    # supply buses across the whole block
-    box(top, "m4", 2 * width, -1.0, right, 1.5)
-    box(top, "m4", 2 * width, mixer.y_top, right, mixer.y_top + 2.0)
-    box(top, "m4", 0.0, y_conv - 2.6, 2 * width, y_conv - 1.0)
-    check_verticals(verticals)
+    # bias under the column
+    bias = Bias(top, lower, x_left)
+    # supply buses
+    y_bottom = lower.y_bottom
+    box(top, "m4", x_left - bias.margin, y_bottom, 0.0, y_bottom + 1.6)
 
     # ports
-    for net, name in [(f"l{k}", f"le{k}") for k in range(8)] + [(f"k{k}", f"ld{k}") for k in range(8)] + \
-            [(s, "s" + s) for s in SELECTS]:
-        label(top, "m2", name, 0.3, mixer.tracks[net])
     for j in range(8):
-        label(top, "m2", f"ph{j}", min(buffers.spans[f"ph{j}"]), ins[f"ph{j}"])
-    for name, (x, y) in outputs.items():
-        label(top, "m2", name, x, y)
-    label(top, "m4", "vdd", width / 2, mixer.y_top + 1.0)
-    label(top, "m4", "vss", width / 2, 0.0)
+        label(top, "m2", f"ph{j}", min(buffers.spans[f"ph{j}"]), tracks[f"ph{j}"])
+    x, y = lower.output
+    label(top, "m2", "ck_data", x, y)
+    x, y = upper.output
+    label(top, "m2", "ck_edge", x + dx, y_e - y)
+    label(top, "m3", "vdd", width - 1.6, y_top + CHANNEL / 2)
+    label(top, "m3", "vss", 1.6 + dx, y_top + CHANNEL / 2)
     return top
 
 
-class Bias:
-    """Reference rppd from vdd into a diode nmos that copies a unit source, and its cap_cmim."""
+PORT = {s: "s" + s for s in SELECTS}
+PORT.update({f"l{k}": f"le{k}" for k in range(8)})
+PORT.update({f"k{k}": f"ld{k}" for k in range(8)})
 
-    def __init__(self, mixer):
-        self.cell = LY.create_cell("pi_bias")
-        c = self.cell
-        yn = mixer.tracks["nbias"]
+
+class Bias:
+    """Reference rppd from vdd into a diode nmos that copies a unit source, and its cap_cmim.
+
+    Drawn under the static column, left of the lower mixer; the rppd rises to a Metal4 vdd line.
+    """
+
+    def __init__(self, top, mixer, x_left):
         rw, rl = SIZE["ref_res"]
         cw, cl = SIZE["ref_cap"]
-        self.width = cw + 5.0
-        y_row = yn + 1.5
-        row = Row("pi_bias_ref", [(leaf_nfet(*SIZE["ref"], FINGER["source"], source="vss"), dict(g="nbias", d="nbias"))],
-                  {"nbias": yn}, y_row, pmos=False, left=1.0)
-        place(c, row.cell, 0.0, y_row)
-        self.verticals = row.verticals
-        xs = row.spans["nbias"]
-        # resistor from the vdd bus down to nbias
-        xr = self.width - 3.5
-        low, high = resistor(c, rw, rl, xr, mixer.y_top - 1.0 - rl)
-        via(c, low[0], low[1], 1, 3)
-        vwire(c, "m3", low[0], low[1], yn)
-        box(c, "via2", low[0] - 0.095, yn - 0.095, low[0] + 0.095, yn + 0.095)
-        self.verticals.append((low[0], low[1], yn, "nbias"))
-        via(c, high[0], high[1], 1, 4)
-        box(c, "m4", high[0] - 0.3, high[1] - 0.3, high[0] + 0.3, mixer.y_top + 1.0)
-        # cap with its plate on the vss bus
-        x_cap = 2.0
-        island = (x_cap + cw / 2, 1.6 + cl + 1.4)
-        capacitor(c, cw, cl, x_cap, 1.6, *island)
-        box(c, "via3", island[0] - 0.095, island[1] - 0.095, island[0] + 0.095, island[1] + 0.095)
-        vwire(c, "m3", island[0], island[1], yn, width=0.4)
-        box(c, "via2", island[0] - 0.095, yn - 0.095, island[0] + 0.095, yn + 0.095)
-        self.verticals.append((island[0], island[1], yn, "nbias"))
-        strap_via(c, x_cap - 0.5, x_cap + cw + 0.5, 1.25, 4, 5, height=0.4)
-        box(c, "m4", 0.0, -1.0, self.width, 1.5)
-        hwire(c, "m2", yn, 0.2, max(xs + [low[0], island[0]]))
-        # vss rail of the diode row down to the bus
+        lcw, lcl = SIZE["load_cap"]
+        x_nbias = -0.5
+        verticals = []
+
+        # vdd line from the mixer's right strap, clear of the load islands
+        y_v = 1.6 + lcl + 2.6
+        x_r = x_left + 0.35
+        low, high = resistor(top, rw, rl, x_r, y_v - rl - 0.28)
+        via(top, high[0], high[1], 1, 4)
+        box(top, "m4", high[0] - 0.3, y_v - 0.3, mixer.width - 0.6, y_v + 0.3)
+        strap_via(top, mixer.width - 2.6, mixer.width - 0.6, y_v, 3, 4, height=0.6)
+
+        # cap on the vss bus, its island and the resistor's lower head each on nbias
+        y_bus = mixer.y_bottom + 1.6
+        x_cap = x_r + rw + 1.2
+        y_cap = y_bus + 0.5
+        island = (x_cap + cw / 2, y_cap + cl + 1.4)
+        capacitor(top, cw, cl, x_cap, y_cap, *island)
+        box(top, "via3", island[0] - 0.095, island[1] - 0.095, island[0] + 0.095, island[1] + 0.095)
+        hwire(top, "m3", island[1], island[0], x_nbias, width=0.4)
+        via(top, low[0], low[1], 1, 3)
+        hwire(top, "m3", low[1], low[0], x_nbias, width=0.4)
+        if abs(island[1] - low[1]) < 1.0:
+            raise SystemExit("bias island and resistor head too close")
+        strap_via(top, x_cap - 0.5, x_cap + cw + 0.5, y_cap - 0.35, 4, 5, height=0.4)
+        box(top, "m4", x_cap - 0.5, y_bus - 0.1, x_cap + cw + 0.5, y_cap - 0.15)
+
+        # diode above the island, its rail on the mixer's vss strap
+        leaf = leaf_nfet(*SIZE["ref"], FINGER["source"], source="vss")
+        y_row = max(low[1], island[1]) + 1.5
+        track = y_row + leaf.top + 0.75
+        if track + 0.5 > mixer.tracks["srcA"] - 0.5 or x_cap + leaf.width + 1.0 > x_nbias - 0.5:
+            raise SystemExit(f"bias diode does not fit: track {track:.2f}, right {x_cap + leaf.width:.2f}")
+        row = Row("pi_bias_ref", [(leaf, dict(g="nbias", d="nbias"))], {"nbias": track}, y_row, pmos=False, left=x_cap)
+        place(top, row.cell, 0.0, y_row)
+        hwire(top, "m2", track, min(row.spans["nbias"]), x_nbias)
+        box(top, "via2", x_nbias - 0.095, track - 0.095, x_nbias + 0.095, track + 0.095)
         w0, w1, _ = row.rails[0]
-        xv = self.width - 0.8
-        box(c, "m1", w0, y_row - 0.25, xv + 0.5, y_row + 0.25)
-        strap_via(c, xv - 0.5, xv + 0.5, y_row, 1, 3)
-        box(c, "m3", xv - 0.5, 0.0, xv + 0.5, y_row + 0.25)
-        strap_via(c, xv - 0.5, xv + 0.5, 0.6, 3, 4, height=0.8)
-        self.verticals.append((xv, 0.0, y_row, "vss"))
-        self.conv_x = 0.8
+        box(top, "m1", w1, y_row - 0.25, 2.6, y_row + 0.25)
+        strap_via(top, 0.6, 2.6, y_row, 1, 3)
+        self.verticals = row.verticals
+        self.margin = 0.0
 
 
 def main():
