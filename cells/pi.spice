@@ -3,21 +3,21 @@
 
 * PHASE INPUT BUFFERS
 * Each buffer inverts, so ph0 arrives on p4.
-xib0 ph0 p4 vdd vss pi_inv wn=1.5u wp=3u ; about 30 fF of line and eight TG inputs
-xib1 ph1 p5 vdd vss pi_inv wn=1.5u wp=3u
-xib2 ph2 p6 vdd vss pi_inv wn=1.5u wp=3u
-xib3 ph3 p7 vdd vss pi_inv wn=1.5u wp=3u
-xib4 ph4 p0 vdd vss pi_inv wn=1.5u wp=3u
-xib5 ph5 p1 vdd vss pi_inv wn=1.5u wp=3u
-xib6 ph6 p2 vdd vss pi_inv wn=1.5u wp=3u
-xib7 ph7 p3 vdd vss pi_inv wn=1.5u wp=3u
+xib0 ph0 p4 vdd vss pi_inv wn=1.5u wp=3u ng=2 ; about 30 fF of line and eight TG inputs
+xib1 ph1 p5 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib2 ph2 p6 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib3 ph3 p7 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib4 ph4 p0 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib5 ph5 p1 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib6 ph6 p2 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib7 ph7 p3 vdd vss pi_inv wn=1.5u wp=3u ng=2
 
 * BIAS
 * The reference is a resistor against the supply into a diode, not a bandgap
 * current. The mixer swing is I times the load, so it then follows the ratio
 * of two rppd resistors and not their corner.
-xrref vdd nbias vss rppd w=0.5u l=28u ; about 50 uA into the diode at typ
-xmref nbias nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; copy of one unit source
+xrref vdd nbias vss rppd w=0.5u l=56u ; about 30 uA into the diode at typ
+xmref nbias nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ; copy of one unit source, fingers as drawn
 xcbias nbias vss cap_cmim w=10u l=10u ; holds the gates against tail kickback
 
 * MIXERS
@@ -43,10 +43,10 @@ xmop q5 q7 q1 q3 o1 o1b o0 o0b gop vdd vss pi_mux4
 xmon q1 q3 q5 q7 o1 o1b o0 o0b gon vdd vss pi_mux4
 
 * steering pairs
-xdep outn gep te vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u ; low vgs at the crossing keeps te up
-xden outp gen te vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xdop outn gop to vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
-xdon outp gon to vss sg13_lv_nmos w=6u l=0.13u ng=1 as=2.04p ad=2.04p ps=12.7u pd=12.7u
+xdep outn gep te vss sg13_lv_nmos w=4u l=0.13u ng=2 ; half the current of a 6 um pair at a lower density, te stays up
+xden outp gen te vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdop outn gop to vss sg13_lv_nmos w=4u l=0.13u ng=2
+xdon outp gon to vss sg13_lv_nmos w=4u l=0.13u ng=2
 
 * unit sources
 xu0 te to l0 k0 nbias vss pi_unit
@@ -63,16 +63,16 @@ xu7 te to l7 k7 nbias vss pi_unit
 * interpolation. A shorter one bends the phase over each octant until a step
 * goes back at slow, a longer one slows the converter input until its duty
 * cycle follows the code.
-xrlp vdd outp vss rppd w=2u l=7u ; about 0.45 V swing at 460 uA
-xrln vdd outn vss rppd w=2u l=7u
-xclp outp vss cap_cmim w=12u l=12u ; about 0.25 ns with the load, evens the steps
-xcln outn vss cap_cmim w=12u l=12u
+xrlp vdd outp vss rppd w=2u l=14u ; twice the old length, 0.43 V swing at 240 uA
+xrln vdd outn vss rppd w=2u l=14u
+xclp outp vss cap_cmim w=8.5u l=8.5u ; half the old area, keeps the load near 0.25 ns
+xcln outn vss cap_cmim w=8.5u l=8.5u
 .ends pi_mixer
 
 .subckt pi_unit te to l lb nbias vss
-xcs src nbias vss vss sg13_lv_nmos w=24u l=0.5u ng=1 as=8.16p ad=8.16p ps=48.68u pd=48.68u ; about 55 uA, knee near 0.08 V at slow
-xse te l src vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u ; small drop, leaves src above the knee
-xso to lb src vss sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xcs src nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ; three 4 um fingers as drawn, about 30 uA at typ
+xse te l src vss sg13_lv_nmos w=1u l=0.13u ng=1 ; same density as before, leaves src above the knee
+xso to lb src vss sg13_lv_nmos w=1u l=0.13u ng=1
 .ends pi_unit
 
 * 4:1 mux, Gray select 00 01 11 10 picks a b c d, inverted out
@@ -92,32 +92,34 @@ xo m y vdd vss pi_inv wn=1u wp=2u ; 6 um steering gate and its line
 * together, so the rise of one and the fall of the other set each edge and
 * the duty cycle does not follow the trip point of a single inverter.
 .subckt pi_cml2cmos inp inn nbias out vdd vss
-xtla tla nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u ; 2.7 unit sources, about 150 uA at typ
-xina ma inp tla vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; delay little dependent on the mixer slope
-xinb oa inn tla vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlda ma ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u ; mirror, output swings 0.12 to 1.08 V
-xlma oa ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xtlb tlb nbias vss vss sg13_lv_nmos w=64u l=0.5u ng=1 as=21.76p ad=21.76p ps=128.7u pd=128.7u
-xinc mb inn tlb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xind ob inp tlb vss sg13_lv_nmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xldb mb mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
-xlmb ob mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u
+* The tails are sized at slow_cold, where the duty cycle moves up as their
+* current falls. Eight 4 um fingers left the schematic at 50.4%, six at 51.0%.
+xtla tla nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; 2.7 units, 91 uA at typ, 63 uA at slow_cold
+xina ma inp tla vss sg13_lv_nmos w=4u l=0.13u ng=4 ; delay little dependent on the mixer slope
+xinb oa inn tla vss sg13_lv_nmos w=4u l=0.13u ng=4
+xlda ma ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; mirror, output swings 0.12 to 1.08 V
+xlma oa ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xtlb tlb nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8
+xinc mb inn tlb vss sg13_lv_nmos w=4u l=0.13u ng=4
+xind ob inp tlb vss sg13_lv_nmos w=4u l=0.13u ng=4
+xldb mb mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xlmb ob mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
 xga oa ga vdd vss pi_inv wn=0.6u wp=1.5u ; trip near the middle of 0.12 to 1.08 V
 xgb ob gb vdd vss pi_inv wn=0.6u wp=1.5u
 xka ga gb vdd vss pi_inv wn=0.65u wp=1.3u ; averages the two paths' edges
 xkb gb ga vdd vss pi_inv wn=0.65u wp=1.3u
-xoa ga out vdd vss pi_inv wn=1u wp=1.4u ; weak pull-up centres the duty cycle
-xob gb outb vdd vss pi_inv wn=1u wp=1.4u ; load match
+xoa ga out vdd vss pi_inv wn=1u wp=1.2u ; weak pull-up centres the duty cycle
+xob gb outb vdd vss pi_inv wn=1u wp=1.2u ; load match
 .ends pi_cml2cmos
 
 * GATES
-* Junction areas follow as=ad=w*0.34u, ps=pd=2*(w+0.34u) for every device.
-.subckt pi_inv a y vdd vss wn=0.3u wp=0.6u
-xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+* Junction areas are left to the model, which computes them from w and ng.
+.subckt pi_inv a y vdd vss wn=0.3u wp=0.6u ng=1
+xmn y a vss vss sg13_lv_nmos w={wn} l=0.13u ng={ng}
+xmp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u ng={ng}
 .ends pi_inv
 
 .subckt pi_tg a y en enb vdd vss wn=0.5u wp=0.8u
-xmn a en y vss sg13_lv_nmos w={wn} l=0.13u ng=1 as={wn*0.34u} ad={wn*0.34u} ps={2*(wn+0.34u)} pd={2*(wn+0.34u)}
-xmp a enb y vdd sg13_lv_pmos w={wp} l=0.13u ng=1 as={wp*0.34u} ad={wp*0.34u} ps={2*(wp+0.34u)} pd={2*(wp+0.34u)}
+xmn a en y vss sg13_lv_nmos w={wn} l=0.13u ng=1
+xmp a enb y vdd sg13_lv_pmos w={wp} l=0.13u ng=1
 .ends pi_tg

@@ -13,20 +13,20 @@ SIZE = {
     "buf": (1.5, 3.0),            # phase input inverter wn, wp
     "tg": (0.5, 0.8),             # mux transmission gate wn, wp
     "mux_out": (1.0, 2.0),        # mux output inverter wn, wp
-    "steer": (6.0, 0.13),         # steering nmos w, l
-    "source": (24.0, 0.5),        # unit source w, l
-    "switch": (2.0, 0.13),        # unit steering switch w, l
-    "ref": (24.0, 0.5),           # bias diode w, l
-    "ref_res": (0.5, 28.0),       # bias rppd w, l
+    "steer": (4.0, 0.13),         # steering nmos w, l
+    "source": (12.0, 0.5),        # unit source w, l
+    "switch": (1.0, 0.13),        # unit steering switch w, l
+    "ref": (12.0, 0.5),           # bias diode w, l
+    "ref_res": (0.5, 56.0),       # bias rppd w, l
     "ref_cap": (10.0, 10.0),      # bias cap_cmim w, l
-    "load_res": (2.0, 7.0),       # mixer load rppd w, l
-    "load_cap": (12.0, 12.0),     # mixer load cap_cmim w, l
-    "cv_tail": (64.0, 0.5),       # converter tail nmos w, l
+    "load_res": (2.0, 14.0),       # mixer load rppd w, l
+    "load_cap": (8.5, 8.5),     # mixer load cap_cmim w, l
+    "cv_tail": (32.0, 0.5),       # converter tail nmos w, l
     "cv_pair": (4.0, 0.13),       # converter input nmos w, l
     "cv_mirror": (4.0, 0.13),     # converter pmos mirror w, l
     "cv_gain": (0.6, 1.5),        # gain inverter wn, wp
     "cv_keep": (0.65, 1.3),       # weak cross-coupled inverter wn, wp
-    "cv_out": (1.0, 1.4),         # output inverter wn, wp
+    "cv_out": (1.0, 1.2),         # output inverter wn, wp
 }
 FINGER = {"cmos_n": 1.0, "cmos_p": 2.0, "pmos_bar": 1.4, "steer": 2.0, "source": 4.0}   # widest finger by row and use
 
