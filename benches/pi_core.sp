@@ -1,4 +1,4 @@
-pi alone, duty cycle of both outputs at codes 0, 4 and 44
+pi alone, duty cycle of both outputs and supply power at codes 0, 4 and 44
 
 * SUPPLIES
 vpi vdd_pi 0 {vdd}
@@ -126,6 +126,16 @@ end
 echo "duty_edge_pct = $&worst_e"
 echo "duty_data_pct = $&worst_d"
 echo "duty_worst_pct = $&worst"
+
+* SUPPLY POWER
+let ipi = 1
+meas tran ipi avg i(vpi) from=1n to=12.5n
+if ipi >= 0
+  echo "pi_core: no supply current"
+  quit 1
+end
+let power = -ipi * vsup * 1e6
+echo "power_uw = $&power"
 quit 0
 .endc
 

@@ -155,17 +155,17 @@ def unit_drains(netlist_text):
 
 
 def unit_source_size(path=PI_CELL):
-    """Width and length of the PI's unit source, as drawn in its schematic."""
-    hit = re.search(r"^xcs src nbias vss vss sg13_lv_nmos w=(\S+) l=(\S+)", Path(path).read_text(), flags=re.MULTILINE)
+    """Total width, length and finger count of the PI's unit source, as the schematic gives the drawn device."""
+    hit = re.search(r"^xcs src nbias vss vss sg13_lv_nmos w=(\S+) l=(\S+) ng=(\d+)", Path(path).read_text(), flags=re.MULTILINE)
     if not hit:
-        raise SimulationError(f"no unit source line in {path}")
-    return hit.group(1), hit.group(2)
+        raise SimulationError(f"no unit source line with its fingers in {path}")
+    return hit.group(1), hit.group(2), int(hit.group(3))
 
 
 def sweep_deck(header, netlist, vdd, changes=None, stop_ps=PROBE_STOP_PS):
     """The PI with its real loads. Without CHANGES every line holds code 0 and the
     deskew lines are left out, which moves ck_edge by a few ps."""
-    width, length = unit_source_size()
+    width, length, fingers = unit_source_size()
     units = unit_drains(Path(netlist).read_text())
     lines = [
         "pi sweep, weights from the bench",
@@ -221,10 +221,11 @@ def sweep_deck(header, netlist, vdd, changes=None, stop_ps=PROBE_STOP_PS):
         "cyb_e yb_e 0 18f ; equivalent load, DQS sampler and wire",
         "",
         "* UNIT SOURCE KNEE",
-        "* A bench copy of the unit source on the PI's bias gives vgs - vth at the corner.",
+        "* A bench copy of the unit source on the PI's bias gives vgs - vth at the corner. It takes the",
+        "* drawn fingers, since a narrow finger's threshold at slow is some 50 mV above a wide one's.",
         "eknee knee_gate 0 xpi.nbias 0 1",
         "vknee knee_drain 0 0.3",
-        f"xknee knee_drain knee_gate 0 0 sg13_lv_nmos w={width} l={length}",
+        f"xknee knee_drain knee_gate 0 0 sg13_lv_nmos w={width} l={length} ng={fingers}",
         "",
         ".control",
         "set num_threads=1",

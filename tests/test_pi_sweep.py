@@ -310,12 +310,30 @@ def test_unit_drains_in_either_netlist():
 
 
 def test_unit_source_size_from_the_schematic(tmp_path):
-    width, length = pi_sweep.unit_source_size()
-    assert width.endswith("u") and length.endswith("u")
+    width, length, fingers = pi_sweep.unit_source_size()
+    assert width.endswith("u") and length.endswith("u") and fingers >= 1
     empty = tmp_path / "pi.spice"
     empty.write_text(".subckt pi a b\n.ends pi\n")
     with pytest.raises(SimulationError):
         pi_sweep.unit_source_size(empty)
+
+
+def test_unit_source_size_needs_the_fingers(tmp_path):
+    single = tmp_path / "pi.spice"
+    single.write_text("xcs src nbias vss vss sg13_lv_nmos w=24u l=0.5u\n")
+    with pytest.raises(SimulationError):
+        pi_sweep.unit_source_size(single)
+    drawn = tmp_path / "drawn.spice"
+    drawn.write_text("xcs src nbias vss vss sg13_lv_nmos w=12u l=0.5u ng=3 ; three 4 um fingers\n")
+    assert pi_sweep.unit_source_size(drawn) == ("12u", "0.5u", 3)
+
+
+def test_knee_copy_takes_the_drawn_geometry(tmp_path):
+    netlist = tmp_path / "pi.cir"
+    netlist.write_text("xu0 te to l0 k0 nbias vss pi_unit\n")
+    width, length, fingers = pi_sweep.unit_source_size()
+    deck = pi_sweep.sweep_deck("header.lib", netlist, 1.2, changes=[1000.0 * k for k in range(len(pi_sweep.SEQUENCE))])
+    assert f"xknee knee_drain knee_gate 0 0 sg13_lv_nmos w={width} l={length} ng={fingers}" in deck
 
 
 # DECODER CHECK
