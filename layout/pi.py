@@ -425,10 +425,9 @@ def mux4_items(tag, inputs, selects, out):
 
 class Mixer:
     def __init__(self, name, channel):
-        """A mixer over its loads and converter; channel: height of each phase track above the top."""
+        """A mixer over its converter and loads; channel: height of each phase track above the top."""
         self.cell = LY.create_cell(name)
         c = self.cell
-        self.ports = {}
         verticals = []
 
         # leaves first, since their heights set the channels
@@ -436,15 +435,20 @@ class Mixer:
         switches = [(leaf_nfet(*sw, FINGER["steer"]), leaf_nfet(*sw, FINGER["steer"])) for _ in UNIT_ORDER]
         steering = [leaf_nfet(*st, FINGER["steer"]) for _ in range(4)]
         sources = [leaf_nfet(*so, FINGER["source"], source="vss") for _ in UNIT_ORDER]
-        dummies = [leaf_nfet(*so, FINGER["source"], source="vss", drain="vss", name="dummy") for _ in range(2)]
+        dummies = [leaf_nfet(*so, FINGER["source"], source="vss", drain="vss", name="dummy") for _ in range(5)]
         top_s = max(leaf.top for leaf in steering + [x for pair in switches for x in pair])
         top_c = max(leaf.top for leaf in sources)
         lw, ll = SIZE["load_res"]
         cw, cl = SIZE["load_cap"]
+        natural = Converter().natural
+        conv_width = natural + 7.0
+        conv = converter(round(conv_width, 3), round(conv_width / 2, 3))
+        self.conv = conv
 
-        # vertical plan: converter, loads, sources, steering, muxes, selects
+        # vertical plan: converter and loads side by side, sources, steering, muxes, selects
         y_cap = 1.6
-        y_c = y_cap + max(cl + 3.4, ll + 3.0)
+        y_conv = 1.6
+        y_c = max(y_cap + cl + 3.4, y_cap + ll + 3.0, y_conv + conv.y_top + 0.5)
         sc = {"srcA": 0, "srcB": 1, "nbias": 2}
         sc.update({w: 3 + k for k, w in enumerate(WEIGHTS)})
         y_s = y_c + top_c + 0.75 + PITCH * (len(sc) - 1) + 1.0
@@ -460,16 +464,13 @@ class Mixer:
         tracks.update({q: y_top + channel[q] for q in PHASES})
         self.tracks = tracks
 
-        # columns: one mux over two units and the steering device that its output drives
+        # columns: one mux over two units and the steering device that its output drives,
+        # with a dummy source under the steering device
         mux = mux4_items("ep", *MUXES[0][1:])
         mux_width = sum(item[0].width for item in mux)
         pitch = max(switches[0][0].width + switches[0][1].width, sources[0].width)
-        inverter = mux[-1][0]
-        reach = mux_width - inverter.width + inverter.pins["y"][0] - steering[0].pins["g"][0]
-        column = max(mux_width, 2 * pitch + steering[0].width + 0.3, reach + steering[0].width + 0.1)
-        gap = 2.0   # the load lines rise between the second and third column
-        x_col = [3.5 + dummies[0].width + column * i + (gap if i >= 2 else 0.0) for i in range(4)]
-        x_mid = x_col[2] - gap / 2
+        column = max(mux_width, 2 * pitch + max(steering[0].width, dummies[0].width) + 0.3)
+        x_col = [3.5 + dummies[0].width + column * i for i in range(4)]
 
         # mux row, its inner nodes on Metal2 over the devices
         items = []
@@ -483,7 +484,7 @@ class Mixer:
             out_x.append(x + mux_width - leaves[-1][0].width + leaves[-1][0].pins["y"][0])
         rows = [Row(name + "_muxes", items, tracks, y_m, local=local)]
 
-        # unit switches over their sources, each steering device under its mux output
+        # unit switches over their sources; each steering device, mirrored, ends under its mux output
         items = []
         places = []
         for j, k in enumerate(UNIT_ORDER):
@@ -496,20 +497,22 @@ class Mixer:
             if j % 2:
                 i = j // 2
                 tag, _, _, gate = MUXES[i]
-                x_steer = out_x[i] - steering[i].pins["g"][0]
+                leaf = steering[i]
+                x_steer = out_x[i] - (leaf.width - leaf.pins["g"][0])
                 if x_steer < x + pitch:
                     raise SystemExit(f"steering device {gate} overlaps its units")
                 tail = "te" if tag[0] == "e" else "to"
                 drain = "outn" if tag[1] == "p" else "outp"
-                items.append((steering[i], dict(g=gate, s=tail, d=drain), x_steer))
+                items.append((leaf, dict(g=gate, s=tail, d=drain), x_steer, True))
         rows.append(Row(name + "_steer", items, tracks, y_s, pmos=False))
 
-        # unit sources with a dummy at each end
+        # unit sources, a dummy at the left end and one in each gap
         items = [(dummies[0], {}, x_col[0] - dummies[0].width)]
         for j, k in enumerate(UNIT_ORDER):
             src = ("srcA" if j % 2 else "srcB") + str(k)
             items.append((sources[j], dict(g="nbias", d=src), places[j]))
-        items.append((dummies[1], {}, places[-1] + pitch))
+            if j % 2:
+                items.append((dummies[1 + j // 2], {}, places[j] + pitch))
         rows.append(Row(name + "_sources", items, tracks, y_c, pmos=False))
 
         self.spans = {}
@@ -519,18 +522,17 @@ class Mixer:
             for net, xs in row.spans.items():
                 self.spans.setdefault(net, []).extend(xs)
         right = max(r.right for r in rows)
-        width = max(right + 3.5, x_mid + lw + 2.0 + cw + 1.0 + 3.5, x_mid + Converter().natural / 2 + 3.5)
-        self.width = width
-        self.x_mid = x_mid
-        conv = converter(round(width, 3), round(x_mid, 3))
-        self.conv = conv
 
-        # loads, mirror-symmetric about x_mid; their lines rise through the gap
-        heads = {}
+        # load lines rise right of the rows; the loads sit between them and the converter
+        x_line = {"outp": right + 0.8, "outn": right + 1.6}
+        loads = 2 * (0.75 + lw + 1.4 + cw)
+        width = max(x_line["outn"] + 0.5 + 3.5, conv_width + 0.5 + loads + 2.5 + 3.5)
+        x_mid = width - 3.5 - 2.5 - loads / 2
+        self.width = width
+
         for side, sign in (("outn", -1), ("outp", 1)):
             xr = x_mid + 0.75 if sign > 0 else x_mid - 0.75 - lw
             low, high = resistor(c, lw, ll, xr, y_cap + 1.0)
-            heads[side] = low
             box(c, "m1", xr + 0.02, high[1] - 0.15, xr + lw - 0.02, high[1] + 0.15)
             for xv in (high[0] - 0.5, high[0], high[0] + 0.5):
                 box(c, "via1", xv - 0.095, high[1] - 0.095, xv + 0.095, high[1] + 0.095)
@@ -540,32 +542,42 @@ class Mixer:
             for xv in (xo - 0.5, xo, xo + 0.5):
                 box(c, "via1", xv - 0.095, low[1] - 0.095, xv + 0.095, low[1] + 0.095)
             box(c, "m2", xo - 0.7, low[1] - 0.25, xo + 0.7, low[1] + 0.25)
-            via(c, xo, low[1], 2, 3)
-            xl = x_mid + 0.4 * sign
-            hwire(c, "m3", low[1], xo, xl, width=0.4)
-            vwire(c, "m3", xl, low[1], tracks[side], width=0.4)
-            box(c, "via2", xl - 0.095, tracks[side] - 0.095, xl + 0.095, tracks[side] + 0.095)
-            verticals.append((xl, low[1], tracks[side], side))
-            self.spans[side].append(xl)
-            # cap beside its resistor; top plate up to an island above the plate
+            # the cap's top plate comes down to the resistor's head, so each load is one point
             xc = xr - 1.4 - cw if sign < 0 else xr + lw + 1.4
-            island = (xc + cw / 2, y_cap + cl + 1.4)
-            capacitor(c, cw, cl, xc, y_cap, *island)
-            box(c, "via3", island[0] - 0.095, island[1] - 0.095, island[0] + 0.095, island[1] + 0.095)
-            hwire(c, "m3", island[1], island[0], xl, width=0.4)
-            self.ports[side] = (xo, low[1])
-            # bottom plate to the vss bus below
-            strap_via(c, xc - 0.5, xc + cw + 0.5, y_cap - 0.35, 4, 5, height=0.4)
-        self.heads = heads
+            capacitor(c, cw, cl, xc, y_cap + 1.4, xo, low[1])
+            x0, x1 = sorted((xc + cw / 2, xo))
+            box(c, "tm1", x0 - 0.82, low[1] - 0.82, x1 + 0.82, y_cap + 2.4)   # no notch under the plate
+            via(c, xo, low[1], 2, 4)
+            strap_via(c, xc - 0.5, xc + cw + 0.5, y_cap + 1.05, 4, 5, height=0.4)
+            box(c, "m4", xc - 0.5, y_cap - 0.2, xc + cw + 0.5, y_cap + 1.05)
+            xl = x_line[side]
+            if side == "outp":
+                hwire(c, "m3", low[1], xo, xl, width=0.4)
+                y_start = low[1]
+            else:
+                # under the other head on Metal2, to cross the outp line
+                y_start = low[1] - 0.8
+                vwire(c, "m2", xo, low[1], y_start, width=0.4)
+                hwire(c, "m2", y_start, xo, xl, width=0.3)
+                box(c, "via2", xl - 0.095, y_start - 0.095, xl + 0.095, y_start + 0.095)
+                box(c, "m3", xl - 0.2, y_start - 0.25, xl + 0.2, y_start + 0.25)
+            vwire(c, "m3", xl, y_start, tracks[side], width=0.4)
+            box(c, "via2", xl - 0.095, tracks[side] - 0.095, xl + 0.095, tracks[side] + 0.095)
+            verticals.append((xl, y_start, tracks[side], side))
+            self.spans[side].append(xl)
+
+            # converter inputs on Metal2 across to the line
+            pin = "inp" if side == "outp" else "inn"
+            ty = y_conv + conv.tracks[pin]
+            hwire(c, "m2", ty, min(conv.spans[pin]), xl)
+            box(c, "via2", xl - 0.095, ty - 0.095, xl + 0.095, ty + 0.095)
 
         # supply straps and buses, 1 mA per um of width at most; the source row's rail carries about 0.4 mA in 0.5 um
         y_bot = -1.0
         box(c, "m3", 0.6, y_bot, 2.6, y_top + 2.0)
         box(c, "m3", width - 2.6, y_bot, width - 0.6, y_top + 2.0)
         box(c, "m4", 0.0, y_bot, width, y_cap - 0.1)
-        box(c, "m4", 0.0, y_top, width, y_top + 2.0)
         strap_via(c, 0.6, 2.6, y_bot + 0.8, 3, 4, height=1.4)
-        strap_via(c, width - 2.6, width - 0.6, y_top + 1.0, 3, 4, height=2.0)
         for row in rows:
             for w0, w1, yr in row.rails:
                 yabs = row.y0 + yr
@@ -575,6 +587,11 @@ class Mixer:
                 else:
                     box(c, "m1", w1, yabs - 0.25, width - 0.6, yabs + 0.25)
                     strap_via(c, width - 2.6, width - 0.6, yabs, 1, 3)
+        # vdd on Metal4 across the loads, for the converter's right strap and the bias
+        self.y_vdd = y_cap + 1.4 + cl + 1.2
+        box(c, "m4", 0.0, self.y_vdd - 0.3, width - 0.6, self.y_vdd + 0.3)
+        strap_via(c, width - 2.6, width - 0.6, self.y_vdd, 3, 4, height=0.6)
+        strap_via(c, conv_width - 2.6, conv_width - 0.6, self.y_vdd, 3, 4, height=0.6)
 
         for net, xs in self.spans.items():
             hwire(c, "m2", tracks[net], min(xs), max(xs))
@@ -589,17 +606,7 @@ class Mixer:
         for net in SELECTS + WEIGHTS + ["nbias"]:
             hwire(c, "m2", tracks[net], 0.2, max(self.spans.get(net, [0.2])))
 
-        # converter below, its inputs straight down from the loads
-        y_conv = y_bot - conv.y_top
         place(c, conv.cell, 0.0, y_conv)
-        xs = conv.spans["inp"] + conv.spans["inn"]
-        for side, pin in (("outp", "inp"), ("outn", "inn")):
-            xo, yo = self.ports[side]
-            ty = y_conv + conv.tracks[pin]
-            vwire(c, "m3", xo, ty, yo, width=0.4)
-            box(c, "via2", xo - 0.095, ty - 0.095, xo + 0.095, ty + 0.095)
-            hwire(c, "m2", ty, min(xs + [xo]), max(xs + [xo]))
-            verticals.append((xo, ty, yo, side))
         verticals += [(x, y0 + y_conv, y1 + y_conv, "cv" + n) for x, y0, y1, n in conv.verticals]
         self.output = (min(conv.spans["out"]), y_conv + conv.tracks["out"])
         self.y_conv = y_conv
@@ -607,7 +614,7 @@ class Mixer:
         check_verticals(verticals)
         self.verticals = verticals
         self.y_top = y_top
-        self.y_bottom = y_conv - 2.6
+        self.y_bottom = y_bot
 
 
 # CML TO CMOS CONVERTER
@@ -783,9 +790,10 @@ def build():
     check_verticals(absolute(lower, 0.0, False) + absolute(upper, dx, True) + drops + buffers.verticals)
 
     # static lines and nbias: a column left of the mixers joins each pair of tracks
-    column = SELECTS + WEIGHTS
-    for k, net in enumerate(["nbias"] + column):
-        x = -0.5 - 0.45 * k
+    x_nbias = -0.5
+    column = {"nbias": x_nbias}
+    column.update({net: x_nbias - 0.6 - 0.45 * k for k, net in enumerate(SELECTS + WEIGHTS)})
+    for net, x in column.items():
         ys = [lower.tracks[net], y_e - upper.tracks[net]]
         if net == "nbias":
             ys += [lower.y_conv + lower.conv.tracks["nbias"], y_e - upper.y_conv - upper.conv.tracks["nbias"]]
@@ -795,13 +803,13 @@ def build():
             box(top, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
         if net != "nbias":
             label(top, "m2", PORT[net], x, max(ys))
-    x_left = -0.5 - 0.45 * len(column) - 0.5
 
-    # bias under the column
-    bias = Bias(top, lower, x_left)
-    # supply buses
-    y_bottom = lower.y_bottom
-    box(top, "m4", x_left - bias.margin, y_bottom, 0.0, y_bottom + 1.6)
+    # bias under the column, on the lower mixer's supplies
+    bias = Bias(top, lower, min(column.values()), x_nbias)
+    jogs = [y for net, x in column.items() for y in (lower.tracks[net], y_e - upper.tracks[net])]
+    if any(abs(bias.jog - y) < 0.6 for y in jogs):
+        raise SystemExit(f"bias resistor jog at {bias.jog:.2f} meets a static track")
+    box(top, "m4", bias.left, lower.y_bottom, 0.0, lower.y_conv - 1.0)
 
     # ports
     for j in range(8):
@@ -823,54 +831,50 @@ PORT.update({f"k{k}": f"ld{k}" for k in range(8)})
 class Bias:
     """Reference rppd from vdd into a diode nmos that copies a unit source, and its cap_cmim.
 
-    Drawn under the static column, left of the lower mixer; the rppd rises to a Metal4 vdd line.
+    Drawn under the static column, left of the lower mixer. The rppd rises from the Metal4 vdd line
+    across the loads; the diode sits in line with the converter's tail row and shares its nbias track.
     """
 
-    def __init__(self, top, mixer, x_left):
+    def __init__(self, top, mixer, x_left, x_nbias):
         rw, rl = SIZE["ref_res"]
         cw, cl = SIZE["ref_cap"]
-        lcw, lcl = SIZE["load_cap"]
-        x_nbias = -0.5
-        verticals = []
 
-        # vdd line from the mixer's right strap, clear of the load islands
-        y_v = 1.6 + lcl + 2.6
-        x_r = x_left + 0.35
-        low, high = resistor(top, rw, rl, x_r, y_v - rl - 0.28)
-        via(top, high[0], high[1], 1, 4)
-        box(top, "m4", high[0] - 0.3, y_v - 0.3, mixer.width - 0.6, y_v + 0.3)
-        strap_via(top, mixer.width - 2.6, mixer.width - 0.6, y_v, 3, 4, height=0.6)
+        # resistor up from the vdd line to an nbias jog
+        y_v = mixer.y_vdd
+        x_r = x_nbias - 1.5
+        low, high = resistor(top, rw, rl, x_r, y_v + 0.28)
+        via(top, low[0], low[1], 1, 4)
+        box(top, "m4", low[0] - 0.3, y_v - 0.3, 0.0, y_v + 0.3)
+        via(top, high[0], high[1], 1, 2)
+        hwire(top, "m2", high[1], high[0], x_nbias)
+        box(top, "via2", x_nbias - 0.095, high[1] - 0.095, x_nbias + 0.095, high[1] + 0.095)
+        self.jog = high[1]
 
-        # cap on the vss bus, its island and the resistor's lower head each on nbias
-        y_bus = mixer.y_bottom + 1.6
-        x_cap = x_r + rw + 1.2
-        y_cap = y_bus + 0.5
-        island = (x_cap + cw / 2, y_cap + cl + 1.4)
+        # cap between the vdd line and the first static track, its island on the nbias line
+        x_cap = x_r - 1.2 - cw
+        y_cap = y_v + 1.2
+        island = (x_nbias, y_cap + cl / 2)
         capacitor(top, cw, cl, x_cap, y_cap, *island)
         box(top, "via3", island[0] - 0.095, island[1] - 0.095, island[0] + 0.095, island[1] + 0.095)
-        hwire(top, "m3", island[1], island[0], x_nbias, width=0.4)
-        via(top, low[0], low[1], 1, 3)
-        hwire(top, "m3", low[1], low[0], x_nbias, width=0.4)
-        if abs(island[1] - low[1]) < 1.0:
-            raise SystemExit("bias island and resistor head too close")
-        strap_via(top, x_cap - 0.5, x_cap + cw + 0.5, y_cap - 0.35, 4, 5, height=0.4)
-        box(top, "m4", x_cap - 0.5, y_bus - 0.1, x_cap + cw + 0.5, y_cap - 0.15)
+        strap_via(top, x_cap - 0.5, x_cap + cw + 0.5, y_cap + cl + 0.35, 4, 5, height=0.4)
+        box(top, "m4", x_cap - 0.5, mixer.y_bottom, x_cap + 0.5, y_cap + cl + 0.55)
+        if y_cap + cl + 1.0 > mixer.tracks["srcA"] - 0.5:
+            raise SystemExit("bias cap reaches the static tracks")
+        self.left = x_cap - 0.5
 
-        # diode above the island, its rail on the mixer's vss strap
+        # diode in line with the converter's tail row
         leaf = leaf_nfet(*SIZE["ref"], FINGER["source"], source="vss")
-        y_row = max(low[1], island[1]) + 1.5
-        track = y_row + leaf.top + 0.75
-        if track + 0.5 > mixer.tracks["srcA"] - 0.5 or x_cap + leaf.width + 1.0 > x_nbias - 0.5:
-            raise SystemExit(f"bias diode does not fit: track {track:.2f}, right {x_cap + leaf.width:.2f}")
-        row = Row("pi_bias_ref", [(leaf, dict(g="nbias", d="nbias"))], {"nbias": track}, y_row, pmos=False, left=x_cap)
+        y_row = mixer.y_conv
+        track = mixer.y_conv + mixer.conv.tracks["nbias"]
+        row = Row("pi_bias_ref", [(leaf, dict(g="nbias", d="nbias"))], {"nbias": track}, y_row, pmos=False,
+                  left=x_nbias - 1.0 - leaf.width)
+        if row.right + 0.3 > x_nbias - 0.3 or leaf.top + y_row + 0.5 > y_v - 0.3:
+            raise SystemExit("bias diode does not fit")
         place(top, row.cell, 0.0, y_row)
-        hwire(top, "m2", track, min(row.spans["nbias"]), x_nbias)
-        box(top, "via2", x_nbias - 0.095, track - 0.095, x_nbias + 0.095, track + 0.095)
+        hwire(top, "m2", track, min(row.spans["nbias"]), 0.2)
         w0, w1, _ = row.rails[0]
-        box(top, "m1", w1, y_row - 0.25, 2.6, y_row + 0.25)
-        strap_via(top, 0.6, 2.6, y_row, 1, 3)
+        box(top, "m1", w1, y_row - 0.25, 0.6, y_row + 0.25)
         self.verticals = row.verticals
-        self.margin = 0.0
 
 
 def main():
