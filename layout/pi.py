@@ -455,12 +455,12 @@ class Mixer:
         # vss shields keep the tails off the outputs; the four gate lines share one track
         ms = {"te": 1, "outn": 3, "outp": 5, "to": 7, "gep": 9, "gen": 9, "gop": 9, "gon": 9}
         shields = [0, 2, 6, 8]
-        y_m = y_s + top_s + 0.75 + PITCH * 9 + 1.0
-        up = {s: k for k, s in enumerate(SELECTS)}
+        # selects under the mux row, so that the phase drops above it stay short
+        ms.update({s: 10 + k for k, s in enumerate(SELECTS)})
+        y_m = y_s + top_s + 0.75 + PITCH * max(ms.values()) + 1.0
         tracks = {n: y_c + top_c + 0.75 + PITCH * i for n, i in sc.items()}
         tracks.update({n: y_s + top_s + 0.75 + PITCH * i for n, i in ms.items()})
-        tracks.update({n: y_m + H + 1.0 + PITCH * i for n, i in up.items()})
-        y_top = y_m + H + 1.0 + PITCH * max(up.values()) + 1.0
+        y_top = y_m + H + 1.0
         tracks.update({q: y_top + channel[q] for q in PHASES})
         self.tracks = tracks
 
@@ -596,7 +596,7 @@ class Mixer:
         for net, xs in self.spans.items():
             hwire(c, "m2", tracks[net], min(xs), max(xs))
 
-        ms_x = [x for net in ms for x in self.spans[net]]
+        ms_x = [x for net in ms if net not in SELECTS for x in self.spans[net]]
         for i in shields:
             y = y_s + top_s + 0.75 + PITCH * i
             hwire(c, "m2", y, 1.6, max(ms_x))
