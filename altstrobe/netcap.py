@@ -85,7 +85,8 @@ def by_class(caps, floating=()):
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else "build/extracted/pi.spice"
+    paths = [arg for arg in argv[1:] if not arg.startswith("-")]
+    path = paths[0] if paths else "build/extracted/pi.spice"
     caps, floating = read(path)
     sums, count = by_class(caps, floating)
     print(f"{'class':<10}{'nets':>6}{'fF':>10}")
