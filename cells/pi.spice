@@ -3,14 +3,14 @@
 
 * PHASE INPUT BUFFERS
 * Each buffer inverts, so ph0 arrives on p4.
-xib0 ph0 p4 vdd vss pi_inv wn=1.5u wp=3u ng=2 ; about 30 fF of line and eight TG inputs
-xib1 ph1 p5 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib2 ph2 p6 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib3 ph3 p7 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib4 ph4 p0 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib5 ph5 p1 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib6 ph6 p2 vdd vss pi_inv wn=1.5u wp=3u ng=2
-xib7 ph7 p3 vdd vss pi_inv wn=1.5u wp=3u ng=2
+xib0 ph0 p4 vdd vss pi_inv wn=1u wp=2u ; about 11 fF of line and four TG inputs
+xib1 ph1 p5 vdd vss pi_inv wn=1u wp=2u
+xib2 ph2 p6 vdd vss pi_inv wn=1u wp=2u
+xib3 ph3 p7 vdd vss pi_inv wn=1u wp=2u
+xib4 ph4 p0 vdd vss pi_inv wn=1u wp=2u
+xib5 ph5 p1 vdd vss pi_inv wn=1u wp=2u
+xib6 ph6 p2 vdd vss pi_inv wn=1u wp=2u
+xib7 ph7 p3 vdd vss pi_inv wn=1u wp=2u
 
 * BIAS
 * The reference is a resistor against the supply into a diode, not a bandgap
@@ -83,7 +83,7 @@ xtb1 b m1 s1b s1 vdd vss pi_tg
 xtc1 c m1 s1 s1b vdd vss pi_tg
 xt0 m0 m s0b s0 vdd vss pi_tg
 xt1 m1 m s0 s0b vdd vss pi_tg
-xo m y vdd vss pi_inv wn=1u wp=2u ; 6 um steering gate and its line
+xo m y vdd vss pi_inv wn=1u wp=2u ; 4 um steering gate and 4 fF of line, edge kept near the schematic's
 .ends pi_mux4
 
 * CML TO CMOS

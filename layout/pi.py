@@ -10,7 +10,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers the SG13_dev PCells
 
 # DEVICE SIZES (um), as in cells/pi.spice; fingers follow from the row
 SIZE = {
-    "buf": (1.5, 3.0),            # phase input inverter wn, wp
+    "buf": (1.0, 2.0),            # phase input inverter wn, wp
     "tg": (0.5, 0.8),             # mux transmission gate wn, wp
     "mux_out": (1.0, 2.0),        # mux output inverter wn, wp
     "steer": (4.0, 0.13),         # steering nmos w, l
