@@ -92,24 +92,25 @@ xo m y vdd vss pi_inv wn=1u wp=2u ; 4 um steering gate and 4 fF of line, edge ke
 * together, so the rise of one and the fall of the other set each edge and
 * the duty cycle does not follow the trip point of a single inverter.
 .subckt pi_cml2cmos inp inn nbias out vdd vss
-* The tails are sized at slow_cold, where the duty cycle moves up as their
-* current falls. Eight 4 um fingers left the schematic at 50.4%, six at 51.0%.
+* The tails are sized at slow_cold, where the converter is slowest and its
+* duty cycle rises as the tail current falls. With 2 um pairs, eight 4 um
+* fingers hold the extracted duty within 48.6 to 50.8%.
 xtla tla nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8 ; 2.7 units, 91 uA at typ, 63 uA at slow_cold
-xina ma inp tla vss sg13_lv_nmos w=4u l=0.13u ng=4 ; delay little dependent on the mixer slope
-xinb oa inn tla vss sg13_lv_nmos w=4u l=0.13u ng=4
-xlda ma ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4 ; mirror, output swings 0.12 to 1.08 V
-xlma oa ma vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xina ma inp tla vss sg13_lv_nmos w=2u l=0.13u ng=2 ; scaled with the tail, half the load on the mixer
+xinb oa inn tla vss sg13_lv_nmos w=2u l=0.13u ng=2
+xlda ma ma vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2 ; mirror, scaled with the pair
+xlma oa ma vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xtlb tlb nbias vss vss sg13_lv_nmos w=32u l=0.5u ng=8
-xinc mb inn tlb vss sg13_lv_nmos w=4u l=0.13u ng=4
-xind ob inp tlb vss sg13_lv_nmos w=4u l=0.13u ng=4
-xldb mb mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
-xlmb ob mb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=4
+xinc mb inn tlb vss sg13_lv_nmos w=2u l=0.13u ng=2
+xind ob inp tlb vss sg13_lv_nmos w=2u l=0.13u ng=2
+xldb mb mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
+xlmb ob mb vdd vdd sg13_lv_pmos w=2u l=0.13u ng=2
 xga oa ga vdd vss pi_inv wn=0.6u wp=1.5u ; trip near the middle of 0.12 to 1.08 V
 xgb ob gb vdd vss pi_inv wn=0.6u wp=1.5u
 xka ga gb vdd vss pi_inv wn=0.65u wp=1.3u ; averages the two paths' edges
 xkb gb ga vdd vss pi_inv wn=0.65u wp=1.3u
-xoa ga out vdd vss pi_inv wn=1u wp=1.2u ; weak pull-up centres the duty cycle
-xob gb outb vdd vss pi_inv wn=1u wp=1.2u ; load match
+xoa ga out vdd vss pi_inv wn=1u wp=1.4u ; weak pull-up centres the duty cycle
+xob gb outb vdd vss pi_inv wn=1u wp=1.4u ; load match
 .ends pi_cml2cmos
 
 * GATES

@@ -22,11 +22,11 @@ SIZE = {
     "load_res": (2.0, 14.0),       # mixer load rppd w, l
     "load_cap": (8.5, 8.5),     # mixer load cap_cmim w, l
     "cv_tail": (32.0, 0.5),       # converter tail nmos w, l
-    "cv_pair": (4.0, 0.13),       # converter input nmos w, l
-    "cv_mirror": (4.0, 0.13),     # converter pmos mirror w, l
+    "cv_pair": (2.0, 0.13),       # converter input nmos w, l
+    "cv_mirror": (2.0, 0.13),     # converter pmos mirror w, l
     "cv_gain": (0.6, 1.5),        # gain inverter wn, wp
     "cv_keep": (0.65, 1.3),       # weak cross-coupled inverter wn, wp
-    "cv_out": (1.0, 1.2),         # output inverter wn, wp
+    "cv_out": (1.0, 1.4),         # output inverter wn, wp
 }
 FINGER = {"cmos_n": 1.0, "cmos_p": 2.0, "pmos_bar": 1.4, "steer": 2.0, "source": 4.0}   # widest finger by row and use
 
