@@ -61,7 +61,6 @@ YP = 4.65        # pmos gate band
 N_TOP = 2.0      # nmos active top
 P_BOT = 3.0      # pmos active bottom
 PITCH = 0.5      # track pitch
-BUS_PITCH = 2.0  # phase bus pitch, a vss shield between lines
 
 
 def layer(name):
@@ -351,16 +350,23 @@ class Row:
         self.rails = [(w0, w1, 0.0)] + ([(w0, w1, H)] if pmos else [])
 
 
-def check_verticals(verticals):
-    """Metal3 drops of different nets must not overlap."""
+def clashes(verticals, first=False):
+    """Metal3 drops of different nets that would touch, as pairs of (x, net)."""
     bad = []
     v = sorted(verticals)
     for i, (x, a0, a1, net) in enumerate(v):
         for x2, b0, b1, net2 in v[i + 1:]:
-            if x2 - x >= 0.45:
+            if x2 - x >= 0.449:
                 break
             if net != net2 and min(max(a0, a1), max(b0, b1)) + 0.5 > max(min(a0, a1), min(b0, b1)):
                 bad.append((x, net, x2, net2))
+                if first:
+                    return bad
+    return bad
+
+
+def check_verticals(verticals):
+    bad = clashes(verticals)
     if bad:
         raise SystemExit(f"overlapping Metal3 drops: {bad[:6]}")
 
@@ -702,17 +708,6 @@ Y_BUF = 4.0
 Y_PH = Y_BUF + H + 1.0
 
 
-def conflicts(verticals):
-    v = sorted(verticals)
-    for i, (x, a0, a1, net) in enumerate(v):
-        for x2, b0, b1, net2 in v[i + 1:]:
-            if x2 - x >= 0.45:
-                break
-            if net != net2 and min(max(a0, a1), max(b0, b1)) + 0.5 > max(min(a0, a1), min(b0, b1)):
-                return True
-    return False
-
-
 def build():
     top = LY.create_cell("pi")
 
@@ -739,7 +734,7 @@ def build():
     drops_d = channel_drops(lower, 0.0, False, names_d)
     # slide the upper mixer until its phase drops clear the lower one's
     dx = 0.5
-    while conflicts(drops_d + channel_drops(upper, dx, True, names_e)):
+    while clashes(drops_d + channel_drops(upper, dx, True, names_e), True):
         dx += 0.05
     drops = drops_d + channel_drops(upper, dx, True, names_e)
     place(top, lower.cell, 0.0, 0.0)
@@ -766,7 +761,7 @@ def build():
             near = any(0.001 < abs(x0 - x1) < 0.45 and min(max(a0, a1), max(b0, b1)) + 0.5 > max(min(a0, a1), min(b0, b1))
                        for x0, a0, a1, _ in own for x1, b0, b1, _ in drops)
             if all(trial + leaf.width + 0.1 <= x0 or trial >= x1 + 0.1 for x0, x1 in taken) and trial > 3.5 \
-                    and not near and not conflicts(drops + own):
+                    and not near and not clashes(drops + own, True):
                 break
         else:
             raise SystemExit(f"no place for the buffer of {line}")
@@ -787,17 +782,18 @@ def build():
     strap_via(top, width - 2.6 + dx, width - 0.6, y_buf + H, 1, 3)
     box(top, "m3", 0.6 + dx, y_top, 2.6, y_top + CHANNEL)
     box(top, "m3", width - 2.6 + dx, y_top, width - 0.6, y_top + CHANNEL)
-    check_verticals(absolute(lower, 0.0, False) + absolute(upper, dx, True) + drops + buffers.verticals)
 
     # static lines and nbias: a column left of the mixers joins each pair of tracks
     x_nbias = -0.5
     column = {"nbias": x_nbias}
     column.update({net: x_nbias - 0.6 - 0.45 * k for k, net in enumerate(SELECTS + WEIGHTS)})
+    lines = []
     for net, x in column.items():
         ys = [lower.tracks[net], y_e - upper.tracks[net]]
         if net == "nbias":
             ys += [lower.y_conv + lower.conv.tracks["nbias"], y_e - upper.y_conv - upper.conv.tracks["nbias"]]
         vwire(top, "m3", x, min(ys), max(ys))
+        lines.append((x, min(ys), max(ys), net))
         for y in ys:
             hwire(top, "m2", y, x, 0.2 + (dx if y > y_top else 0.0))
             box(top, "via2", x - 0.095, y - 0.095, x + 0.095, y + 0.095)
@@ -810,6 +806,8 @@ def build():
     if any(abs(bias.jog - y) < 0.6 for y in jogs):
         raise SystemExit(f"bias resistor jog at {bias.jog:.2f} meets a static track")
     box(top, "m4", bias.left, lower.y_bottom, 0.0, lower.y_conv - 1.0)
+    check_verticals(absolute(lower, 0.0, False) + absolute(upper, dx, True) + drops + buffers.verticals
+                    + bias.verticals + lines)
 
     # ports
     for j in range(8):
