@@ -1010,3 +1010,35 @@ DAC bench power
 Control-language vectors
    In an ngspice control block, ``vector(n)`` holds 0 to n-1, not zeros, and
    an index with spaces inside the brackets is misread.
+
+Halved PI bias
+--------------
+
+We halved the unit current (three 4 um fingers, about 30 uA at typical),
+doubled the mixer load resistor and halved its capacitor, and sized the
+converter tails from duty runs at slow_cold. The entries below are the
+failures met on the way.
+
+Schematic fingers against the drawn ones
+   The schematic gave the unit sources 24u ng=1 and the converter tails
+   64u ng=1, while the layout draws 4 um fingers, and LVS compares only the
+   total width. The drawn finger's threshold at slow is about 50 mV higher,
+   so at typical a schematic tail carried 256 uA against 174 uA drawn, and
+   the knee copy in bench pi, built from the schematic line, placed the knee
+   about 52 mV too high (``unit_margin_v`` -0.009 V at slow on the
+   extraction). Every device in the schematic now carries the drawn finger
+   count, junction areas are left to the model so that they follow ``ng``,
+   and the knee copy takes ``w``, ``l`` and ``ng`` from the unit source line.
+   A unit source line without ``ng`` stops the bench.
+
+Converter too slow for the smaller tails
+   With eight 4 um tail fingers (63 uA at slow_cold), the old 4u input pairs
+   and mirrors and a 1.2u output pull-up, the schematic's worst duty was 49.7
+   to 50.4% at typ, fast, slow_cold and fast_hot, but the extracted PI read
+   58.4% on code 44 at slow_cold (bench core). After the jump from code 4 to 44 the data
+   mixer loses a crossing and its first half period is short (0.55 ns), and
+   with about 0.5 ns of converter delay the edge pair that the bench reads
+   still fell on it. Pairs and mirrors of 2u ng=2 halve the load on each tail
+   and on the mixer. With the pull-up back at 1.4u the extracted duty is
+   48.6 to 50.8% at the five corners. Twelve tail fingers with the 4u pairs also passed (49.3 to 51.0%
+   at slow_cold) but cost 0.19 mW more at typical.
