@@ -458,9 +458,10 @@ class Mixer:
         sc = {"srcA": 0, "srcB": 1, "nbias": 2}
         sc.update({w: 3 + k for k, w in enumerate(WEIGHTS)})
         y_s = y_c + top_c + 0.75 + PITCH * (len(sc) - 1) + 1.0
-        # vss shields keep the tails off the outputs; the four gate lines share one track
-        ms = {"te": 1, "outn": 3, "outp": 5, "to": 7, "gep": 9, "gen": 9, "gop": 9, "gon": 9}
-        shields = [0, 2, 6, 8]
+        # vss shields between the tails and the outputs; the two tails sit side by side, so that their drops
+        # match, and the four gate lines share one track
+        ms = {"outn": 1, "te": 3, "to": 5, "outp": 7, "gep": 9, "gen": 9, "gop": 9, "gon": 9}
+        shields = [0, 2, 4, 6, 8]
         # selects under the mux row, so that the phase drops above it stay short
         ms.update({s: 10 + k for k, s in enumerate(SELECTS)})
         y_m = y_s + top_s + 0.75 + PITCH * max(ms.values()) + 1.0
@@ -476,7 +477,8 @@ class Mixer:
         mux_width = sum(item[0].width for item in mux)
         pitch = max(switches[0][0].width + switches[0][1].width, sources[0].width)
         column = max(mux_width, 2 * pitch + max(steering[0].width, dummies[0].width) + 0.3)
-        x_col = [3.5 + dummies[0].width + column * i for i in range(4)]
+        gap = 3.0   # the load lines rise between the third and fourth column
+        x_col = [3.5 + dummies[0].width + column * i + (gap if i == 3 else 0.0) for i in range(4)]
 
         # mux row, its inner nodes on Metal2 over the devices
         items = []
@@ -529,11 +531,12 @@ class Mixer:
                 self.spans.setdefault(net, []).extend(xs)
         right = max(r.right for r in rows)
 
-        # load lines rise right of the rows; the loads sit between them and the converter
-        x_line = {"outp": right + 0.8, "outn": right + 1.6}
+        # loads centred under the gap, over the converter's right margin
         loads = 2 * (0.75 + lw + 1.4 + cw)
-        width = max(x_line["outn"] + 0.5 + 3.5, conv_width + 0.5 + loads + 2.5 + 3.5)
-        x_mid = width - 3.5 - 2.5 - loads / 2
+        x_mid = x_col[3] - gap / 2
+        width = max(right + 3.5, x_mid + loads / 2 + 0.5 + 3.5)
+        if x_mid - loads / 2 < 3.5 + natural - 1.5:
+            raise SystemExit("load caps reach over the converter's devices")
         self.width = width
 
         for side, sign in (("outn", -1), ("outp", 1)):
@@ -556,17 +559,9 @@ class Mixer:
             via(c, xo, low[1], 2, 4)
             strap_via(c, xc - 0.5, xc + cw + 0.5, y_cap + 1.05, 4, 5, height=0.4)
             box(c, "m4", xc - 0.5, y_cap - 0.2, xc + cw + 0.5, y_cap + 1.05)
-            xl = x_line[side]
-            if side == "outp":
-                hwire(c, "m3", low[1], xo, xl, width=0.4)
-                y_start = low[1]
-            else:
-                # under the other head on Metal2, to cross the outp line
-                y_start = low[1] - 0.8
-                vwire(c, "m2", xo, low[1], y_start, width=0.4)
-                hwire(c, "m2", y_start, xo, xl, width=0.3)
-                box(c, "via2", xl - 0.095, y_start - 0.095, xl + 0.095, y_start + 0.095)
-                box(c, "m3", xl - 0.2, y_start - 0.25, xl + 0.2, y_start + 0.25)
+            xl = x_mid + sign * 1.0
+            hwire(c, "m3", low[1], xo, xl, width=0.4)
+            y_start = low[1]
             vwire(c, "m3", xl, y_start, tracks[side], width=0.4)
             box(c, "via2", xl - 0.095, tracks[side] - 0.095, xl + 0.095, tracks[side] + 0.095)
             verticals.append((xl, y_start, tracks[side], side))
