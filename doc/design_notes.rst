@@ -1042,3 +1042,17 @@ Converter too slow for the smaller tails
    and on the mixer. With the pull-up back at 1.4u the extracted duty is
    48.6 to 50.8% at the five corners. Twelve tail fingers with the 4u pairs also passed (49.3 to 51.0%
    at slow_cold) but cost 0.19 mW more at typical.
+
+Edge clock stepping back at slow_cold
+   The stepped sweep on the extracted PI at slow_cold gave a smallest data
+   step of 0.92 degree but an edge-clock step of -0.83 degree (codes 30 to
+   31), with 13.3 degrees of INL and steps up to 16.3 degrees beside the pure
+   phases. We held codes 12 to 18 for five periods each and read them one,
+   two and three periods after the change. The edge stepped 14 to 15 by
+   -0.17, 1.34 and 2.40 degrees and 17 to 18 by -0.73, 1.07 and 2.28, so the
+   code is still settling when the sweep reads it. The unevenness left after
+   three periods (steps of 2.3 to 12.3 degrees) is the converter's delay
+   following the mixer slope. Twelve tail fingers moved the two one-period
+   steps to +0.65 and +0.10 degree at 0.19 mW more at typical, which we did
+   not take. The crossed corners hold no row of the specification, and this
+   stays open.
