@@ -1056,3 +1056,12 @@ Edge clock stepping back at slow_cold
    steps to +0.65 and +0.10 degree at 0.19 mW more at typical, which we did
    not take. The crossed corners hold no row of the specification, and this
    stays open.
+
+Schematic against extracted power
+   With the drawn fingers in the schematic, both PIs sit on the same bias
+   (the knee copy reads 0.0648 V at typical on both), yet the extracted PI
+   draws 1679 uW in bench pi at typical against 1466 uW for the schematic
+   (14.5% more), and 1666 against 1510 uW in bench core (10.4%). The
+   difference is the drawn wiring that the 800 MHz lines charge, about
+   185 fF at 1.2 V. A drawn block carries no estimated wire loads in its
+   schematic, so the gap can only shrink in the drawing, and it stays open.
