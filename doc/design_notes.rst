@@ -1130,3 +1130,58 @@ Read power counted twice
    PI with pi_dec, the receive dividers and the reference DAC are printed
    as shared, because one copy serves both paths and only the read deck
    charges it. The shares add up to ``read_power_mw``.
+
+Halved PI bias
+--------------
+
+We halved the unit current (three 4 um fingers, about 30 uA at typical),
+doubled the mixer load resistor and halved its capacitor, and sized the
+converter tails from duty runs at slow_cold. The entries below are the
+failures met on the way.
+
+Schematic fingers against the drawn ones
+   The schematic gave the unit sources 24u ng=1 and the converter tails
+   64u ng=1, while the layout draws 4 um fingers, and LVS compares only the
+   total width. The drawn finger's threshold at slow is about 50 mV higher,
+   so at typical a schematic tail carried 256 uA against 174 uA drawn, and
+   the knee copy in bench pi, built from the schematic line, placed the knee
+   about 52 mV too high (``unit_margin_v`` -0.009 V at slow on the
+   extraction). Every device in the schematic now carries the drawn finger
+   count, junction areas are left to the model so that they follow ``ng``,
+   and the knee copy takes ``w``, ``l`` and ``ng`` from the unit source line.
+   A unit source line without ``ng`` stops the bench.
+
+Converter too slow for the smaller tails
+   With eight 4 um tail fingers (63 uA at slow_cold), the old 4u input pairs
+   and mirrors and a 1.2u output pull-up, the schematic's worst duty was 49.7
+   to 50.4% at typ, fast, slow_cold and fast_hot, but the extracted PI read
+   58.4% on code 44 at slow_cold (bench core). After the jump from code 4 to 44 the data
+   mixer loses a crossing and its first half period is short (0.55 ns), and
+   with about 0.5 ns of converter delay the edge pair that the bench reads
+   still fell on it. Pairs and mirrors of 2u ng=2 halve the load on each tail
+   and on the mixer. With the pull-up back at 1.4u the extracted duty is
+   48.6 to 50.8% at the five corners. Twelve tail fingers with the 4u pairs also passed (49.3 to 51.0%
+   at slow_cold) but cost 0.19 mW more at typical.
+
+Edge clock stepping back at slow_cold
+   The stepped sweep on the extracted PI at slow_cold gave a smallest data
+   step of 0.92 degree but an edge-clock step of -0.83 degree (codes 30 to
+   31), with 13.3 degrees of INL and steps up to 16.3 degrees beside the pure
+   phases. We held codes 12 to 18 for five periods each and read them one,
+   two and three periods after the change. The edge stepped 14 to 15 by
+   -0.17, 1.34 and 2.40 degrees and 17 to 18 by -0.73, 1.07 and 2.28, so the
+   code is still settling when the sweep reads it. The unevenness left after
+   three periods (steps of 2.3 to 12.3 degrees) is the converter's delay
+   following the mixer slope. Twelve tail fingers moved the two one-period
+   steps to +0.65 and +0.10 degree at 0.19 mW more at typical, which we did
+   not take. The crossed corners hold no row of the specification, and this
+   stays open.
+
+Schematic against extracted power
+   With the drawn fingers in the schematic, both PIs sit on the same bias
+   (the knee copy reads 0.0648 V at typical on both), yet the extracted PI
+   draws 1679 uW in bench pi at typical against 1466 uW for the schematic
+   (14.5% more), and 1666 against 1510 uW in bench core (10.4%). The
+   difference is the drawn wiring that the 800 MHz lines charge, about
+   185 fF at 1.2 V. A drawn block carries no estimated wire loads in its
+   schematic, so the gap can only shrink in the drawing, and it stays open.
