@@ -1010,3 +1010,69 @@ DAC bench power
 Control-language vectors
    In an ngspice control block, ``vector(n)`` holds 0 to n-1, not zeros, and
    an index with spaces inside the brackets is misread.
+
+Compact PI floorplan
+--------------------
+
+Phase lines across both mixers
+   The first drawing placed the two mixers side by side under one phase
+   bus, so every phase line crossed both mixers (34 to 36 fF) and the
+   steering gate lines were drawn to the full span to match (28 fF each).
+   The 800 MHz CMOS nets carried 622 fF in all. The mixers are now stacked,
+   the upper one mirrored, about a channel that holds the eight phase
+   buffers. Even phases feed only the first two mux columns and odd phases
+   only the last two, so an even and an odd line share each of four tracks
+   and every line is about 30 um long. Each steering device sits under its
+   own mux output, and the four gate lines are alike by construction. The
+   CMOS nets now carry 233 fF (``python3 -m altstrobe.netcap`` on
+   ``signoff extract``, commit 2f74295).
+
+Phase drops through the select tracks
+   With the select tracks above the mux row, every phase drop crossed them
+   on its way to the channel, and the CMOS nets came to 254 fF. The selects
+   now run under the mux row, between it and the gate track, which brought
+   the total to 237 fF and the block to 11,836 um2.
+
+Mixer outputs side by side
+   The two load lines first rose 0.8 um apart at the right end of the rows
+   and the converter inputs ran 30 um across to them. Their mutual
+   capacitance was 10.6 fF, which a differential signal sees twice. The
+   lines now rise 2 um apart in a gap between the third and fourth mux
+   column, straight above the loads, and the converter sits beside the
+   loads. The mutual capacitance is 4.1 fF.
+
+Overlapping vias at a phase buffer
+   A buffer output placed 0.05 um from a mixer drop of the same line gave
+   two overlapping Via2 cuts (V2.a, V2.b). The buffer search now accepts a
+   drop of the same net only at the same x or at least 0.45 um away.
+
+Notch in TopMetal1 at the load islands
+   The load caps' top plates come down to their resistor heads, and the
+   strap left a 0.33 um notch against the plate's own TopMetal1 (TM1.b,
+   four errors). The strap is drawn up to the plate.
+
+Smallest step on the extracted PI at slow
+   With the new sizes and 1u/2u phase buffers the schematic reads a smallest
+   step of 4.42 degrees at slow (INL 5.81 degrees), and the extraction of
+   commit 2f74295 reads 2.17 degrees (INL 8.56), so the target of one degree
+   is not met. The small steps sit just after a pure phase (codes 8 and 13
+   to 14), and the steps across it are 10 to 12 degrees against 8.4 on the
+   schematic. On the first 20 codes, removing all wiring capacitance from
+   the tails moved the smallest step from 2.17 to 1.65 degrees, and from the
+   mixer outputs to 2.33 degrees. The converter reads 446 ps of delay
+   against 325 ps on the schematic, and removing the converter's or the
+   CMOS nets' wiring moved the edges out of the sweep's read windows, so
+   those two groups were not measured. This is open.
+
+Data clock duty after the jump to code 44 at slow_cold
+   On the extraction of commit 2f74295, pi_core reads ck_data at 57.0% at
+   slow_cold for code 44, which it reads 1.75 ns after the change from code
+   4 (the other four corners read 49.1 to 50.6%). The same deck with the
+   schematic PI reads 50.4%. Read again one period later, the extraction
+   gives 51.1% and stays there. The data mixer's outputs carry a mean
+   differential offset of 0.14 V in the period after the change and 0.10 V
+   in the next, and ck_edge loses a pulse near 9.5 ns. Removing the wiring
+   capacitance of any one group (static lines, CMOS nets, mixer outputs and
+   tails, or the converters) brings the read to 50.4 to 51.0%, so the
+   recovery after a large code step ends just after the read. This is open
+   (pi_duty fails at slow_cold).
