@@ -431,7 +431,7 @@ def mux4_items(tag, inputs, selects, out):
 
 class Mixer:
     def __init__(self, name, channel):
-        """A mixer over its converter and loads; channel: height of each phase track above the top."""
+        """A mixer over its converter and loads. channel gives each phase track's height above the top."""
         self.cell = LY.create_cell(name)
         c = self.cell
         verticals = []
@@ -458,8 +458,7 @@ class Mixer:
         sc = {"srcA": 0, "srcB": 1, "nbias": 2}
         sc.update({w: 3 + k for k, w in enumerate(WEIGHTS)})
         y_s = y_c + top_c + 0.75 + PITCH * (len(sc) - 1) + 1.0
-        # vss shields between the tails and the outputs; the two tails sit side by side, so that their drops
-        # match, and the four gate lines share one track
+        # outputs, tails and gates, vss shields between
         ms = {"outn": 1, "te": 3, "to": 5, "outp": 7, "gep": 9, "gen": 9, "gop": 9, "gon": 9}
         shields = [0, 2, 4, 6, 8]
         # selects under the mux row, so that the phase drops above it stay short
@@ -471,8 +470,7 @@ class Mixer:
         tracks.update({q: y_top + channel[q] for q in PHASES})
         self.tracks = tracks
 
-        # columns: one mux over two units and the steering device that its output drives,
-        # with a dummy source under the steering device
+        # columns of one mux, two units and a steering device
         mux = mux4_items("ep", *MUXES[0][1:])
         mux_width = sum(item[0].width for item in mux)
         pitch = max(switches[0][0].width + switches[0][1].width, sources[0].width)
@@ -492,7 +490,7 @@ class Mixer:
             out_x.append(x + mux_width - leaves[-1][0].width + leaves[-1][0].pins["y"][0])
         rows = [Row(name + "_muxes", items, tracks, y_m, local=local)]
 
-        # unit switches over their sources; each steering device, mirrored, ends under its mux output
+        # unit switches, each steering device mirrored under its mux output
         items = []
         places = []
         for j, k in enumerate(UNIT_ORDER):
@@ -531,7 +529,7 @@ class Mixer:
                 self.spans.setdefault(net, []).extend(xs)
         right = max(r.right for r in rows)
 
-        # loads centred under the gap, over the converter's right margin
+        # loads under the gap
         loads = 2 * (0.75 + lw + 1.4 + cw)
         x_mid = x_col[3] - gap / 2
         width = max(right + 3.5, x_mid + loads / 2 + 0.5 + 3.5)
@@ -567,7 +565,7 @@ class Mixer:
             verticals.append((xl, y_start, tracks[side], side))
             self.spans[side].append(xl)
 
-            # converter inputs on Metal2 across to the line
+            # converter input
             pin = "inp" if side == "outp" else "inn"
             ty = y_conv + conv.tracks[pin]
             hwire(c, "m2", ty, min(conv.spans[pin]), xl)
@@ -778,7 +776,7 @@ def build():
     box(top, "m3", 0.6 + dx, y_top, 2.6, y_top + CHANNEL)
     box(top, "m3", width - 2.6 + dx, y_top, width - 0.6, y_top + CHANNEL)
 
-    # static lines and nbias: a column left of the mixers joins each pair of tracks
+    # static column joining both mixers
     x_nbias = -0.5
     column = {"nbias": x_nbias}
     column.update({net: x_nbias - 0.6 - 0.45 * k for k, net in enumerate(SELECTS + WEIGHTS)})
@@ -825,7 +823,7 @@ class Bias:
     """Reference rppd from vdd into a diode nmos that copies a unit source, and its cap_cmim.
 
     Drawn under the static column, left of the lower mixer. The rppd rises from the Metal4 vdd line
-    across the loads; the diode sits in line with the converter's tail row and shares its nbias track.
+    across the loads, and the diode sits in line with the converter's tail row on its nbias track.
     """
 
     def __init__(self, top, mixer, x_left, x_nbias):
