@@ -1129,5 +1129,7 @@ Data clock duty after the jump to code 44 at slow_cold
    in the next, and ck_edge loses a pulse near 9.5 ns. Removing the wiring
    capacitance of any one group (static lines, CMOS nets, mixer outputs and
    tails, or the converters) brings the read to 50.4 to 51.0%, so the
-   recovery after a large code step ends just after the read. This is open
-   (pi_duty fails at slow_cold).
+   recovery after a large code step ends just after the read. With the
+   converter's pairs and mirrors at 2u (commit 5889c92) the whole pi
+   configuration passes on commit f354559, with duty cycles of 48.6 to 50.7%
+   at the five corners.
