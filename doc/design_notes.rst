@@ -1110,7 +1110,9 @@ Smallest step on the extracted PI at slow
    With the new sizes and 1u/2u phase buffers the schematic reads a smallest
    step of 4.42 degrees at slow (INL 5.81 degrees), and the extraction of
    commit 2f74295 reads 2.17 degrees (INL 8.56), so the target of one degree
-   is not met. At typ the two read 4.70 and 3.05 degrees. The small steps sit just after a pure phase (codes 8 and 13
+   is not met. At typ the two read 4.70 and 3.05 degrees. With the 2u
+   converter pairs (commit f354559) the extraction reads 1.96 degrees at
+   slow (INL 8.37). The small steps sit just after a pure phase (codes 8 and 13
    to 14), and the steps across it are 10 to 12 degrees against 8.4 on the
    schematic. On the first 20 codes, removing all wiring capacitance from
    the tails moved the smallest step from 2.17 to 1.65 degrees, and from the
