@@ -15,7 +15,7 @@ PI_GDS := build/gds/pi.gds
 FLOW_WORK := build/flow
 FLOW_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
 
-.PHONY: setup lane lane-crossed lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth flow
+.PHONY: setup lane lane-crossed pi-crossed lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth flow
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -32,6 +32,12 @@ lane: $(SETUP) $(PI_GDS)
 lane-crossed: $(SETUP) $(PI_GDS)
 	status=0; for corner in $(CROSSED_CORNERS); do \
 	  signoff sim $(LANE_CROSSED_CONFIG) lane --corner $$corner --out build/lane_crossed/$$corner || status=1; \
+	done; exit $$status
+
+# the PI's stepped sweep at the same two corners, with the extracted PI
+pi-crossed: $(SETUP) $(PI_GDS)
+	status=0; for corner in $(CROSSED_CORNERS); do \
+	  signoff sim $(LANE_CROSSED_CONFIG) pi --corner $$corner --out build/pi_crossed/$$corner || status=1; \
 	done; exit $$status
 
 # bench bring-up with the stand-ins of benches/parts/behavioural, outside the sign-off
