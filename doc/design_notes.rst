@@ -1121,6 +1121,21 @@ Other operating-point searches at ss, 1.14 V, -40 C
    voltages NaN. The write passed there, and the whole lane passed at
    fast_hot.
 
+Shunt on every node
+   At -40 C the leakage of an off device is orders of magnitude below its
+   value at typ, so nodes held only by off devices (transmission-gate
+   middles, switched deskew loads, idle latch nodes) leave the matrix close
+   to singular while source stepping lowers the sources. With a 1 Tohm
+   shunt from every node to ground (``rshunt``) source stepping still
+   failed on the DQS deck at slow_cold. With 10 Gohm it found the operating
+   point of the DQS deck in 46 CPU s and of the read deck in 38, and at typ
+   the DQS deck's in 19 CPU s, where without it source stepping fails there
+   too and ngspice's transient operating point takes about 100. The shunt
+   draws 0.1 nA a volt a node, far below a microwatt over the whole deck.
+   Both receive decks now carry it, and the whole lane at slow_cold passed
+   on 6f87048 (old PI, new sampler and clk_buf, 0 errors in 128 bits each
+   way, read eye 0.922 UI and 417 mV).
+
 Read power counted twice
    The datasheet's energy table took each block's power as the sum of the
    read and DQS decks' ammeters and then listed the DQS path again, so its
