@@ -701,40 +701,10 @@ loaded. In the same command pi_dec alone is stepped through all 64 Gray
 codes on its own clock and every weight word is compared with the table
 (``dec_errors``). The unit-source margin is the smallest drain voltage of the
 16 units over the sweep, weight moves included, less the overdrive of a copy
-of the unit source on the same bias.
+of the unit source on the same bias, drawn as the layout draws it (three
+4 um fingers, l 0.5 um).
 
-=========================================  ======  ======  ======  ======  ======  ======  ========================
-figure (bench pi)                          typ     typ     slow    slow    fast    fast    limit or target
-                                           sch.    ext.    sch.    ext.    sch.    ext.
-=========================================  ======  ======  ======  ======  ======  ======  ========================
-smallest step of ck_data (deg)             4.81    0.69    3.72    0.52    4.29    1.27    at least 0, every corner
-largest step of ck_data (deg)              7.73    13.05   8.52    13.23   8.86    11.95
-INL, end-point fit over a period (deg)     3.99    7.35    6.02    8.48    5.27    6.15    at most 16 at slow
-edge-to-data error, worst (ps)             2.7     4.8     5.1     6.0     1.9     3.4     design target 30
-PI output duty, lowest (%)                 49.6    49.6    49.0    49.0    49.8    49.7
-PI output duty, highest (%)                50.0    50.8    49.6    50.3    50.0    50.7
-sampler clock duty, lowest (%)             49.0    48.9    48.2    48.1    49.5    49.4    design target 48
-sampler clock duty, highest (%)            51.2    51.3    52.0    52.0    50.7    50.8    design target 52
-unit-source margin (V)                     0.186   0.057   0.111   -0.009  0.226   0.092   above 0 (S6)
-PI power, heaviest code (mW)               2.99    3.24    2.40    2.64    3.80    4.04
-decoder errors over 64 codes               0       0       0       0       0       0       0
-=========================================  ======  ======  ======  ======  ======  ======  ========================
-
-The extracted columns are from the CI run; the schematic columns from runs
-of the same bench with ``--schematic`` on commit a05d12f, with pulse phase
-sources, Sparse and a 10 ps cap. Both read each code in the second of its
-two periods. The sampler clock duty is read through
-the deskew line and clk_buf; the highest at slow is 52.02% on the extracted
-PI and 51.96% on the schematic, against a design target of 52% (S5). On held
-codes the PI's own configuration reads 49.27 to 51.31% on its outputs at
-five corners (below).
-
-**Open:** the extracted PI's unit sources sit 9 mV inside their knee at slow
-(``unit_margin_v``), because its bias node sits about 24 mV higher than the
-schematic's; it is listed under ``pi_crossed_corners`` in
-``signoff/pending``. The PI's smallest step on the extracted PI (0.52 degree
-at slow) is much smaller than on the schematic (3.72 degrees): the steps
-next to each pure phase stay uneven (13 degrees after 0.5).
+PI_TABLE
 
 Drawn PI
 --------
@@ -742,30 +712,44 @@ Drawn PI
 ``layout/pi.py`` draws the PI with the kit's KLayout device cells
 (sg13_lv_nmos, sg13_lv_pmos, rppd and cap_cmim) and places every wire, via,
 tap and label by coordinate; ``make layout`` writes ``build/gds/pi.gds`` and
-draws ``doc/pi_layout.png`` from it. The mixer is one cell placed twice.
-Its unit sources sit in the order 6 4 2 0 1 3 5 7 with a shorted dummy at
-each end. The eight phase lines are equal in length with a vss shield
-between each two, each steering gate line is shielded on both sides, the
-differential outputs are routed alike, and each converter's right half is
-the mirror of its left. Substrate and well taps run along every row.
-Supply straps carry at most 1 mA a um of width.
+draws ``doc/pi_layout.png`` from it. The two mixers are one cell, placed
+twice and stacked with the upper one mirrored, around a channel that holds
+the eight phase input buffers. Even phases feed only the first two mux
+columns and odd phases the last two, so an even and an odd line share each
+of four tracks and every phase line is about 30 um long. Each column holds
+one phase mux over two unit switches and their sources, with the steering
+device mirrored under the mux output, so the four steering-gate lines are
+alike. The select tracks run under the mux row. Unit sources sit in the
+order 6 4 2 0 1 3 5 7 with a shorted dummy at the left end and one in each
+gap. The load lines rise 2 um apart in a gap between the third and fourth
+columns, and the converter sits beside the loads. The bias (reference
+rppd, diode and capacitor) sits under a column on the left that joins both
+mixers' static lines and nbias. Substrate and well taps run along every
+row. Supply straps carry at most 1 mA a um of width.
 
 .. image:: pi_layout.png
 
-==========================================  ==================================================
-figure                                      value
-==========================================  ==================================================
-area                                        27848 um2 (231.0 x 120.5 um)
-extracted wiring capacitance                2243 fF
-devices, schematic                          145 nmos, 84 pmos, 5 rppd, 5 cap_cmim
-devices, drawn                              362 nmos and 116 pmos fingers (24 in dummies)
-phase line load, each                       34.3 to 36.3 fF
-mixer outputs                               24.5 and 23.9 fF
-steering gate lines                         28 fF each, 0.15 fF or less between lines
-weight and select lines inside the PI       91 to 93 fF and 63 to 109 fF
-DRC, kit KLayout deck                       0 errors (density and antenna rules not run)
-LVS, Magic and netgen                       match
-==========================================  ==================================================
+Wiring capacitance by class of net is summed from the extraction
+(``signoff extract signoff/pi.toml pi``) by ``python3 -m altstrobe.netcap``.
+A coupling capacitor counts on both of its nets.
+
+==========================================  ====================  ====================
+figure                                      before (40cb7a5)      now (f354559)
+==========================================  ====================  ====================
+area                                        27,836 um2            11,284 um2
+                                            (231.0 x 120.5 um)    (86.1 x 131.1 um)
+800 MHz CMOS nets (60), fF                  621.8                 228.0
+CML nets (32), fF                           422.9                 389.5
+bias (nbias), fF                            189.0                 109.3
+static code and select lines (24), fF       2171.8                1273.0
+supply (2), fF                              1067.2                584.7
+resistor bodies (5), fF                     13.3                  26.1
+DRC, kit KLayout deck                       0 errors              0 errors
+LVS, Magic and netgen                       match                 match
+==========================================  ====================  ====================
+
+The area target was 12,000 um2 and the 800 MHz CMOS target 250 fF. Density
+and antenna rules are not run.
 
 The PI's own configuration (``signoff/pi.toml``, kind analog) runs DRC, LVS
 and extraction, and one row on the block alone: the duty of both outputs on
@@ -894,27 +878,41 @@ pi                ph0..ph7 le0..le7 ld0..ld7 se1 se1b se0 se0b     current-mode 
                   so1 so1b so0 so0b ck_edge ck_data vdd vss
 ================  ===============================================  =========================================================================
 
-Sampler (bench sampler). The trip point is found by bisection with the
-lane's pad and DAC source impedances and the other DQ sampler on the same
-input, then a 5 mV step is applied either way at a 0.40 V reference, at mid
-scale and at 0.80 V.
+Sampler (bench sampler, configuration ``signoff/sampler.toml``). The trip
+point is found by bisection with the lane's pad and DAC source impedances
+and the other DQ sampler on the same input, then a 5 mV step is applied
+either way at a 0.40 V reference, at mid scale and at 0.80 V. The output
+q is loaded with the demux's first shift flop and its clock chain. On an
+earlier candidate this moved the worst resolve time by under 1 ps (single
+cases by up to 5 ps) against the whole demux and its dividers.
 
 =============================================  ======  ======  ======  ===========
 figure                                         typ     slow    fast    slow, -40 C
 =============================================  ======  ======  ======  ===========
-worst resolve time, 5 mV about the trip (ps)   440.5   620.6   313.8   727.0
+worst resolve time, 5 mV about the trip (ps)   347.1   487.5   250.2   548.5
+resolve time at 0.40 V / mid / 0.80 V (ps)     347.1   487.5   250.2   548.5
+                                               291.2   428.2   201.2   541.9
+                                               280.5   400.2   194.7   490.6
 wrong decisions                                0       0       0       0
-trip point at 0.40 V / mid / 0.80 V (mV)       0.5     0.5     -1.5    2.5
-                                               2.5     1.5     3.5     2.5
-                                               11.5    8.5     13.5    9.5
-power at 800 MHz (uW)                          60.1    52.8    70.7    47.0
+trip point at 0.40 V / mid / 0.80 V (mV)       -1.5    -0.5    -5.5    1.5
+                                               6.5     3.5     9.5     2.5
+                                               16.5    13.5    19.5    14.5
+power at 800 MHz (uW)                          64.4    57.3    75.8    51.7
+kickback at the pad (mV)                       20.2    15.8    23.8    17.4
 =============================================  ======  ======  ======  ===========
 
-The limit is half a period (625 ps). The case at slow and -40 C misses it
-and is listed in ``signoff/pending`` (``sampler_low_reference``). The trip
-point moves by up to 14.5 mV with the reference, because the kickback
-through the 108 ohm secondary resistor peaks at 13 to 19 mV at the sampler
-input. Vref training takes out the static part.
+The figures are from ``signoff run signoff/sampler.toml`` on commit
+57fa42e (schematic), whose rows hold the resolve time within half a period
+(625 ps) and no wrong decision at all four corners. Before the repair the
+same bench gave 440.5, 620.6, 313.8 and 727.0 ps. The repair widened the
+input pairs at the same gate area (nmos 3.6/0.2 um, pmos 2.7/0.2 um),
+doubled the clocked tail to 4 um, narrowed the latch nmos to 0.7 um and
+replaced the NOR latch with its stacked pmos by a push-pull output latch
+with a small keeper. It costs 7% more power (80.5 fJ a decision at typ)
+and raises the input capacitance from 7.6 to 9.4 fF. The trip point moves
+by up to 21.5 mV with the reference (fast_passives_slow), because the
+kickback through the 108 ohm secondary resistor reaches 26.5 mV at the
+sampler input there. Vref training takes out the static part.
 
 Reference DAC (bench vref_dac).
 
@@ -986,7 +984,7 @@ ser bit errors over 48 bits             0             0             0           
 clk_div clock to q (ps)                 303           210           309                 166
 clk_div q duty (%)                      53.1          50.9          52.2                51.1
 clk_div q to qb skew (ps)               23.1          7.4           8.3                 2.3
-sampler worst resolve time (ps)         **727**       379           620                 315
+sampler worst resolve time (ps)         548.5         288.1         488.4               251.7
 sampler wrong decisions                 0             0             0                   0
 demux4 bit errors                       0             0             0                   0
 vref_dac step (mV)                      5.39          5.40          5.40                5.96
@@ -995,18 +993,22 @@ clk_buf crossing skew (ps)              1.5           2.4           1.7         
 deskew smallest / largest step (ps)     18.9, 20.3    9.6, 10.7     15.8, 17.2          9.3, 10.3
 deskew range (UI)                       0.98          0.51          0.83                0.49
 deskew duty (%)                         50.2 to 50.7  50.3 to 50.8  50.2 to 50.9        50.2 to 50.6
+sampler clock duty after clk_buf (%)    49.3 to 50.9  49.7 to 50.6
 ======================================  ============  ============  ==================  ==================
 
-What failed:
+The sampler rows are from runs of the sampler bench with the repaired
+sampler (commit 57fa42e), and the sampler clock duty row from the deskew
+bench with the repaired clk_buf (commit e6a7193, the deskew
+line unchanged), which now reads the clocks after clk_buf over all 32
+codes. The deskew rows above it are from the earlier run. The other rows
+are as recorded with 4b80ec3.
 
-- The sampler at slow_cold resolves 5 mV in 727 ps, past half a period
-  (625 ps). It is listed in ``signoff/pending`` (``sampler_low_reference``).
-  At slow_passives_fast it passes with 4.6 ps to spare.
-- The PI's duty at the crossed corners is held by its own configuration
-  (``signoff/pi.toml``, extracted PI, held codes): 51.31% at slow_cold and
-  49.51% at fast_hot at worst. The stepped pi bench and pi_step were not
-  run at the crossed corners (a run of the sweep at slow_cold and fast_hot
-  was stopped when the sweep's read was moved to the second period).
+The whole lane and the stepped PI sweep on the extracted PI were run at
+slow_cold and fast_hot by ``make lane-crossed`` and ``make pi-crossed``
+(configuration ``benches/lane_crossed.toml``), the lane on commit a0a4b6a and the sweep on f290a3a, whose
+circuits and decks are those of the CI run below.
+
+LANE_CROSSED_TABLE
 
 Nothing judges clk_div's 23 ps of q to qb skew at slow_cold or the driver's
 1.75 uA of leakage at fast_hot, and both are recorded here only.

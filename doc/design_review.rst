@@ -211,17 +211,18 @@ First schematic lane
        converter. Row ``pi_duty`` of ``signoff/pi.toml`` holds both outputs
        within 48 to 52% on held codes on the extracted PI at typ, slow,
        fast, slow_cold and fast_hot. The sampler-clock duty after deskew and
-       clk_buf is read by the ``pi`` sweep: 48.1 to 52.02% at slow on the
-       extracted PI, just over the 52% target; pending under
-       ``pi_crossed_corners``.
+       clk_buf is read by the ``pi`` sweep: 48.53 to 51.57% at slow on the
+       extracted PI after clk_buf's rising-input path was matched to its
+       falling one (datasheet, Phase interpolator and Crossed corners).
    * - S6
      - medium
      - The PI's unit sources lose saturation margin at slow.
      - Lower saturation voltage or wider steering devices.
      - Unit sources 24u/0.5u, steering 6u, switches 2u, make-before-break
-       weight drivers. The ``pi`` bench prints ``unit_margin_v``: +0.100 V
-       at slow on the schematic (+0.111 V read in the second period),
-       -0.009 V on the extracted PI, whose bias node sits 24 mV higher. Pending under ``pi_crossed_corners``.
+       weight drivers. The ``pi`` bench prints ``unit_margin_v`` against a
+       knee copy of the drawn unit (three 4 um fingers since U2): +0.124 V
+       at slow on the extracted PI. The earlier -0.009 V came from a knee
+       copy of one 24 um finger (U2).
    * - S7
      - medium
      - PI benches fed ideal phases exactly 45 degrees apart and loaded the
@@ -372,8 +373,13 @@ figures are from the behavioural lane of the model.
        each phase mux beside its steering pair. Lines are matched by symmetry
        rather than by length, and the mux output gates are sized for the
        drawn load.
-     - The PI repair, which is not built yet. Pending under
-       ``pi_crossed_corners``.
+     - Compact floorplan (``layout/pi.py``): 11,284 um2 against 27,836, and
+       228 fF on the 800 MHz CMOS nets against 622 (``altstrobe.netcap`` on
+       the extraction, datasheet Drawn PI). The ``pi`` bench gives the
+       power at typ and the smallest step at slow, extracted against
+       schematic (datasheet Phase interpolator). The smallest step at slow
+       is 1.96 degrees extracted against 4.18 on the schematic, outside the
+       one degree aimed at, and stays open (``pi_drawn_step``).
    * - U2
      - high
      - The PI schematic does not describe the drawn devices. It gives the
@@ -387,8 +393,13 @@ figures are from the behavioural lane of the model.
        cause.
      - The schematic carries the drawn fingers (ng), the knee copy takes
        the drawn geometry, and the datasheet gives the corrected cause.
-     - The PI repair, which is not built yet. Pending under
-       ``pi_crossed_corners``.
+     - ``cells/pi.spice`` gives every device its drawn fingers (unit
+       sources w=12u ng=3, tails w=32u ng=8), and the ``pi`` bench's knee
+       copy takes w, l and ng of the unit source and prints unit_margin_v
+       at every corner (0.124 V at slow, extracted). The extracted PI
+       draws 14.5% more than the schematic at typ in the ``pi`` bench
+       (10.4% in ``pi_core``), all of it wiring on the same bias, and that
+       stays open (``pi_drawn_power``).
    * - U3
      - medium
      - Of the extracted PI's 3.21 mW at typ, 2.11 mW is bias (16 unit
@@ -399,8 +410,12 @@ figures are from the behavioural lane of the model.
        halved to keep the swing and RC. Converter tails sized from a duty
        run at slow and -40 C. With U1 the PI budget is 2.2 mW and the read
        about 2.35 pJ/bit (V5).
-     - The PI repair, which is not built yet. Pending under
-       ``pi_crossed_corners``.
+     - Unit sources at about 30 uA with the load rppd doubled and the load
+       capacitor halved, tails from a duty run at slow_cold (eight 4 um
+       fingers, 2u converter pairs). The ``pi`` bench, the lane's read
+       energy at typ and ``pi_duty`` at five corners (``signoff/pi.toml``)
+       cover it. Figures in the datasheet (Phase interpolator, Read energy
+       by block).
    * - U4
      - medium
      - At slow and -40 C the sampler resolves 5 mV in 727 ps at mid-rail and
@@ -411,8 +426,10 @@ figures are from the behavioural lane of the model.
        still sits 200 ps later.
      - NAND-type SR latch without stacked pmos, wider clocked tail and latch
        devices, smaller reset devices on the preamplifier.
-     - The sampler repair, which is not built yet. Pending under
-       ``sampler_low_reference``.
+     - Push-pull output latch with a keeper, wider input pairs at the same
+       gate area, 4 um tail, 0.7 um latch nmos. Rows ``sampler_resolve`` and
+       ``sampler_errors`` of ``signoff/sampler.toml`` at typ, slow, fast and
+       slow_cold (548.5 ps worst at slow_cold), run in CI.
    * - U5
      - medium
      - Case ``corner_slow`` (a listed miss, centre error -15.5 to -25.5 ps)
@@ -504,8 +521,11 @@ figures are from the behavioural lane of the model.
      - Lane decks that start at every corner of the specification's ranges,
        for example with the supplies ramped inside the transient in place of
        an operating point.
-     - The lane decks of the fix, which are not built yet. Pending under
-       ``lane_cold_start``.
+     - A ramp inside the transient stalled at typ (design notes, Lane start
+       and read power). The receive decks now shunt every node with
+       10 Gohm, and source stepping starts them at every corner tried.
+       ``make lane-crossed`` runs the whole lane at ss 1.14 V -40 C and
+       ff 1.14 V 125 C (datasheet, Crossed corners).
    * - U13
      - low
      - The datasheet's energy table labels deskew, clk_buf, sampler and
@@ -516,12 +536,13 @@ figures are from the behavioural lane of the model.
        windows gives 4.779 mW, so the lane's figure is right and the table
        is not.
      - Rows split into data path and DQS path, summing to the total.
-     - Not repaired yet. The datasheet's energy table carries a note that
-       its rows count the DQS path twice. Held under ``pi_crossed_corners``
-       with the PI's energy.
+     - The lane prints each path block's data and DQS shares and the shared
+       blocks, which sum to ``read_power_mw`` (pytest on the arithmetic).
+       The datasheet's energy table is taken from them.
 
-The sampler clocks' 52.02% duty at slow (S5) comes from the deskew line and
-clk_buf and not from the layout. With the schematic PI it is 51.96%.
+The sampler clocks' 52.02% duty at slow (S5) came from clk_buf, whose rising
+input reached y 12 ps and yb 17 ps later than a falling one. Its split nmos
+and transmission-gate pmos were widened, with the same power.
 
 Plan after the drawn PI
 -----------------------
@@ -581,8 +602,9 @@ U13, worked the changes by hand. Each fault was fixed in the plan.
        read to about 2.35 pJ/bit.
      - PI budget of 2.2 mW at typ, with the tails sized from a duty run at
        slow and -40 C.
-     - The PI repair, which is not built yet. Pending under
-       ``pi_crossed_corners``.
+     - The extracted PI draws 1.68 mW at typ in the ``pi`` bench
+       (1.47 mW on the schematic), and the lane reads at about 2.1 pJ/bit at
+       typ (datasheet, Read energy by block).
 
 The area bound was also worked and is tight but met, by the reviewer's
 estimate of at least about 2,800 flops (1,152 of them in the receive FIFO)
