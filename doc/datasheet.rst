@@ -1008,7 +1008,27 @@ slow_cold and fast_hot by ``make lane-crossed`` and ``make pi-crossed``
 (configuration ``benches/lane_crossed.toml``), the lane on commit a0a4b6a and the sweep on f290a3a, whose
 circuits and decks are those of the CI run below.
 
-LANE_CROSSED_TABLE
+=====================================================  ==========  ==========
+lane figure (schematic, extracted PI)                  slow_cold   fast_hot
+=====================================================  ==========  ==========
+write errors / bits compared                           0 / 128     0 / 128
+read errors / bits compared                            0 / 128     0 / 128
+read eye width at the sampler input (UI)               0.922       0.901
+read eye height at the sampler input (mV)              419         388
+write eye width / height at the DRAM (UI, mV)          0.891, 390  0.911, 421
+read energy (pJ/bit)                                   1.67        2.19
+PI with pi_dec (mW)                                    1.30        1.90
+trained PI, DQ deskew, edge deskew codes               37, 16, 14  12, 13, 12
+trained Vref codes (rising, falling sampler)           33, 32      37, 37
+model against transistor eye width (%)                 2.00        2.07
+data clock against the eye centre (ps)                 61.1        21.6
+CPU s: codes, write, DQS, read                         86, 138,    85, 139,
+                                                       176, 630    159, 614
+=====================================================  ==========  ==========
+
+Both crossed corners start by source stepping with the receive decks'
+node shunt and pass. Before the shunt both receive decks failed their
+operating point at slow_cold (design notes, Lane start and read power).
 
 Nothing judges clk_div's 23 ps of q to qb skew at slow_cold or the driver's
 1.75 uA of leakage at fast_hot, and both are recorded here only.
