@@ -368,19 +368,19 @@ figure (schematic, extracted PI)                       typ         slow        f
 =====================================================  ==========  ==========  ==========
 write errors / bits compared                           0 / 128     0 / 128     0 / 128
 read errors / bits compared                            0 / 128     0 / 128     0 / 128
-read eye width at the sampler input (UI)               0.920       0.921       0.903
-read eye height at the sampler input (mV)              414         432         412
+read eye width at the sampler input (UI)               0.919       0.920       0.902
+read eye height at the sampler input (mV)              408         432         410
 write eye width / height at the DRAM (UI, mV)          0.918, 434  0.889, 386  0.930, 479
-read energy (pJ/bit)                                   2.99        2.52        3.58
-trained PI, DQ deskew, edge deskew codes               2, 15, 13   34, 15, 14  21, 16, 14
+read energy (pJ/bit)                                   2.13        1.82        2.48
+trained PI, DQ deskew, edge deskew codes               2, 15, 13   35, 16, 14  23, 14, 11
 trained Vref codes (rising, falling sampler)           33, 33      34, 34      35, 35
 model's matched eye (UI)                               0.940       0.938       0.925
-model against transistor eye width (%)                 2.26        1.90        2.49
-data clock against the eye centre (ps)                 43.8        16.1        3.6
-edge clock against the DQS crossing (ps)               13.1        -8.3        -14.3
+model against transistor eye width (%)                 2.29        2.03        2.59
+data clock against the eye centre (ps)                 43.1        24.0        25.4
+edge clock against the DQS crossing (ps)               10.9        -20.0       1.0
 =====================================================  ==========  ==========  ==========
 
-All three corners are from the CI run.
+All three corners are from the CI run of 93d41bc.
 
 The limits are 0 errors in at least 127 bits each way at every corner, a
 read eye of at least 0.5 UI and 150 mV at slow, at most 9 pJ/bit at typ
@@ -396,36 +396,38 @@ Read energy by block
 
 Read energy is taken from each block's own supply over the compared part of
 the read, with the PI and the DQS path (edge deskew, edge clk_buf, the DQS
-samplers and their demux4s) charged to this bit. The driver in termination,
-the ESD parts, the phase chains and the bench sources are excluded.
+samplers and their demux4s) charged to this bit. The data-path share of
+deskew, clk_buf, sampler and demux4 comes from the read deck's ammeters and
+the DQS-path share from the strobe deck's. The PI with pi_dec, the receive
+dividers and the reference DAC serve both paths from one copy and are
+charged once, as shared blocks. The rows sum to the lane's read power. The
+driver in termination, the ESD parts, the phase chains and the bench sources
+are excluded.
 
 ==========================================  ======  ======  ======
 block (mW)                                  typ     slow    fast
 ==========================================  ======  ======  ======
-pi (drawn, extracted)                       3.224   2.624   3.933
-deskew, data line                           0.469   0.438   0.520
-clk_buf, data                               0.360   0.316   0.415
-sampler, two DQ                             0.216   0.188   0.248
-demux4, two DQ                              0.212   0.192   0.246
-clk_div, receive                            0.135   0.119   0.156
-vref_dac                                    0.163   0.148   0.207
-DQS path (edge deskew and clk_buf, DQS      0.584   0.532   0.666
-samplers and demux4s)
-read energy (pJ/bit)                        2.99    2.52    3.58
+pi with pi_dec (drawn, extracted), shared   1.801   1.471   2.155
+clk_div, receive, shared                    0.135   0.119   0.156
+vref_dac, shared                            0.163   0.148   0.207
+deskew, data line                           0.241   0.228   0.256
+clk_buf, data                               0.203   0.177   0.234
+sampler, two DQ                             0.128   0.114   0.146
+demux4, two DQ                              0.126   0.110   0.143
+deskew, edge line (DQS path)                0.231   0.217   0.240
+clk_buf, edge (DQS path)                    0.176   0.154   0.202
+sampler, two DQS                            0.118   0.105   0.135
+demux4, two DQS                             0.090   0.073   0.102
+read power, sum of the rows                 3.411   2.918   3.976
+read energy (pJ/bit)                        2.13    1.82    2.48
 ==========================================  ======  ======  ======
 
-The rows do not add up to the total. The deskew, clk_buf, sampler and demux4
-rows each hold the DQS path's share as well as the data path's, and the DQS
-path row lists that share again, so the column sums to 5.36 mW at typ against
-the 4.78 mW (2.99 pJ/bit) that the lane measures. An integration of the same
-run's ammeters over the compared windows gave 4.779 mW, so the total stands.
-The rows are not yet split into data and DQS paths; that waits for the PI's
-power repair (``signoff/pending``, pi_crossed_corners).
+The rows are from the CI run of 93d41bc (lane bench, schematic with the
+extracted PI).
 
-The pi group includes pi_dec (0.26 mW at typ in the pi bench). The drawn PI
-takes about twice the power of the first schematic PI (1.64 mW at typ),
-because its unit sources, steering devices and converters were widened for
-headroom and duty (S5, S6).
+The PI's share at typ fell from 3.224 mW (CI run of 8b5fbef, same bench)
+to 1.801 mW with the halved unit current, the drawn fingers and the compact
+floorplan, and the read energy from 2.99 to 2.13 pJ/bit.
 
 The limit is 9 pJ/bit at typical, with a stretch goal of 5. The write
 energy (serialiser, mux2 and driver) is 3.11, 2.64 and 3.65 pJ/bit at typ,
@@ -666,15 +668,23 @@ Deskew line
 -----------
 
 ======================================  ======  ======  ======  =========================
-figure (CI run, bench deskew)           typ     slow    fast    limit
+figure (bench deskew, CI run)           typ     slow    fast    limit
 ======================================  ======  ======  ======  =========================
-smallest step (ps)                      12.22   19.12   7.34    at least 0, every corner
-largest step (ps)                       13.48   21.09   8.61    at most 25 at slow
+smallest step (ps)                      12.08   19.01   7.36    at least 0, every corner
+largest step (ps)                       13.63   21.07   8.63    at most 25 at slow
 range (UI)                              0.635   1.009   0.400   at least 0.35 at fast
-delay at code 0 (ps)                    368     525     263
-output duty over the 32 codes (%)       50.1    50.2    50.1
-                                        50.6    50.9    50.6
+sampler clock duty after clk_buf,       49.53   49.43   49.82   48 to 52 (design target)
+lowest / highest over 32 codes (%)      50.55   50.68   50.31
+input duty from the stand-in (%)        49.6    49.5    49.8
 ======================================  ======  ======  ======  =========================
+
+The figures are from the CI run of 93d41bc (schematic). The deskew bench
+drives the line from a stand-in sized as the PI converter's output stage
+and reads the sampler clocks after clk_buf (y duty and the spacing from yb
+to y) at every code. clk_buf's split nmos and transmission-gate pmos were
+widened (0.6 um and 1.4 um) so that a rising input reaches y and yb as fast
+as a falling one. At slow the same bench read 48.54 to 51.62% before, and
+clk_buf's power is unchanged (191.9 uW at typ, bench clk_buf).
 
 Phase interpolator
 ------------------
@@ -704,7 +714,43 @@ codes on its own clock and every weight word is compared with the table
 of the unit source on the same bias, drawn as the layout draws it (three
 4 um fingers, l 0.5 um).
 
-PI_TABLE
+=========================================  ======  ======  ======  ======  ======  ========================
+figure (bench pi)                          typ     typ     slow    slow    fast    limit or target
+                                           sch.    ext.    sch.    ext.    ext.
+=========================================  ======  ======  ======  ======  ======  ========================
+smallest step of ck_data (deg)             4.70    2.72    4.18    1.96    2.87    at least 0, every corner
+smallest step of ck_edge (deg)                     2.10            1.62    2.46
+largest step of ck_data (deg)                      10.91           12.16   10.70
+INL, end-point fit over a period (deg)     4.06    6.41    5.81    8.37    5.08    at most 16 at slow
+edge-to-data error, worst (ps)             3.2     6.3     5.4     11.8    3.9     design target 30
+PI output duty, lowest (%)                 49.85   49.52   49.37   48.53   49.71
+PI output duty, highest (%)                50.19   50.53   49.88   50.09   50.55
+sampler clock duty, lowest (%)                     49.43           48.53   49.53   design target 48
+sampler clock duty, highest (%)                    50.66           51.57   50.61   design target 52
+unit-source margin (V)                     0.211   0.180   0.138   0.124   0.225   above 0
+PI power, heaviest code (uW)               1466    1679    1210    1386    2082
+converter delay (ps)                               327             415     253
+decoder errors over 64 codes                       0               0       0       0
+=========================================  ======  ======  ======  ======  ======  ========================
+
+The extracted columns are from the CI run of 93d41bc. The schematic columns
+were run outside CI on the same sizes: the slow step, INL and power by the
+pi bench under a copy of ``signoff/altstrobe.toml`` without the PI's layout
+entry, and the other schematic figures by the bench's sweep alone (no
+decoder run, no sampler clock figures taken). The fast schematic sweep was not
+run. The PI draws 1.68 mW at typ in its heaviest code, against 3.22 mW
+before the bias was halved and the floorplan compacted (CI run of 8b5fbef).
+The extracted PI draws 14.5% more than the schematic at typ (10.4% on held
+codes in ``pi_core``), all of it the drawn wiring on the same bias, and its
+smallest step at slow is 1.96 degrees against 4.18 on the schematic. Both
+are listed in ``signoff/pending`` (``pi_drawn_power``, ``pi_drawn_step``).
+The steps next to each pure phase are the small ones, and the extracted
+converter is about 90 ps slower than the schematic's at slow.
+
+The unit-source margin is now read against the drawn unit. The earlier
+-0.009 V at slow came from a knee copy of one 24 um finger, whose threshold
+at slow is about 50 mV below that of the drawn 4 um fingers, and not from a
+higher bias node.
 
 Drawn PI
 --------
@@ -759,21 +805,31 @@ held codes 0, 4 and 44 (``benches/pi_core.sp``, 4.5 fF on each output) within
 estimates for the weight and select lines, so at the lane level their wire
 is counted twice (once there and once in the extraction).
 
+In the CI run of 93d41bc the worst duty on held codes was 49.46, 48.63,
+49.69, 48.96 and 49.21% at typ, slow, fast, slow_cold and fast_hot, and the
+PI drew 1666, 1384, 2066, 1226 and 1781 uW there.
+
 CPU time
 --------
 
 =======================================  ======  ======  ======
-run, CI run (CPU minutes)                typ     slow    fast
+run, CI run of 93d41bc (CPU minutes)     typ     slow    fast
 =======================================  ======  ======  ======
-lane: block runs, model and training     1.3     1.2     1.4
-lane: read                               10.0    9.7     10.8
-lane: DQS path                           2.8     2.8     3.2
-lane: write                              2.3     2.3     2.3
-model bench: block runs                  1.0     0.9     0.9
-model bench: model and trainings         1.6     1.6     1.5
-pi bench: sweep                          13.7    12.4    14.6
-pi bench: decoder check                  2.1     2.1     2.5
+lane: block runs, model and training     1.4     1.3     1.3
+lane: read                               9.2     8.8     9.9
+lane: DQS path                           3.0     2.8     3.3
+lane: write                              2.6     2.6     2.6
+model bench: block runs                  0.6     0.7     0.9
+model bench: model and trainings         2.1     2.1     2.4
+pi bench: sweep                          13.2    11.5    13.4
+pi bench: decoder check                  2.2     2.1     2.4
 =======================================  ======  ======  ======
+
+The CI run of 93d41bc, with the compact PI, the repaired sampler and its
+own configuration, took 169.4 CPU minutes and 28.4 minutes of wall time on
+8 cores, against 191.7 and 172.9 for the two runs of the previous
+release. The sampler's configuration takes 1.0 to 1.3 CPU minutes a corner
+at its four corners.
 
 In the CI run the offset bench took 20 to 32 CPU s a sample (20 samples at
 typ) and the logic bench 209 CPU s. The PI's own configuration took 16 s
@@ -820,7 +876,8 @@ model_deskew_odd_loads  cells/deskew.spice            odd-node load switches' ga
 model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              not caught, listed miss
 deskew_select_polarity  cells/deskew.spice            one unit's select on the wrong code polarity      deskew_step (deskew bench, slow)
 logic_fit_scale         rtl/train_datapath.sv         line-step fit scaled as whole codes               logic bench, stressed_byte case
-pi_layout_nbias_via     layout/pi.py                  one via of the nbias drop left out                LVS of signoff/pi.toml
+pi_layout_nbias_via     layout/pi.py                  the nbias column's Via2 to the lower mixer left   LVS of signoff/pi.toml
+                                                      out, so its unit sources lose their bias
 ======================  ============================  ================================================  ==============================
 
 The model fault was first a swap of the PI's mixer phases, which the drawn
@@ -837,7 +894,8 @@ its range checks, which signoff does not count as a catch.
 With the shared datapath the clock buffer fault is no longer caught. Its 53.5
 to 56.0% clock duty leaves the stressed eye at 0.534, 0.492 and 0.524 UI at
 typ, slow and fast against the row's 0.3 (model estimate, fault run of the CI
-run of df3f5df), because the last centring pass now
+run of df3f5df; 0.471 UI at slow with the repaired clk_buf, model bench on
+a0a4b6a with the patch), because the last centring pass now
 measures each line at the trained references around the tracked code. It
 stays in as a listed miss (``signoff/pending``). Four more slips were run
 on the model bench at fast, each applied to commit b354117 (blocks on the
@@ -1004,7 +1062,7 @@ codes. The deskew rows above it are from the earlier run. The other rows
 are as recorded with 4b80ec3.
 
 The whole lane and the stepped PI sweep on the extracted PI were run at
-slow_cold and fast_hot by ``make lane-crossed`` and ``make pi-crossed``
+slow_cold and fast_hot by the runs of ``make lane-crossed`` and ``make pi-crossed``
 (configuration ``benches/lane_crossed.toml``), the lane on commit a0a4b6a and the sweep on f290a3a, whose
 circuits and decks are those of the CI run below.
 
@@ -1026,8 +1084,29 @@ CPU s: codes, write, DQS, read                         86, 138,    85, 139,
                                                        176, 630    159, 614
 =====================================================  ==========  ==========
 
+=====================================================  ==========  ==========
+PI figure (bench pi, extracted PI)                     slow_cold   fast_hot
+=====================================================  ==========  ==========
+smallest step of ck_data (deg)                         1.18        2.92
+smallest step of ck_edge (deg)                         **-0.67**   2.76
+INL, end-point fit over a period (deg)                 12.59       4.68
+edge-to-data error, worst (ps)                         15.0        4.2
+PI output duty, lowest / highest (%)                   48.70,      49.33,
+                                                       51.08       50.08
+sampler clock duty, lowest / highest (%)               48.48,      49.53,
+                                                       51.72       50.65
+unit-source margin (V)                                 0.133       0.134
+PI power, heaviest code (uW)                           1256        1771
+decoder errors over 64 codes                           0           0
+=====================================================  ==========  ==========
+
 Both crossed corners start by source stepping with the receive decks'
-node shunt and pass. Before the shunt both receive decks failed their
+node shunt and pass. At slow_cold the edge clock steps back by 0.67 degree
+in the stepped sweep, which reads each code one period after its change.
+Held codes read one, two and three periods after a change stepped -0.73,
++1.07 and +2.28 degrees on an earlier drawing, so the read catches the code
+still settling. No row covers slow_cold, and the step is listed in
+``signoff/pending`` (``pi_cold_step``). Before the shunt both receive decks failed their
 operating point at slow_cold (design notes, Lane start and read power).
 
 Nothing judges clk_div's 23 ps of q to qb skew at slow_cold or the driver's

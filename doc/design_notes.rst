@@ -1130,7 +1130,7 @@ Shunt on every node
    failed on the DQS deck at slow_cold. With 10 Gohm it found the operating
    point of the DQS deck in 46 CPU s and of the read deck in 38, and at typ
    the DQS deck's in 19 CPU s, where without it source stepping fails there
-   too and ngspice's transient operating point takes about 100. The shunt
+   too and ngspice falls back to its transient operating point. The shunt
    draws 0.1 nA a volt a node, far below a microwatt over the whole deck.
    Both receive decks now carry it, and the whole lane at slow_cold passed
    on 6f87048 (old PI, new sampler and clk_buf, 0 errors in 128 bits each

@@ -21,36 +21,41 @@ The codes that the transistor lane runs with are found by the real training logi
 
 ## Results
 
-Figures from the run of `.ci/run` on a clean clone of commit 8b5fbef with an empty HOME (`make test`: pytest, 369 passed, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml`). `signoff/pi.toml` ended `SIGNOFF PASS` and `signoff/altstrobe.toml` `SIGNOFF OPEN` (17 of 21 rows and 3 of 4 faults passed), with every failing item listed in `signoff/pending`. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
+Figures from the run of `.ci/run` on a clean clone of commit 93d41bc with an empty HOME (`make test`: pytest, 379 passed, `make layout`, then `signoff run signoff/pi.toml`, `signoff run signoff/sampler.toml` and `signoff run signoff/altstrobe.toml`). `signoff/pi.toml` and `signoff/sampler.toml` ended `SIGNOFF PASS` and `signoff/altstrobe.toml` `SIGNOFF OPEN` (17 of 21 rows and 3 of 4 faults passed), with every failing item listed in `signoff/pending`. The PI is the drawn and extracted PI (capacitance only) in every bench that holds it; every other block is its schematic (junction areas and estimated wire loads). Model figures are estimates of the statistical model, which states 2 ps rms of random jitter and 1 mV rms of noise. The lane's codes come from the training logic run on the model at the same corner.
 
 | figure | typ | slow | fast | limit | bench, source |
 |---|---|---|---|---|---|
 | PRBS7 write errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
 | PRBS7 read errors / bits compared | 0 / 128 | 0 / 128 | 0 / 128 | 0 errors, at least 127 bits | lane, schematic with extracted PI |
-| read eye width at the sampler input (UI) | 0.920 | 0.921 | 0.903 | at least 0.5 at slow | lane, schematic with extracted PI |
-| read eye height at the sampler input (mV) | 414 | 433 | 412 | at least 150 at slow | lane, schematic with extracted PI |
+| read eye width at the sampler input (UI) | 0.919 | 0.920 | 0.902 | at least 0.5 at slow | lane, schematic with extracted PI |
+| read eye height at the sampler input (mV) | 408 | 432 | 410 | at least 150 at slow | lane, schematic with extracted PI |
 | write eye width / height at the DRAM (UI, mV) | 0.918 / 435 | 0.889 / 386 | 0.930 / 479 | none | lane, schematic with extracted PI |
-| read energy (pJ/bit) | 2.99 | 2.52 | 3.58 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
-| trained codes: PI, DQ deskew, edge deskew, Vref | 2, 15, 13, 33 | 34, 15, 14, 34 | 21, 16, 14, 35 | none | lane, logic on the model |
-| model's matched eye against the transistor eye (%) | 2.26 | 1.90 | 2.49 | at most 20 | lane, model and schematic |
-| trained eye width of the stressed byte at 1e-12 (UI) | 0.553 | 0.545 | 0.539 | at least 0.3 | model, model estimate |
+| read energy (pJ/bit) | 2.13 | 1.82 | 2.48 | at most 9 at typ (stretch 5) | lane, schematic with extracted PI |
+| trained codes: PI, DQ deskew, edge deskew, Vref | 2, 15, 13, 33 | 35, 16, 14, 34 | 23, 14, 11, 35 | none | lane, logic on the model |
+| model's matched eye against the transistor eye (%) | 2.29 | 2.03 | 2.59 | at most 20 | lane, model and schematic |
+| trained eye width of the stressed byte at 1e-12 (UI) | 0.548 | 0.550 | 0.537 | at least 0.3 | model, model estimate |
 | over-range byte flagged | 1 | 1 | 1 | at least 1 | model, logic on the model |
 | residual sampler offset after Vref training (mV) | 5.75 (20 samples) | | | at most 12 | offset, schematic with mismatch |
-| deskew smallest / largest step (ps) | 12.2 / 13.5 | 19.1 / 21.1 | 7.3 / 8.6 | at least 0; at most 25 at slow | deskew, schematic |
+| deskew smallest / largest step (ps) | 12.1 / 13.6 | 19.0 / 21.1 | 7.4 / 8.6 | at least 0; at most 25 at slow | deskew, schematic |
 | deskew range (UI) | 0.635 | 1.009 | 0.400 | at least 0.35 at fast | deskew, schematic |
-| PI smallest step (deg) | 0.69 | 0.52 | 1.27 | at least 0 | pi, extracted PI |
-| PI INL (deg) | 7.35 | 8.48 | 6.15 | at most 16 at slow | pi, extracted PI |
-| PI duty on held codes, worst (%) | 50.55 | 49.26 | 50.47 | 48 to 52, own row (also 51.31 slow_cold, 49.50 fast_hot) | pi.toml core, extracted PI |
-| PI area (um2), DRC errors, LVS | 27848, 0, match | | | none | pi.toml, layout |
+| PI smallest step (deg) | 2.72 | 1.96 | 2.87 | at least 0 | pi, extracted PI |
+| PI INL (deg) | 6.41 | 8.37 | 5.08 | at most 16 at slow | pi, extracted PI |
+| PI duty on held codes, worst (%) | 49.46 | 48.63 | 49.69 | 48 to 52, own row (also 48.96 slow_cold, 49.21 fast_hot) | pi.toml core, extracted PI |
+| PI power, heaviest code (uW); unit-source margin (V) | 1679; 0.180 | 1386; 0.124 | 2082; 0.225 | above 0 | pi, extracted PI |
+| sampler clock duty over the codes (%) | 49.43 to 50.66 | 48.53 to 51.57 | 49.53 to 50.61 | 48 to 52 (design target) | pi, extracted PI |
+| sampler resolve time, 5 mV (ps) | 347.1 | 487.5 | 250.2 | at most 625, own row (also 548.5 slow_cold) | sampler.toml, schematic |
+| PI area (um2), DRC errors, LVS | 11284, 0, match | | | none | pi.toml, layout |
 | logic bench failures / outputs unknown after reset | 1 / 0 | | | 0 / 0 | logic, RTL in Icarus on the model |
 | logic synthesis: flops, area (mm2), CPU (s) | 4,008, 0.549, 159 | | | 3,000, 0.25, 300 (targets) | `make synth` on commit e2aa41e (same RTL), stock flow's Yosys and ABC |
 | logic through the stock flow: setup / hold slack (ns); route violations | 0 violations | 0.562 / 0.277 | 3.554 / 0.118 | slack at least 0; 0 violations | `make flow` on commit e30be18 (same RTL), extracted routed layout at the kit's slow and fast Liberty, 314 CPU minutes, not in CI |
 
-That run took 191.7 CPU minutes and 31.7 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 200. A second whole run, on a clean clone of commit edfef85 (the same RTL, circuits and benches; the flow settings and documents changed), gave the same verdicts and lane figures in 172.9 CPU minutes and 30.8 minutes of wall time. The flow is not in it: at the logic's present size `make flow` took 314 CPU minutes and 57 minutes of wall time on 8 cores (design note Flow cost on this kit), more than the whole of CI may take. Three of the four planted faults were caught; the clock buffer fault, which the trained stressed eye tolerates, is a listed miss. The items open in `signoff/pending` are the logic bench's slow-corner case, the flow rows and the flow bench's place outside CI, the logic's size, the PI's unit-source margin and sampler-clock duty at slow, the sampler at slow and -40 C, the lane at ss, 1.14 V, -40 C, that fault, the model's sampling phase against the margin scan's transistor reads, and register behaviour found while tabulating the registers.
+That run took 169.4 CPU minutes and 28.4 minutes of wall time on 8 cores, as `.ci/run` printed, against a ceiling of 200. The flow is not in it: at the logic's present size `make flow` took 314 CPU minutes and 57 minutes of wall time on 8 cores (design note Flow cost on this kit), more than the whole of CI may take. Three of the four planted faults were caught; the clock buffer fault, which the trained stressed eye tolerates, is a listed miss. The items open in `signoff/pending` are the logic bench's slow-corner case, the flow rows and the flow bench's place outside CI, the logic's size, that fault, the model's sampling phase against the margin scan's transistor reads, register behaviour found while tabulating the registers, the receive ports' hold margin, and three of the drawn PI: its smallest step at slow against the schematic's, its power against the schematic's, and the edge clock's step back at ss, 1.14 V, -40 C.
+
+At the crossed corners ss, 1.14 V, -40 C and ff, 1.14 V, 125 C the whole lane passed (the two runs of `make lane-crossed`, on commit a0a4b6a: 0 errors in 128 bits each way, read eye 0.922 and 0.901 UI, 1.67 and 2.19 pJ/bit), and the PI sweep on the extracted PI held the sampler clocks within 48.48 to 51.72% (the two runs of `make pi-crossed`, on f290a3a); datasheet, Crossed corners.
 
 Longer runs, each a make target outside CI (datasheet, Longer runs): `make long-read` read 1,016 PRBS7 bits on transistors at typ with 0 errors (commit 93d4907), `make offset-mismatch` gave a residual of 0.25 to 6.25 mV over 100 mismatch samples (commit 4d627c4), and `make margin-scan` failed its own check, three of five transistor reads disagreeing with the model's eye boundary (commit 097238e).
 
-The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (corner_typ case of the logic bench, drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_slow.png` and `doc/read_eye_typ.png` the read eye at the DQ sampler input at slow and typ on transistors with the extracted PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`). `doc/margin_scan.png` is the read's error rate on the model at typ over the reference code and the PI code around the trained point, with the five transistor reads on its boundary (drawn by `python3 -m altstrobe.margin_plot RUN_FOLDER OUTPUT`, which `make margin-scan` runs). The training trace is drawn from the logic bench of the CI run of 8b5fbef, the other three from the run folders of the CI run of 24a94d9. The margin scan is drawn from the run of `make margin-scan` on commit 097238e. `doc/datasheet.rst` has the logic's ports and registers, the analog pins that the logic drives, the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
+The channel loses 4.0 dB at 800 MHz (`doc/channel_loss.png`). `doc/pi_layout.png` is the drawn PI, drawn from the GDS by `make layout`. `doc/training_trace.png` shows the PI code through one training on the model (corner_typ case of the logic bench, drawn by `benches/logic/training_trace.py`), `doc/model_bathtub_typ.png` the bathtub of the stressed byte's worst sampler at typ (drawn by `python3 -m model.bathtub RUN_FOLDER OUTPUT`), and `doc/read_eye_slow.png` and `doc/read_eye_typ.png` the read eye at the DQ sampler input at slow and typ on transistors with the extracted PI (drawn by `python3 -m altstrobe.plots RUN_FOLDER OUTPUT TITLE`). `doc/margin_scan.png` is the read's error rate on the model at typ over the reference code and the PI code around the trained point, with the five transistor reads on its boundary (drawn by `python3 -m altstrobe.margin_plot RUN_FOLDER OUTPUT`, which `make margin-scan` runs). The PI picture is drawn from the layout of this release. The training trace is drawn from the logic bench of the CI run of 8b5fbef, the other three from the run folders of the CI run of 24a94d9. The margin scan is drawn from the run of `make margin-scan` on commit 097238e. `doc/datasheet.rst` has the logic's ports and registers, the analog pins that the logic drives, the block figures, the PI schematic against extracted, energy by block, the crossed corners, the faults and CPU by bench, `doc/design_review.rst` the review findings and what covers each, and `doc/design_notes.rst` each design failure met.
 
 ## Use
 
@@ -66,10 +71,12 @@ make layout    # the PI's GDS, which every bench that holds the PI extracts
 | command | what it does |
 |---|---|
 | `make lane` | draws the PI if its GDS is missing, then block runs and the model at the typical corner, the logic trained on the model, and the transistor lane's PRBS7 write and read with those codes |
-| `make test` | pytest, `make layout`, then `signoff run signoff/pi.toml` and `signoff run signoff/altstrobe.toml` at every corner |
+| `make test` | pytest, `make layout`, then `signoff run signoff/pi.toml`, `signoff run signoff/sampler.toml` and `signoff run signoff/altstrobe.toml` at every corner |
 | `make layout` | draws the PI (`layout/pi.py`) into `build/gds/pi.gds` and redraws `doc/pi_layout.png` |
 | `make blocks` | each block's own testbench at the typical corner (`CORNER=slow` or `fast` for the others) |
 | `make crossed` | each block's shortest bench at four crossed corners, tabulated in `build/crossed.md` |
+| `make lane-crossed` | the whole transistor lane, with codes trained on the model, at ff 1.14 V 125 C and ss 1.14 V -40 C (`benches/lane_crossed.toml`) |
+| `make pi-crossed` | the stepped PI sweep on the extracted PI at the same two corners |
 | `make long-read` | the lane's read on transistors at typ over eight PRBS7 periods (1,016 bits) with the codes trained on the model, then bits compared, errors and the read eye (73 minutes of wall time on one ngspice thread) |
 | `make margin-scan` | the model's read eye over every reference code and 20 PI codes either side of the trained point at typ, five transistor reads on its boundary, and `doc/margin_scan.png` |
 | `make offset-mismatch` | the offset bench over 100 fixed-seed mismatch samples at typ, with the residual's least, largest and spread and every raw offset |
@@ -92,7 +99,7 @@ On a fresh clone of commit 651618d with an empty HOME, `make lane` ran to its en
 | flow/ | the logic's configuration and constraints for the stock OpenROAD flow |
 | model/ | the statistical eye of the byte and the behavioural lane that the logic trains on |
 | benches/ | the lane's read, strobe and write decks, block testbenches, the PI sweep, the offset and logic benches, and bench-only parts (channel, DRAM model, phase chains, behavioural stand-ins) |
-| altstrobe/ | channel fit, sources, measurements, block runs for the model, training, and the lane, model and offset benches |
-| signoff/ | the sign-off configuration, the PI's own analog configuration, the specification's limits and the pending list |
+| altstrobe/ | channel fit, sources, measurements, the corner record and bench timing (`bench.py`), block runs for the model, training, the lane, model and offset benches, and the PI's wiring by class of net (`netcap.py`) |
+| signoff/ | the sign-off configuration, the PI's own analog configuration, the sampler's own configuration, the specification's limits and the pending list |
 | doc/ | design review, design notes, datasheet and plots |
 | tests/ | pytest, and the planted faults in tests/faults/ |
