@@ -603,8 +603,8 @@ U13, worked the changes by hand. Each fault was fixed in the plan.
      - PI budget of 2.2 mW at typ, with the tails sized from a duty run at
        slow and -40 C.
      - The extracted PI draws 1.68 mW at typ in the ``pi`` bench
-       (1.47 mW on the schematic), and the lane reads at about 2.1 pJ/bit at
-       typ (datasheet, Read energy by block).
+       (1.47 mW on the schematic), and the lane reads at 2.13 pJ/bit at typ
+       (CI run of 93d41bc, datasheet Read energy by block).
 
 The area bound was also worked and is tight but met, by the reviewer's
 estimate of at least about 2,800 flops (1,152 of them in the receive FIFO)
