@@ -460,19 +460,19 @@ not in the model, and the edge line and its buffer are taken to equal the
 data line's.
 
 =====================================================  ======  ======  ======
-figure (CI run, model bench)                           typ     slow    fast
+figure (CI run of 93d41bc, model bench)                typ     slow    fast
 =====================================================  ======  ======  ======
-trained eye width of the stressed byte at 1e-12 (UI)   0.553   0.566   0.539
+trained eye width of the stressed byte at 1e-12 (UI)   0.548   0.550   0.537
 over-range byte flagged (skew 1.3 times the range)     1       1       1
-over-range byte spread (ps)                            517     817     324
-stressed byte's PI and edge deskew codes               4, 10   37, 12  25, 9
+over-range byte spread (ps)                            519     814     325
+stressed byte's PI and edge deskew codes               4, 11   39, 12  25, 7
 pad low / high / termination midpoint (mV)             237     205     272
                                                        964     939     995
                                                        599     571     637
 DAC step (mV)                                          5.68    5.39    5.97
-deskew step / range, clock run (ps)                    12.8    20.3    8.0
-                                                       398     628     249
-data clock duty at PI code 0 (%)                       49.3    48.1    49.5
+deskew step / range, clock run (ps)                    12.9    20.2    8.1
+                                                       400     626     250
+data clock duty at PI code 0 (%)                       49.7    48.4    49.7
 model's matched eye width / height (UI, mV)            0.940   0.938   0.925
                                                        444     457     435
 =====================================================  ======  ======  ======
@@ -660,9 +660,10 @@ Sampler offset after Vref training
 The offset bench holds the pad at the termination midpoint through the real
 pad_esd and the secondary ESD stage, finds each DQ sampler's trip code by
 the sequencer's binary search with its 300-cycle dwell, and then measures
-the trip voltage by bisecting the input. In the CI run, 20 fixed-seed
-mismatch samples at typ gave a residual offset of 1.25 to 5.75 mV against a
-limit of 12 mV, from raw offsets of -29.3 to 18.0 mV.
+the trip voltage by bisecting the input. In the CI run of 93d41bc
+(schematic with mismatch, repaired sampler), 20 fixed-seed mismatch samples
+at typ gave a residual offset of 1.25 to 5.75 mV against a limit of 12 mV,
+from raw offsets of -25.5 to 18.0 mV.
 
 Deskew line
 -----------
