@@ -87,7 +87,7 @@ make layout    # the PI's GDS, which every bench that holds the PI extracts
 
 `.ci/run` installs what the tests use, runs `make test` under `/usr/bin/time` and prints its CPU and wall minutes.
 
-On a fresh clone of commit 651618d with an empty HOME, `make lane` ran to its end at typ in 10.7 minutes of wall time and 16.8 CPU minutes on 8 cores (lane, schematic with the extracted PI: 0 errors in 128 write and 128 read bits, read eye 0.920 UI and 414.5 mV, 2.985 pJ/bit, model against transistor eye 2.26%).
+On a fresh clone of commit 426c571 with an empty HOME, `make lane` (Python packages, then the PI's GDS, then the lane) ran to its end at typ in about 10 minutes of wall time on 8 cores; the lane's four runs printed 921 CPU s (lane, schematic with the extracted PI: 0 errors in 128 write and 128 read bits, read eye 0.919 UI and 408.1 mV, 2.132 pJ/bit, model against transistor eye 2.29%).
 
 ## Layout of the project
 
