@@ -715,34 +715,36 @@ codes on its own clock and every weight word is compared with the table
 of the unit source on the same bias, drawn as the layout draws it (three
 4 um fingers, l 0.5 um).
 
-=========================================  ======  ======  ======  ======  ======  ========================
-figure (bench pi)                          typ     typ     slow    slow    fast    limit or target
-                                           sch.    ext.    sch.    ext.    ext.
-=========================================  ======  ======  ======  ======  ======  ========================
-smallest step of ck_data (deg)             4.70    2.72    4.18    1.96    2.87    at least 0, every corner
-smallest step of ck_edge (deg)                     2.10            1.62    2.46
-largest step of ck_data (deg)                      10.91           12.16   10.70
-INL, end-point fit over a period (deg)     4.06    6.41    5.81    8.37    5.08    at most 16 at slow
-edge-to-data error, worst (ps)             3.2     6.3     5.4     11.8    3.9     design target 30
-PI output duty, lowest (%)                 49.85   49.52   49.37   48.53   49.71
-PI output duty, highest (%)                50.19   50.53   49.88   50.09   50.55
-sampler clock duty, lowest (%)                     49.43           48.53   49.53   design target 48
-sampler clock duty, highest (%)                    50.66           51.57   50.61   design target 52
-unit-source margin (V)                     0.211   0.180   0.138   0.124   0.225   above 0
-PI power, heaviest code (uW)               1466    1679    1210    1386    2082
-converter delay (ps)                               327             415     253
-decoder errors over 64 codes                       0               0       0       0
-=========================================  ======  ======  ======  ======  ======  ========================
+=========================================  ======  ======  ======  ======  ======  ======  ========================
+figure (bench pi)                          typ     typ     slow    slow    fast    fast    limit or target
+                                           sch.    ext.    sch.    ext.    sch.    ext.
+=========================================  ======  ======  ======  ======  ======  ======  ========================
+smallest step of ck_data (deg)             4.70    2.72    4.18    1.96    4.21    2.87    at least 0, every corner
+smallest step of ck_edge (deg)                     2.10            1.62    4.29    2.46
+largest step of ck_data (deg)                      10.91           12.16   9.10    10.70
+INL, end-point fit over a period (deg)     4.06    6.41    5.81    8.37    5.41    5.08    at most 16 at slow
+edge-to-data error, worst (ps)             3.2     6.3     5.4     11.8    2.0     3.9     design target 30
+PI output duty, lowest (%)                 49.85   49.52   49.37   48.53   49.96   49.71
+PI output duty, highest (%)                50.19   50.53   49.88   50.09   50.21   50.55
+sampler clock duty, lowest (%)                     49.43           48.53   49.69   49.53   design target 48
+sampler clock duty, highest (%)                    50.66           51.57   50.32   50.61   design target 52
+unit-source margin (V)                     0.211   0.180   0.138   0.124   0.247   0.225   above 0
+PI power, heaviest code (uW)               1466    1679    1210    1386    1833    2082
+converter delay (ps)                               327             415     190     253
+decoder errors over 64 codes                       0               0       0       0       0
+=========================================  ======  ======  ======  ======  ======  ======  ========================
 
 The extracted columns are from the CI run of 93d41bc. The schematic columns
 were run outside CI on the same sizes: the slow step, INL and power by the
 pi bench under a copy of ``signoff/altstrobe.toml`` without the PI's layout
 entry, and the other schematic figures by the bench's sweep alone (no
-decoder run, no sampler clock figures taken). The fast schematic sweep was not
-run. The PI draws 1.68 mW at typ in its heaviest code, against 3.22 mW
-before the bias was halved and the floorplan compacted (CI run of 8b5fbef).
-The extracted PI draws 14.5% more than the schematic at typ (10.4% on held
-codes in ``pi_core``), all of it the drawn wiring on the same bias, and its
+decoder run, no sampler clock figures taken). The fast schematic column is
+one run of the pi bench under that copy at fast (``signoff sim``, commit
+10ee2df, the circuits of the CI run), with its decoder check. The PI draws
+1.68 mW at typ in its heaviest code, against 3.22 mW before the bias was
+halved and the floorplan compacted (CI run of 8b5fbef). The extracted PI
+draws 14.5% more than the schematic at typ and 13.6% at fast (10.4% at
+typ on held codes in ``pi_core``), all of it the drawn wiring on the same bias, and its
 smallest step at slow is 1.96 degrees against 4.18 on the schematic. Both
 are listed in ``signoff/pending`` (``pi_drawn_power``, ``pi_drawn_step``).
 The steps next to each pure phase are the small ones, and the extracted

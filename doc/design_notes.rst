@@ -1106,7 +1106,8 @@ Supplies ramped inside the transient
    5 ns run had reached 0.47 ns after 900 CPU s. Gear, phases running from
    time 0, a 1 Gohm shunt on every node and a 1 ns rise (stalled near
    0.97 ns) all stalled the same way. The decks went back to their
-   operating point by source stepping, so ``lane_cold_start`` stays open.
+   operating point by source stepping, which at first failed at ss,
+   1.14 V, -40 C (below) until every node was shunted.
 
 Other operating-point searches at ss, 1.14 V, -40 C
    The DQS deck with ngspice's whole search (direct, gmin stepping, source
