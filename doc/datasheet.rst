@@ -429,9 +429,9 @@ The PI's share at typ fell from 3.224 mW (CI run of 8b5fbef, same bench)
 to 1.801 mW with the halved unit current, the drawn fingers and the compact
 floorplan, and the read energy from 2.99 to 2.13 pJ/bit.
 
-The limit is 9 pJ/bit at typical, with a stretch goal of 5. The write
-energy (serialiser, mux2 and driver) is 3.11, 2.64 and 3.65 pJ/bit at typ,
-slow and fast.
+The limit is 9 pJ/bit at typical, with a stretch goal of 5. In the same
+run the write energy (serialiser, mux2 and driver) is 3.11, 2.64 and
+3.65 pJ/bit at typ, slow and fast.
 
 Statistical model
 -----------------
@@ -684,8 +684,10 @@ drives the line from a stand-in sized as the PI converter's output stage
 and reads the sampler clocks after clk_buf (y duty and the spacing from yb
 to y) at every code. clk_buf's split nmos and transmission-gate pmos were
 widened (0.6 um and 1.4 um) so that a rising input reaches y and yb as fast
-as a falling one. At slow the same bench read 48.54 to 51.62% before, and
-clk_buf's power is unchanged (191.9 uW at typ, bench clk_buf).
+as a falling one. At slow the same bench read 48.54 to 51.62% before.
+clk_buf's power is unchanged: 200.95 uW at typ against 200.89 uW with the
+old sizes (bench clk_buf of ``benches/blocks.toml``, schematic, one run
+each on ae3c277, the second with the earlier ``cells/clk_buf.spice``).
 
 Phase interpolator
 ------------------
