@@ -12,10 +12,13 @@ DESIGN_BENCHES := drv clk_div ser sampler demux4 vref_dac clk_buf pi_step
 STAND_INS ?= all
 SETUP := build/requirements.stamp
 PI_GDS := build/gds/pi.gds
-FLOW_WORK := build/flow
+FLOW_WORK ?= build/flow
+MODULES_WORK ?= build/flow-modules
 FLOW_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(FLOW_WORK))
+MODULES_MAKE = $(MAKE) -C $(FLOW_HOME) DESIGN_CONFIG=$(abspath flow/config.mk) WORK_HOME=$(abspath $(MODULES_WORK)) \
+	SYNTH_HIERARCHICAL=1 SYNTH_MINIMUM_KEEP_SIZE=0
 
-.PHONY: setup lane lane-crossed pi-crossed lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth flow
+.PHONY: setup lane lane-crossed pi-crossed lane-behavioural blocks $(SIGNOFF_BENCHES) $(DESIGN_BENCHES) crossed long-read margin-scan offset-mismatch channel test pytest signoff layout synth synth-modules flow
 
 # PYTHON PACKAGES
 setup: $(SETUP)
@@ -89,9 +92,16 @@ synth:
 	$(FLOW_MAKE) synth
 	python3 -m altstrobe.flow synth $(FLOW_WORK)
 
+# the same synthesis with every module kept, for the cells and flops of each
+synth-modules:
+	@test -n "$(FLOW_HOME)" || { echo "FLOW_HOME is not set"; exit 1; }
+	$(MODULES_MAKE) clean_synth
+	$(MODULES_MAKE) synth
+	python3 -m altstrobe.flow modules $(MODULES_WORK)
+
 # the stock flow from synthesis to detailed route, then slack at slow and fast on the extracted wiring
 flow: $(SETUP)
-	signoff sim $(LONGER_CONFIG) flow
+	signoff sim $(CONFIG) flow
 
 pytest: $(SETUP)
 	python3 -m pytest -q tests

@@ -1,6 +1,7 @@
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -9,7 +10,21 @@ PLATFORM = "ihp-sg13g2"
 DESIGN = "altstrobe"
 TOP = "altstrobe_top"
 VARIANT = "base"
-SYNTH_LOGS = ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth")
+
+# STAGE LOGS
+# A run must leave exactly these logs. A crashed stage leaves its log under another name (5_2_route.tmp.log),
+# so an unknown or missing log fails the run.
+STAGES = {
+    "synthesis": ("1_1_yosys_canonicalize", "1_2_yosys", "1_synth"),
+    "floorplan": ("2_1_floorplan", "2_2_floorplan_macro", "2_3_floorplan_tapcell", "2_4_floorplan_pdn"),
+    "place": ("3_1_place_gp_skip_io", "3_2_place_iop", "3_3_place_gp", "3_4_place_resized", "3_5_place_dp"),
+    "cts": ("4_1_cts",),
+    "global_route": ("5_1_grt",),
+    "detailed_route": ("5_2_route",),
+    "fill": ("5_3_fillcell",),
+}
+SYNTH_LOGS = STAGES["synthesis"]
+TIME_FORMAT = "Elapsed time: %E[h:]min:sec. CPU time: user %U sys %S (%P). Peak memory: %MKB."
 
 # The kit's flip-flops are the dfrbp family and the scan flops sdfbbp and sdfrbp.
 FLOP = re.compile(r"sg13g2_s?df\w+")
@@ -105,21 +120,117 @@ def synth_figures(work):
     return figures
 
 
+# MODULE BY MODULE
+# With the hierarchy kept, Yosys names each module after its instance (gearbox_rx$altstrobe_top.receive), gives
+# each its own cells, then the whole design under "design hierarchy".
+HIERARCHY = "design hierarchy"
+HIERARCHY_LEGEND = re.compile(r"\+-+Count including submodules\.|\|\s+\+-Area including submodules\.")
+EMPTY_COUNT = re.compile(r"-\s+-\s+(memories|memory bits|processes)")
+SUBMODULE_TOTAL = re.compile(r"(\d+)\s+(?:-|[\d.E+-]+)\s+submodules")
+SUBMODULE = re.compile(r"(\d+)\s+-\s+(\S+)")
+TREE = re.compile(r"(\d+)\s+[\d.E+-]+\s+(\S+)")
+TOP_AREA = re.compile(r"Chip area for top module '\\?(\S+)': ([\d.]+)")
+NO_SEQUENTIAL = re.compile(r"of which used for sequential elements: [\d.]+ \(-?nan%\)")
+
+
+def read_modules(text):
+    """Cells, flops and area (um2) of each module of a hierarchical synthesis, and of the whole design."""
+    sections, current, area = {}, None, None
+    for line in text.splitlines():
+        line = line.strip()
+        if not line or HEADING.fullmatch(line) or LEGEND.fullmatch(line) or NET_COUNT.fullmatch(line) \
+                or SEQUENTIAL.fullmatch(line) or NO_SEQUENTIAL.fullmatch(line) or HIERARCHY_LEGEND.fullmatch(line) \
+                or EMPTY_COUNT.fullmatch(line) or SUBMODULE_TOTAL.fullmatch(line):
+            continue
+        if line == f"=== {HIERARCHY} ===" or (match := MODULE.fullmatch(line)):
+            current = HIERARCHY if line == f"=== {HIERARCHY} ===" else match.group(1)
+            if current in sections:
+                raise FlowError(f"synth_stat.txt: module {current} given twice")
+            sections[current] = {"total": None, "cells": {}, "area": None, "tree": []}
+            continue
+        if current is None:
+            raise FlowError(f"synth_stat.txt: unparsed line '{line}'")
+        section = sections[current]
+        if match := CELL_TOTAL.fullmatch(line):
+            section["total"] = int(match.group(1))
+        elif match := CELL.fullmatch(line):
+            section["cells"][match.group(2)] = int(match.group(1))
+        elif match := CHIP_AREA.fullmatch(line):
+            if match.group(1) != current:
+                raise FlowError(f"synth_stat.txt gives the area of {match.group(1)} under {current}")
+            section["area"] = float(match.group(2))
+        elif match := TOP_AREA.fullmatch(line):
+            if current != HIERARCHY or match.group(1) != TOP:
+                raise FlowError(f"synth_stat.txt gives the top area of {match.group(1)} under {current}")
+            area = float(match.group(2))
+        elif current != HIERARCHY and SUBMODULE.fullmatch(line):
+            continue
+        elif current == HIERARCHY and (match := TREE.fullmatch(line)):
+            section["tree"].append(match.group(2))
+        else:
+            raise FlowError(f"synth_stat.txt: unparsed line '{line}'")
+
+    whole = sections.pop(HIERARCHY, None)
+    if whole is None or whole["total"] is None or area is None:
+        raise FlowError("synth_stat.txt has no design hierarchy with its cells and area")
+    if TOP not in sections or whole["tree"][:1] != [TOP]:
+        raise FlowError(f"synth_stat.txt has no module {TOP} at the top of its hierarchy")
+    if sum(whole["cells"].values()) != whole["total"]:
+        raise FlowError(f"synth_stat.txt lists {sum(whole['cells'].values())} cells by type against a total of "
+                        f"{whole['total']}")
+
+    modules = {}
+    for name, section in sections.items():
+        cells = sum(section["cells"].values())
+        if section["area"] is None or (section["total"] or 0) != cells:
+            raise FlowError(f"synth_stat.txt: module {name} has no area or its cells do not add up")
+        flops = sum(count for cell, count in section["cells"].items() if FLOP.fullmatch(cell))
+        modules[name] = {"cells": cells, "flops": flops, "area_um2": section["area"]}
+    if sum(module["cells"] for module in modules.values()) != whole["total"]:
+        raise FlowError("synth_stat.txt: the modules' cells do not add up to the design's")
+    flops = sum(count for cell, count in whole["cells"].items() if FLOP.fullmatch(cell))
+    return modules, {"cells": whole["total"], "flops": flops, "area_um2": area}
+
+
+def module_figures(work):
+    folders = stage_folders(work)
+    for name in SYNTH_LOGS:
+        read_cpu(read_text(folders["logs"] / f"{name}.log"), name)
+    return read_modules(read_text(folders["reports"] / "synth_stat.txt"))
+
+
+def print_modules(modules, whole):
+    rows = [(*name.partition("$")[::2], figures) for name, figures in modules.items()]
+    rows.sort(key=lambda row: (row[0] != TOP, row[1]))
+    rows.append(("total", "", whole))
+    module_width = max(len(row[0]) for row in rows)
+    instance_width = max(len("instance"), *(len(row[1]) for row in rows))
+    print(f"{'module':<{module_width}}  {'instance':<{instance_width}}  {'cells':>6}  {'flops':>5}  {'area_um2':>8}")
+    for module, instance, figures in rows:
+        print(f"{module:<{module_width}}  {instance or '-':<{instance_width}}  {figures['cells']:>6}  "
+              f"{figures['flops']:>5}  {figures['area_um2']:>8.0f}")
+
+
 # ROUTE AND SLACK
 VIOLATIONS = re.compile(r"\[INFO DRT-0199\]\s+Number of violations = (\d+)\.?")
+INSTANCES = re.compile(r"#scanned instances\s+= (\d+)")
 SLACK = re.compile(r"slack (slow|fast) (setup|hold) (-?\d+\.\d+)")
 SLACK_LINES = {(corner, check) for corner in ("slow", "fast") for check in ("setup", "hold")}
 
 
-def read_violations(text):
-    """Violations left after the detailed router's last iteration."""
+def read_route(text):
+    """Violations after each pass of the detailed router, the antenna reroutes included, and its placed instances."""
     for line in text.splitlines():
         if ERROR.match(line.strip()):
             raise FlowError(f"5_2_route: {line.strip()}")
-    counts = VIOLATIONS.findall(text)
+    counts = [int(count) for count in VIOLATIONS.findall(text)]
     if not counts:
         raise FlowError("5_2_route.log gives no violation count")
-    return int(counts[-1])
+    instances = INSTANCES.findall(text)
+    if not instances:
+        raise FlowError("5_2_route.log gives no instance count")
+    return {"route_violations": counts[-1], "route_first_violations": counts[0], "route_passes": len(counts),
+            "instances": int(instances[0])}
 
 
 def read_slack(text):
@@ -150,16 +261,40 @@ def read_slack(text):
     return figures
 
 
+def stage_cpu(folder):
+    """CPU seconds of each stage from the logs of one run, which must be the flow's logs and no others."""
+    found = {log.name.removesuffix(".log") for log in folder.glob("*.log")}
+    expected = {name for names in STAGES.values() for name in names}
+    if found - expected:
+        raise FlowError(f"unexpected logs {', '.join(sorted(found - expected))} in {folder}")
+    if expected - found:
+        raise FlowError(f"missing logs {', '.join(sorted(expected - found))} in {folder}")
+    return {stage: sum(read_cpu(read_text(folder / f"{name}.log"), name) for name in names)
+            for stage, names in STAGES.items()}
+
+
 def route_figures(work):
+    work = Path(work)
     folders = stage_folders(work)
-    figures = read_slack(read_text(Path(work) / "slack.log"))
-    figures["route_violations"] = read_violations(read_text(folders["logs"] / "5_2_route.log"))
-    logs = sorted(folders["logs"].glob("*.log"))
-    names = {log.stem for log in logs}
-    if not {*SYNTH_LOGS, "5_2_route"} <= names:
-        raise FlowError(f"the flow's logs stop at {max(names) if names else 'nothing'}")
-    figures["stage_cpu_s"] = sum(read_cpu(log.read_text(), log.stem) for log in logs)
+    cpu = stage_cpu(folders["logs"])
+    figures = synth_figures(work)
+    del figures["cpu_s"]
+    slack_log = read_text(work / "slack.log")
+    figures.update(read_slack(slack_log))
+    figures.update(read_route(read_text(folders["logs"] / "5_2_route.log")))
+    figures["stage_cpu"] = {**cpu, "slack": read_cpu(slack_log, "slack")}
+    figures["stage_cpu_s"] = sum(figures["stage_cpu"].values())
     return figures
+
+
+def run(command, log, environment):
+    try:
+        with open(log, "w") as output:
+            status = subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode
+    except OSError as error:
+        raise FlowError(f"{command[0]} could not start: {error}")
+    if status:
+        raise FlowError(f"{command[0]} failed, see {log}")
 
 
 def run_flow(work):
@@ -169,36 +304,51 @@ def run_flow(work):
         raise FlowError("FLOW_HOME is not set")
     work = Path(work).resolve()
     work.mkdir(parents=True, exist_ok=True)
+
+    # The flow's make skips a stage whose result exists, which would leave an old stage's log to be read.
+    for kind in ("logs", "reports", "results", "objects"):
+        shutil.rmtree(work / kind, ignore_errors=True)
+
     folders = stage_folders(work)
     platform = Path(flow_home) / "platforms" / PLATFORM
     environment = dict(os.environ, ALTSTROBE_SDC=str(SDC), RCX_RULES=str(platform / "rcx_patterns.rules"),
                        ROUTED_ODB=str(folders["results"] / "5_route.odb"),
                        ROUTED_SPEF=str(folders["results"] / "5_route.spef"),
                        **{name: str(platform / "lib" / library) for name, library in LIBRARIES.items()})
-    steps = [("flow.log", ["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "route"]),
-             ("slack.log", ["openroad", "-no_init", "-exit", str(SLACK_TCL)])]
-    for log, command in steps:
-        with open(work / log, "w") as output:
-            if subprocess.run(command, stdout=output, stderr=subprocess.STDOUT, env=environment).returncode:
-                raise FlowError(f"{command[0]} failed, see {work / log}")
+    run(["make", "-C", flow_home, f"DESIGN_CONFIG={CONFIG}", f"WORK_HOME={work}", "route"], work / "flow.log",
+        environment)
+    run(["time", "-f", TIME_FORMAT, "openroad", "-no_init", "-exit", str(SLACK_TCL)], work / "slack.log",
+        environment)
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     figures = route_figures(work)
     figures["cpu_s"] = usage.ru_utime + usage.ru_stime
     return figures
 
 
-def print_route(figures, cpu_name):
+def print_synth(figures):
+    print(f"cells = {figures['cells']}")
+    print(f"flops = {figures['flops']}")
+    print(f"area_mm2 = {figures['area_mm2']:.4f}")
+
+
+def print_route(figures):
+    print_synth(figures)
     for name in ("setup_slack_ns", "hold_slack_ns", "setup_slack_slow_ns", "setup_slack_fast_ns",
                  "hold_slack_slow_ns", "hold_slack_fast_ns"):
         print(f"{name} = {figures[name]:.4f}")
-    print(f"route_violations = {figures['route_violations']}")
-    print(f"{cpu_name} = {figures[cpu_name]:.0f}")
+    for name in ("route_violations", "route_first_violations", "route_passes", "instances"):
+        print(f"{name} = {figures[name]}")
+    for stage, cpu in figures["stage_cpu"].items():
+        print(f"{stage}_cpu_s = {cpu:.1f}")
+    print(f"stage_cpu_s = {figures['stage_cpu_s']:.1f}")
+    if "cpu_s" in figures:
+        print(f"cpu_s = {figures['cpu_s']:.1f}")
 
 
 def main(arguments):
-    commands = {"synth": synth_figures, "route": route_figures, "run": run_flow}
+    commands = {"synth": synth_figures, "modules": module_figures, "route": route_figures, "run": run_flow}
     if len(arguments) != 2 or arguments[0] not in commands:
-        print("usage: python3 -m altstrobe.flow synth|route|run WORK_HOME", file=sys.stderr)
+        print("usage: python3 -m altstrobe.flow synth|modules|route|run WORK_HOME", file=sys.stderr)
         return 2
     command, work = arguments
     try:
@@ -206,13 +356,13 @@ def main(arguments):
     except FlowError as error:
         print(f"flow {command} failed: {error}", file=sys.stderr)
         return 1
-    if command == "synth":
-        print(f"cells = {figures['cells']}")
-        print(f"flops = {figures['flops']}")
-        print(f"area_mm2 = {figures['area_mm2']:.4f}")
+    if command == "modules":
+        print_modules(*figures)
+    elif command == "synth":
+        print_synth(figures)
         print(f"cpu_s = {figures['cpu_s']:.1f}")
     else:
-        print_route(figures, "cpu_s" if command == "run" else "stage_cpu_s")
+        print_route(figures)
     return 0
 
 

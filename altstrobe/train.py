@@ -1,3 +1,5 @@
+import bisect
+import collections
 import json
 import math
 import os
@@ -22,10 +24,26 @@ CHUNK_UI = 32          # UIs a lane call; the lane runs up to one clk cycle ahea
 READ_LATENCY_UI = 36   # DRAM read latency seen by the testbench, even so that DQS is high in even UIs
 TRAINING_CYCLES = 30000
 DAC_DWELL_CYCLES = 300
+HANDED_KEPT_UI = 256   # decisions kept for matching entries when the handed words are recorded
 
-# register addresses
-CONTROL, STATUS, FLAGS, PI, EDGE, LOCK, BITS, VOTES = range(8)
-LINE, MEASURED, ERRORS = 0x08, 0x10, 0x18
+# REGISTER MAP
+CONTROL, STATUS, FLAGS, PI, EDGE, LOCK, BITS, MODE = range(8)
+LINE = 0x08            # eight registers, one a DQ line
+GAIN, INDEX, ERRORS, LANE, VOTES = range(0x10, 0x15)
+
+# CONTROL pulses
+START_TRAIN, START_VREF, START_ALIGN, CLEAR_COUNTS, START_CENTRE = (1 << bit for bit in range(5))
+
+PI_LOAD = 1 << 6          # PI: load code[5:0] into the loop
+PI_START_WRITE = 1 << 14  # PI: write pi_start[13:8]
+MODE_OVERRIDE = 1 << 2
+FROZEN, TRAIN_MODE, TRACK, MONITOR = range(4)
+SLIP_CODES = 18           # a line's slip code v = 0..17 is a slip of v - 1 bits
+GAIN_FRACTION = 256
+LANE_SETTLE_CYCLES = 16   # LANE follows an INDEX write as that lane's figures pass
+
+# flags port bits that end a step unsuccessfully: no_strobe, over_range, align, deskew and time-out
+FAILURE_FLAGS = 1 << 0 | 1 << 1 | 1 << 3 | 1 << 4 | 1 << 6
 
 # command kinds on dram_cmd_kind
 READ_BURST, STREAM_START, STREAM_STOP, WRITE_BURST = range(4)
@@ -51,6 +69,15 @@ def prbs7_at(position, count):
     return PRBS7_PERIOD[(position + np.arange(count)) % 127]
 
 
+def bits_word(bits):
+    """Bits oldest first into an integer with the oldest in bit 0."""
+    return int(sum(int(bit) << index for index, bit in enumerate(bits)))
+
+
+# every 16-bit window of the PRBS7 is distinct, so a word names its position
+PRBS7_WORDS = {bits_word(prbs7_at(position, 16)): position for position in range(127)}
+
+
 def gray_to_binary(gray):
     value = gray
     shift = gray >> 1
@@ -62,6 +89,52 @@ def gray_to_binary(gray):
 
 def signed(value, bits):
     return value - (1 << bits) if value >> (bits - 1) else value
+
+
+def wrapped(code):
+    """A PI code difference the short way round."""
+    return (code + PI_CODES // 2) % PI_CODES - PI_CODES // 2
+
+
+# REGISTER FIELDS
+def status_fields(value):
+    bit = lambda index: bool(value >> index & 1)  # noqa: E731
+    return {"step": value & 15, "busy": bit(4), "done": bit(5), "locked": bit(6), "no_strobe": bit(7),
+            "over_range": bit(8), "deskew_fail": bit(9), "fifo_error": bit(10), "retried": bit(11),
+            "fail_step": value >> 12 & 15, "code": value >> 16 & 63, "mode": value >> 22 & 3, "timeout": bit(24),
+            "refused": bit(25), "turns": signed(value >> 26 & 15, 4)}
+
+
+def line_fields(value):
+    slip_code = value >> 24 & 31
+    return {"deskew": value & 31, "vref_a": value >> 8 & 63, "vref_b": value >> 16 & 63, "slip_code": slip_code,
+            "slip": slip_code - 1}
+
+
+def line_word(deskew=16, vref_a=32, vref_b=32, slip=0):
+    if not -1 <= slip < SLIP_CODES - 1:
+        raise ValueError(f"slip {slip} lies outside -1 to {SLIP_CODES - 2}")
+    return (slip + 1) << 24 | vref_b << 16 | vref_a << 8 | deskew
+
+
+def pi_word(code=None, start=None):
+    """PI register word: code loads the loop, start writes pi_start; either may be left out."""
+    value = 0
+    if code is not None:
+        value |= PI_LOAD | code & 63
+    if start is not None:
+        value |= PI_START_WRITE | (start & 63) << 8
+    return value
+
+
+def mode_word(mode):
+    """MODE register word; None releases the override and leaves the sequencer's mode in effect."""
+    return 0 if mode is None else MODE_OVERRIDE | mode & 3
+
+
+def gain_step_ps(gain):
+    """A line step in ps from a gain in PI codes a line code with eight fractional bits."""
+    return gain / GAIN_FRACTION * CODE_PS
 
 
 # DRAM
@@ -79,11 +152,13 @@ class Dram:
         self.burst_position = 0
         self.stream_position = 0
         self.writes = []
+        self.burst_data = []      # first data UI of every burst so far, in order
 
     def command(self, kind, ui_now):
         start = ui_now + self.latency
         if kind == READ_BURST:
             self.bursts.append(start)
+            self.burst_data.append(start + self.PREAMBLE)
         elif kind == STREAM_START:
             self.stream_start = start
             self.stream_stop = None
@@ -92,6 +167,13 @@ class Dram:
             self.stream_stop = start + self.PREAMBLE
         elif kind == WRITE_BURST:
             self.writes.append(ui_now)
+
+    def burst_of(self, ui):
+        """Number (from 1) of the burst whose data occupies UI `ui`, or 0."""
+        index = bisect.bisect_right(self.burst_data, ui) - 1
+        if index >= 0 and ui < self.burst_data[index] + self.BURST:
+            return index + 1
+        return 0
 
     def launch(self, first_ui, count, off):
         """DQ bits (8, count), DQS bits (count,) and the driven flag of each UI."""
@@ -135,6 +217,89 @@ class Dram:
         return dq, dqs, driven
 
 
+# ENTRIES AGAINST WHAT WAS HANDED
+WORD_WEIGHTS = 1 << np.arange(16, dtype=np.int64)
+
+
+def window_words(stream):
+    """Every 16-bit window of a line's handed decisions as a word, oldest bit in bit 0: entry k is stream[k:k+16]."""
+    stream = np.asarray(stream, dtype=np.int64)
+    if stream.size < 16:
+        return np.zeros(0, dtype=np.int64)
+    return np.lib.stride_tricks.sliding_window_view(stream, 16) @ WORD_WEIGHTS
+
+
+def match_entry(streams, first_index, data, slip_codes, starts):
+    """First handed decision of the entry on rd_data, among candidate starts, or None when no candidate or
+    more than one reproduces every line. streams holds the handed decisions (8, N) from first_index on.
+
+    A line's slip code v takes the entry, the one before it and the last bit of the one before that, shifted
+    down by v, so an entry starting at handed decision s shows decisions s - 17 + v onwards on that line."""
+    found = []
+    words = [window_words(streams[line]) for line in range(LINES)]
+    for start in starts:
+        offset = start - first_index
+        if offset - 17 < 0 or offset + 16 > streams.shape[1]:
+            continue
+        if all(words[line][offset - 17 + slip_codes[line]] == (data >> (16 * line)) & 0xFFFF
+               for line in range(LINES)):
+            found.append(start)
+    return found[0] if len(found) == 1 else None
+
+
+def sender_errors(entries, compared):
+    """Entries of a user read stream against the DRAM's PRBS7, which starts again from its seed with each stream.
+
+    entries holds (n, rd_data) for the n-th entry after the stream was asked for. The first entry in which five
+    lines or more hold PRBS7 words of one latency L (bits, the n-th entry then holding position 16 n - L) fixes
+    L, and the bits of `compared` entries from there are checked on every line."""
+    latency, first = None, None
+    for number, data in entries:
+        latencies = [(16 * number - PRBS7_WORDS[word]) % 127
+                     for word in ((data >> (16 * line)) & 0xFFFF for line in range(LINES)) if word in PRBS7_WORDS]
+        if latencies:
+            value, votes = collections.Counter(latencies).most_common(1)[0]
+            if votes >= 5:
+                latency, first = value, number
+                break
+    errors = [0] * LINES
+    checked = 0
+    if latency is None:
+        return {"latency_bits": None, "errors": [16 * compared] * LINES, "entries": 0}
+    for number, data in entries:
+        if not first <= number < first + compared:
+            continue
+        expected = bits_word(prbs7_at((16 * number - latency) % 127, 16))
+        for line in range(LINES):
+            errors[line] += bin(((data >> (16 * line)) & 0xFFFF) ^ expected).count("1")
+        checked += 1
+    if checked < compared:
+        errors = [value + 16 * (compared - checked) for value in errors]
+    return {"latency_bits": latency, "errors": errors, "entries": checked}
+
+
+def step_cycles(trace, busy_trace, end_cycle, failures=()):
+    """Cycles of every visit to a step, in order, from a harness trace of (cycle, code, step), the cycles at
+    which train_busy changed and those at which a failure flag rose. A visit ends at the next step, when the
+    sequencer stops being busy or when a failure is flagged, whichever comes first: the sequencer's own
+    clean-up after a failure (codes and the PI put back) is not the step's."""
+    falls = [cycle for cycle, busy in busy_trace if not busy]
+    visits = []
+    for cycle, _, step in trace:
+        if not visits or visits[-1][0] != step:
+            visits.append([step, cycle])
+    spans = []
+    for index, (step, cycle) in enumerate(visits):
+        end = visits[index + 1][1] if index + 1 < len(visits) else end_cycle
+        for events in (falls, failures):
+            event = next((value for value in events if value > cycle), None)
+            if event is not None:
+                end = min(end, event)
+        if step:
+            spans.append((STEP_NAMES.get(step, str(step)), end - cycle))
+    return spans
+
+
 # HARNESS
 class Harness:
     """Plays the DRAM and the analog front end around tb_top: one lane call for each ck100_rx cycle."""
@@ -145,8 +310,10 @@ class Harness:
         self.dram = Dram(latency_ui)
         self.queue_dq = np.zeros((LINES, 2 * rotation), dtype=np.int8)
         self.queue_dqs = np.zeros(2 * rotation, dtype=np.int8)
+        self.queue_tag = np.zeros(2 * rotation, dtype=np.int32)
         self.last_dq = np.zeros((LINES, 2), dtype=np.int8)    # the last period, repeated for a backward turn
         self.last_dqs = np.zeros(2, dtype=np.int8)
+        self.last_tag = np.zeros(2, dtype=np.int32)
         self.repeated = 0         # periods repeated for backward turns and not yet taken back
         self.ui = 0
         self.cycle = 0
@@ -158,12 +325,22 @@ class Harness:
         self.rebased_ui = 0       # UIs the lane runs ahead of the words after its re-basing
         self.rotation_ui = 2 * rotation  # decisions the demux start state holds back
         self.trace = []           # (cycle, PI code, step) at every change of either
+        self.busy_trace = []      # (cycle, train_busy) at every change
+        self.failures = []        # cycles at which a failure flag rose on the flags port
+        self.flags_seen = 0
         self.bypass = None        # a callable giving words directly, for the FIFO case
         self.rx_sweep_ps = 0.0
         self.running = True
+        self.tagging = False      # tag each DQS decision with the burst whose data UI it samples the edge of
+        self.recording = False    # keep the handed decisions for matching entries
+        self.handed_first = 0     # handed index of the first kept decision
+        self.handed_count = 0
+        self.handed_dq = np.zeros((LINES, 0), dtype=np.int8)
+        self.handed_tag = np.zeros(0, dtype=np.int32)
+        self.crossing_s = {}
         self.handles = {name: getattr(dut, name) for name in (
             "pi_gray", "dq_deskew", "vref_a", "vref_b", "edge_deskew", "train_step", "dram_cmd_toggle",
-            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase", "rx_reset")}
+            "dram_cmd_kind", "dram_off", "dq_oe", "word_pair", "rx_phase", "rx_reset", "train_busy", "flags")}
 
     def set_lane(self, lane, keep_phase=True):
         """Swap the lane model, keeping the PI's unwrapped position."""
@@ -195,7 +372,7 @@ class Harness:
             self.trace.append((self.cycle, code, step))
             self.last_step = step
         if code != self.last_code:
-            move = (code - self.last_code + 32) % 64 - 32
+            move = wrapped(code - self.last_code)
             self.unwrapped += move
             self.last_code = code
 
@@ -211,24 +388,51 @@ class Harness:
                 slip = -1
         return slip
 
+    def strobe_tags(self, lane, first_period, periods):
+        """Burst number of the UI whose leading edge each DQS decision of these periods samples, or 0."""
+        params = lane.params
+        if id(params) not in self.crossing_s:
+            step = np.asarray(params.victim_step_v)
+            self.crossing_s[id(params)] = float(np.argmax(step >= step[-1] / 2)) * params.response_step_s
+        strobe = LINES + 2
+        instants = ((first_period - lane.latency_periods + np.arange(periods))[:, None] * 2 * params.ui_s
+                    + lane.clock[LINES][None, :]).ravel()
+        arrival = params.launch_s + lane.line_skew[strobe] + self.crossing_s[id(params)]
+        uis = np.rint((instants - arrival) / params.ui_s).astype(int)
+        return np.array([self.dram.burst_of(int(ui)) for ui in uis], dtype=np.int32)
+
     def step_lane(self, count):
         off = bool(int(self.handles["dram_off"].value)) or bool(int(self.handles["dq_oe"].value))
         dq_bits, dqs_bits, driven = self.dram.launch(self.ui, count, off)
         periods = driven.reshape(-1, 2).any(axis=1)
         dq_out = np.empty((LINES, count), dtype=np.int8)
         dqs_out = np.empty(count, dtype=np.int8)
+        tags = np.zeros(count, dtype=np.int32)
         start = 0
         while start < periods.size:
             end = start
             while end < periods.size and periods[end] == periods[start]:
                 end += 1
             a, b = 2 * start, 2 * end
+            first_period = self.lane.period_count
             dq, dqs = self.lane.step(dq_bits[:, a:b], dqs_bits[a:b], dram_on=bool(periods[start]))
             dq_out[:, a:b] = dq
             dqs_out[a:b] = dqs
+            if self.tagging:
+                tags[a:b] = self.strobe_tags(self.lane, first_period, end - start)
             start = end
         self.ui += count
-        return dq_out, dqs_out
+        return dq_out, dqs_out, tags
+
+    def record_handed(self, words_dq, words_tag):
+        self.handed_dq = np.concatenate((self.handed_dq, words_dq), axis=1)
+        self.handed_tag = np.concatenate((self.handed_tag, words_tag))
+        self.handed_count += words_dq.shape[1]
+        extra = self.handed_dq.shape[1] - HANDED_KEPT_UI
+        if extra > 0:
+            self.handed_dq = self.handed_dq[:, extra:]
+            self.handed_tag = self.handed_tag[extra:]
+            self.handed_first += extra
 
     async def run(self):
         from cocotb.triggers import RisingEdge
@@ -238,6 +442,13 @@ class Harness:
         while self.running:
             await edge
             self.cycle += 1
+            busy = int(handles["train_busy"].value)
+            if not self.busy_trace or self.busy_trace[-1][1] != busy:
+                self.busy_trace.append((self.cycle, busy))
+            flags = int(handles["flags"].value) & FAILURE_FLAGS
+            if flags & ~self.flags_seen:
+                self.failures.append(self.cycle)
+            self.flags_seen = flags
             if self.bypass is not None:
                 handles["word_pair"].value = self.bypass()
                 phase = int(round(RX_BASE_PS + self.rx_sweep_ps)) % 5000
@@ -260,20 +471,26 @@ class Harness:
                     if slip > 0 and self.repeated and self.queue_dq.shape[1] >= 2:
                         # take back a period repeated earlier: the next call samples it again, a code later
                         self.queue_dq, self.queue_dqs = self.queue_dq[:, :-2], self.queue_dqs[:-2]
+                        self.queue_tag = self.queue_tag[:-2]
                         self.repeated -= 1
                     elif slip > 0:
                         self.step_lane(2)
                     elif slip < 0:
                         self.queue_dq = np.concatenate((self.queue_dq, self.last_dq), axis=1)
                         self.queue_dqs = np.concatenate((self.queue_dqs, self.last_dqs))
+                        self.queue_tag = np.concatenate((self.queue_tag, self.last_tag))
                         self.repeated += 1
-                    dq, dqs = self.step_lane(CHUNK_UI)
-                    self.last_dq, self.last_dqs = dq[:, -2:], dqs[-2:]
+                    dq, dqs, tags = self.step_lane(CHUNK_UI)
+                    self.last_dq, self.last_dqs, self.last_tag = dq[:, -2:], dqs[-2:], tags[-2:]
                     self.queue_dq = np.concatenate((self.queue_dq, dq), axis=1)
                     self.queue_dqs = np.concatenate((self.queue_dqs, dqs))
+                    self.queue_tag = np.concatenate((self.queue_tag, tags))
                 words_dq, self.queue_dq = self.queue_dq[:, :16], self.queue_dq[:, 16:]
                 words_dqs, self.queue_dqs = self.queue_dqs[:16], self.queue_dqs[16:]
+                words_tag, self.queue_tag = self.queue_tag[:16], self.queue_tag[16:]
                 handles["word_pair"].value = pack_pair(words_dq, words_dqs)
+                if self.recording:
+                    self.record_handed(words_dq, words_tag)
                 phase = int(round(RX_BASE_PS + self.unwrapped * CODE_PS + self.rx_sweep_ps)) % 5000
             if phase != phase_written:
                 handles["rx_phase"].value = phase
@@ -301,6 +518,39 @@ class Harness:
         await Timer(1, unit="ps")
         return value
 
+    async def command(self, train=False, vref=False, align=False, clear=False, centre=False):
+        value = ((START_TRAIN if train else 0) | (START_VREF if vref else 0) | (START_ALIGN if align else 0)
+                 | (CLEAR_COUNTS if clear else 0) | (START_CENTRE if centre else 0))
+        await self.write(CONTROL, value)
+
+    async def set_mode(self, mode):
+        """Loop mode override, taken only while the sequencer is idle; None releases it."""
+        await self.write(MODE, mode_word(mode))
+
+    async def status(self):
+        return status_fields(await self.read(STATUS))
+
+    async def lines(self):
+        return [line_fields(await self.read(LINE + line)) for line in range(LINES)]
+
+    async def error_counts(self):
+        counts = []
+        for line in range(LINES):
+            await self.write(INDEX, line)
+            counts.append(await self.read(ERRORS) & 0xFFFF)
+        return counts
+
+    async def bit_count(self, line=0):
+        await self.write(INDEX, line)
+        return await self.read(BITS)
+
+    async def committed_codes(self):
+        lines = await self.lines()
+        edge = await self.read(EDGE)
+        return {"dq_deskew": [line["deskew"] for line in lines], "edge_deskew": edge & 31,
+                "vref_a": [line["vref_a"] for line in lines], "vref_b": [line["vref_b"] for line in lines],
+                "slips": [line["slip"] for line in lines]}
+
     async def cycles(self, count):
         from cocotb.triggers import ClockCycles
         await ClockCycles(self.dut.clk, count)
@@ -316,44 +566,76 @@ class Harness:
                 return waited
         raise TimeoutError(f"the sequence did not end within {limit} clk cycles")
 
+    async def read_stream(self, compared=48, lead_cycles=48):
+        """A user read stream after the sequencer's own has stopped, compared with what the DRAM sent."""
+        from cocotb.triggers import ClockCycles, ReadOnly, RisingEdge, Timer
+        dut = self.dut
+
+        # a user read makes an idle sequencer drop its own stream, so the user's starts the sequence afresh
+        dut.user_read.value = 1
+        await RisingEdge(dut.clk)
+        dut.user_read.value = 0
+        await ClockCycles(dut.clk, 64)
+        dut.user_stream.value = 1
+        entries = []
+        number = 0
+        for _ in range(lead_cycles + compared + 8):
+            await RisingEdge(dut.clk)
+            await ReadOnly()
+            if int(dut.rd_valid.value):
+                entries.append((number, int(dut.rd_data.value)))
+                number += 1
+            await Timer(1, unit="ps")
+        dut.user_stream.value = 0
+        await ClockCycles(dut.clk, 64)
+        return sender_errors(entries, compared)
+
     async def results(self):
         """Trained codes, flags and the logic's own measurements, read through the register port."""
-        status = await self.read(STATUS)
+        status = status_fields(await self.read(STATUS))
         flags = await self.read(FLAGS)
         lock = await self.read(LOCK)
-        edge = await self.read(EDGE)
-        lines = [await self.read(LINE + line) for line in range(LINES)]
-        measured = [await self.read(MEASURED + line) for line in range(LINES)]
-        pi_code = (status >> 16) & 63
-        step_scale = CODE_PS / 256
+        gain = await self.read(GAIN)
+        codes = await self.committed_codes()
+        centres, widths = [], []
+        for line in range(LINES):
+            await self.write(INDEX, line)
+            await self.cycles(LANE_SETTLE_CYCLES)
+            value = await self.read(LANE)
+            centres.append((value & 0xFF) / 2)
+            widths.append(value >> 8 & 63)
         return {
             "codes": {
-                "pi": pi_code,
-                "dq_deskew": [value & 31 for value in lines],
-                "edge_deskew": edge & 31,
-                "vref_a": [(value >> 8) & 63 for value in lines],
-                "vref_b": [(value >> 16) & 63 for value in lines],
+                "pi": status["code"],
+                "dq_deskew": codes["dq_deskew"],
+                "edge_deskew": codes["edge_deskew"],
+                "vref_a": codes["vref_a"],
+                "vref_b": codes["vref_b"],
             },
-            "slips": [(value >> 24) & 15 for value in lines],
+            "slips": codes["slips"],
             "flags": {
-                "no_strobe": bool(status & (1 << 7)),
-                "over_range": bool(status & (1 << 8)),
-                "deskew_fail": bool(status & (1 << 9)),
-                "fifo_error": bool(status & (1 << 10)),
-                "locked": bool(status & (1 << 6)),
+                "no_strobe": status["no_strobe"],
+                "over_range": status["over_range"],
+                "deskew_fail": status["deskew_fail"],
+                "fifo_error": status["fifo_error"],
+                "locked": status["locked"],
+                "retried": status["retried"],
                 "vref_fail": [bool(flags >> index & 1) for index in range(16)],
                 "align_fail": [bool(flags >> (16 + index) & 1) for index in range(LINES)],
                 "range_fail": [bool(flags >> (24 + index) & 1) for index in range(LINES)],
-                "timeout": STEP_NAMES.get((status >> 12) & 15, str((status >> 12) & 15)),
+                "timeout": status["timeout"],
+                "fail_step": STEP_NAMES.get(status["fail_step"], str(status["fail_step"])),
+                "refused": status["refused"],
             },
             "figures": {
-                "dq_step_ps": [signed(value & 0xFFFF, 16) * step_scale for value in measured],
-                "edge_step_ps": signed(edge >> 16, 16) * step_scale,
-                "centre_error_ps": [signed((value >> 16) & 0xFF, 8) * CODE_PS / 2 for value in measured],
-                "window_width_codes": [(value >> 24) & 63 for value in measured],
+                "dq_step_ps": gain_step_ps(gain & 0xFFFF),
+                "edge_step_ps": gain_step_ps(gain >> 16),
+                "lane_centre_codes": centres,
+                "window_width_codes": widths,
                 "lock_updates": lock >> 16,
                 "lock_code": (lock >> 8) & 63,
                 "gate_samples": lock & 0xFF,
+                "turns": status["turns"],
             },
         }
 
@@ -386,7 +668,7 @@ async def start(dut, lane, rotation=0, latency_ui=READ_LATENCY_UI, train=True, p
     cocotb.start_soon(harness.run())
     await ClockCycles(dut.clk, 4)
     if pi_start is not None:
-        await harness.write(PI, pi_start | (pi_start << 8))
+        await harness.write(PI, pi_word(start=pi_start))
     if train:
         dut.train_en.value = 1
     return harness
@@ -493,6 +775,7 @@ def train(params, scenario, folder, seed=1):
             "vref_fail": flags["vref_fail"],
             "align_fail": flags["align_fail"],
             "timeout": flags["timeout"],
+            "fail_step": flags["fail_step"],
             "deskew_fail": flags["deskew_fail"],
             "range_fail": flags["range_fail"],
             "locked": flags["locked"],

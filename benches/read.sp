@@ -48,9 +48,12 @@ bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.10125e-09 ? -1 : sin(5026548246*
 xphases ph0_src ph1_src ph2_src ph3_src ph4_src ph5_src ph6_src ph7_src
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_phs 0 phases
 
-* RESET
+* RESETS
+* The PI's code path and the receive dividers have their own reset pins, released together here as after
+* power-up, each through its own 1 kohm.
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
-rrst rst_src rst 1k
+rrst_pi rst_src rst_pi 1k
+rrst_rx rst_src rst_rx 1k
 
 * DRAM END
 * DQ through the DRAM's 40 ohm, aggressors from bench sources of 40 ohm
@@ -80,7 +83,7 @@ rdin din_src din_idle 1k
 xpad_dq din_idle oe odt dq vdd_trm vdd_esd 0 lane_pad
 
 * PHY
-xrx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
+xrx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst_pi rst_rx dd0 dd1 dd2 dd3 dd4
 + va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
 + ck_edge y_d yb_d ck400rx ck200rx vref_s r0 r1 r2 r3 r4 r5 r6 r7
 + vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vdd_esd 0 lane_rx

@@ -42,9 +42,12 @@ bph7 ph7_src 0 v={vdd/2}*(1+tanh(11.5*(time < 1.10125e-09 ? -1 : sin(5026548246*
 xphases ph0_src ph1_src ph2_src ph3_src ph4_src ph5_src ph6_src ph7_src
 + ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vdd_phs 0 phases
 
-* RESET
+* RESETS
+* The PI's code path and the receive dividers have their own reset pins, released together here as after
+* power-up, each through its own 1 kohm.
 vrst rst_src 0 pwl(0 {vdd} 2n {vdd} 2.04n 0)
-rrst rst_src rst 1k
+rrst_pi rst_src rst_pi 1k
+rrst_rx rst_src rst_rx 1k
 
 * DRAM END
 * DQS through the DRAM's 40 ohm, the neighbours of the DQS line quiet
@@ -74,9 +77,9 @@ rdin din_src din_idle 1k
 xpad_dqs din_idle oe odt dqs vdd_trm vdd_esd 0 lane_pad
 
 * CLOCKS, WORD CLOCKS AND REFERENCE
-xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
+xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst_pi dd0 dd1 dd2 dd3 dd4
 + ck_edge y_d yb_d vdd_base vdd_base vdd_base 0 lane_clocks
-xwords y_d rst ck400rx ck200rx vdd_base 0 lane_word_clocks
+xwords y_d rst_rx ck400rx ck200rx vdd_base 0 lane_word_clocks
 xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_base 0 vref_dac
 
 * DQS PATH

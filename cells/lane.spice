@@ -70,14 +70,16 @@ xdmx_ef eq_f yb_d ck400rx ck200rx e1 e3 e5 e7 vdd_dmx vss demux4
 * READ DATA PATH
 * Everything that carries DQ from the pad to the words, with the PI, the reference
 * DAC and the word clocks. The DQS path hangs on ck_edge, y_d, yb_d, ck400rx,
-* ck200rx and vref_s.
-.subckt lane_rx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
+* ck200rx and vref_s. rst_pi resets the PI's code path and rst_rx the receive
+* dividers, because the logic resets the dividers alone (rx_reset) in the first
+* training after reset while the PI keeps its code.
+.subckt lane_rx dq ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst_pi rst_rx dd0 dd1 dd2 dd3 dd4
 + va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5
 + ck_edge y_d yb_d ck400rx ck200rx vref_s r0 r1 r2 r3 r4 r5 r6 r7
 + vdd_pi vdd_dsk vdd_ckb vdd_smp vdd_dmx vdd_div vdd_ref vdd_esd vss
-xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst dd0 dd1 dd2 dd3 dd4
+xclk ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 g0 g1 g2 g3 g4 g5 rst_pi dd0 dd1 dd2 dd3 dd4
 + ck_edge y_d yb_d vdd_pi vdd_dsk vdd_ckb vss lane_clocks
 xref va0 va1 va2 va3 va4 va5 vb0 vb1 vb2 vb3 vb4 vb5 vref_a vref_b vref_s vdd_ref vss vref_dac
-xwords y_d rst ck400rx ck200rx vdd_div vss lane_word_clocks
+xwords y_d rst_rx ck400rx ck200rx vdd_div vss lane_word_clocks
 xdq dq vref_a vref_b y_d yb_d ck400rx ck200rx r0 r1 r2 r3 r4 r5 r6 r7 vdd_smp vdd_dmx vdd_esd vss lane_dq
 .ends lane_rx

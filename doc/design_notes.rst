@@ -803,6 +803,147 @@ Flow cost on this kit
    flow would fit with about a fifth of today's instances, which the cuts
    listed under Logic over its size targets do not reach.
 
+Lean logic
+----------
+
+The logic was rebuilt for the stock flow in CI: a 4-entry receive FIFO, one
+committed set of codes with a training's scratch set, four centring sweeps
+with one line gain for the byte, side-by-side Vref searches and slips tried
+for all bits at once. The figures below come from runs of the logic bench
+(RTL in Icarus on the model), the RTL unit tests, Yosys mapping and the flow
+bench, each named where it is given.
+
+FIFO depth against a long phase sweep
+   The reader takes at most one entry a clk cycle, so what a receive clock
+   that runs earlier costs it can never be caught up: a sweep of 21 ns later
+   and back leaves 2.1 more entries queued whatever the reader does. A slot
+   is busy from its write until the reader has used it as the previous
+   entry, so 4 slots hold about 5 ns of drift towards an earlier receive
+   clock and 6 slots 25 ns. Six slots pass case ``fifo_phase_sweep`` but
+   cost 2,558 more cells and 306 more flops (gearbox_rx alone, flow
+   synthesis). We kept the plan's 4 entries, which hold 4 ns either way
+   (case ``fifo_phase_range`` and the gearbox_rx unit test). The long sweep
+   stays a listed miss.
+
+Reads with no margin
+   Writing an entry's two words into its slot 5 ns apart left the read 0 to
+   10 ns after the second word, which spent the whole 10 ns that the SDC
+   gives the crossing. A pairing register now holds the first word, the
+   entry is written whole at the falling edge of ck100_rx and its count is
+   published 15 ns ahead, so reads come 15 to 25 ns after the write.
+
+FIFO flag inside the design range
+   Raising ``fifo_error`` as soon as the reader fell one entry behind also
+   fired inside the 4 ns range at some phases, where a phase that crosses a
+   synchroniser boundary and comes back leaves the reader one entry behind
+   with the data still good. The flag now rises at two entries behind. The
+   unit test then found a band outside the design range where the slipped
+   words are spoiled with the flag clear (pending ``fifo_error_band``).
+
+Slow receive gearbox in Icarus
+   Functions with loops inside continuous assignments (slot decode, the
+   slip rotation) made Icarus about 50 times slower, 20.3 s against 0.42 s
+   for 3,000 idle cycles of gearbox_rx, and a training cost about 5 ms a
+   cycle. They are now registered indices and one shift a stage, with the
+   same cell count, and a training costs about 10 s.
+
+Cells of mux trees in the flow's synthesis
+   ABC's speed script maps mux-heavy logic to about twice the cells of plain
+   Yosys and duplicates shared trees. Registering each lane's rotation and
+   the read slot index took gearbox_rx from 4,065 to 3,246 flow cells, and
+   gated slot clocks (the select moves while ck100_rx is high, so the OR
+   gate cannot glitch) from 3,516 to 2,622. The register block's code groups
+   are clocked the same way from a falling-edge load (AND with clk).
+
+Setup at slow on the error count
+   The first whole flow (18,962 cells) left -0.33 ns at slow on the path from
+   the FIFO entries through the slip, the lane compare, the lane select, the
+   bit count and the 16-bit saturating add, and repair_timing spent about
+   1,000 CPU s on it. The selected lane's mismatch word is now registered a
+   cycle before the count, and prbs7 went from 1,716 to 1,293 flow cells.
+
+Lost sweep end
+   The datapath takes commands only when idle, and the sweep-end pulse came
+   while it was still walking the last point, so the windows were never
+   closed. The sequencer now waits for the datapath before it ends a sweep.
+
+Vref tallies cleared early
+   The tallies were cleared during the decision walk, one sampler a cycle,
+   so only sampler 0 decided on its own samples. They are now cleared when
+   each dwell starts.
+
+Edge move not folded by a UI
+   The edge line was held at 31 and every DQ line went to code 0. The data
+   windows repeat every UI, so the edge move is now taken within 16 codes of
+   the middle of the edge line's range, and the folded UIs go into the
+   lines' base rather than the PI target.
+
+Stream left running
+   After one word alignment the read stream was left running and hid the
+   next read-gate search's bursts, so every even word offset failed in case
+   ``word_offsets``. The gate search now stops the stream, and its 16-code
+   move outlasts the read latency.
+
+Centring alone at mid-scale references
+   The raise of the references reached the Vref block while it was still
+   loading the committed references, so centring asked for alone swept at
+   mid scale and failed with deskew_fail. It now waits for the load, and the
+   DAC dwell counts from the end of the write.
+
+Edge gain through one strobe crossing
+   The edge line's gain taken from the one strobe crossing carries the PI's
+   nonlinearity (about 16 to 23 ps, repeating every 16 codes): at fast it
+   read 13.6% low against 4% for the eight DQ lines together, and the byte
+   sat 16 ps late. The edge line now takes the byte's DQ gain (the lines are
+   the same cell), and the point where track mode will hold the PI is read
+   off the measured strobe crossings between the two sweeps that bracket
+   the edge code. Each line's centre at line code 0 is the mean of its four
+   sweeps, each moved back by gain times line code.
+
+Read gate on an idle strobe that reads noise
+   With DQS sampler offsets near zero (the model bench's stressed byte at
+   typ, 1.3 and -1.5 mV), the idle strobe between bursts reads noise that
+   often matches the burst pattern ahead of the burst. The gate demanded
+   that each burst's first match fall on the candidate, so it never agreed,
+   and the stressed and over-range trainings of the model bench at typ
+   failed with no_strobe in step 2. A burst now agrees wherever it shows the
+   pattern at the candidate, as the first design's gate did. Case
+   ``stressed_quiet_strobe`` (that byte at typ) fails on the earlier gate
+   and passes on this one.
+
+Centre error at slow without the last pass
+   The plan drops the first design's last centring pass (after the Vref
+   search, around the tracked code). Without it and without an INL fit the
+   centre error at slow is about 20 ps, against one PI code (19.53 ps).
+   Case ``corner_slow`` after three attempts: line codes rounded to the
+   nearest code at the byte gain, 19.7 ps on bit 7 (the others within
+   9.7 ps), the rounded codes equal to the first design's; each line
+   interpolated between its own bracketing sweeps, 20.5 ps; a longer measure
+   a point, no better. The raised sweep references (20 codes above mid
+   scale) leave a window's centre 6 to 8 ps late on the model, and half the
+   raise made slow worse.
+
+Remainder of a held edge line
+   In case ``common_offset_fast_8p0`` (163 ps common offset, 0.3 UI of skew,
+   8.0 ps a line code) the edge line is held at 0 and the remainder moves
+   every DQ line up, so the latest bit needs line code 34 and is clamped at
+   31, 26 ps off, while the others sit 24 to 34 ps early. The plan's check
+   of spread plus remainder passes this byte; a held edge line needs spread
+   plus twice the remainder. Not repaired: the case is a listed miss.
+
+Lean logic size
+   ``make synth`` of the lean logic (the flow bench's synthesis) gives
+   13,322 cells, 2,488 flops and 0.251 mm2, against 6,500 cells and 2,100
+   flops. Three recorded cuts: registered rotation and slot index in
+   gearbox_rx (4,065 to 3,246 flow cells), gated slot and code-group clocks
+   (about 1,100 cells), and the registered error count (1,716 to 1,293). The
+   training engine maps to about 5,700 cells and 1,122 flops (Yosys to the
+   kit's typical Liberty, before buffering) against 2,100 and 610: its
+   scratch codes (189 flops), a ring of ten sweep slots (370 flops) and the
+   per-sampler Vref logic are the largest parts. At this size the flow
+   meets its rows in 32 CPU minutes (flow bench), so the size no longer sets
+   CI's cost.
+
 Reference DAC and offset search
 -------------------------------
 

@@ -619,3 +619,93 @@ note Flow cost on this kit).
 At the plan's 0.25 mm2 it would still take more than the 25 CPU minutes
 given to it. The flow rows were met by that run outside CI, and both stand open under
 ``logic_size`` and the flow rows.
+
+Lean logic
+----------
+
+The landed lane (17 of 21 locked rows met, the flow met outside CI in 314
+CPU minutes) was reviewed by reading the changed PI, sampler and clk_buf
+netlists and decks, by a review deck of the DQS sampler into demux4 at slow
+and at slow and -40 C, by the lane at two more crossed corners, and by a run
+of the stock flow on train_datapath with sweep_windows alone (10,332 cells,
+116 CPU minutes, 92 of them in the detailed router). The logic's plan was
+then rewritten for at most 6,500 cells, and a fresh reviewer worked cases
+through the rewritten plan by hand.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - W1
+     - high
+     - In lane_dqs each DQS sampler (on y_e, yb_e) shifts into a demux
+       clocked by y_d or yb_d a quarter period (312.5 ps) later. At ss,
+       1.14 V, -40 C a sampler takes 542 ps for 5 mV, and the review deck
+       captured period-old decisions at -10, +5 and -5 mV. A locked loop
+       holds the DQS samplers at the crossing, where inputs are smallest.
+     - The DQS demuxes shift on the data clock half a period later.
+     - Not repaired yet: pending key ``dqs_capture``, with the case in
+       ``signoff/sampler.toml`` that must fail on today's clocking.
+   * - W2
+     - high
+     - Centring on the mean of the centres leaves an outlying bit off
+       centre: at fast, bit 0 at +93.75 ps and seven bits at -93.75 ps give
+       bit 0 code 36, held at 31, 40 ps off, while step 8 passes the byte.
+     - The midpoint of the earliest and latest folded centres goes to line
+       code 15.5 (running maximum and minimum).
+     - Logic bench cases ``outlier_early_slow``, ``outlier_late_slow``,
+       ``outlier_early_fast``, ``outlier_late_fast`` and
+       ``range_edge_fast``, each printing every bit's centre error.
+   * - W3
+     - high
+     - The receive dividers count the PI clock, so each whole PI turn that
+       the data does not share moves the framing and the DQS vote words by
+       two bits. Four centring sweeps in one direction turn the PI four times,
+       and the read gate's mask then selects idle samples beside each burst.
+     - Centring sweeps alternate direction (no net turn), and the loop keeps
+       a signed count of whole turns.
+     - Logic bench case ``bursts_after_training``: mask coverage of each
+       isolated burst and code drift over 1,000 bursts.
+   * - W4
+     - high
+     - A retraining that fails after rx_reset restores slips found under
+       another framing, so every word is wrong while only the failure is
+       flagged. Centring asked for alone moves the framing by 8 bits.
+     - rx_reset only in the first training after reset. A failed training
+       or a step asked for alone returns the PI to the code and turn count
+       that it found.
+     - Logic bench cases ``failed_training_restores`` (a training failed at
+       each step in turn, then reads against the sender) and
+       ``centring_alone``.
+   * - W5
+     - medium
+     - With 16 slip positions a bit skewed 603.6 ps at slow needs the byte's
+       slip plus one, which is 16 at byte slip 15, so a byte that step 8
+       passes is flagged in 1 of 16 divider starts.
+     - Slips take 18 positions (-1 to 16) from two FIFO entries and the last
+       bit of the entry before them.
+     - Logic bench case ``range_edge_slow_starts`` (both signs, all 16
+       divider starts), and the slip test of gearbox_rx in pytest.
+   * - W6
+     - medium
+     - At fast the edge line reaches -128 / +120 ps from code 16, so a
+       163 ps common offset stops it 25 to 52 ps short, and track mode then
+       moves every DQ sampler that far off centre.
+     - Where the edge code would pass 0 or 31 it is held, the remainder
+       moves the DQ lines' mid code, and step 8 checks spread plus remainder
+       against the range.
+     - Logic bench cases ``common_offset_fast_8p0`` (trains) and
+       ``common_offset_fast_7p4`` (flagged over range).
+   * - W7
+     - high
+     - The lane at ss, 1.26 V, -40 C trains and writes, but the read deck
+       stops at its operating point in the DQ pad's ESD diode, although the
+       shunt and source stepping start it at 1.14 V.
+     - A start of the receive decks that does not depend on the corner.
+     - Not repaired yet: pending key ``lane_start`` (``make lane-start``
+       over every combination of ss and ff, 1.14 and 1.26 V, -40 and 125 C).

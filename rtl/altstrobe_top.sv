@@ -58,6 +58,7 @@ module altstrobe_top #(
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) reset_clk <= '0; else reset_clk <= {reset_clk[0], 1'b1};
+
     // The sequencer's receive reset is a clk flop, so it can assert the receive domain's reset at once; the
     // release passes the synchroniser like rst_n's.
     logic rx_reset_n;
@@ -73,64 +74,75 @@ module altstrobe_top #(
     assign rst_rx_n  = reset_rx[1];
     assign rst_tx_n  = reset_tx[1];
 
-    // RECEIVE PATH
+    // WIRES
     logic [127:0] entry_dq;
-    logic [127:0] entry_before;
     logic [15:0]  entry_dqs;
     logic [127:0] slipped;
     logic         entry_valid;
     logic         fifo_error;
-    logic [31:0]  slip;
 
-    gearbox_rx u_gearbox_rx (
-        .ck100_rx     (ck100_rx),
-        .rx_rst_n     (rst_rx_n),
-        .rx_dq        (rx_dq),
-        .rx_dqs       (rx_dqs),
-        .clk          (clk),
-        .rst_n        (rst_clk_n && !rx_reset),
-        .slip         (slip),
-        .rd_dq        (entry_dq),
-        .rd_dq_before (entry_before),
-        .rd_dqs       (entry_dqs),
-        .slip_dq      (slipped),
-        .rd_valid     (entry_valid),
-        .fifo_error   (fifo_error)
-    );
-
-    // SEQUENCER AND REGISTER WIRES
     logic [1:0]   sequence_mode;
-    logic         sequence_load;
+    logic         sequence_load, sequence_turns_load;
     logic [5:0]   sequence_value;
-    logic [7:0]   gate;
-    logic         sequence_burst;
-    logic         sequence_stream;
-    logic [39:0]  trained_deskew;
-    logic [4:0]   trained_edge;
-    logic [47:0]  trained_vref_a, trained_vref_b;
-    logic [31:0]  trained_slip;
-    logic         check_aligned, check_load, check_clear;
-    logic         reference_load, reference_step, reference_valid;
-    logic [3:0]   timeout_step;
+    logic signed [3:0] sequence_turns;
+    logic         sequence_stop, sequence_burst, sequence_stream;
+    logic         check_aligned, check_load, ref_load, ref_step, ref_advance;
+    logic [39:0]  dq_deskew_s, slip_s;
+    logic [4:0]   edge_deskew_s;
+    logic [47:0]  vref_a_s, vref_b_s;
+    logic [7:0]   gate_s;
+    logic         commit;
+    logic         timeout;
+    logic [3:0]   fail_step;
     logic         no_strobe, over_range, deskew_fail, locked, retried;
     logic [15:0]  vref_fail;
     logic [7:0]   align_fail, range_fail;
-    logic [127:0] dq_step;
-    logic [15:0]  edge_step;
-    logic [63:0]  centre_error;
-    logic [47:0]  window_width;
-    logic [15:0]  lock_updates;
+    logic [15:0]  dq_gain, edge_gain, lock_updates;
     logic [5:0]   lock_code;
+    logic [7:0]   lane_centre;
+    logic [5:0]   lane_width;
 
-    logic         start_train, start_vref, start_align, clear_counts;
-    logic         override, mode_override;
+    logic         start_train, start_vref, start_align, start_centre, clear_counts;
+    logic         mode_override;
     logic [1:0]   mode_value;
     logic         pi_write;
     logic [5:0]   pi_value, pi_start;
-    logic [39:0]  dq_deskew_set;
-    logic [4:0]   edge_deskew_set;
-    logic [47:0]  vref_a_set, vref_b_set;
-    logic [31:0]  slip_set;
+    logic [2:0]   lane;
+    logic [39:0]  dq_deskew_c, slip_c;
+    logic [4:0]   edge_deskew_c;
+    logic [47:0]  vref_a_c, vref_b_c;
+    logic [7:0]   gate_c;
+
+    // CODES IN EFFECT
+    // The lane sees the training's scratch codes while it runs and the committed set otherwise. The mode
+    // override holds only while the sequencer is idle.
+    logic [1:0]  loop_mode;
+    logic [39:0] slip;
+    logic [7:0]  gate;
+
+    assign loop_mode   = (mode_override && !train_busy) ? mode_value : sequence_mode;
+    assign dq_deskew   = train_busy ? dq_deskew_s : dq_deskew_c;
+    assign edge_deskew = train_busy ? edge_deskew_s : edge_deskew_c;
+    assign vref_a      = train_busy ? vref_a_s : vref_a_c;
+    assign vref_b      = train_busy ? vref_b_s : vref_b_c;
+    assign slip        = train_busy ? slip_s : slip_c;
+    assign gate        = train_busy ? gate_s : gate_c;
+
+    // RECEIVE PATH
+    gearbox_rx u_gearbox_rx (
+        .ck100_rx   (ck100_rx),
+        .rx_rst_n   (rst_rx_n),
+        .rx_dq      (rx_dq),
+        .rx_dqs     (rx_dqs),
+        .clk        (clk),
+        .rst_n      (rst_clk_n && !rx_reset),
+        .slip       (slip),
+        .rd_dq      (entry_dq),
+        .rd_dqs     (entry_dqs),
+        .slip_dq    (slipped),
+        .rd_valid   (entry_valid),
+        .fifo_error (fifo_error)
+    );
 
     // AUTOMATIC START
     logic started;
@@ -138,22 +150,11 @@ module altstrobe_top #(
     always_ff @(posedge clk or negedge rst_clk_n)
         if (!rst_clk_n) started <= 1'b0; else if (train_en) started <= 1'b1;
 
-    // CODES IN EFFECT
-    // The sequencer owns the loop mode while it is busy; the override holds only when it is idle.
-    logic [1:0] loop_mode;
-
-    assign loop_mode   = (mode_override && !train_busy) ? mode_value : sequence_mode;
-    assign dq_deskew   = override ? dq_deskew_set : trained_deskew;
-    assign edge_deskew = override ? edge_deskew_set : trained_edge;
-    assign vref_a      = override ? vref_a_set : trained_vref_a;
-    assign vref_b      = override ? vref_b_set : trained_vref_b;
-    assign slip        = override ? slip_set : trained_slip;
-
     // DRAM COMMANDS
     // One command a cycle: stream edges and the sequencer's stop first, then a write, then a read burst. The
     // kind resets to a stream stop, so a toggle that reset takes back reads as a stop and never as a burst.
+    // dq_oe rises at the clk edge that puts a write's first eight bits on tx_dq and falls as its last leave.
     logic stream_level, stream_before, burst_now, write_now, stop_now;
-    logic sequence_stop;
 
     assign stream_level = sequence_stream || (user_stream && !train_busy);
     assign stop_now     = sequence_stop && (stream_level == stream_before);
@@ -193,6 +194,7 @@ module altstrobe_top #(
     logic [5:0]  code;
     logic        moving, update;
     logic [13:0] phase;
+    logic signed [3:0] turns;
     logic signed [9:0] vote_sum;
 
     cdr_loop u_cdr_loop (
@@ -205,187 +207,179 @@ module altstrobe_top #(
         .stream_active (stream_level),
         .gate          (gate),
         .phase_load    (sequence_load || pi_write),
-        .phase_value   (pi_write ? pi_value : sequence_value),
+        .phase_value   (sequence_load ? sequence_value : pi_value),
+        .turns_load    (sequence_load && sequence_turns_load),
+        .turns_value   (sequence_turns),
         .window        (window),
         .code          (code),
         .pi_gray       (pi_gray),
         .moving        (moving),
         .update        (update),
         .phase         (phase),
+        .turns         (turns),
         .vote_sum      (vote_sum)
     );
 
     assign pi_code = code;
 
     // PRBS CHECKERS
-    logic [15:0]  reference_bits;
-    logic [6:0]   reference_now, reference_next;
-    logic [7:0]   check_error;
-    logic [127:0] error_counts;
-    logic [31:0]  bit_counts [0:7];
-    logic [6:0]   check_state;
-    logic         reference_error;        // the reference compares nothing, so these stay unused
-    logic [15:0]  reference_error_count;
-    logic [31:0]  reference_bit_count;
-    logic [15:0]  check_sequence [0:7];
-    logic [6:0]   check_now [0:7], check_next [0:7];
+    logic [15:0] ref_bits;
+    logic [7:0]  word_pass, error_seen;
+    logic [15:0] error_count;
+    logic [31:0] bit_count;
 
-    prbs7 u_reference (
+    prbs7 u_prbs7 (
         .clk          (clk),
         .rst_n        (rst_clk_n),
-        .aligned      (1'b1),
-        .load         (reference_load),
-        .load_state   (7'h7f),
-        .step_one     (reference_step),
-        .data         (16'd0),
-        .data_valid   (reference_valid),
-        .clear        (1'b1),
-        .sequence_out (reference_bits),
-        .state_now    (reference_now),
-        .state_next   (reference_next),
-        .error_now    (reference_error),
-        .error_count  (reference_error_count),
-        .bit_count    (reference_bit_count)
+        .ref_load     (ref_load),
+        .ref_step     (ref_step),
+        .ref_advance  (ref_advance),
+        .ref_bits     (ref_bits),
+        .aligned      (check_aligned),
+        .check_load   (check_load),
+        .data         (slipped),
+        .data_valid   (entry_valid),
+        .count_enable (window != 16'd0),
+        .word_pass    (word_pass),
+        .clear        (clear_counts),
+        .count_lane   (lane),
+        .error_seen   (error_seen),
+        .error_count  (error_count),
+        .bit_count    (bit_count)
     );
-
-    // A checker loaded in a cycle that also consumes an entry must start one word further on.
-    assign check_state = reference_valid ? reference_next : reference_now;
-
-    for (genvar line = 0; line < 8; line++) begin : checkers
-        prbs7 #(.RESET_STATE(7'h00)) u_check (
-            .clk          (clk),
-            .rst_n        (rst_clk_n),
-            .aligned      (check_aligned),
-            .load         (check_load),
-            .load_state   (check_state),
-            .step_one     (1'b0),
-            .data         (slipped[16*line +: 16]),
-            .data_valid   (entry_valid),
-            .clear        (check_clear || clear_counts),
-            .sequence_out (check_sequence[line]),
-            .state_now    (check_now[line]),
-            .state_next   (check_next[line]),
-            .error_now    (check_error[line]),
-            .error_count  (error_counts[16*line +: 16]),
-            .bit_count    (bit_counts[line])
-        );
-    end
 
     // SEQUENCER
     train_seq #(.DAC_DWELL(DAC_DWELL)) u_train_seq (
-        .clk             (clk),
-        .rst_n           (rst_clk_n),
-        .start           (start_train || (train_en && !started)),
-        .start_vref      (start_vref),
-        .start_align     (start_align),
-        .mode_in         (loop_mode),
-        .user_active     (user_read || user_write || user_stream),
-        .pi_start        (pi_start),
-        .rd_dq           (entry_dq),
-        .rd_dq_before    (entry_before),
-        .rd_dqs          (entry_dqs),
-        .rd_valid        (entry_valid),
-        .window          (window),
-        .code            (code),
-        .moving          (moving),
-        .update          (update),
-        .phase           (phase),
-        .check_error     (check_error),
-        .reference_bits  (reference_bits),
-        .reference_next  (reference_next),
-        .loop_mode       (sequence_mode),
-        .stream_stop     (sequence_stop),
-        .rx_reset        (rx_reset),
-        .phase_load      (sequence_load),
-        .phase_value     (sequence_value),
-        .gate            (gate),
-        .burst_issue     (sequence_burst),
-        .stream_on       (sequence_stream),
-        .dram_off        (dram_off),
-        .dq_deskew       (trained_deskew),
-        .edge_deskew     (trained_edge),
-        .vref_a          (trained_vref_a),
-        .vref_b          (trained_vref_b),
-        .slip            (trained_slip),
-        .check_aligned   (check_aligned),
-        .check_load      (check_load),
-        .check_clear     (check_clear),
-        .reference_load  (reference_load),
-        .reference_step  (reference_step),
-        .reference_valid (reference_valid),
-        .busy            (train_busy),
-        .done            (train_done),
-        .step            (train_step),
-        .timeout_step    (timeout_step),
-        .no_strobe       (no_strobe),
-        .over_range      (over_range),
-        .deskew_fail     (deskew_fail),
-        .locked          (locked),
-        .retried         (retried),
-        .vref_fail       (vref_fail),
-        .align_fail      (align_fail),
-        .range_fail      (range_fail),
-        .dq_step         (dq_step),
-        .edge_step       (edge_step),
-        .centre_error    (centre_error),
-        .window_width    (window_width),
-        .lock_updates    (lock_updates),
-        .lock_code       (lock_code)
+        .clk           (clk),
+        .rst_n         (rst_clk_n),
+        .start_train   (start_train || (train_en && !started)),
+        .start_vref    (start_vref),
+        .start_align   (start_align),
+        .start_centre  (start_centre),
+        .mode_in       (loop_mode),
+        .user_active   (user_read || user_write || user_stream),
+        .pi_start      (pi_start),
+        .dq_deskew_c   (dq_deskew_c),
+        .edge_deskew_c (edge_deskew_c),
+        .vref_a_c      (vref_a_c),
+        .vref_b_c      (vref_b_c),
+        .slip_c        (slip_c),
+        .gate_c        (gate_c),
+        .rd_dq         (entry_dq),
+        .rd_dqs        (entry_dqs),
+        .rd_valid      (entry_valid),
+        .window        (window),
+        .word_pass     (word_pass),
+        .ref_bits      (ref_bits),
+        .code          (code),
+        .moving        (moving),
+        .update        (update),
+        .phase         (phase),
+        .turns         (turns),
+        .loop_mode     (sequence_mode),
+        .phase_load    (sequence_load),
+        .phase_value   (sequence_value),
+        .turns_load    (sequence_turns_load),
+        .turns_value   (sequence_turns),
+        .stream_stop   (sequence_stop),
+        .rx_reset      (rx_reset),
+        .burst_issue   (sequence_burst),
+        .stream_on     (sequence_stream),
+        .dram_off      (dram_off),
+        .check_aligned (check_aligned),
+        .check_load    (check_load),
+        .ref_load      (ref_load),
+        .ref_step      (ref_step),
+        .ref_advance   (ref_advance),
+        .dq_deskew_s   (dq_deskew_s),
+        .edge_deskew_s (edge_deskew_s),
+        .vref_a_s      (vref_a_s),
+        .vref_b_s      (vref_b_s),
+        .slip_s        (slip_s),
+        .gate_s        (gate_s),
+        .commit        (commit),
+        .busy          (train_busy),
+        .done          (train_done),
+        .step          (train_step),
+        .timeout       (timeout),
+        .fail_step     (fail_step),
+        .no_strobe     (no_strobe),
+        .over_range    (over_range),
+        .deskew_fail   (deskew_fail),
+        .locked        (locked),
+        .retried       (retried),
+        .vref_fail     (vref_fail),
+        .align_fail    (align_fail),
+        .range_fail    (range_fail),
+        .dq_gain       (dq_gain),
+        .edge_gain     (edge_gain),
+        .lock_code     (lock_code),
+        .lock_updates  (lock_updates),
+        .figure_lane   (lane),
+        .lane_centre   (lane_centre),
+        .lane_width    (lane_width)
     );
 
     // REGISTERS
     regs u_regs (
-        .clk             (clk),
-        .rst_n           (rst_clk_n),
-        .reg_addr        (reg_addr),
-        .reg_write       (reg_write),
-        .reg_wdata       (reg_wdata),
-        .reg_rdata       (reg_rdata),
-        .start_train     (start_train),
-        .start_vref      (start_vref),
-        .start_align     (start_align),
-        .clear_counts    (clear_counts),
-        .override        (override),
-        .mode_override   (mode_override),
-        .mode_value      (mode_value),
-        .pi_write        (pi_write),
-        .pi_value        (pi_value),
-        .pi_start        (pi_start),
-        .dq_deskew_set   (dq_deskew_set),
-        .edge_deskew_set (edge_deskew_set),
-        .vref_a_set      (vref_a_set),
-        .vref_b_set      (vref_b_set),
-        .slip_set        (slip_set),
-        .code            (code),
-        .mode            (loop_mode),
-        .dq_deskew       (dq_deskew),
-        .edge_deskew     (edge_deskew),
-        .vref_a          (vref_a),
-        .vref_b          (vref_b),
-        .slip            (slip),
-        .step            (train_step),
-        .busy            (train_busy),
-        .done            (train_done),
-        .locked          (locked),
-        .retried         (retried),
-        .no_strobe       (no_strobe),
-        .over_range      (over_range),
-        .deskew_fail     (deskew_fail),
-        .fifo_error      (fifo_error),
-        .timeout_step    (timeout_step),
-        .vref_fail       (vref_fail),
-        .align_fail      (align_fail),
-        .range_fail      (range_fail),
-        .gate            (gate),
-        .lock_code       (lock_code),
-        .lock_updates    (lock_updates),
-        .vote_sum        (vote_sum),
-        .dq_step         (dq_step),
-        .edge_step       (edge_step),
-        .centre_error    (centre_error),
-        .window_width    (window_width),
-        .error_counts    (error_counts),
-        .bit_count       (bit_counts[0])
+        .clk           (clk),
+        .rst_n         (rst_clk_n),
+        .reg_addr      (reg_addr),
+        .reg_write     (reg_write),
+        .reg_wdata     (reg_wdata),
+        .reg_rdata     (reg_rdata),
+        .start_train   (start_train),
+        .start_vref    (start_vref),
+        .start_align   (start_align),
+        .start_centre  (start_centre),
+        .clear_counts  (clear_counts),
+        .mode_override (mode_override),
+        .mode_value    (mode_value),
+        .pi_write      (pi_write),
+        .pi_value      (pi_value),
+        .pi_start      (pi_start),
+        .lane          (lane),
+        .dq_deskew_c   (dq_deskew_c),
+        .edge_deskew_c (edge_deskew_c),
+        .vref_a_c      (vref_a_c),
+        .vref_b_c      (vref_b_c),
+        .slip_c        (slip_c),
+        .gate_c        (gate_c),
+        .dq_deskew_s   (dq_deskew_s),
+        .edge_deskew_s (edge_deskew_s),
+        .vref_a_s      (vref_a_s),
+        .vref_b_s      (vref_b_s),
+        .slip_s        (slip_s),
+        .gate_s        (gate_s),
+        .commit        (commit),
+        .busy          (train_busy),
+        .done          (train_done),
+        .step          (train_step),
+        .locked        (locked),
+        .no_strobe     (no_strobe),
+        .over_range    (over_range),
+        .deskew_fail   (deskew_fail),
+        .fifo_error    (fifo_error),
+        .retried       (retried),
+        .fail_step     (fail_step),
+        .timeout       (timeout),
+        .code          (code),
+        .mode          (loop_mode),
+        .turns         (turns),
+        .vref_fail     (vref_fail),
+        .align_fail    (align_fail),
+        .range_fail    (range_fail),
+        .gate          (gate),
+        .lock_code     (lock_code),
+        .lock_updates  (lock_updates),
+        .dq_gain       (dq_gain),
+        .edge_gain     (edge_gain),
+        .bit_count     (bit_count),
+        .error_count   (error_count),
+        .error_seen    (error_seen),
+        .lane_centre   (lane_centre),
+        .lane_width    (lane_width),
+        .vote_sum      (vote_sum)
     );
 
     // WRITE PATH
@@ -403,7 +397,7 @@ module altstrobe_top #(
     assign rd_data   = slipped;
     assign rd_valid  = entry_valid;
     assign rd_window = window;
-    assign flags     = {locked, timeout_step != 4'd0, fifo_error, deskew_fail, align_fail != 8'd0,
-                        vref_fail != 16'd0, over_range, no_strobe};
+    assign flags     = {locked, timeout, fifo_error, deskew_fail, align_fail != 8'd0, vref_fail != 16'd0, over_range,
+                        no_strobe};
 
 endmodule

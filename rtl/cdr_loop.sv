@@ -2,7 +2,7 @@
 module cdr_loop (
     input  logic        clk,
     input  logic        rst_n,
-    input  logic [1:0]  mode,           // 0 frozen, 1 train, 2 track
+    input  logic [1:0]  mode,           // 0 frozen, 1 train, 2 track, 3 monitor
     input  logic [15:0] rd_dqs,
     input  logic        rd_valid,
     input  logic        burst_issued,   // a read burst left in this cycle
@@ -10,26 +10,30 @@ module cdr_loop (
     input  logic [7:0]  gate,           // samples from command slot to first data UI
     input  logic        phase_load,
     input  logic [5:0]  phase_value,
+    input  logic        turns_load,     // with phase_load
+    input  logic signed [3:0] turns_value,
     output logic [15:0] window,         // valid mask of the current entry
     output logic [5:0]  code,
     output logic [5:0]  pi_gray,
     output logic        moving,
     output logic        update,
     output logic [13:0] phase,          // code with eight fractional bits
+    output logic signed [3:0] turns,    // whole PI turns, wrapping
     output logic signed [9:0] vote_sum
 );
 
-    localparam logic [1:0] FROZEN = 2'd0;
-    localparam logic [1:0] TRAIN  = 2'd1;
-    localparam logic [1:0] TRACK  = 2'd2;
+    localparam logic [1:0] FROZEN  = 2'd0;
+    localparam logic [1:0] TRAIN   = 2'd1;
+    localparam logic [1:0] TRACK   = 2'd2;
+    localparam logic [1:0] MONITOR = 2'd3;
 
     localparam logic [13:0] STEP_TRAIN = 14'd256;  // one code
     localparam logic [13:0] STEP_TRACK = 14'd32;   // an eighth of a code
-    localparam logic signed [11:0] INTEGRAL_STEP  = 12'sd1;
-    localparam logic signed [11:0] INTEGRAL_LIMIT = 12'sd64;
+    localparam logic signed [7:0] INTEGRAL_LIMIT = 8'sd64;
     // clk cycles from a code step to the first vote sampled at the new code: Gray retiming in the PI's code
-    // path, samplers, demux, word pairing, the FIFO's synchronisers and the entry register (7 on the logic bench)
-    localparam logic [3:0] VOTE_LATENCY = 4'd8;
+    // path, samplers, demux, word pairing, the FIFO's synchronisers, the reader and the vote register (8 on
+    // the logic bench)
+    localparam logic [3:0] VOTE_LATENCY = 4'd9;
 
     // READ WINDOW
     // Each entry slot gets a level word (burst or stream) that is delayed by the gate in samples, so the
@@ -41,15 +45,17 @@ module cdr_loop (
     logic [34:0] slot_bytes;
     logic [8:0]  window_shift;
     logic [5:0]  first_byte;
-    logic [23:0] window_bytes;
+    logic [2:0]  bytes;          // the three bytes that the mask spans, oldest first
 
     assign level        = {stream_active, stream_active || burst_pending || burst_issued};
     assign slot_bytes   = {1'b0, level, history};
-    assign window_shift = 9'd256 - {1'b0, gate};
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) window_shift <= 9'd256;
+        else window_shift <= 9'd256 - {1'b0, gate};
+
     assign first_byte   = window_shift[8:3];
-    assign window_bytes = {{8{slot_bytes[first_byte + 6'd2]}}, {8{slot_bytes[first_byte + 6'd1]}},
-                           {8{slot_bytes[first_byte]}}};
-    assign window       = rd_valid ? 16'(window_bytes >> window_shift[2:0]) : 16'h0000;
+    assign bytes        = 3'(slot_bytes >> first_byte);
+    assign window       = rd_valid ? 16'({{8{bytes[2]}}, {8{bytes[1]}}, {8{bytes[0]}}} >> window_shift[2:0]) : 16'h0000;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -64,31 +70,44 @@ module cdr_loop (
     end
 
     // VOTES
-    // Even samples come from the rising-edge sampler, which reads 1 when the edge clock is late.
+    // Even samples come from the rising-edge sampler, which reads 1 when the edge clock is late. The mask is
+    // three byte levels shifted by the gate's low bits, so its count comes from the levels. Each entry's
+    // votes are registered before they are summed.
+    logic [4:0]        late_count;
+    logic [4:0]        valid_count;
+    logic [2:0]        offset;
     logic signed [5:0] entry_sum;
     logic [4:0]        entry_count;
 
-    logic [4:0] late_count;
-
+    assign offset      = window_shift[2:0];
     assign late_count  = 5'($countones(window & (rd_dqs ^ 16'haaaa)));
-    assign entry_count = 5'($countones(window));
-    assign entry_sum   = 6'(signed'({1'b0, late_count}) * 2) - 6'(signed'({1'b0, entry_count}));
+    assign valid_count = !rd_valid ? 5'd0
+                       : (bytes[0] ? 5'd8 - 5'(offset) : 5'd0) + (bytes[1] ? 5'd8 : 5'd0) + (bytes[2] ? 5'(offset) : 5'd0);
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            entry_sum   <= '0;
+            entry_count <= '0;
+        end else begin
+            entry_sum   <= signed'({late_count, 1'b0}) - signed'({1'b0, valid_count});
+            entry_count <= valid_count;
+        end
 
     // UPDATE PERIOD
-    // An update needs 128 valid votes (eight cycles of a stream) and at least eight cycles since the last.
-    // Votes still in flight from the code before a step are dropped, because a window that mixes the two
-    // codes takes the loop one step past the edge and widens its limit cycle to four codes.
-    logic signed [9:0] sum;
-    logic [8:0]        count;
+    // An update needs 128 valid votes (eight cycles of a stream) and at least eight cycles since the last, so
+    // the count never passes 143. Votes still in flight from the code before a step are dropped, because a
+    // window that mixes the two codes takes the loop one step past the edge and widens its limit cycle to
+    // four codes.
+    logic signed [8:0] sum;
+    logic [7:0]        count;
     logic [3:0]        cycles;
     logic              ready;
     logic [3:0]        blank;
     logic              settling;
 
     assign settling = blank != '0;
-
-    assign ready  = (count >= 9'd128) && (cycles >= 4'd8);
-    assign update = ready && (mode != FROZEN);
+    assign ready    = count[7] && cycles[3];
+    assign update   = ready && (mode != FROZEN);
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -97,30 +116,31 @@ module cdr_loop (
             cycles   <= '0;
             vote_sum <= '0;
         end else if (mode == FROZEN || ready || settling) begin
-            sum      <= settling ? 10'sd0 : 10'(entry_sum);
-            count    <= settling ? 9'd0 : {4'd0, entry_count};
-            cycles   <= settling ? 4'd0 : 4'd1;
+            sum    <= settling ? 9'sd0 : 9'(entry_sum);
+            count  <= settling ? 8'd0 : {3'd0, entry_count};
+            cycles <= settling ? 4'd0 : 4'd1;
             if (ready)
-                vote_sum <= sum;
+                vote_sum <= 10'(sum);
         end else begin
-            sum    <= sum + 10'(entry_sum);
-            count  <= (count + {4'd0, entry_count} > 9'd400) ? 9'd400 : count + {4'd0, entry_count};
-            cycles <= (cycles == 4'd15) ? cycles : cycles + 4'd1;
+            sum    <= sum + 9'(entry_sum);
+            count  <= count[7] ? count : count + {3'd0, entry_count};
+            cycles <= cycles[3] ? cycles : cycles + 4'd1;
         end
     end
 
     // PHASE AND INTEGRATOR
-    // phase holds six integer and eight fractional bits and wraps with the PI period.
-    logic signed [7:0]  integral;       // held within INTEGRAL_LIMIT
-    logic signed [1:0]  direction;
+    // phase holds six integer and eight fractional bits and wraps with the PI period. The integrator moves
+    // only in track mode. A net vote of one is taken as none: an update boundary can split a burst between
+    // two updates, which leaves one sampler's vote over even where the strobe gives no net vote.
+    logic signed [7:0]  integral;
+    logic               early, late;
     logic [13:0]        proportional;
-    logic signed [11:0] integral_next;
+    logic               steering;
 
-    // A net vote of one is taken as none: an update boundary can split a burst between two updates, which
-    // leaves one sampler's vote over even where the strobe gives no net vote.
-    assign direction     = (sum > 1) ? -2'sd1 : (sum < -1) ? 2'sd1 : 2'sd0;
-    assign proportional  = (mode == TRACK) ? STEP_TRACK : STEP_TRAIN;
-    assign integral_next = 12'(integral) + ((mode == TRACK) ? direction * INTEGRAL_STEP : 12'sd0);
+    assign early        = sum < -9'sd1;
+    assign late         = sum > 9'sd1;
+    assign steering     = update && (mode == TRAIN || mode == TRACK);
+    assign proportional = (mode == TRACK) ? STEP_TRACK : STEP_TRAIN;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -129,47 +149,52 @@ module cdr_loop (
         end else if (phase_load) begin
             phase    <= {phase_value, 8'd0};
             integral <= '0;
-        end else if (update) begin
-            if (integral_next > INTEGRAL_LIMIT)
-                integral <= 8'(INTEGRAL_LIMIT);
-            else if (integral_next < -INTEGRAL_LIMIT)
-                integral <= 8'(-INTEGRAL_LIMIT);
-            else
-                integral <= 8'(integral_next);
-            if (direction > 0)
-                phase <= phase + proportional + 14'(integral);
-            else if (direction < 0)
-                phase <= phase - proportional + 14'(integral);
-            else
-                phase <= phase + 14'(integral);
+        end else if (steering) begin
+            if (mode == TRACK && late && integral != -INTEGRAL_LIMIT)
+                integral <= integral - 8'sd1;
+            else if (mode == TRACK && early && integral != INTEGRAL_LIMIT)
+                integral <= integral + 8'sd1;
+            phase <= phase + (late ? -proportional : early ? proportional : 14'd0) + 14'(integral);
         end
     end
 
     // CODE STEPPING
-    // The PI code moves one step at most every eight cycles toward the rounded phase, the short way round.
+    // The PI code moves one step at most every eight cycles toward the rounded phase, the short way round,
+    // and counts whole turns as it crosses between 63 and 0.
     logic [5:0] target;
     logic [5:0] difference;
     logic [2:0] since_step;     // saturates at seven
+    logic       down;
 
-    assign target     = 6'((phase + 14'd128) >> 8);
+    assign target     = phase[13:8] + 6'(phase[7]);
     assign difference = target - code;
     assign moving     = difference != 6'd0;
+    assign down       = difference[5];
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             code       <= '0;
             pi_gray    <= '0;
+            turns      <= '0;
             since_step <= '0;
             blank      <= '0;
         end else begin
+            if (phase_load && turns_load)
+                turns <= turns_value;
             if (moving && since_step == 3'd7) begin
-                code       <= difference[5] ? code - 6'd1 : code + 6'd1;
+                code       <= down ? code - 6'd1 : code + 6'd1;
                 since_step <= '0;
                 blank      <= VOTE_LATENCY;
+                if (!(phase_load && turns_load)) begin
+                    if (!down && code == 6'd63)
+                        turns <= turns + 4'sd1;
+                    else if (down && code == 6'd0)
+                        turns <= turns - 4'sd1;
+                end
             end else begin
                 if (since_step != 3'd7)
                     since_step <= since_step + 3'd1;
-                if (blank != '0)
+                if (settling)
                     blank <= blank - 4'd1;
             end
             pi_gray <= code ^ (code >> 1);

@@ -5,14 +5,20 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from altstrobe import train
 from altstrobe.prbs import prbs7
-from altstrobe.train import CODE_PS, Dram, gray_to_binary, pack_pair, prbs7_at, signed
+from altstrobe.train import (CODE_PS, Dram, bits_word, gray_to_binary, line_fields, line_word, match_entry,
+                             mode_word, pack_pair, pi_word, prbs7_at, sender_errors, signed, status_fields,
+                             step_cycles)
 from model.lane import ByteLane, Codes, Scenario
 from model.params import Parameters
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches" / "logic"))
+import run  # noqa: E402
+import scenarios  # noqa: E402
 import test_logic  # noqa: E402
 import test_reset  # noqa: E402
+import test_sequence  # noqa: E402
 
 
 # WORDS AND CODES
@@ -38,6 +44,44 @@ def test_prbs_matches_the_lane_sequence():
     assert list(prbs7_at(5, 20)) == prbs7(25)[5:]
 
 
+# REGISTER FIELDS
+def test_status_fields_follow_the_register_map():
+    value = (5 | 1 << 4 | 1 << 6 | 1 << 8 | 1 << 11 | 8 << 12 | 45 << 16 | 2 << 22 | 1 << 24 | 1 << 25
+             | (-3 & 15) << 26)
+    fields = status_fields(value)
+    assert fields["step"] == 5 and fields["busy"] and not fields["done"] and fields["locked"]
+    assert fields["over_range"] and not fields["no_strobe"] and fields["retried"]
+    assert fields["fail_step"] == 8 and fields["code"] == 45 and fields["mode"] == 2
+    assert fields["timeout"] and fields["refused"] and fields["turns"] == -3
+    assert not status_fields(value & ~(1 << 24))["timeout"]
+
+
+def test_line_word_carries_the_slip_code():
+    # slip code v = slip + 1, five bits at 28:24: -1 is code 0 and 16 is code 17
+    for slip in (-1, 0, 7, 16):
+        fields = line_fields(line_word(5, 40, 22, slip))
+        assert (fields["deskew"], fields["vref_a"], fields["vref_b"], fields["slip"]) == (5, 40, 22, slip)
+        assert fields["slip_code"] == slip + 1
+    assert line_word(slip=16) >> 24 == 17
+    with pytest.raises(ValueError):
+        line_word(slip=17)
+    with pytest.raises(ValueError):
+        line_word(slip=-2)
+
+
+def test_pi_and_mode_words():
+    assert pi_word(code=40) == 1 << 6 | 40
+    assert pi_word(start=12) == 1 << 14 | 12 << 8
+    assert pi_word(code=3, start=9) == 1 << 6 | 3 | 1 << 14 | 9 << 8
+    assert mode_word(None) == 0
+    assert mode_word(3) == 0b111 and mode_word(0) == 0b100
+
+
+def test_gain_to_step():
+    # 0.41 PI codes a line code at fast is 8.0 ps a line code
+    assert train.gain_step_ps(round(0.41 * 256)) == pytest.approx(0.41 * CODE_PS, abs=0.1)
+
+
 # DRAM
 def test_burst_layout():
     dram = Dram(latency_ui=4)
@@ -61,6 +105,132 @@ def test_stream_restarts_the_sequence_and_stops():
     assert not silent.any()
 
 
+def test_bursts_are_numbered_by_their_data_uis():
+    dram = Dram(latency_ui=4)
+    dram.command(0, 0)
+    dram.command(0, 20)
+    assert [dram.burst_of(ui) for ui in (5, 6, 13, 14, 25, 26, 33, 34)] == [0, 1, 1, 0, 0, 2, 2, 0]
+
+
+# ENTRIES AND READS
+def handed_stream(seed=3, count=240):
+    return np.random.default_rng(seed).integers(0, 2, (8, count)).astype(np.int8)
+
+
+def slipped_entry(stream, start, codes):
+    """rd_data as the contract builds it: joined = {current, previous, last bit before}, shifted by the code."""
+    data = 0
+    for line, code in enumerate(codes):
+        joined = [stream[line, start - 17]] + list(stream[line, start - 16:start]) + list(stream[line, start:start + 16])
+        data |= bits_word(joined[code:code + 16]) << (16 * line)
+    return data
+
+
+def test_match_entry_finds_the_entry_under_every_slip_code():
+    stream = handed_stream()
+    codes = [0, 1, 17, 9, 5, 16, 2, 11]
+    data = slipped_entry(stream, 96, codes)
+    assert match_entry(stream, 0, data, codes, range(24, 220, 8)) == 96
+    assert match_entry(stream, 1000, data, codes, range(1024, 1220, 8)) == 1096
+    # a wrong slip code on one line matches nothing
+    assert match_entry(stream, 0, data, codes[:7] + [12], range(24, 220, 8)) is None
+
+
+def test_match_entry_refuses_an_ambiguous_entry():
+    stream = np.zeros((8, 160), dtype=np.int8)
+    assert match_entry(stream, 0, 0, [1] * 8, range(24, 140, 8)) is None
+
+
+def stream_entries(latency, count, shift=0, lead=5):
+    """Entries of a stream whose n-th entry holds PRBS7 position 16 n - latency, after idle entries."""
+    entries = [(number, 0x5A5A) for number in range(lead)]
+    for number in range(lead, lead + count):
+        word = bits_word(prbs7_at((16 * number - latency + shift) % 127, 16))
+        entries.append((number, sum(word << (16 * line) for line in range(8))))
+    return entries
+
+
+def test_sender_errors_finds_the_latency_and_counts_bits():
+    clean = sender_errors(stream_entries(37, 60), compared=48)
+    assert clean == {"latency_bits": 37, "errors": [0] * 8, "entries": 48}
+    # a framing four bits off reads at another latency
+    assert sender_errors(stream_entries(37, 60, shift=4), compared=48)["latency_bits"] == 33
+    entries = stream_entries(37, 60)
+    number, data = entries[20]
+    entries[20] = (number, data ^ (1 << (16 * 3 + 5)) ^ (1 << (16 * 3 + 6)))
+    assert sender_errors(entries, compared=48)["errors"] == [0, 0, 0, 2, 0, 0, 0, 0]
+    short = sender_errors(stream_entries(37, 20), compared=48)
+    assert short["entries"] == 20 and short["errors"][0] == 16 * 28
+
+
+def test_sender_errors_without_a_stream_fails():
+    result = sender_errors([(number, 0x1234) for number in range(40)], compared=16)
+    assert result["latency_bits"] is None and all(result["errors"])
+
+
+def test_step_cycles_end_at_the_next_step_or_when_idle():
+    trace = [(10, 0, 1), (12, 0, 2), (40, 5, 3), (100, 7, 3), (140, 7, 4), (200, 7, 9)]
+    busy = [(5, 1), (200, 0)]
+    assert step_cycles(trace, busy, 500) == [("init", 2), ("read_gate", 28), ("strobe_lock", 100),
+                                            ("strobe_check", 60), ("track", 300)]
+    # a failed step that stays on the step lines after the sequencer goes idle ends with it
+    assert step_cycles([(10, 0, 7)], [(0, 1), (90, 0)], 400) == [("word_alignment", 80)]
+    # and a step that times out ends when its failure is flagged, not after the clean-up that follows
+    assert step_cycles([(10, 0, 3)], [(0, 1), (5700, 0)], 6000, failures=[4106]) == [("strobe_lock", 4096)]
+
+
+# CASE FILES
+def test_every_case_file_builds_its_lane():
+    for path in sorted(scenarios.CASES_FOLDER.glob("*.json")):
+        setup = scenarios.load(path.stem)
+        if "corner" in setup:
+            params, lane_scenario = scenarios.case_lane_setup(setup)
+            lane_scenario.check()
+        for fault in setup.get("faults", []):
+            scenarios.scenario(fault["scenario"]).check()
+
+
+def test_scenario_units_and_sampler_names():
+    block = {"skew_ps": [10, 0, 0, 0, 0, 0, 0, -5], "common_offset_ps": 163, "dq_sampler_offset_mv": {"2a": 30, "4b": 250},
+             "dqs_sampler_offset_mv": [15, -15], "drift_ps_per_period": 0.008, "dqs_offset_ps": 20}
+    made = scenarios.scenario(block)
+    assert made.skew_s[0] == pytest.approx(10e-12) and made.skew_s[7] == pytest.approx(-5e-12)
+    assert made.common_offset_s == pytest.approx(163e-12) and made.dqs_offset_s == pytest.approx(20e-12)
+    assert made.sampler_offset_v[4] == pytest.approx(0.030) and made.sampler_offset_v[9] == pytest.approx(0.250)
+    assert made.sampler_offset_v[16:] == pytest.approx([0.015, -0.015])
+    assert made.drift_s_per_period == pytest.approx(0.008e-12)
+    with pytest.raises(ValueError):
+        scenarios.scenario({"skew": [0] * 8})
+    with pytest.raises(ValueError):
+        scenarios.sampler_index("8a")
+
+
+def test_line_step_replaces_both_tables():
+    params = scenarios.parameters({"corner": "fast", "line_step_ps": 7.4})
+    assert params.deskew_s[31] == pytest.approx(31 * 7.4e-12)
+    assert params.edge_deskew_s[1] == pytest.approx(7.4e-12)
+    assert Parameters.nominal("fast").deskew_s[31] != pytest.approx(31 * 7.4e-12)
+
+
+def test_over_range_skew_uses_the_model_range():
+    params = Parameters.nominal("typ")
+    skew = scenarios.over_range_skew(params, {"lines": [2, 5], "share_of_line_range": 1.25})
+    assert skew[5] - skew[2] == pytest.approx(1.25 * params.deskew_s[-1])
+    assert skew[0] == 0.0
+
+
+def test_runner_knows_every_case_once():
+    assert len(run.CASES) == len(set(run.CASES))
+    simulated = [name for _, names in run.SIMULATIONS for name in names]
+    assert sorted(simulated) == sorted(run.RECORDS)
+    modules = {"test_logic": test_logic, "test_sequence": test_sequence}
+    for module, names in run.SIMULATIONS:
+        for name in names:
+            assert hasattr(modules[module], name), (module, name)
+    assert [name for _, names, _ in run.simulations_for({"vref_offsets", "corner_slow"}) for name in names] == [
+        "corner_slow", "vref_offsets"]
+
+
 # MODEL TRUTH
 def test_window_errors_sees_a_shifted_eye():
     params = Parameters.nominal("typ")
@@ -75,7 +245,7 @@ def test_window_errors_sees_a_shifted_eye():
 
 # REFERENCE CENTRE AT SLOW
 SLOW_CODES = Codes(pi=20, dq_deskew=[14, 18, 10, 17, 13, 19, 11, 15], edge_deskew=14)   # corner_slow's, nearest its track mean
-SLOW_SCENARIO = test_logic.scenario_with(skew_s=test_logic.spread_skew(0.3))
+SLOW_SCENARIO = test_logic.case("corner_slow")[2]
 CENTRE_TOLERANCE_PS = 5.5   # half the reference's 10 ps step plus the scan's 0.5 ps
 
 

@@ -7,6 +7,19 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 TOP = "altstrobe_top"
+# benches/logic/tb_top.sv, altstrobe/train.py and flow/altstrobe.sdc are written against these ports
+TOP_PORTS = {
+    "clk": ("input", 1), "ck200_tx": ("input", 1), "ck200_rx": ("input", 1), "ck100_rx": ("input", 1),
+    "rst_n": ("input", 1), "train_en": ("input", 1), "rx_dq": ("input", 64), "rx_dqs": ("input", 8),
+    "pi_gray": ("output", 6), "pi_code": ("output", 6), "dq_deskew": ("output", 40), "edge_deskew": ("output", 5),
+    "vref_a": ("output", 48), "vref_b": ("output", 48), "dram_cmd_toggle": ("output", 1),
+    "dram_cmd_kind": ("output", 2), "dram_off": ("output", 1), "rx_reset": ("output", 1), "odt_on": ("output", 1),
+    "dq_oe": ("output", 1), "tx_dq": ("output", 64), "user_read": ("input", 1), "user_stream": ("input", 1),
+    "user_write": ("input", 1), "tx_word": ("input", 128), "rd_data": ("output", 128), "rd_valid": ("output", 1),
+    "rd_window": ("output", 16), "reg_addr": ("input", 6), "reg_write": ("input", 1), "reg_wdata": ("input", 32),
+    "reg_rdata": ("output", 32), "train_busy": ("output", 1), "train_done": ("output", 1),
+    "train_step": ("output", 4), "flags": ("output", 8),
+}
 LATCHES = "t:$dlatch t:$adlatch t:$dlatchsr t:$sr t:$_DLATCH_* t:$_SR_*"
 
 
@@ -17,10 +30,10 @@ def sources():
     return files
 
 
-def elaborate(files, top, folder):
+def elaborate(files, top, folder, parameters=""):
     netlist = folder / "netlist.json"
     script = "; ".join([
-        f"read_slang {' '.join(files)} --top {top} --keep-hierarchy",
+        f"read_slang {' '.join(files)} --top {top} --keep-hierarchy {parameters}",
         f"hierarchy -check -top {top}",
         "proc",
         "check -assert",
@@ -30,6 +43,12 @@ def elaborate(files, top, folder):
     ])
     run = subprocess.run(["yosys", "-p", script], capture_output=True, text=True, cwd=folder)
     return run, netlist
+
+
+def ports(netlist, module):
+    """Direction and width of each port of a module in a yosys JSON netlist."""
+    found = json.loads(netlist.read_text())["modules"][module]["ports"]
+    return {name: (port["direction"], len(port["bits"])) for name, port in found.items()}
 
 
 def problems(netlist):
@@ -69,6 +88,18 @@ def test_rtl_elaborates_clean(tmp_path):
     assert run.returncode == 0, log[-4000:]
     assert "0 errors, 0 warnings" in log, log[-4000:]
     assert problems(netlist) == []
+    assert ports(netlist, TOP) == TOP_PORTS
+
+
+# The receive FIFO's depth is a parameter: 4 entries hold 5 ns of receive clock drift, 6 hold the logic bench's sweep.
+@pytest.mark.skipif(shutil.which("yosys") is None, reason="yosys is not on PATH")
+@pytest.mark.parametrize("depth", [4, 5, 6])
+def test_receive_fifo_depths_elaborate(tmp_path, depth):
+    run, netlist = elaborate([str(ROOT / "rtl" / "gearbox_rx.sv")], "gearbox_rx", tmp_path, f"-G DEPTH={depth}")
+    log = run.stdout + run.stderr
+    assert run.returncode == 0, log[-4000:]
+    assert "0 errors, 0 warnings" in log, log[-4000:]
+    assert problems(netlist) == []
 
 
 # KNOWN ANSWERS
@@ -90,6 +121,8 @@ def test_lint_catches_latch_and_open_output(tmp_path):
     design.write_text(design.read_text().replace("    always_latch if (enable) q = a;\n", "    assign q = enable;\n"))
     run, netlist = elaborate([str(design)], "holder", tmp_path)
     assert run.returncode == 0, run.stdout[-2000:]
+    assert ports(netlist, "holder") == {"a": ("input", 1), "enable": ("input", 1), "y": ("output", 1),
+                                        "q": ("output", 1), "w": ("output", 1)}
     found = problems(netlist)
     assert any("u_part.z is not connected" in item for item in found)
     assert any("output w" in item for item in found)
