@@ -44,8 +44,9 @@ Clocks and reset
 
 rst_n is asserted at any time and released through a two-flop synchroniser
 in each of the clk, ck200_rx and ck200_tx domains. ck200_rx clocks only the
-receive synchroniser, whose output also resets the ck100_rx flops, and
-rx_reset holds that synchroniser in reset as well.
+receive synchroniser, whose output also resets the ck100_rx flops. rx_reset
+holds that synchroniser in reset as well and resets the FIFO's clk side
+directly.
 
 ========  ===  =====  ============  ==============================================================
 port      dir  width  clock         description
@@ -76,29 +77,28 @@ take it across clocks, and dram_cmd_kind is valid from the same edge.
 port             dir  width  clock  description
 ===============  ===  =====  =====  ==============================================================
 train_en         in   1      clk    Starts one whole training at the first clk edge at which it is
-                                    high after reset. It can be tied high. Later trainings are
-                                    started from CONTROL.
+                                    high after reset. It can be tied high. Later trainings and the
+                                    steps alone are started from CONTROL.
 user_read        in   1      clk    One read burst for every cycle in which it is high.
 user_stream      in   1      clk    Read stream, a level. Its rise sends a stream start and its
                                     fall a stream stop. Any user request also ends a stream that
                                     the sequencer left running.
-user_write       in   1      clk    One write. tx_word is loaded and the write command sent in the
-                                    same cycle.
+user_write       in   1      clk    One write. tx_word is taken and the write command sent at the
+                                    clk edge that ends the cycle.
 dram_cmd_toggle  out  1      clk    Changes once for each DRAM command. Reset 0.
 dram_cmd_kind    out  2      clk    0 read burst, 1 stream start, 2 stream stop, 3 write. Reset 2,
                                     so a toggle that reset takes back reads as a stop.
 dram_off         out  1      clk    Asks the DRAM to turn its DQ output off for the Vref search
                                     (step 6). Reset 0.
 train_busy       out  1      clk    A whole training or a step alone is running. Reset 0.
-train_done       out  1      clk    The last training has ended, passed or failed, and stays high
-                                    until the next starts. Reset 0.
-train_step       out  4      clk    Step in hand, 1 to 8 as under Training logic, 5 again in the
-                                    last centring pass and 9 when tracking after a whole training.
-                                    It keeps its value after a failure or a step alone. Reset 0.
-flags            out  8      clk    Bit 0 no strobe, 1 over range, 2 a sampler's trip outside the
-                                    DAC's span, 3 a line not aligned, 4 deskew fit failed, 5 FIFO
-                                    overflow, 6 a training stopped (STATUS timeout_step not 0), 7
-                                    strobe locked. Reset 0.
+train_done       out  1      clk    The last training or step alone has ended, passed or failed,
+                                    and stays high until the next starts. Reset 0.
+train_step       out  4      clk    Step in hand, 1 to 8 as under Training logic and 9 when
+                                    tracking after a whole training. It keeps its value after a
+                                    failure or a step alone. Reset 0.
+flags            out  8      clk    Bit 0 no_strobe, 1 over_range, 2 any vref_fail bit, 3 any
+                                    align_fail bit, 4 deskew_fail, 5 fifo_error, 6 timeout and 7
+                                    locked, as in STATUS and FLAGS. Reset 0.
 ===============  ===  =====  =====  ==============================================================
 
 Register bus
@@ -120,11 +120,14 @@ reg_rdata  out  32     clk    Register at reg_addr. It has no reset value of its
 Write path
 ~~~~~~~~~~
 
-A write carries one 16-bit word a line. The word is loaded at the clk edge
-at which the write is accepted, and its low byte leaves on tx_dq at the next
-ck200_tx edge and its high byte at the edge after. dq_oe is high for the one
-clk cycle after the load, and odt_on is its complement, so the pad is
-terminated at every other time.
+A write carries one 16-bit word a line. tx_word is taken at the clk edge
+that accepts the write. The ck200_tx edge that coincides with it puts each
+line's first eight bits on tx_dq straight from tx_word, and the next
+ck200_tx edge, 5 ns later, puts the second eight from a holding register.
+dq_oe rises at the same clk edge and falls at the next, so it is high
+exactly while the write word is on tx_dq. odt_on is its complement, so the
+pad is terminated at every other time. Between writes tx_dq keeps the last
+word's second eight bits with the driver off.
 
 =======  ===  =====  ========  ==============================================================
 port     dir  width  clock     description
@@ -132,8 +135,8 @@ port     dir  width  clock     description
 tx_word  in   128    clk       Write data, line b in [16b+15:16b], bit 0 first.
 tx_dq    out  64     ck200_tx  Write words to the serialisers, line b in [8b+7:8b], bit 0
                                first. Reset 0.
-dq_oe    out  1      clk       Driver enable (dq_drv oe), high for one clk cycle a write.
-                               Reset 0.
+dq_oe    out  1      clk       Driver enable (dq_drv oe), high for the clk cycle in which the
+                               write word is on tx_dq. Reset 0.
 odt_on   out  1      clk       Termination (dq_drv odt), the complement of dq_oe. Reset 1.
 =======  ===  =====  ========  ==============================================================
 
@@ -141,11 +144,28 @@ Receive path
 ~~~~~~~~~~~~
 
 The demux words arrive on ck200_rx, eight decisions a line and eight DQS
-samples. ck100_rx is ck200_rx divided by two, so the FIFO writes the first
-word of a pair at its rising edge and the second at its falling edge, both
-on ck200_rx edges. The FIFO's write pointer is Gray coded and crosses into
-clk through two flops. Each entry, 16 samples a line, comes out on clk with
-every line's bit slip applied.
+samples. ck100_rx is ck200_rx divided by two, so the first word of a pair
+is taken at its rising edge and the entry is written whole with the second
+word at its falling edge, both on ck200_rx edges. The FIFO holds four
+entries. Its write count is a Johnson counter, which changes one bit a
+step, and crosses into clk through two flops. The reader takes one entry in
+each clk cycle in which the count it sees is ahead of its own, and rd_valid
+is high for one clk cycle with each entry taken.
+
+Each line's word on rd_data is sixteen bits taken from the current entry,
+the previous entry and the last bit of the entry before them. A slip code v
+of 0 to 17 (LINE k) gives a slip of v - 1 bits, and the word starts that
+many bits into the previous entry. Slip 0 gives the previous entry whole,
+slip 16 the current entry, and slip -1 starts with the last bit of the
+entry before. A new slip code reaches rd_data one clk cycle after it is
+set.
+
+The FIFO holds a receive clock that moves later by any amount, and one that
+moves earlier by up to 5 ns from the latest phase it has had since the
+FIFO's reset. Beyond that an entry in use is overwritten. fifo_error is set
+once the write count seen in clk is three or more entries ahead of the
+reader, so a drift of 5 to 10 ns earlier can spoil entries before the flag
+rises.
 
 Note that rx_dq and rx_dqs go straight into the FIFO at ck100_rx edges,
 which come from the same ck200_rx edges that launch the next word. The
@@ -163,23 +183,24 @@ rx_dq      in   64     ck200_rx  DQ demux words, line b in [8b+7:8b], decision 0
                                  from the falling-edge sampler (vref_b).
 rx_dqs     in   8      ck200_rx  DQS demux word, sample 0 first. Even samples come from the
                                  rising-edge DQS sampler.
-rd_data    out  128    clk       Entry after each line's slip, line b in [16b+15:16b], oldest
-                                 bit first. Reset 0.
+rd_data    out  128    clk       Each line's word after its slip, line b in [16b+15:16b],
+                                 oldest bit first. Reset 0.
 rd_valid   out  1      clk       A new entry in this cycle. Reset 0.
-rd_window  out  16     clk       Read window of the entry, one bit a sample before the slip,
-                                 set for the samples of a burst or stream as placed by the
-                                 trained read gate. 0 while rd_valid is low. Reset 0.
+rd_window  out  16     clk       Read window of the current entry, one bit a sample before the
+                                 slip, set for the samples of a burst or stream as placed by
+                                 the read gate in effect. 0 while rd_valid is low. Reset 0.
 =========  ===  =====  ========  ==============================================================
 
 Analog controls to the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The codes reach the lane as levels with no clock of their own. The deskew
-and Vref codes are the sequencer's, or those of the EDGE and LINE registers
-while CONTROL's override bit is set. pi_gray is the only Gray-coded port. It
-is registered from the code one clk cycle after pi_code, and the loop moves
-the code at most one step every eight clk cycles, so one bit changes at a
-time and pi_dec takes it through its own synchronisers.
+The codes reach the lane as levels with no clock of their own. While
+train_busy is low the deskew and Vref codes are the committed ones of the
+EDGE and LINE registers, and while it is high they are the sequencer's
+scratch set. pi_gray is the only Gray-coded port. It is registered from the
+code one clk cycle after pi_code, and the loop moves the code at most one
+step every eight clk cycles, so one bit changes at a time and pi_dec takes
+it through its own synchronisers.
 
 ===========  ===  =====  =====  ==============================================================
 port         dir  width  clock  description
@@ -197,98 +218,198 @@ vref_a       out  48     clk    Reference codes of the rising-edge DQ samplers, 
                                 32.
 vref_b       out  48     clk    Reference codes of the falling-edge DQ samplers, line b in
                                 [6b+5:6b], to code_b0 to code_b5. Reset 32.
-rx_reset     out  1      clk    High for eight clk cycles in step 1 of a whole training. It
-                                resets the receive clk_div pair (rst) and, inside the block,
-                                the receive synchroniser and the FIFO. Reset 0.
+rx_reset     out  1      clk    High for eight clk cycles in step 1 of the first whole
+                                training after reset. It resets the receive clk_div pair (rst)
+                                and, inside the block, the receive synchroniser and the FIFO,
+                                which clears fifo_error. Reset 0.
 ===========  ===  =====  =====  ==============================================================
 
 Registers
 ---------
 
-The registers are 32 bits wide at word addresses 0x00 to 0x1F, and 0x20 to
-0x3F read 0. Writes to read-only addresses are ignored. W fields are
-one-cycle pulses and read 0. The code fields of EDGE and LINE n are written
-as override values but read back the code in effect, which is the written
-one only while the override holds. PI bits 5:0 likewise read back the PI
-code in effect. A write sets every writable field of its address at once, so
-a start command must carry the override bits and mode, and a write of
-pi_start also loads the PI code from bits 5:0. The register names other than
-CONTROL, PI, EDGE and LINE are those of the training harness
+The registers are 32 bits wide at word addresses 0x00 to 0x14. Addresses
+0x15 to 0x3F, and the bits that the table does not list, read 0. Writes to
+read-only addresses are ignored. W fields are one-cycle pulses and read 0.
+A write to EDGE, MODE or LINE k sets every writable field of its address at
+once. A PI write sets only the fields whose enable bit (6 or 14) it
+carries. The names are those of the training harness
 (``altstrobe/train.py``).
 
-=======  ==========  =====  =============  ======  =====  ========================================================
-address  register    bits   field          access  reset  description
-=======  ==========  =====  =============  ======  =====  ========================================================
-0x00     CONTROL     0      start_train    W       0      Start a whole training.
-0x00     CONTROL     1      start_vref     W       0      Start step 6 (Vref search) alone.
-0x00     CONTROL     2      start_align    W       0      Start the read gate and step 7 (word alignment) alone.
-0x00     CONTROL     3      clear_counts   W       0      Clear every line's error and bit counts.
-0x00     CONTROL     4      override       R/W     0      Deskew, Vref and slip codes from EDGE and LINE n.
-0x00     CONTROL     5      mode_override  R/W     0      Loop mode from mode_value while the sequencer is idle.
-0x00     CONTROL     7:6    mode_value     R/W     0      0 frozen, 1 train, 2 track. 3 acts as train.
-0x01     STATUS      3:0    step           RO      0      As train_step.
-0x01     STATUS      4      busy           RO      0      As train_busy.
-0x01     STATUS      5      done           RO      0      As train_done.
-0x01     STATUS      6      locked         RO      0      Strobe lock declared in step 3.
-0x01     STATUS      7      no_strobe      RO      0      The read gate found no burst or the strobe check failed
-                                                          (steps 2 and 4).
-0x01     STATUS      8      over_range     RO      0      The byte's skew is beyond the lines' range (step 8).
-0x01     STATUS      9      deskew_fail    RO      0      A line fit of step 5 out of range.
-0x01     STATUS      10     fifo_error     RO      0      The receive FIFO held more than six entries. Cleared
-                                                          only by reset or rx_reset.
-0x01     STATUS      11     retried        RO      0      The strobe check found the loop half a period off and
-                                                          relocked.
-0x01     STATUS      15:12  timeout_step   RO      0      Step at which the last training stopped, on a time-out
-                                                          or a failed check. 0 if none.
-0x01     STATUS      21:16  code           RO      0      PI code in effect, binary.
-0x01     STATUS      23:22  mode           RO      0      Loop mode in effect.
-0x02     FLAGS       15:0   vref_fail      RO      0      Sampler's trip code outside the DAC's span. Bit 2b is
-                                                          line b's rising-edge sampler and bit 2b+1 its
-                                                          falling-edge sampler.
-0x02     FLAGS       23:16  align_fail     RO      0      Line b found no slip before step 7 timed out.
-0x02     FLAGS       31:24  range_fail     RO      0      Line b beyond the range in step 8.
-0x03     PI          5:0    pi_value       R/W     0      A write loads the loop phase at this code. A read gives
-                                                          the PI code in effect.
-0x03     PI          13:8   pi_start       R/W     0      Code at which a whole training starts.
-0x04     EDGE        4:0    edge_deskew    R/W     16     Edge deskew code.
-0x04     EDGE        31:16  edge_step      RO      0      Edge line's step from step 5, PI codes a deskew code in
-                                                          1/256.
-0x05     LOCK        7:0    gate           RO      0      Read gate, samples from the command slot to the first
-                                                          data sample.
-0x05     LOCK        13:8   lock_code      RO      0      PI code at which lock was declared.
-0x05     LOCK        31:16  lock_updates   RO      0      Loop updates taken in step 3.
-0x06     BITS        31:0   bit_count      RO      0      Bits checked on line 0 since the last clear, 16 an
-                                                          entry. It holds at 2^32 - 1.
-0x07     VOTES       31:0   vote_sum       RO      0      Late less early votes of the last loop update, signed
-                                                          and sign-extended.
-0x08+n   LINE n      4:0    dq_deskew      R/W     16     Line n's data deskew code.
-0x08+n   LINE n      13:8   vref_a         R/W     32     Reference code of line n's rising-edge sampler.
-0x08+n   LINE n      21:16  vref_b         R/W     32     Reference code of line n's falling-edge sampler.
-0x08+n   LINE n      27:24  slip           R/W     0      Line n's bit slip, 0 to 15.
-0x10+n   MEASURED n  15:0   dq_step        RO      0      Line n's step from step 5, PI codes a deskew code in
-                                                          1/256.
-0x10+n   MEASURED n  23:16  centre_error   RO      0      Line n's eye centre in the last centring pass, signed,
-                                                          in half PI codes from the middle of that sweep.
-0x10+n   MEASURED n  29:24  window_width   RO      0      Width of that eye in PI codes, 0 if none was found or no
-                                                          pass has run.
-0x18+n   ERRORS n    15:0   error_counts   RO      0      Bit errors on line n since the last clear, held at
-                                                          65535.
-=======  ==========  =====  =============  ======  =====  ========================================================
+=======  ==========  =====  ==============  ======  =====  ========================================================
+address  register    bits   field           access  reset  description
+=======  ==========  =====  ==============  ======  =====  ========================================================
+0x00     CONTROL     0      start_train     W       0      Start a whole training.
+0x00     CONTROL     1      start_vref      W       0      Start step 6 (Vref search) alone.
+0x00     CONTROL     2      start_align     W       0      Start step 7 (read gate and word alignment) alone.
+0x00     CONTROL     3      clear_counts    W       0      Clear the error and bit counts, error_seen and refused.
+0x00     CONTROL     4      start_centre    W       0      Start step 5 (timing centring) alone.
+0x01     STATUS      3:0    step            RO      0      As train_step.
+0x01     STATUS      4      busy            RO      0      As train_busy.
+0x01     STATUS      5      done            RO      0      As train_done.
+0x01     STATUS      6      locked          RO      0      Strobe lock declared in step 3. Cleared when the strobe
+                                                           check fails or relocks.
+0x01     STATUS      7      no_strobe       RO      0      A read gate search found no burst (steps 2, 4, 5 and 7)
+                                                           or the strobe check failed (step 4).
+0x01     STATUS      8      over_range      RO      0      The byte's skew does not fit the lines' range (step 8).
+0x01     STATUS      9      deskew_fail     RO      0      A centring window was empty or too wide, or the byte's
+                                                           line gain came out not positive (step 5).
+0x01     STATUS      10     fifo_error      RO      0      The receive FIFO overwrote an entry in use. Cleared only
+                                                           by reset or rx_reset.
+0x01     STATUS      11     retried         RO      0      The strobe check found the loop half a period off and
+                                                           relocked.
+0x01     STATUS      15:12  fail_step       RO      0      Step in which the last training or step alone failed,
+                                                           on a time-out or a failed check. 0 if it passed.
+0x01     STATUS      21:16  code            RO      0      PI code in effect, binary.
+0x01     STATUS      23:22  mode            RO      0      Loop mode in effect.
+0x01     STATUS      24     timeout         RO      0      The last training or step alone ended on a step's
+                                                           time-out.
+0x01     STATUS      25     refused         RO      0      A write has been refused while busy since the last
+                                                           clear_counts.
+0x01     STATUS      29:26  turns           RO      0      Whole PI turns, signed and wrapping. One is added when
+                                                           the code steps from 63 to 0 and taken off from 0 to 63.
+0x02     FLAGS       15:0   vref_fail       RO      0      Sampler left at either end of the DAC's span by the
+                                                           search. Bit 2b is line b's rising-edge sampler and bit
+                                                           2b+1 its falling-edge sampler.
+0x02     FLAGS       23:16  align_fail      RO      0      Line b matched at no slip code from 0 to 17 (step 7).
+0x02     FLAGS       31:24  range_fail      RO      0      Line b beyond the range in step 8.
+0x03     PI          5:0    pi_value        R/W     0      Loaded into the loop with bit 6. Reads the PI code in
+                                                           effect.
+0x03     PI          6      pi_load         W       0      Load the loop's phase at pi_value.
+0x03     PI          13:8   pi_start        R/W     0      Code at which a whole training starts. Written with bit
+                                                           14.
+0x03     PI          14     pi_start_write  W       0      Write pi_start.
+0x04     EDGE        4:0    edge_deskew     R/W     16     Committed edge deskew code.
+0x04     EDGE        31:16  edge_gain       RO      0      As GAIN bits 31:16.
+0x05     LOCK        7:0    gate            RO      0      Read gate in effect, samples from the command slot to
+                                                           the first data sample.
+0x05     LOCK        13:8   lock_code       RO      0      PI code at which lock was declared.
+0x05     LOCK        31:16  lock_updates    RO      0      Loop updates taken in the last strobe lock (step 3).
+0x06     BITS        31:0   bit_count       RO      0      Bits compared on the counted lane since the last clear,
+                                                           16 for each entry inside a read window. It holds at
+                                                           0xFFFFFFF0.
+0x07     MODE        1:0    mode_value      R/W     0      0 frozen, 1 train, 2 track, 3 monitor.
+0x07     MODE        2      mode_override   R/W     0      Loop mode from mode_value while the sequencer is idle.
+0x08+k   LINE k      4:0    dq_deskew       R/W     16     Committed data deskew code of line k.
+0x08+k   LINE k      13:8   vref_a          R/W     32     Committed reference code of line k's rising-edge
+                                                           sampler.
+0x08+k   LINE k      21:16  vref_b          R/W     32     Committed reference code of line k's falling-edge
+                                                           sampler.
+0x08+k   LINE k      28:24  slip            R/W     1      Committed slip code v of line k, a slip of v - 1 bits
+                                                           (-1 to 16). Codes 18 to 31 are not used.
+0x10     GAIN        15:0   dq_gain         RO      0      Byte's line gain from the last centring, PI codes a
+                                                           line code in 1/256.
+0x10     GAIN        31:16  edge_gain       RO      0      Edge line's gain, equal to dq_gain.
+0x11     INDEX       2:0    lane            R/W     0      Lane of BITS, ERRORS and LANE.
+0x12     ERRORS      15:0   error_count     RO      0      Bit errors on the counted lane since the last clear,
+                                                           held at 65535.
+0x12     ERRORS      23:16  error_seen      RO      0      Lane b has had an error inside a read window since the
+                                                           last clear.
+0x13     LANE        7:0    lane_centre     RO      0      Lane's eye centre at line code 0 from the last
+                                                           centring, in half PI codes modulo 128, folded to within
+                                                           16 codes of line 0's.
+0x13     LANE        13:8   lane_width      RO      0      Width of the lane's widest window in the last sweep, PI
+                                                           codes.
+0x14     VOTES       31:0   vote_sum        RO      0      Late less early votes of the last loop update, signed
+                                                           and sign-extended.
+=======  ==========  =====  ==============  ======  =====  ========================================================
 
-The sequencer owns the loop mode while it is busy. The mode in effect is
-mode_value only while mode_override is set and train_busy is low, and
-otherwise the sequencer's own, which is track after a whole training that
-passed. A training records the mode in effect when it starts. A step asked
-for alone (start_vref or start_align) hands that mode back at its end and
-restarts a read stream that was running, and a training that fails puts
-back the deskew, Vref and slip codes, the read gate, the PI code and the
-mode that it found. A start is taken only while the sequencer is idle, and
-the user's reads, writes and streams are ignored while it is busy. The code
-override and the PI write are not held off by the sequencer. While override
-is set the lane gets the register codes even during a training, and a PI
-write loads the loop phase at any time, ahead of the sequencer's own load in
-the same cycle. A whole training starts at pi_start with every deskew code
-at 16, every Vref code at 32 and every slip at 0.
+Committed and scratch codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The register block holds the committed codes (EDGE and LINE k) and the
+committed read gate, which the lane and the read window use while
+train_busy is low. A training or a step alone works on its own scratch set,
+which the lane and the read window use while train_busy is high. When it
+passes, the scratch set is copied into the committed set as it ends, and
+when it fails the committed set stays as it was. EDGE and LINE k read the
+committed codes at all times, and LOCK reads the gate in effect.
+
+Any write to PI, EDGE, MODE or LINE k while train_busy is high has no
+effect and sets refused, which holds until a CONTROL write with
+clear_counts. CONTROL and INDEX writes are never refused. A start reaches
+the sequencer one clk cycle after its write, so train_busy rises at the clk
+edge after the one that takes the write. A start is taken only while the
+sequencer is idle, and one written while it is busy is dropped without a
+flag. Of several start bits in one write, the first of start_train,
+start_vref, start_align and start_centre is taken.
+
+Loop modes
+~~~~~~~~~~
+
+The loop mode in effect is mode_value while mode_override is set and
+train_busy is low, and otherwise the sequencer's own. The override
+therefore takes effect only while idle. A training runs with the
+sequencer's own modes, and the override applies again as soon as it ends.
+The sequencer's own mode is frozen after reset and through every step but
+strobe lock, which runs in train. It is track after a whole training that
+passed. A step alone and a failed training hand back the mode that was in
+effect when they started.
+
+An update of the loop needs 128 valid votes and at least eight clk cycles,
+and the votes of the nine clk cycles after each code step are dropped.
+The modes differ as follows:
+
+- Mode 0 (frozen) ignores the votes and leaves vote_sum as it was.
+- Mode 1 (train) moves the phase one code an update.
+- Mode 2 (track) moves it an eighth of a code an update plus an integral
+  term.
+- Mode 3 (monitor) holds the phase and the integrator, and sums the votes
+  and updates vote_sum each period as track does.
+
+A PI write with pi_load loads the loop's phase one clk cycle after the
+write and clears the integrator. In every mode the code then walks to the
+loaded phase one step every eight clk cycles, the short way round, and
+turns counts each crossing between 63 and 0.
+
+Trainings and steps alone
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A whole training starts at pi_start with every deskew code at 16, every
+Vref code at 32, every slip at 0 (slip code 1) and the read gate at 0. The
+first whole training after reset also restarts the receive dividers and
+FIFO (rx_reset) and sets turns to 0. A step alone starts from a copy of the
+committed set.
+
+- start_vref runs step 6. The DRAM's output is turned off (dram_off) and
+  the sixteen sampler codes are searched from mid scale. If the
+  sequencer's read stream was running, it restarts from its seed after the
+  search, so word alignment (step 7) runs again as well.
+- start_align runs the read gate search a quarter period late (16 codes,
+  then back) and word alignment over slip codes 0 to 17, all as step 7.
+- start_centre runs step 5, which gives new deskew codes and a new PI code,
+  and then the read gate search at the new code.
+
+A word alignment that passes leaves the sequencer's read stream running
+until a user request or a later step stops it. At its end a step alone
+walks the PI back to the code and turn count that it found, at most 16
+codes a load, and then hands back the mode. A centring that passes leaves
+the PI at its new code. A failed whole training walks the PI back in the
+same way.
+
+Each step has its own time-out, 4,095 clk cycles from the step's start and
+16,383 for centring (step 5). A time-out sets timeout, sets fail_step to
+the step in hand and ends the training or step alone as a failure. A
+failed check sets its own flag and fail_step and leaves timeout clear.
+Every start clears timeout and fail_step. A whole training clears
+no_strobe, locked, retried, over_range, deskew_fail, vref_fail, align_fail
+and range_fail as it starts. A step alone clears only its own flags, which
+are vref_fail for start_vref, align_fail for start_align, and deskew_fail,
+over_range and range_fail for start_centre.
+
+Error counts
+~~~~~~~~~~~~
+
+The PRBS7 checkers take every line's word on rd_data. Word alignment loads
+them with the sequence, and from then on each compares its lane with the
+running sequence. Before that, and from the start of a centring until the
+next alignment, each checker predicts a bit from the seven before it.
+Errors and bits are counted only for entries whose read window is not
+empty, and only on the lane that INDEX selects when the entry arrives.
+There is one error count and one bit count, so a change of INDEX is
+followed by clear_counts to count one lane alone. The counts follow their
+entry by one clk cycle. error_seen has a sticky bit for each lane,
+whichever lane INDEX selects. LANE follows an INDEX write within ten clk
+cycles.
 
 Analog pins
 -----------
@@ -483,176 +604,177 @@ Training logic
 --------------
 
 The logic (``rtl/``) is written for the byte and runs on clk at 100 MHz.
-After reset it restarts the receive dividers and FIFO (``rx_reset``, which
-also drives the receive clk_div resets), then runs the read gate, strobe
-lock, strobe check, timing centring over a whole period with each line's
-step measured on chip, the Vref offset search at the idle pad, a last
-centring pass around the tracked code, word alignment over 16 slip
-positions and the over-range check, and then tracks in eighth-code steps
-inside the read window. The sequencer (``train_seq``) is a step machine
-driving one shared datapath (``train_datapath``, one 35-bit adder with
-Booth-stepped products and the sequential divisions) and one shared window
-scanner (``sweep_windows``). While it is busy it owns the loop mode; a step
-asked for alone puts back the mode it found, and a training that fails puts
-back the codes, slips, read gate, PI code and mode it found.
+The first training after reset restarts the receive dividers and FIFO
+(``rx_reset``). A training then runs the read gate, strobe lock, strobe
+check, timing centring, the Vref offset search at the idle pad, word
+alignment over 18 slip positions and the over-range check, and then tracks
+in eighth-code steps inside the read window. The sequencer (``train_seq``)
+drives the centring arithmetic (``train_datapath``, one adder and one
+sequential divider) and sixteen successive-approximation Vref searches side
+by side (``vref_search``).
+
+A training works on scratch codes, which the lane sees while it runs, and
+commits them to the register block's set when it ends well. A training
+that fails leaves the committed set as it was and returns the PI to the code
+and whole-turn count that it found, so the slips and read gate still fit the
+words' framing. A step asked for alone starts from the committed set and
+commits its codes when it passes; a failed one returns the PI in the same
+way. Centring sweeps the PI over a
+whole period four times, up, down, up and down, with every DQ line and the
+edge line at line code 0, 10, 20 and 31, so it leaves no net turn. One line
+gain for the byte comes from the unwrapped shift of the eight windows
+between the first and last sweep, and the edge line takes the same gain.
+The byte's PI code puts the midpoint of the earliest and latest folded
+centres at line code 15.5, and each line takes its offset from that
+midpoint at the gain, rounded to the nearest code.
 
 Training time by step, in clk cycles, from the logic bench's code trace at
-each corner's nominal parameters (RTL in Icarus on the model, whole bench on
-commit 9fa707b):
+each corner's nominal parameters (RTL in Icarus on the model, logic bench
+on the RTL of commit e7eb69b, outside CI):
 
 ==============================  =======  =======  =======  ========
 step                            typ      slow     fast     time-out
 ==============================  =======  =======  =======  ========
-1, reset and receive restart    112      112      112      4096
-2, read gate                    78       78       78       4096
-3, strobe lock                  1250     834      834      4096
-4, strobe check                 646      626      646      4096
-5, centring (five sweeps)       11184    11192    11184    12288
-6, Vref search                  3612     3614     3612     4096
-5, last centring pass           1922     1920     1922     4096
-7, word alignment               86       72       86       4096
-8, over-range check             640      642      642      4096
-whole training                  19584    19136    19136
+1, reset and receive restart    112      112      112      4095
+2, read gate                    74       74       72       4095
+3, strobe lock                  1296     864      864      4095
+4, strobe check                 718      702      718      4095
+5, centring (four sweeps)       13118    13132    13122    16383
+6, Vref search                  3858     3858     3856     4095
+7, word alignment               198      198      198      4095
+8, over-range check             40       44       41       4095
+whole training                  19456    19008    19008
 ==============================  =======  =======  =======  ========
 
-Before the shared datapath a training took 17,856, 17,600 and 17,664
-cycles at typ, slow and fast (logic bench of commit 1a2ba92), and with it
-18,688, 18,240 and 18,304 (logic bench of commit 6259c5e). The last Vref
-choice, taken for eight samplers at a time, adds two DAC dwells to step 6.
-A training takes 196 us at typ.
+The first logic took 19,584, 19,136 and 19,136 cycles. The Vref search
+leaves 237 cycles of its time-out, because each sampler's last choice
+between its code and the one above counts 448 samples a code.
 
 The logic bench (``benches/logic``) runs the RTL in Icarus under cocotb
-around the behavioural lane at the nominal parameters of each corner. In the
-run below (commit 9fa707b, whole bench) it printed ``failures = 1`` and
-``reset_unknowns = 0``, in 1136 CPU s and 472 s of wall time. The logic
-bench of the CI run of 8b5fbef, whose datapath registers the values that
-the line index selects, printed the same cycles and the same result in
-1476 CPU s.
+around the behavioural lane at the nominal parameters of each corner. Its
+scenarios are the files of ``tests/cases/logic``. On the RTL of commit
+e7eb69b it printed ``failures = 5`` and ``reset_unknowns = 0`` in 1,125 CPU
+s (the first logic's bench, with 24 cases, took 1,164 CPU s in CI).
 
-=========================  ======  ==========================================================
-case                       result  figures
-=========================  ======  ==========================================================
-corner_typ                 pass    centre error -8.5 to 11.5 ps, steps 12.8 to 13.1 ps (12.73)
-corner_slow                miss    centre error -21.1 to -1.1 ps against one PI code (19.5)
-corner_fast                pass    centre error -8.4 to 16.6 ps, steps 7.8 to 8.4 ps (8.04)
-stressed_byte              pass    0.3 UI skew, 163 ps common offset, centre error -3.9 to 11.1
-word_offsets               pass    all 16 offsets aligned, 0 errors
-bursts_every_alignment     pass    1000 bursts, largest code move 1
-write_idle_read            pass    code moved 0 while idle
-track_drift                pass    0 errors on every line, 7 codes moved against 6.61 of drift
-frozen_hold                pass    code moved 0
-over_range_typ, _fast      pass    flagged, training stopped in step 8, codes put back
-over_range_slow            pass    one bit 1.1 UI late, flagged
-strobe_high, _low,         pass    no strobe flagged
-_midpoint
-strobe_half_period         pass    inverse pattern seen, moved 32 and relocked
-vref_offsets               pass    30 mV trained to 2.17 mV, 250 mV flagged
-fifo_phase_sweep           pass    4182 entries, none lost or repeated
-lock_every_phase           pass    64 strobe phases 19.5 ps apart at typ, slow and fast all
-                                   lock, 4 or 5 of them at the 63-to-0 wrap; the code toggles
-                                   between two neighbours once arrived, and up to 4 codes are
-                                   spanned where lock is declared on the approach
-mode_partial_steps         pass    Vref search and word alignment alone, with and without the
-                                   track override, then drift: 4.2 to 6.9 codes moved against
-                                   5.33, 0 errors
-retrain_with_override      pass    retrained clean within one code; a failed training of an
-                                   over-range byte left every line and reference unchanged
-reset_every_step           pass    reset in each of steps 1 to 8 in turn, every retraining
-                                   clean, the last within one code, no strobe never flagged
-range_edge_slow            pass    bit one step inside the measured range (607.6 ps) trains
-                                   clean with its slip taking the UI; 648.2 ps flagged
-range_edge_fast            pass    244.1 ps trains clean, 260.0 ps flagged
-reset test                 pass    no output x or z after reset
-=========================  ======  ==========================================================
+============================  ======  ======================================================
+case                          result  figures
+============================  ======  ======================================================
+corner_typ                    pass    centre error -19.0 ps on every bit, step 0.5% off the
+                                      model's
+corner_slow                   miss    centre error -5.3 to 19.7 ps against one PI code (19.53)
+corner_fast                   pass    centre error -14.3 to -4.3 ps, step 5.1% off
+stressed_byte                 pass    0.3 UI skew, 163 ps common offset, -4.4 to 10.6 ps
+stressed_quiet_strobe         pass    the model bench's stressed byte, idle strobe reading
+                                      noise between bursts
+outlier_early_slow, _late     pass    one bit 187.5 ps from seven, -8.7 to 16.3 ps
+outlier_early_fast, _late     pass    -15.5 to -5.5 ps
+common_offset_fast_8p0        miss    trained unflagged, -34.2 to 25.8 ps
+common_offset_fast_7p4        pass    flagged over range
+over_range_typ, _fast, _slow  pass    flagged in step 8, no time-out, codes left as they were
+strobe_high, _low, _midpoint  pass    no strobe flagged
+strobe_half_period            miss    the loop leaves the 52% duty zone by itself and locks on
+                                      the rising edge, so the retry is not exercised
+vref_offsets                  pass    30 mV trained to within half a step, 250 mV flagged
+vref_flags_cleared            pass    a Vref search alone clears the flags of the last one
+writes_refused                pass    code, PI and mode writes while busy refused and flagged
+timeout_flag                  pass    the time-out flag only on a time-out
+monitor_mode                  pass    mode 3 holds the code, vote sum -128 and +128
+write_oe, write_idle_read     pass    dq_oe high exactly while the write word is on tx_dq
+counts_in_windows             pass    no bit counted outside read windows
+word_offsets                  pass    all 16 offsets aligned, 0 errors
+bursts_every_alignment        pass    1000 bursts, largest code move 1
+bursts_after_training         pass    1000 isolated bursts, 8 of 8 strobe samples in the
+                                      window each, code move at most 1
+track_drift, frozen_hold      pass    0 errors while tracking; code held when frozen
+fifo_phase_range              pass    4 ns later and back, 4 ns earlier and back
+fifo_phase_sweep              miss    a 21 ns sweep sets fifo_error (4 entries)
+lock_every_phase              pass    64 strobe phases at typ, slow and fast all lock
+mode_partial_steps and        pass    steps alone with and without the mode override, a
+retrain_with_override                 failed training, a retraining within one code
+reset_every_step              pass    reset in each of steps 1 to 8, every retraining clean
+failed_training_restores      pass    a training failed at each step in turn, then reads
+                                      with 0 errors at the committed codes
+centring_alone                pass    PI code and turns restored, reads with 0 errors
+range_edge_slow               pass    604.2 ps trains clean, its slip taking the UI
+range_edge_slow_late_starts,  pass    both signs at all 16 divider starts
+_early_starts
+range_edge_fast               miss    226.6 ps, one step inside, flagged over range
+reset test                    pass    no output x or z after reset
+============================  ======  ======================================================
 
-The steps in brackets are the model's. The centre error is measured on the
-model at the trained codes, against the mean code in track mode. The slow
-case is a listed miss (``signoff/pending``), with the attempts in the design
-notes. The range-edge bits are placed one line step either side of the range
-that the logic measured in a first training at the same corner.
+The centre error is measured on the model at the trained codes, against the
+mean code in track mode. The misses are listed in ``signoff/pending`` with
+their causes in the design notes (Lean logic).
 
 Synthesis
 ~~~~~~~~~
 
 ``make synth`` runs the stock OpenROAD flow's synthesis (Yosys with ABC's
-speed script and the kit's typical liberty) on ``altstrobe_top`` from the
-same ``rtl/`` files. The first column is the run of commit 9fa707b and the
-second that of commit ec743d4, before the flops were cut. The run of commit
-6259c5e, whose datapath wrote out its shape tables but computes the same,
-gave 38,441 cells, 4,315 flops and 0.586 mm2 in 175 CPU s.
+speed script and the kit's typical Liberty) on ``altstrobe_top``. ``make
+synth-modules`` runs the same synthesis with the hierarchy kept. Both were
+run on the RTL of the flow bench's final run (commit e7eb69b but for one
+earlier train_seq, outside CI, by the flow bench's own synthesis):
 
-=====================  ==========  ==========  ========
-figure                 9fa707b     ec743d4     target
-=====================  ==========  ==========  ========
-cells                  37,952      38,114
-flops                  3,948       4,315       3,000
-area (mm2)             0.550       0.578       0.25
-synthesis CPU (s)      148         160         300
-=====================  ==========  ==========  ========
+==================  ==========  ==========  ======================
+module              cells       flops       guide (cells / flops)
+==================  ==========  ==========  ======================
+gearbox_rx          2,657       734         1,800 / 680
+prbs7               1,248       139         700 / 120
+cdr_loop            1,159       127         600 / 110
+regs                982         224         800 / 400
+gearbox_tx          275         130         300 / 130
+train_seq           2,286       286         500 / 80
+train_datapath      3,912       660         1,200 / 400
+vref_search         1,075       176         400 / 130
+top's own logic     294         12
+kept hierarchy      13,888      2,488
+flat (make synth)   13,322      2,488       at most 6,500 / 2,100
+==================  ==========  ==========  ======================
 
-The flops take 0.193 mm2 and ABC's fanout buffers 0.0995 mm2 of the area.
-The receive FIFO with its output entry and the entry before, the three sets
-of codes (register overrides, trained, kept for a failed training), the
-write gearbox and the PRBS checkers hold 2,396 flops before the sequencer
-and its datapath (count per register after Yosys's proc and opt, 3,953 in
-all), so the targets of 3,000 flops and 0.25 mm2 are not met
-(``signoff/pending``, logic_size). The design notes (Logic over its size
-targets) break the flops down by group. With ABC's area script
-(``ABC_AREA=1``, outside the project's flow settings) the same commit maps
-to 0.520 mm2 in 79 CPU s.
-
-An earlier logic with parallel line fits did not finish synthesis: ABC ran
-more than 85 CPU minutes on them. With its line-fit block replaced by a
-stub it mapped to 98,418 cells, 6,020 flops and 1.155 mm2 in 362 CPU s.
+The flat logic takes 0.251 mm2, against 37,774 cells, 4,008 flops and
+0.549 mm2 for the first logic. The size targets are not met
+(``signoff/pending``, logic_size, design notes Lean logic size), but the
+flow now runs in CI within its CPU budget.
 
 Place and route
 ~~~~~~~~~~~~~~~
 
-``make flow`` takes the logic through the stock OpenROAD flow of the kit
-from synthesis to detailed route (``flow/config.mk``, ``flow/altstrobe.sdc``)
-and then extracts the routed wiring with the kit's extraction rules and
+The flow bench of ``signoff/altstrobe.toml`` takes the logic through the
+stock OpenROAD flow of the kit from synthesis to detailed route
+(``flow/config.mk``, ``flow/altstrobe.sdc``, two threads, a 745 um die with
+two free sites beside every cell and a Metal2 global-route adjustment of
+0.6), then extracts the routed wiring with the kit's extraction rules and
 reports the worst setup and hold slack at the kit's slow (1.08 V, 125 C) and
 fast (1.32 V, -40 C) Liberty corners with the 5% derate
-(``flow/slack.tcl``). Both corners take the same wiring, because the rules
-hold one process corner. The bench sits in ``benches/longer.toml``, where
-rows flow_setup, flow_hold and flow_routing judge it, because it takes
-about 314 CPU minutes at this size and so is not in CI
-(``signoff/pending``).
-
-The run of ``make flow`` on commit e30be18 (the RTL of the CI run of
-8b5fbef) met the three flow rows (``signoff sim``, not a sign-off), with 8
-threads and nothing else running:
+(``flow/slack.tcl``). Rows flow_setup, flow_hold and flow_routing judge it
+in every CI run. The run below is the flow bench's final run outside CI
+(``signoff sim``, the RTL of the table above):
 
 =====================================  =========  ==============================================
-stage, ``make flow`` on e30be18        CPU s      result
+stage                                  CPU s      result
 =====================================  =========  ==============================================
-synthesis (ABC speed script)           142        37,774 cells, 4,008 flops, 0.549 mm2
-floorplan, 50% core utilisation        48
-placement, timing-driven               566
-clock tree                             162
-global route with timing repair        1,285      setup +0.007 ns by the repair's own estimate
-detailed route                         16,547     0 violations after five passes (14,368, 6,827,
-                                                  6,501, 131, 0), two antenna repairs, 0 after
-                                                  each reroute, no antenna violation left
-extraction and slack, fill             about 75
-whole run                              18,839     57.0 minutes of wall time
+synthesis                              27         13,322 cells, 2,488 flops, 0.251 mm2
+floorplan                              15
+placement                              129        14,411 placed instances
+clock tree                             54
+global route with timing repair        114
+detailed route                         1,559      0 violations (3,593, 533, 467, 38, 1, 0)
+fill, extraction and slack             16
+whole run                              1,940      about 18 minutes of wall time
 =====================================  =========  ==============================================
 
 =======================================  ======  ======  =========
 figure (extracted wiring, 5% derate)     slow    fast    row
 =======================================  ======  ======  =========
-worst setup slack (ns)                   0.562   3.554   at least 0
-worst hold slack (ns)                    0.277   0.118   at least 0
+worst setup slack (ns)                   0.786   2.145   at least 0
+worst hold slack (ns)                    0.243   0.074   at least 0
 detailed-route violations                0               at most 0
 =======================================  ======  ======  =========
 
-The earlier run on commit ded40fb, whose detailed router reused global
-routing's access points, reached 0 violations in five passes as well and
-then crashed in the reroute after antenna repair (design notes, Flow cost
-on this kit). Its global route had failed setup at slow by 0.026 ns on
-paths from the datapath's line index through the centre store's select
-into its adder, which the datapath's line-select registers (commit 69be3fa)
-took out.
+The first logic met the same rows outside CI in 314 CPU minutes (``make
+flow`` on commit e30be18), and the lean logic's first whole run, at 18,962
+cells with the stock settings, in 87 (design notes, Router cost of the lean
+logic).
 
 Sampler offset after Vref training
 ----------------------------------
@@ -868,6 +990,15 @@ benches, took 172.9 CPU minutes and 30.8 minutes of wall time. The flow is not i
 flow`` took 314 CPU minutes at the logic's present size (Place and route
 above), against the 200 CPU minutes that all of CI may take.
 
+The CI run of e7eb69b, with the lean logic and the flow bench in
+``signoff/altstrobe.toml``, took 132.6 CPU minutes and 29.8 minutes of wall
+time on 8 cores, against the ceiling of 200 with the flow. Its flow bench
+took 2,078 CPU s (synthesis 35, floorplan 17, placement 145, clock tree 67,
+global route 143, detailed route 1,633, fill and slack 13) and met the flow
+rows (setup 0.462 ns at slow, hold 0.100 ns at fast, 0 violations after 17
+router passes, 13,355 cells and 14,375 placed instances). Its logic bench
+took 1,025 CPU s, and the lane's read 321 to 385 CPU s a corner.
+
 Planted faults
 --------------
 
@@ -878,9 +1009,9 @@ the project. It must turn a passing row or check into a failing one.
 fault                   patched file                  slip                                              caught by
 ======================  ============================  ================================================  ==============================
 model_deskew_odd_loads  cells/deskew.spice            odd-node load switches' gates tied to vss         model_eye_width (model bench, fast)
-model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              not caught, listed miss
+model_clk_buf_drive     cells/clk_buf.spice           yb driver drawn a tenth of its width              model_eye_width (model bench, slow)
 deskew_select_polarity  cells/deskew.spice            one unit's select on the wrong code polarity      deskew_step (deskew bench, slow)
-logic_fit_scale         rtl/train_datapath.sv         line-step fit scaled as whole codes               logic bench, stressed_byte case
+logic_gain_scale        rtl/train_datapath.sv         the byte gain's scale doubled                     logic bench, stressed_byte case
 pi_layout_nbias_via     layout/pi.py                  the nbias column's Via2 to the lower mixer left   LVS of signoff/pi.toml
                                                       out, so its unit sources lose their bias
 ======================  ============================  ================================================  ==============================
@@ -896,18 +1027,20 @@ leaves the over-range byte unflagged at slow. Two grosser slips (yb in phase
 with y, and the ladder's top section a tenth long) stop the model bench on
 its range checks, which signoff does not count as a catch.
 
-With the shared datapath the clock buffer fault is no longer caught. Its 53.5
-to 56.0% clock duty leaves the stressed eye at 0.534, 0.492 and 0.524 UI at
-typ, slow and fast against the row's 0.3 (model estimate, fault run of the CI
-run of df3f5df; 0.471 UI at slow with the repaired clk_buf, model bench on
-a0a4b6a with the patch), because the last centring pass now
-measures each line at the trained references around the tracked code. It
-stays in as a listed miss (``signoff/pending``). Four more slips were run
-on the model bench at fast, each applied to commit b354117 (blocks on the
-schematic, PI extracted, eye widths model estimates), and left the row met: that driver at the kit's
-minimum width (0.532 UI), the clock buffer's lock inverters ten times wide
-(0.527 UI), one termination leg wired as a drive-only leg (0.549 UI), and
-the pad metal estimate ten times too large (0.511 UI). With the odd-node
+With the lean logic the clock buffer fault is caught again: its 53.5 to
+56.0% clock duty leaves the stressed eye at 0.321, 0.298 and 0.374 UI at typ,
+slow and fast against the row's 0.3 (model estimates, model bench on the RTL
+of commit e7eb69b with the patch applied to a copy, outside CI). The first
+logic's last centring pass measured each line at the trained references
+around the tracked code and absorbed that duty, and the lean logic has no
+such pass. The
+same run with the deskew fault gave 0.490, 0.519 and 0 UI. With the first
+logic the clock buffer fault was a listed miss (0.534, 0.492 and 0.524 UI,
+fault run of the CI run of df3f5df), and four more slips run then on the
+model bench at fast left the row met: that driver at the kit's minimum width
+(0.532 UI), the clock buffer's lock inverters ten times wide (0.527 UI), one
+termination leg wired as a drive-only leg (0.549 UI), and the pad metal
+estimate ten times too large (0.511 UI). With the odd-node
 loads of every deskew unit never switched in, the line's range at fast falls
 to 114 ps, the stressed byte no longer fits it, and the stressed eye reads
 0 UI, so that slip is the model's circuit fault now.

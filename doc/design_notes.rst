@@ -803,6 +803,35 @@ Flow cost on this kit
    flow would fit with about a fifth of today's instances, which the cuts
    listed under Logic over its size targets do not reach.
 
+Router cost of the lean logic
+   Most of the detailed router's first-pass violations are Metal2 shorts and
+   spacing beside cell pins, and a lower density alone did not cure them. We
+   measured settings on the first design's cdr_loop as its own top (1,828
+   flow cells, 250 um die, two threads; runs in the flow bench's form):
+
+   ====================================  ===================  ===========
+   setting                               first-pass           flow CPU s
+                                         violations
+   ====================================  ===================  ===========
+   stock settings                        714                  395
+   the same at four threads              714 (same layout)    396
+   one free site beside every cell       482                  321
+   two free sites                        621                  243
+   no padding, PLACE_DENSITY 0.55        617                  342
+   two sites, Metal2 adjustment 0.6      457                  208
+   two sites, Metal2 0.7 and Metal3 0.5  418                  275
+   ====================================  ===================  ===========
+
+   The layout and the CPU were the same at one, two and four threads, and
+   the CPU varied by about 20% between two runs of one setting on the
+   shared machine. We took two free sites and a Metal2 adjustment of 0.6
+   (vertical runs move to Metal4) with two threads. On the whole lean logic
+   the first pass then left 0.25 violations an instance against 0.43, and
+   the flow cost about 0.13 CPU s a placed instance: 1,940 CPU s for 14,411
+   instances, of which detailed route took 1,559 (first pass 3,593, then
+   533, 467, 38, 1 and 0), against 5,244 CPU s for 20,364 instances with
+   the stock settings and the unregistered error count.
+
 Lean logic
 ----------
 
@@ -908,8 +937,16 @@ Read gate on an idle strobe that reads noise
    and the stressed and over-range trainings of the model bench at typ
    failed with no_strobe in step 2. A burst now agrees wherever it shows the
    pattern at the candidate, as the first design's gate did. Case
-   ``stressed_quiet_strobe`` (that byte at typ) fails on the earlier gate
-   and passes on this one.
+   ``stressed_quiet_strobe`` (that byte at typ) failed on the earlier gate
+   and passed on this one when run alone, and the stressed and over-range
+   trainings of the model bench then trained as they should. In the CI run
+   of e7eb69b, where the case follows three other trainings in one
+   simulation, it missed again: no_strobe from the read gate after
+   centring. A burst's first match still picks the new candidate, so a
+   chance match ahead of the burst can take the candidate's place in every
+   burst. Not repaired yet: a candidate that moves only forwards, to the
+   burst's first match after the present candidate, cannot pass the real
+   position, which matches in every burst. The case is a listed miss.
 
 Centre error at slow without the last pass
    The plan drops the first design's last centring pass (after the Vref
@@ -922,6 +959,13 @@ Centre error at slow without the last pass
    a point, no better. The raised sweep references (20 codes above mid
    scale) leave a window's centre 6 to 8 ps late on the model, and half the
    raise made slow worse.
+
+   At typ every bit now sits 19.0 ps early (case ``corner_typ``, within one
+   PI code but further off than the first logic's -8.5 to 11.5 ps), with six
+   lines two codes from the first logic's, because the unrounded codes sit
+   near 16.5 and all round the same way. At fast the worst bit improved
+   (14.3 against 16.6 ps) with codes up to 4 apart, since the edge line
+   trains to 11 in place of 13.
 
 Remainder of a held edge line
    In case ``common_offset_fast_8p0`` (163 ps common offset, 0.3 UI of skew,

@@ -660,7 +660,10 @@ through the rewritten plan by hand.
        code 15.5 (running maximum and minimum).
      - Logic bench cases ``outlier_early_slow``, ``outlier_late_slow``,
        ``outlier_early_fast``, ``outlier_late_fast`` and
-       ``range_edge_fast``, each printing every bit's centre error.
+       ``range_edge_fast``, each printing every bit's centre error. The
+       four outlier cases pass (-15.5 to 16.3 ps, logic bench on the RTL
+       of commit e7eb69b); ``range_edge_fast`` is a listed miss, its bit one
+       step inside the range flagged over range.
    * - W3
      - high
      - The receive dividers count the PI clock, so each whole PI turn that
@@ -669,8 +672,8 @@ through the rewritten plan by hand.
        and the read gate's mask then selects idle samples beside each burst.
      - Centring sweeps alternate direction (no net turn), and the loop keeps
        a signed count of whole turns.
-     - Logic bench case ``bursts_after_training``: mask coverage of each
-       isolated burst and code drift over 1,000 bursts.
+     - Logic bench case ``bursts_after_training``: 8 of 8 strobe samples
+       of each of 1,000 isolated bursts in the window, code move at most 1.
    * - W4
      - high
      - A retraining that fails after rx_reset restores slips found under
@@ -680,8 +683,8 @@ through the rewritten plan by hand.
        or a step asked for alone returns the PI to the code and turn count
        that it found.
      - Logic bench cases ``failed_training_restores`` (a training failed at
-       each step in turn, then reads against the sender) and
-       ``centring_alone``.
+       each step in turn, then reads against the sender, 0 errors) and
+       ``centring_alone`` (PI code and turns restored, 0 errors).
    * - W5
      - medium
      - With 16 slip positions a bit skewed 603.6 ps at slow needs the byte's
@@ -689,8 +692,10 @@ through the rewritten plan by hand.
        passes is flagged in 1 of 16 divider starts.
      - Slips take 18 positions (-1 to 16) from two FIFO entries and the last
        bit of the entry before them.
-     - Logic bench case ``range_edge_slow_starts`` (both signs, all 16
-       divider starts), and the slip test of gearbox_rx in pytest.
+     - Logic bench cases ``range_edge_slow_late_starts`` and
+       ``range_edge_slow_early_starts`` (all 16 divider starts, trained
+       unflagged), and the slip test of gearbox_rx in pytest (all 18 slips
+       on every lane).
    * - W6
      - medium
      - At fast the edge line reaches -128 / +120 ps from code 16, so a
@@ -699,8 +704,12 @@ through the rewritten plan by hand.
      - Where the edge code would pass 0 or 31 it is held, the remainder
        moves the DQ lines' mid code, and step 8 checks spread plus remainder
        against the range.
-     - Logic bench cases ``common_offset_fast_8p0`` (trains) and
-       ``common_offset_fast_7p4`` (flagged over range).
+     - Logic bench cases ``common_offset_fast_8p0`` and
+       ``common_offset_fast_7p4``. The 7.4 ps case is flagged over range.
+       The 8.0 ps case trains unflagged but with bits -34.2 to 25.8 ps off
+       centre, a listed miss: with the edge line held the remainder moves
+       every DQ line, so the byte needs spread plus twice the remainder
+       (design notes, Remainder of a held edge line).
    * - W7
      - high
      - The lane at ss, 1.26 V, -40 C trains and writes, but the read deck

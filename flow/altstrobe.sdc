@@ -17,8 +17,9 @@ set_timing_derate -late 1.05
 
 # RECEIVE CROSSING
 # The receive clocks follow the PI, so their phase to clk is unknown. Every path from them into clk (the FIFO's
-# Gray write pointer and the entries behind it) must take less than one clk period. The pointer's bits then move
-# together, and an entry has settled before the reader, two flops behind the pointer, takes it.
+# write count, a Johnson code that changes one bit a write, and the entries behind it) must take less than one clk
+# period. The count's bits then move together, and an entry has settled before the reader, two flops behind the
+# count, takes it.
 set rx_clocks [get_clocks {ck200_rx ck100_rx}]
 set_max_delay $clk_period -ignore_clock_latency -from $rx_clocks -to [get_clocks clk]
 set_min_delay 0.0 -ignore_clock_latency -from $rx_clocks -to [get_clocks clk]
