@@ -986,9 +986,9 @@ machine's load.
 
 The CI run of 8b5fbef took 191.7 CPU minutes and 31.7 minutes of wall time
 on 8 cores, its logic bench 1476 CPU s. The CI run of edfef85, with the same
-benches, took 172.9 CPU minutes and 30.8 minutes of wall time. The flow is not in CI: ``make
-flow`` took 314 CPU minutes at the logic's present size (Place and route
-above), against the 200 CPU minutes that all of CI may take.
+benches, took 172.9 CPU minutes and 30.8 minutes of wall time. The flow was
+not in those runs: ``make flow`` on the first logic (commit e30be18) took 314
+CPU minutes, against the 200 CPU minutes that all of CI may take.
 
 The CI run of e7eb69b, with the lean logic and the flow bench in
 ``signoff/altstrobe.toml``, took 132.6 CPU minutes and 29.8 minutes of wall
