@@ -101,6 +101,56 @@ flags            out  8      clk    Bit 0 no_strobe, 1 over_range, 2 any vref_fa
                                     locked, as in STATUS and FLAGS. Reset 0.
 ===============  ===  =====  =====  ==============================================================
 
+What the DRAM sends
+^^^^^^^^^^^^^^^^^^^
+
+The training passes only if the DRAM answers each command as below. The
+values are those that the logic (``rtl/``) looks for. One DQS sample is
+taken a UI (625 ps). The command slot is the receive entry of the clk cycle
+that ends with the command's dram_cmd_toggle edge, or the first entry after
+it when that cycle has none.
+
+==========  ===========================================  ===========================================
+item        read burst (kind 0)                          read stream (kind 1 start, 2 stop)
+==========  ===========================================  ===========================================
+preamble    DQS driven low for two UIs                   as a burst; not checked
+data UIs    eight; DQS high in the first and toggling    from gate samples after the start's slot
+            every UI                                     to gate samples after the stop's slot;
+                                                         DQS as a burst
+postamble   DQS low for one UI, then off                 as a burst; not checked
+DQ          edge-aligned with DQS; any data, since the   edge-aligned with DQS; PRBS7,
+            training reads no DQ from a burst            b[n] = b[n-7] xor b[n-6] (x^7 + x^6 + 1),
+                                                         the same bits on all eight lines
+sequence    not read by the training; the logic bench's  restarts at every stream start from the
+            DRAM continues it from burst to burst        all-ones state: the seven bits before the
+                                                         first data UI count as ones, so the data
+                                                         begins 0000 0010 0000 1100
+latency     first data UI gate samples after the         as a burst, for the start and the stop
+            command slot's first sample, gate 0 to 247
+            (LOCK); the same, to the UI, every burst
+rate        singly during a read gate search, at least   the strobe check, centring and word
+            18 clk cycles apart; one every clk cycle     alignment each run their own stream
+            (16 UIs) during strobe lock (step 3)
+==========  ===========================================  ===========================================
+
+The read gate (step 2) takes a burst's eleven strobe samples, preamble to
+postamble, as one pattern and needs it at the same sample in four bursts in
+a row within seven. A preamble that toggles never matches, and one of one UI
+matches only if the idle strobe reads low in the UI before it; without a
+match no_strobe is set and the training fails. Stream data that does not
+follow this recurrence gives centring no window, which sets deskew_fail
+(step 5). A stream that does not restart from the all-ones state sets
+align_fail (step 7), or, where its offset falls inside the slip range, is
+aligned at a wrong slip without align_fail. The error counts follow the
+stream that word alignment leaves running (Error counts).
+
+While dram_off is high the DRAM keeps its DQ outputs off on all eight lines,
+so that the block's termination holds each pad at its midpoint. The
+sequencer stops its stream as dram_off rises, starts the Vref search 32 clk
+cycles later and lowers dram_off when the search ends or the step fails,
+within the step's time-out of 4,095 cycles. It sends no other command and
+reads no DQS while dram_off is high.
+
 Register bus
 ~~~~~~~~~~~~
 
@@ -1056,7 +1106,7 @@ figures and are not part of the sign-off run.
 ================  ===============================================  =========================================================================
 block             ports                                            design
 ================  ===============================================  =========================================================================
-pad_esd           pad vdd vss                                      kit ESD diodes (diodevdd_2kv, diodevss_2kv) and 148 fF of estimated pad metal, 200 fF at the pad
+pad_esd           pad vdd vss                                      kit ESD diodes (diodevdd_2kv, diodevss_2kv) and 148 fF of estimated pad metal, 200 fF at vdd/2, without the driver
 esd_secondary     pad out vdd vss                                  108 ohm rppd and two small kit diodes (dantenna, dpantenna, about 2 fF each) ahead of the sampler gates
 dq_drv            din oe odt pad vdd vss                           six 240 ohm legs (rppd and MOS), 40 ohm drive, 60 ohm termination to VDD/2 on two legs a side
 ser4              d0 d1 d2 d3 ck200 ck400 q vdd vss                4:1 serialiser, loads on the falling edge of ck200, d0 leaves first
@@ -1135,17 +1185,20 @@ is 2.2 to 2.5 ps at typ, slow, fast and slow at -40 C.
 Driver and pad (bench drv, figures of the first schematic lane's cells,
 unchanged since).
 
-========================================  ======  ======  ======
-figure                                    typ     slow    fast
-========================================  ======  ======  ======
-pull-up / pull-down (ohm)                 39.9    45.7    34.9
-                                          39.7    45.6    35.6
-termination (ohm)                         61.3    72.1    53.7
-termination midpoint (mV)                 599     571     637
-pad capacitance (fF)                      199.9   202.6   197.1
-pad rise / fall, 20-80% (ps)              34      50      25
-                                          37      49      31
-========================================  ======  ======  ======
+==================================================  ======  ======  ======
+figure                                              typ     slow    fast
+==================================================  ======  ======  ======
+pull-up / pull-down (ohm)                           39.9    45.7    34.9
+                                                    39.7    45.6    35.6
+termination (ohm)                                   61.3    72.1    53.7
+termination midpoint (mV)                           599     571     637
+ESD and pad metal capacitance, pad_esd alone (fF)   199.9   202.6   197.1
+pad rise / fall, 20-80% (ps)                        34      50      25
+                                                    37      49      31
+==================================================  ======  ======  ======
+
+The driver's legs add their own output capacitance at the pad, which this row
+leaves out.
 
 There is no impedance calibration yet, so drive and termination follow the
 corners by about +15% and -12%.
