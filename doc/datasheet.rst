@@ -127,7 +127,8 @@ sequence    not read by the training; the logic bench's  restarts at every strea
                                                          begins 0000 0010 0000 1100
 latency     first data UI gate samples after the         as a burst, for the start and the stop
             command slot's first sample, gate 0 to 247
-            (LOCK); the same, to the UI, every burst
+            (0 to 154 ns, LOCK); the same, to the UI,
+            every burst
 rate        singly during a read gate search, at least   the strobe check, centring and word
             18 clk cycles apart; one every clk cycle     alignment each run their own stream
             (16 UIs) during strobe lock (step 3)
